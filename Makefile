@@ -1,0 +1,48 @@
+# NEEDA -- build and sign-off. Run from the project root.
+#   make ctrl          the logic's transistor netlist (build/ctrl/needa_ctrl.spice, generated)
+#   make sim           the sign-off: signoff run on each configuration in signoff/ (the main job)
+#   make test          the tests: pytest, then the sign-off (what CI runs)
+#   make bench B=sparam C=tt    one bench at one corner while designing
+#   make blocks        the block benches (benches/blocks/blocks.toml) at every corner, outside CI
+#   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
+SHELL := /bin/bash
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+B ?= sparam
+C ?= tt
+
+.PHONY: all ctrl sim test pytest bench blocks logic-bench logic-gates clean
+BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
+CORNERS := tt ss_hot ss_cold ff_cold
+
+all: ctrl
+
+ctrl: build/ctrl/needa_ctrl.spice
+
+build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv logic/synth.tcl logic/yosys2spice.py logic/build.sh
+	sh logic/build.sh
+
+pytest:
+	python3 -m pytest -q tests
+
+sim: ctrl
+	@rc=0; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+test: pytest sim
+
+bench: ctrl
+	signoff sim signoff/needa.toml $(B) --corner $(C)
+
+blocks: ctrl
+	@rc=0; for b in $(BLOCK_BENCHES); do for c in $(CORNERS); do \
+	  out=$$(signoff sim benches/blocks/blocks.toml $$b --corner $$c 2>&1) || rc=1; \
+	  echo "$$out" | head -n 1; done; done; exit $$rc
+
+logic-bench:
+	sh logic/logic_bench.sh
+
+logic-gates: ctrl
+	sh logic/logic_bench.sh gates
+
+clean:
+	rm -rf build

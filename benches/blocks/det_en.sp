@@ -1,0 +1,36 @@
+needa_det enable: current and out with det_en low, settling of the reading after det_en rises
+* ib comes from a PMOS mirror output as in needa_bias (pfet 20/1, nf=5, gate from a 10 uA
+* diode), so with det_en low the line rises toward vdd and carries nothing. det_en rises at
+* 2 us (100 ohm, 200 ps). out into 1 Mohm || 10 pF. No tone: the RF-off reading's settling.
+Vdd vdd 0 {vdd}
+Iref pg 0 10u
+XPD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPO ib pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Vde  de_s 0 PWL(0 0 2u 0 2.0002u {vdd})
+Vdeb deb_s 0 PWL(0 {vdd} 2u {vdd} 2.0002u 0)
+Rde  de_s det_en 100
+Rdeb deb_s det_en_b 100
+Vin in_s 0 0
+Rin in_s y 1k
+Xd y out det_en det_en_b ib vdd 0 needa_det
+Rm out 0 1meg
+Cm out 0 10p
+.control
+set num_threads=1
+tran 0.2n 4u
+* det_en low: mean supply current (det and its bias line), and out
+meas tran ioff avg i(vdd) from=1.8u to=2u
+meas tran vout_off find v(out) at=1.99u
+meas tran ion avg i(vdd) from=3.8u to=4u
+let idd_off = abs(ioff)*1e6 - 10
+let idd_on = abs(ion)*1e6 - 10
+echo "idd_det_off_ua = $&idd_off"
+echo "idd_det_on_ua = $&idd_on"
+echo "v_out_off = $&vout_off"
+meas tran rfin avg v(out) from=3.9u to=4u
+let e = abs(v(out) - rfin) - 0.5e-3
+meas tran tset when e=0 cross=LAST
+let tns = (tset - 2.0001e-6)*1e9
+echo "t_read_settle_ns = $&tns"
+.endc
+.end

@@ -1,0 +1,109 @@
+needa_det square law through needa_mux: reading change at 3, 14.2, 50 mV peak at in, 2.45 GHz
+* RF_IN driven by a 50 ohm source (bench), tapped by needa_mux path a (det_en high, sel_out low);
+* ib = 50 uA as needa_bias delivers it; out into the tester's meter, 1 Mohm || 10 pF.
+* Digital pins through 100 ohm. The tone amplitude is set from an AC run so that the
+* peak at `in` is 3, 14.2 and 50 mV; each reading is the mean of out over the last 100 ns,
+* less the reading with no tone (same deck, same settling).
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+Vdd vdd 0 {vdd}
+Vrf rf_s 0 dc 0 ac 1 sin(0 0 2.45e9)
+Rrf rf_s a 50
+Rb  b 0 50
+Vde  de_s 0 {vdd}
+Vdeb deb_s 0 0
+Vso  so_s 0 0
+Vsob sob_s 0 {vdd}
+Rde  de_s det_en 100
+Rdeb deb_s det_en_b 100
+Rso  so_s sel_out 100
+Rsob sob_s sel_out_b 100
+Ib vdd ib 50u
+Xm a b y sel_out sel_out_b det_en det_en_b vdd 0 needa_mux
+Xd y out det_en det_en_b ib vdd 0 needa_det
+Rm out 0 1meg
+Cm out 0 10p
+.control
+set num_threads=1
+op
+let o1dc = v(xd.o1)
+let outdc = v(out)
+let idd0 = -i(vdd)*1e6
+echo "o1_dc_v = $&o1dc"
+echo "out_dc_v = $&outdc"
+echo "idd_det_ua = $&idd0"
+ac lin 1 2.45e9 2.45e9
+let g = mag(v(y))
+let ka = mag(v(y))/mag(v(a))
+echo "k_a = $&ka"
+set gv = $&g
+let va = 0/$gv
+set vas = $&va
+alter @vrf[sin] = [ 0 $vas 2.45e9 ]
+tran 10p 800n 0 10p
+meas tran rd avg v(out) from=700n to=800n
+meas tran ymax max v(y) from=780n to=800n
+meas tran ymin min v(y) from=780n to=800n
+let ay = (ymax - ymin)/2
+set rd_0 = $&rd
+set ay_0 = $&ay
+let va = 3e-3/$gv
+set vas = $&va
+alter @vrf[sin] = [ 0 $vas 2.45e9 ]
+tran 10p 800n 0 10p
+meas tran rd avg v(out) from=700n to=800n
+meas tran ymax max v(y) from=780n to=800n
+meas tran ymin min v(y) from=780n to=800n
+let ay = (ymax - ymin)/2
+set rd_1 = $&rd
+set ay_1 = $&ay
+let va = 14.2e-3/$gv
+set vas = $&va
+alter @vrf[sin] = [ 0 $vas 2.45e9 ]
+tran 10p 800n 0 10p
+meas tran rd avg v(out) from=700n to=800n
+meas tran ymax max v(y) from=780n to=800n
+meas tran ymin min v(y) from=780n to=800n
+let ay = (ymax - ymin)/2
+set rd_2 = $&rd
+set ay_2 = $&ay
+let va = 50e-3/$gv
+set vas = $&va
+alter @vrf[sin] = [ 0 $vas 2.45e9 ]
+tran 10p 800n 0 10p
+meas tran rd avg v(out) from=700n to=800n
+meas tran ymax max v(y) from=780n to=800n
+meas tran ymin min v(y) from=780n to=800n
+meas tran rip pp v(out) from=700n to=800n
+let ay = (ymax - ymin)/2
+set rd_3 = $&rd
+set ay_3 = $&ay
+set rip_3 = $&rip
+let r_0 = $rd_0
+* the reading falls as the tone rises (o1 = VDD - R_L (I_D - 0.9 I_X)): changes as magnitudes
+let d1 = abs($rd_1 - $rd_0)*1e3
+let d2 = abs($rd_2 - $rd_0)*1e3
+let d3 = abs($rd_3 - $rd_0)*1e3
+let a1 = $ay_1*1e3
+let a2 = $ay_2*1e3
+let a3 = $ay_3*1e3
+echo "read_off_v = $&r_0"
+echo "a_in_3_mv = $&a1"
+echo "a_in_14_mv = $&a2"
+echo "a_in_50_mv = $&a3"
+echo "dread_3_mv = $&d1"
+echo "dread_14_mv = $&d2"
+echo "dread_50_mv = $&d3"
+* sensitivity: reading change for 14.2 mV peak at in (scaled from the measured peak)
+let sens = d2*(14.2/a2)^2
+echo "sens_mv = $&sens"
+* square-law error at 3 and 50 mV, against the 14.2 mV point, in dB
+let e1 = abs(10*log10((d1/a1^2)/(d2/a2^2)))
+let e3 = abs(10*log10((d3/a3^2)/(d2/a2^2)))
+let esq = max(e1, e3)
+echo "sq_err_3_db = $&e1"
+echo "sq_err_50_db = $&e3"
+echo "sq_err_db = $&esq"
+let ripmv = $rip_3*1e3
+echo "ripple_50_mv = $&ripmv"
+.endc
+.end

@@ -1,0 +1,141 @@
+NEEDA loop: the input stage's feedback loop and each active inductor's own loop, by Tian's probe
+* The top is built here block by block, as cells/needa.spice builds it, except that three loops are joined
+* through probes (Vprobe: x the load side, y the driving side; see measure.loop):
+*   input loop: x = the follower's gate (needa_lna_fb's input), y = n1 (needa_lna_amp's output, which
+*               also drives needa_buf as in the circuit); 50-ohm and open input, VTUNE 0 and VDD (R4)
+*   AI1, AI2:   x = M_f's gate (needa_ai_fol), y = the far end of R_g (needa_ai_gm); VTUNE 0 and VDD (R5)
+* Every other block is in place: logic, bias, buffer, output stage with Cout, mux and detector, the
+* tester's 50 ohm on RF_OUT.
+* Writes loop_NAME_{v,i}.txt (measure.loop: pm_NAME_deg, worst pm_deg, the locked row) and
+* ailoop_NAME_{v,i}.txt (measure.loop --prefix ailoop: pm_ai1_vt0_deg ..., worst pm_ai_deg, printed).
+.include cells/needa.spice
+Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd 0
++ needa_ctrl
+Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd 0 needa_bias
+* needa_lna: amplifier half, AI1 (two halves), feedback half
+Xamp rf_in g1n n1 pa en en_b ib_lna vdd 0 needa_lna_amp
+Xai1gm pa gf1 en en_b ib_ai1 it_ai1 vdd 0 needa_ai_gm
+Vpai1 gf1x gf1 dc 0 ac 0
+Ipai1 0 gf1x dc 0 ac 0
+Xai1fol gf1x pa vdd needa_ai_fol
+Vprobe n1x n1 dc 0 ac 0
+Iprobe 0 n1x dc 0 ac 0
+Xfb n1x g1n en en_b ib_lna ib_sf vdd 0 needa_lna_fb
+* needa_core: buffer, output stage, AI2 (two halves)
+Xbuf n1 n2 en en_b ib_buf vdd 0 needa_buf
+Xout n2 n3 pk en en_b en_g0 en_g0_b en_g1 en_g1_b ib_out vdd 0 needa_out
+Xai2gm pk gf2 en en_b ib_ai2 it_ai2 vdd 0 needa_ai_gm
+Vpai2 gf2x gf2 dc 0 ac 0
+Ipai2 0 gf2x dc 0 ac 0
+Xai2fol gf2x pk vdd needa_ai_fol
+XCout n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+Xmux rf_in rf_out y sel_out sel_out_b det_en det_en_b vdd 0 needa_mux
+Xdet y atest det_en det_en_b ib_det vdd 0 needa_det
+* the tester: digital pins through 100 ohm, VTUNE through 10 kohm, 50 ohm on both RF pins
+Vdd vdd 0 {vdd}
+Vpd pd_s 0 0
+Vtest test_s 0 0
+Vg1 g1_s 0 {vdd}
+Vg0 g0_s 0 {vdd}
+Vvt vtune_s 0 {vdd}
+Rpd pd_s pd 100
+Rtest test_s test 100
+Rg1 g1_s g1 100
+Rg0 g0_s g0 100
+Rvt vtune_s vtune 10k
+Rsrc rf_in 0 50
+Rload rf_out 0 50
+Rmeter atest 0 1meg
+Cmeter atest 0 10p
+.control
+set num_threads=1
+op
+set vddval = $&v(vdd)
+* VTUNE = VDD, 50-ohm input: the input loop and each AI's own loop
+alter @vprobe[acmag]=1
+alter @iprobe[acmag]=0
+ac dec 40 1e7 3e10
+wrdata loop_in50_vt1_v.txt v(n1x) i(vprobe)
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 40 1e7 3e10
+wrdata loop_in50_vt1_i.txt v(n1x) i(vprobe)
+alter @iprobe[acmag]=0
+
+alter @vpai1[acmag]=1
+alter @ipai1[acmag]=0
+ac dec 40 1e7 3e10
+wrdata ailoop_ai1_vt1_v.txt v(gf1x) i(vpai1)
+alter @vpai1[acmag]=0
+alter @ipai1[acmag]=1
+ac dec 40 1e7 3e10
+wrdata ailoop_ai1_vt1_i.txt v(gf1x) i(vpai1)
+alter @ipai1[acmag]=0
+
+alter @vpai2[acmag]=1
+alter @ipai2[acmag]=0
+ac dec 40 1e7 3e10
+wrdata ailoop_ai2_vt1_v.txt v(gf2x) i(vpai2)
+alter @vpai2[acmag]=0
+alter @ipai2[acmag]=1
+ac dec 40 1e7 3e10
+wrdata ailoop_ai2_vt1_i.txt v(gf2x) i(vpai2)
+alter @ipai2[acmag]=0
+
+* VTUNE = 0, 50-ohm input
+alter vvt dc=0
+alter @vprobe[acmag]=1
+alter @iprobe[acmag]=0
+ac dec 40 1e7 3e10
+wrdata loop_in50_vt0_v.txt v(n1x) i(vprobe)
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 40 1e7 3e10
+wrdata loop_in50_vt0_i.txt v(n1x) i(vprobe)
+alter @iprobe[acmag]=0
+
+alter @vpai1[acmag]=1
+alter @ipai1[acmag]=0
+ac dec 40 1e7 3e10
+wrdata ailoop_ai1_vt0_v.txt v(gf1x) i(vpai1)
+alter @vpai1[acmag]=0
+alter @ipai1[acmag]=1
+ac dec 40 1e7 3e10
+wrdata ailoop_ai1_vt0_i.txt v(gf1x) i(vpai1)
+alter @ipai1[acmag]=0
+
+alter @vpai2[acmag]=1
+alter @ipai2[acmag]=0
+ac dec 40 1e7 3e10
+wrdata ailoop_ai2_vt0_v.txt v(gf2x) i(vpai2)
+alter @vpai2[acmag]=0
+alter @ipai2[acmag]=1
+ac dec 40 1e7 3e10
+wrdata ailoop_ai2_vt0_i.txt v(gf2x) i(vpai2)
+alter @ipai2[acmag]=0
+
+* VTUNE = 0, open input (RF_IN pin left open)
+alter rsrc 1e12
+alter @vprobe[acmag]=1
+alter @iprobe[acmag]=0
+ac dec 40 1e7 3e10
+wrdata loop_open_vt0_v.txt v(n1x) i(vprobe)
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 40 1e7 3e10
+wrdata loop_open_vt0_i.txt v(n1x) i(vprobe)
+alter @iprobe[acmag]=0
+
+* VTUNE = VDD, open input
+alter vvt dc=$vddval
+alter @vprobe[acmag]=1
+alter @iprobe[acmag]=0
+ac dec 40 1e7 3e10
+wrdata loop_open_vt1_v.txt v(n1x) i(vprobe)
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 40 1e7 3e10
+wrdata loop_open_vt1_i.txt v(n1x) i(vprobe)
+alter @iprobe[acmag]=0
+.endc
+.end

@@ -1,0 +1,20 @@
+NEEDA system: pin-to-pin gain from a transient of the whole circuit with its logic, PD release, code 3
+* PD falls at 50 ns; -25 dBm tone; the gain is fitted over the last 100 ns of 1 us (measure.gain).
+.include benches/needa_fixture.inc
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd_s 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+Vtest test_s 0 0
+Vg1 g1_s 0 {vdd}
+Vg0 g0_s 0 {vdd}
+Vvt vtune_s 0 {vdd/2}
+Vrf src 0 dc 0 sin(0 35.57m 2.45e9)
+Rsrc src rf_in 50
+Rload rf_out 0 50
+.control
+set num_threads=1
+save v(rf_in) v(rf_out)
+tran 20p 1u 0 20p
+wrdata gain.txt v(rf_in) v(rf_out)
+.endc
+.end

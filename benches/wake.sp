@@ -1,0 +1,22 @@
+NEEDA wake: PD falls at 100 ns with a -25 dBm tone on; time until the output envelope stays within 1 dB
+* -25 dBm available from the 50-ohm source: 35.6 mV peak open-circuit (17.8 mV into a matched input).
+* Code 3, TEST low, VTUNE at VDD/2. PD through 100 ohm with a 200 ps edge; the chip starts powered down.
+* Writes wake.txt (time, v(rf_out)); measure.envelope prints t_ns from the PD edge.
+.include benches/needa_fixture.inc
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+Vtest test_s 0 0
+Vg1 g1_s 0 {vdd}
+Vg0 g0_s 0 {vdd}
+Vvt vtune_s 0 {vdd/2}
+Vrf src 0 dc 0 sin(0 35.57m 2.45e9)
+Rsrc src rf_in 50
+Rload rf_out 0 50
+.control
+set num_threads=1
+save v(rf_out)
+tran 20p 1.4u 0 20p
+wrdata wake.txt v(rf_out)
+.endc
+.end

@@ -1,0 +1,37 @@
+* needa -- top: 2.45 GHz transmit pre-driver and 4-step VGA with gyrator-C active inductors
+*
+*  RF_IN -+-> needa_lna --n1--> needa_core (buf, out, AI2) --n3-- Cout --+-- RF_OUT
+*         |                                                              |
+*         +---------------------> needa_mux <----------------------------+
+*                                     | y
+*                                 needa_det --> ATEST
+*  VTUNE --> needa_bias ==> reference currents to every block (all off with PD high)
+*  PD, TEST, G1, G0 --> needa_ctrl (sky130_fd_sc_hd cells mapped from rtl/needa_ctrl.sv)
+*
+* Included by the benches (not a listed cell): the blocks come from signoff's cell list; needa_ctrl
+* from the netlist that `make ctrl` maps from the RTL.
+* Pins: rf_in rf_out pd g1 g0 test vtune atest vdd vss
+.subckt needa rf_in rf_out pd g1 g0 test vtune atest vdd vss
+Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd vss
++ needa_ctrl
+Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd vss needa_bias
+Xlna rf_in n1 en en_b ib_lna ib_sf ib_ai1 it_ai1 vdd vss needa_lna
+Xcore n1 n3 en en_b en_g0 en_g0_b en_g1 en_g1_b ib_buf ib_out ib_ai2 it_ai2 vdd vss needa_core
+* Cout: 10 pF kit MIM (70 x 70 um), top plate on n3, bottom plate on the pin (R8: only here)
+XCout n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+Xmux rf_in rf_out y sel_out sel_out_b det_en det_en_b vdd vss needa_mux
+Xdet y atest det_en det_en_b ib_det vdd vss needa_det
+* estimated wire loads (not extracted): each bias line runs about 300 um from needa_bias: 30 fF;
+* n1 between needa_lna and needa_core about 50 um: 5 fF; y about 40 um: 4 fF
+Cwl1 ib_lna vss 30f
+Cwl2 ib_sf vss 30f
+Cwl3 ib_ai1 vss 30f
+Cwl4 it_ai1 vss 30f
+Cwl5 ib_buf vss 30f
+Cwl6 ib_out vss 30f
+Cwl7 ib_ai2 vss 30f
+Cwl8 it_ai2 vss 30f
+Cwl9 ib_det vss 30f
+Cwn1 n1 vss 5f
+Cwy y vss 4f
+.ends needa

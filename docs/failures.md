@@ -1,0 +1,107 @@
+# Design failures
+
+Each failure met while building NEEDA: what failed, its cause, its fix. Figures name their run
+(`signoff sim signoff/needa.toml BENCH --corner C`, or the block benches of
+benches/blocks/blocks.toml), all on the schematic, 2026-12-23.
+
+## RF chain
+
+1. **Input stage pinned at the rail.** First cut: the follower's sink sat on M1's gate so that its
+   current would cross R_F and lower n1. n1 went to 1.78 V, M1's gate to 0.62 V, S11 -4.8 dB (LNA
+   alone, tt). Cause: a current flowing down through R_F puts M1's gate *below* the follower's source,
+   so n1 = V_gs1 + V_gs4 + I R_F: the shift went the wrong way. Fix: a PMOS source (MPu) on M1's gate
+   pushes current *up* through R_F into the follower's sink: n1 = V_gs1 + V_gs4 - I_u R_F (1.10 V at tt).
+2. **Thresholds higher than planned.** nfet_01v8 at L = 0.15 um reads V_t 0.71 V and pfet_01v8 0.70 V
+   at tt; pfet_01v8 at L = 0.5 um reads 0.98 V (device sweep at tt). With V_gs near 0.8 V the planned
+   n1 = V_gs1 + V_gs4 came to 1.55 V at tt (R1). Fix: the level shift above; PMOS mirrors at
+   L = 0.18 to 0.2 um; the AI's two NMOS at about 8 uA/um.
+3. **Poly resistor ends.** R_g drawn as 0.35 x 0.7 um of res_high_po was meant as 650 ohm and reads
+   1.66 kohm: each end of a 0.35 um strip adds about 480 ohm (resistor sweep: 348 ohm/square plus
+   about 960 ohm of ends at 0.35 um; 325 ohm/square plus 73 ohm at 5.73 um). Fix: every resistor is
+   sized from that sweep; low values use 5.73 um strips.
+4. **M3 short of current.** At L = 0.15 um the 60:1 PMOS mirror into n1 gave 2.2 mA at tt and 0.9 mA at
+   ss_cold instead of 3 mA (channel-length modulation: 0.35 V of V_sd against the diode's 1.15 V), so
+   A1 fell and S11 read -6.7 dB at ss_cold (R_in 100 ohm). Fix: L = 0.18 um, W = 300 um, and a larger
+   level shift (0.45 V) to give M3 more V_sd: S11 -10.5 dB at ss_cold.
+5. **Input loop's phase margin 30 deg with the input open** (loop bench, tt; R4). Cause: AI1 resonates
+   with n1's capacitance near 2 GHz, and above it the loop's phase falls by about 80 deg within an
+   octave while |T| is still above 0 dB (T = 7 dB at 2 GHz). Attempts: R_C 100 to 200 ohm (31 deg);
+   C_F 30 fF, the most R4 allows (37 deg, kept); MPu or M3 narrower (32 and 36 deg); R_g 1.66 to 1.31
+   kohm (39 deg). Fix: an input pole, C_g = 0.53 pF from M1's gate to vss, with R_F 220 to 180 ohm
+   (so S11 holds) and R_g 1.66 kohm to 510 ohm (AI1 less peaked): 49 deg at tt, 48 at ff_cold, 52 at
+   ss_hot. Still 40 deg at ss_cold: listed in signoff/pending.
+6. **Gain step 8.4 dB at ff_cold** with the planned 0.7-unit base (R7): the erosion took 6 dB of the
+   ideal 14.5 dB. Fix: a 0.5-unit base (ideal 16.9 dB): 10.7 dB at ff_cold, 12.9 dB at tt.
+7. **n3 still settling 250 ns after PD release** (quiet bench, tt, code 3: 84 mV peak-to-peak in the
+   window). Cause: the output groups' gate bias, 20 kohm against 2.2 pF plus a weak 1 um pass switch,
+   settles with a 50 ns time constant, and n3 repeats it with a gain of 10. Fix: 5 kohm and 4 um pass
+   switches: 0.2 mV in the window, and wake-up from 153 ns to 67 ns.
+8. **n3 settling for microseconds at the slow corners** (quiet bench: 35.7 mV at ss_cold, 2.0 mV at
+   ss_hot, code 3; full `signoff run`). Cause: the groups' bias lines passed the replica diode's 0.9 V
+   through NMOS switches whose gate saw at most VDD: at ss_cold and 1.71 V they had under 0.8 V of V_gs
+   against a 0.85 V threshold, so the gate lines charged through hundreds of kilohms. Fix: no switch at
+   mid-rail: each group has its own replica diode, fed 50 uA by a PMOS mirror through a PMOS switch near
+   vdd, and clamped to vss when off: 0.04 mV at ss_cold (code 3, VTUNE = VDD).
+
+## Benches and tools
+
+9. **Quiet bench too slow with breakpoints.** A bench-only PWL source putting a breakpoint every 5 ps
+   in the window took 3.5 minutes a case: ngspice shortens the step after each breakpoint. Fix: a
+   5 ps maximum step over the whole 500 ns run.
+10. **`save` hid the supply.** In the quiet deck `save` before `op` left no v(vdd) for
+   `set vddval = $&v(vdd)` ("vddval equals what?"). Fix: `op` first, then `save`.
+11. **The loop bench's halves were not in the run.** signoff brings the cells a deck names; a deck that
+   names only needa_lna's halves got "unknown subckt". Fix: [[cell]] entries for the halves in
+   signoff/needa.toml.
+12. **`wrs2p` writes nothing without `let Rbase = 50`**, and ngspice still exits 0. Fix: every
+   S-parameter deck sets Rbase; measure.sparam and measure.stab fail on a missing file.
+
+## Measurement code (measure/)
+
+13. **Phase margin from the wrapped phase** turned -200 deg into +20 deg. Fix: unwrap from the lowest
+   frequency; past -180 the margin reads negative.
+14. **A latching loop read a margin of 48 deg**: with positive feedback and |T| > 1 at DC the angle at
+   the crossing says nothing. Fix: T beyond -1 on the negative real axis at the lowest frequency reads
+   -180.
+15. **A swapped probe reads a false 180** (T near -1/2, no crossing). Fix: the convention is written in
+   measure.loop's docstring, and a '#' line prints T at the lowest frequency.
+16. **An unweighted tone fit was biased by ngspice's uneven steps.** Fix: each sample weighted by its
+   time share (trapezoid rule).
+17. **Four wrdata columns are ambiguous** (two vectors with repeated time, or three with one). Fix: the
+   reader checks the repeated time columns and refuses a look-alike.
+18. **Reading 320k-row files took about 1 s** line by line. Fix: numpy's loadtxt, with the line-by-line
+   parse kept only to name a bad line.
+
+## Bias, mux and detector
+
+19. **Bias start-up stuck at ss_cold** (core at 1.6 uA, vgp = vgn = 0.6 V). Cause: the start-up tied vgp
+   to vgn, and at 1.71 V and -40 C V_tn + |V_tp| is about VDD. Fix: the start-up pulls vgp to vss only.
+20. **Bias mirror outputs at 39 uA instead of 50.** Cause: 20 um single devices against 4 um references
+   fall in other model width bins. Fix: outputs built of fingers of the reference width (nf).
+21. **it_ai flat above VTUNE = 1.78 V at ff_cold.** Cause: the fold current (8 uA) was below the largest
+   NMOS current at 1.89 V. Fix: fold raised to 15 uA with a 2/1 cascode.
+22. **Mux off-state pin load 16.7 fF at the cap-high corners** (limit 15 fF) with a 2.7 um MIM unit. Fix:
+   a 2.5 um unit: 14.7 fF at worst.
+23. **Detector first cut read 5.5 mV** for a 14.2 mV tone (target 10 mV). Fix: replica ratio 0.8 to 0.9,
+   R_L 55 to 133 kohm, detector width 13.5 to 20 um.
+24. **BSIM fatal (Pclm negative)** on a 0.42/20 um pfet pull-up in one ss_cold deck. Fix: 0.42/8 um.
+
+25. **The test-mode estimate failed on every code (err_db = 99)** in the whole circuit (testmode bench,
+   tt). Cause: the detector's first cut put the tone on the device whose current R_L carries, so the
+   reading fell as the tone rose, and R_in - R_off was negative. The tester's formula holds for either
+   sign, but measure.testmode, as the datasheet's procedure expects, takes a reading that rises. Fix:
+   the tone now drives the device in the PMOS mirror's diode branch, so the reading rises (11.2 mV for
+   a 14.2 mV tone at the detector, block bench det_law, tt); err_db 0.16 dB at tt.
+
+## Logic
+
+26. **Yosys `check -assert` failed** ("used but has no driver" on all ten outputs). Cause: the kit cells
+   had no pin directions loaded, and `insbuf` ran before `opt_clean`. Fix: `read_liberty -lib`, and
+   `opt_clean -purge` before `insbuf`.
+27. **Gate-level bench failed 48 checks where the RTL passed.** Cause: the bench dropped PD and TEST in the
+   same step, a recovery race that the RTL and the gates resolve differently. Fix: the bench moves TEST
+   first and releases PD 1 ns later, as the tester procedure does.
+28. **The logic deck lost its `meas` results** after `linearize`, which switches to a new plot. Fix:
+   print them before.
+29. **Static current read 351 nA at ss_cold** 12 ns after an edge, while the 0.5 pF lines still moved.
+   Fix: measured 60 ns after the last edge: 0.6 to 0.9 nA.
