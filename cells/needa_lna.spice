@@ -8,27 +8,28 @@
 *   AI1 (needa_ai) on pa, instanced by needa_lna beside the halves (so the loop bench reaches its loop too)
 *   needa_lna_fb:  follower M4 from n1, feedback resistor R_F (with C_F) to M1's gate, the level-shift
 *                  source MPu on M1's gate and the follower's sink
-* Input match: R_in = R_F/(1 + A1*a_sf), A1 = gm1*Z1, a_sf the follower's gain; with R_F = 180 ohm the
-* loop needs A1*a_sf of about 2.6. The input capacitance (M1, MPu, C_g: about 0.75 pF) is the price of
+* Input match: R_in = R_F/(1 + A1*a_sf), A1 = gm1*Z1, a_sf the follower's gain; with R_F = 164 ohm the
+* loop needs A1*a_sf of about 2.3. The input capacitance (M1, MPu, C_g: about 0.7 pF) is the price of
 * the loop's phase margin with the input open (R4): with RF_IN open the loop's first pole is at M1's gate,
-* 1/(2 pi (R_F + 1/gm4) C_g1), about 0.9 GHz, so the loop crosses 0 dB before n1's AI1 resonance has
-* turned its phase (loop bench: about 49 deg at tt, from 30 deg without C_g; docs/failures.md).
+* 1/(2 pi (R_F + 1/gm4) C_g1), about 1 GHz, so the loop crosses 0 dB before the resonance of AI1 with
+* n1's capacitance (near 4 GHz since the AIs carry 0.5 mA) turns its phase (loop bench: 59 deg at tt,
+* 52 deg at ss_cold; 30 deg in the first cut, docs/failures.md).
 * C_F is 30 fF, the most R4 allows: its zero at 30 GHz adds a few degrees at the crossing.
-* Headroom (R1): MPu pushes 2.5 mA up from M1's gate through R_F into the follower's sink, so M1's gate sits
-* I_u*R_F = 0.45 V above the follower's source: n1 = V_gs1 + V_gs4 - I_u*R_F (1.1 V at tt, 1.36 V at
+* Headroom (R1): MPu pushes 2.75 mA up from M1's gate through R_F into the follower's sink, so M1's gate
+* sits I_u*R_F = 0.45 V above the follower's source: n1 = V_gs1 + V_gs4 - I_u*R_F (1.1 V at tt, 1.36 V at
 * ss_cold 1.71 V) instead of V_gs1 + V_gs4, which left M3 no V_sd at ss_cold. M4 sits in an isolated
 * p-well over deep n-well with its body tied to its source.
 * Bias: ib_lna is sunk by needa_bias from the PMOS diode MPd (50 uA at tt), mirrored 75:1 into M3 (3 mA),
-* 55:1 into MPu (2.5 mA) and 1:1 into the cascode bias; ib_sf is sourced into the NMOS diode MNsd
-* (50 uA), mirrored 85:1 into the follower's sink (4.2 mA: 2.5 mA through R_F, 1.7 mA through M4).
+* 60:1 into MPu (2.75 mA) and 1:1 into the cascode bias; ib_sf is sourced into the NMOS diode MNsd
+* (50 uA), mirrored 90:1 into the follower's sink (4.5 mA: 2.75 mA through R_F, 1.7 mA through M4).
 * ib_ai, it_ai feed AI1. In power-down needa_bias clamps ib_lna to vdd and ib_sf to vss: all off.
 
 .subckt needa_lna_amp in g1 n1 pa en en_b ib_lna vdd vss
 * Cin: 10 pF kit MIM (70 x 70 um), top plate on M1's gate, bottom plate (and its substrate parasitic) on
 * the pin; -j6.5 ohm at 2.45 GHz (R4)
 XCin g1 in sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* C_g: 0.53 pF (16 x 16 um) from M1's gate to vss, the input pole of the loop (see above)
-XCg g1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* C_g: 0.43 pF (14.5 x 14.5 um) from M1's gate to vss, the input pole of the loop (see above)
+XCg g1 vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 * M1: 3 mA at 15 uA/um (gm about 35 mS at tt, C_gs about 150 fF), 20 fingers of 10 um
 XM1 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 * M2: cascode, the size of M1; it hides M1's C_gd from the Miller effect (S11, reverse isolation)
@@ -45,8 +46,8 @@ XMrc vcas vcas rc vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 ad=0.9657 as=0.9657 
 XRcas rc vss vss sky130_fd_pr__res_high_po_0p35 l=4.56
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * load: R_C in series with AI1 (on pa, outside this half) through C_C (pa sits at 0.7 V DC, n1 at 1.1 V)
-* R_C: 100 ohm, 5.73 um wide res_high_po (5.73 x 0.5 um with its contacts)
-XRC n1 nc vss sky130_fd_pr__res_high_po_5p73 l=0.5
+* R_C: 130 ohm, 5.73 um wide res_high_po (5.73 x 1.0 um with its contacts), at least sqrt(L1/C_n1)
+XRC n1 nc vss sky130_fd_pr__res_high_po_5p73 l=1.0
 * C_C: 4 pF (44 x 44 um), -j16 ohm at 2.45 GHz
 XCC nc pa sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * estimated wire loads (not extracted): n1 about 60 um of metal to M4, R_C and the buffer: 8 fF;
@@ -58,14 +59,14 @@ Cwg1 g1 vss 5f
 .subckt needa_lna_fb n1 g1 en en_b ib_lna ib_sf vdd vss
 * M4: follower, 1.7 mA at 11 uA/um, isolated p-well with body tied to source (a_sf about 0.85)
 XM4 vdd n1 s4 s4 sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-* R_F: 180 ohm, 5.73 um wide res_high_po (5.73 x 1.89 um with its contacts)
-XRF g1 s4 vss sky130_fd_pr__res_high_po_5p73 l=1.89
+* R_F: 164 ohm, 5.73 um wide res_high_po (5.73 x 1.6 um with its contacts)
+XRF g1 s4 vss sky130_fd_pr__res_high_po_5p73 l=1.6
 * C_F: 30 fF (3.8 x 3.8 um) across R_F, the most that R4 allows
 XCF g1 s4 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-* level shift (R1): MPu, 55 x MPd's 4 um = 2.5 mA from M1's gate through R_F into s4 (0.45 V)
-XMPu g1 ib_lna vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.18 nf=22 ad=31.9 as=34.8 pd=226.3 ps=246.9
-* sink on s4: 85 x MNsd = 4.2 mA; L=0.3 for r_o; wide for V_dsat under s4's 0.36 V at tt
-XMNs s4 ib_sf vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.3 nf=17 ad=26.1 as=26.1 pd=185.2 ps=185.2
+* level shift (R1): MPu, 60 x MPd's 4 um = 2.75 mA from M1's gate through R_F into s4 (0.45 V)
+XMPu g1 ib_lna vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+* sink on s4: 90 x MNsd = 4.5 mA; L=0.3 for r_o; wide for V_dsat under s4's 0.36 V at tt
+XMNs s4 ib_sf vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.3 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8
 XMNsd ib_sf ib_sf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * estimated wire load on s4 (about 20 um): 2 fF
 Cws4 s4 vss 2f

@@ -27,9 +27,12 @@ benches/blocks/blocks.toml), all on the schematic, 2026-12-23.
    with n1's capacitance near 2 GHz, and above it the loop's phase falls by about 80 deg within an
    octave while |T| is still above 0 dB (T = 7 dB at 2 GHz). Attempts: R_C 100 to 200 ohm (31 deg);
    C_F 30 fF, the most R4 allows (37 deg, kept); MPu or M3 narrower (32 and 36 deg); R_g 1.66 to 1.31
-   kohm (39 deg). Fix: an input pole, C_g = 0.53 pF from M1's gate to vss, with R_F 220 to 180 ohm
-   (so S11 holds) and R_g 1.66 kohm to 510 ohm (AI1 less peaked): 49 deg at tt, 48 at ff_cold, 52 at
-   ss_hot. Still 40 deg at ss_cold: listed in signoff/pending.
+   kohm (39 deg); an input pole, C_g = 0.53 pF on M1's gate, with R_F 220 to 180 ohm and R_g 510 ohm
+   (49.6 deg at tt, but 40.8 at ss_cold in the first clean-clone CI run, and a larger C_g broke S11
+   there). Fix: the AIs at 0.5 mA a side instead of 0.25 (both transconductors twice as wide at the same
+   density, so the headroom holds): L falls from 6.6 to 3.6 nH and AI1's resonance with n1 moves to about
+   4 GHz, above the loop's crossover; then C_g 0.43 pF, R_C 130 ohm and R_F 164 ohm restore S11. Loop
+   bench: 60.8 deg at tt and 51.7 at ss_cold; S21 falls from 17.4 to 15.5 dB at tt.
 6. **Gain step 8.4 dB at ff_cold** with the planned 0.7-unit base (R7): the erosion took 6 dB of the
    ideal 14.5 dB. Fix: a 0.5-unit base (ideal 16.9 dB): 10.7 dB at ff_cold, 12.9 dB at tt.
 7. **n3 still settling 250 ns after PD release** (quiet bench, tt, code 3: 84 mV peak-to-peak in the
