@@ -12,7 +12,7 @@ B ?= sparam
 C ?= tt
 
 .PHONY: all ctrl sim test pytest bench blocks logic-bench logic-gates clean
-BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
+BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran testmode_nocontact
 CORNERS := tt ss_hot ss_cold ff_cold
 
 all: ctrl

@@ -12,7 +12,7 @@
 * loop needs A1*a_sf of about 2.3. The input capacitance (M1, MPu, C_g: about 0.7 pF) is the price of
 * the loop's phase margin with the input open (R4): with RF_IN open the loop's first pole is at M1's gate,
 * 1/(2 pi (R_F + 1/gm4) C_g1), about 1 GHz, so the loop crosses 0 dB before the resonance of AI1 with
-* n1's capacitance (near 4 GHz since the AIs carry 0.5 mA) turns its phase (loop bench: 59 deg at tt,
+* n1's capacitance (near 4 GHz since the AIs carry 0.5 mA) turns its phase (loop bench: 61 deg at tt,
 * 52 deg at ss_cold; 30 deg in the first cut, docs/failures.md).
 * C_F is 30 fF, the most R4 allows: its zero at 30 GHz adds a few degrees at the crossing.
 * Headroom (R1): MPu pushes 2.75 mA up from M1's gate through R_F into the follower's sink, so M1's gate

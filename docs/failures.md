@@ -59,37 +59,42 @@ benches/blocks/blocks.toml), all on the schematic, 2026-12-23.
 12. **`wrs2p` writes nothing without `let Rbase = 50`**, and ngspice still exits 0. Fix: every
    S-parameter deck sets Rbase; measure.sparam and measure.stab fail on a missing file.
 
+13. **Two sign-off runs raced in one folder.** A clean-clone CI run was stopped with `pkill -f` on its
+   folder's path; the signoff process, whose command line does not name the folder, lived on, and the
+   next run in a fresh clone at the same path shared its build folder (two quiet runs a corner). Fix:
+   CI trials run in their own session (`setsid`) and are stopped by process group.
+
 ## Measurement code (measure/)
 
-13. **Phase margin from the wrapped phase** turned -200 deg into +20 deg. Fix: unwrap from the lowest
+14. **Phase margin from the wrapped phase** turned -200 deg into +20 deg. Fix: unwrap from the lowest
    frequency; past -180 the margin reads negative.
-14. **A latching loop read a margin of 48 deg**: with positive feedback and |T| > 1 at DC the angle at
+15. **A latching loop read a margin of 48 deg**: with positive feedback and |T| > 1 at DC the angle at
    the crossing says nothing. Fix: T beyond -1 on the negative real axis at the lowest frequency reads
    -180.
-15. **A swapped probe reads a false 180** (T near -1/2, no crossing). Fix: the convention is written in
+16. **A swapped probe reads a false 180** (T near -1/2, no crossing). Fix: the convention is written in
    measure.loop's docstring, and a '#' line prints T at the lowest frequency.
-16. **An unweighted tone fit was biased by ngspice's uneven steps.** Fix: each sample weighted by its
+17. **An unweighted tone fit was biased by ngspice's uneven steps.** Fix: each sample weighted by its
    time share (trapezoid rule).
-17. **Four wrdata columns are ambiguous** (two vectors with repeated time, or three with one). Fix: the
+18. **Four wrdata columns are ambiguous** (two vectors with repeated time, or three with one). Fix: the
    reader checks the repeated time columns and refuses a look-alike.
-18. **Reading 320k-row files took about 1 s** line by line. Fix: numpy's loadtxt, with the line-by-line
+19. **Reading 320k-row files took about 1 s** line by line. Fix: numpy's loadtxt, with the line-by-line
    parse kept only to name a bad line.
 
 ## Bias, mux and detector
 
-19. **Bias start-up stuck at ss_cold** (core at 1.6 uA, vgp = vgn = 0.6 V). Cause: the start-up tied vgp
+20. **Bias start-up stuck at ss_cold** (core at 1.6 uA, vgp = vgn = 0.6 V). Cause: the start-up tied vgp
    to vgn, and at 1.71 V and -40 C V_tn + |V_tp| is about VDD. Fix: the start-up pulls vgp to vss only.
-20. **Bias mirror outputs at 39 uA instead of 50.** Cause: 20 um single devices against 4 um references
+21. **Bias mirror outputs at 39 uA instead of 50.** Cause: 20 um single devices against 4 um references
    fall in other model width bins. Fix: outputs built of fingers of the reference width (nf).
-21. **it_ai flat above VTUNE = 1.78 V at ff_cold.** Cause: the fold current (8 uA) was below the largest
+22. **it_ai flat above VTUNE = 1.78 V at ff_cold.** Cause: the fold current (8 uA) was below the largest
    NMOS current at 1.89 V. Fix: fold raised to 15 uA with a 2/1 cascode.
-22. **Mux off-state pin load 16.7 fF at the cap-high corners** (limit 15 fF) with a 2.7 um MIM unit. Fix:
+23. **Mux off-state pin load 16.7 fF at the cap-high corners** (limit 15 fF) with a 2.7 um MIM unit. Fix:
    a 2.5 um unit: 14.7 fF at worst.
-23. **Detector first cut read 5.5 mV** for a 14.2 mV tone (target 10 mV). Fix: replica ratio 0.8 to 0.9,
+24. **Detector first cut read 5.5 mV** for a 14.2 mV tone (target 10 mV). Fix: replica ratio 0.8 to 0.9,
    R_L 55 to 133 kohm, detector width 13.5 to 20 um.
-24. **BSIM fatal (Pclm negative)** on a 0.42/20 um pfet pull-up in one ss_cold deck. Fix: 0.42/8 um.
+25. **BSIM fatal (Pclm negative)** on a 0.42/20 um pfet pull-up in one ss_cold deck. Fix: 0.42/8 um.
 
-25. **The test-mode estimate failed on every code (err_db = 99)** in the whole circuit (testmode bench,
+26. **The test-mode estimate failed on every code (err_db = 99)** in the whole circuit (testmode bench,
    tt). Cause: the detector's first cut put the tone on the device whose current R_L carries, so the
    reading fell as the tone rose, and R_in - R_off was negative. The tester's formula holds for either
    sign, but measure.testmode, as the datasheet's procedure expects, takes a reading that rises. Fix:
@@ -98,13 +103,13 @@ benches/blocks/blocks.toml), all on the schematic, 2026-12-23.
 
 ## Logic
 
-26. **Yosys `check -assert` failed** ("used but has no driver" on all ten outputs). Cause: the kit cells
+27. **Yosys `check -assert` failed** ("used but has no driver" on all ten outputs). Cause: the kit cells
    had no pin directions loaded, and `insbuf` ran before `opt_clean`. Fix: `read_liberty -lib`, and
    `opt_clean -purge` before `insbuf`.
-27. **Gate-level bench failed 48 checks where the RTL passed.** Cause: the bench dropped PD and TEST in the
+28. **Gate-level bench failed 48 checks where the RTL passed.** Cause: the bench dropped PD and TEST in the
    same step, a recovery race that the RTL and the gates resolve differently. Fix: the bench moves TEST
    first and releases PD 1 ns later, as the tester procedure does.
-28. **The logic deck lost its `meas` results** after `linearize`, which switches to a new plot. Fix:
+29. **The logic deck lost its `meas` results** after `linearize`, which switches to a new plot. Fix:
    print them before.
-29. **Static current read 351 nA at ss_cold** 12 ns after an edge, while the 0.5 pF lines still moved.
+30. **Static current read 351 nA at ss_cold** 12 ns after an edge, while the 0.5 pF lines still moved.
    Fix: measured 60 ns after the last edge: 0.6 to 0.9 nA.
