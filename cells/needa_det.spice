@@ -16,9 +16,10 @@
 * cancelled by the replica; what remains is set by the ratio of matched copies.
 * R_L (about 133 kohm) in parallel with the output resistances of MP_D and the cascode, with
 * C_F (about 0.4 pF) from o1 to vss, is the reading's low-pass (tau about 50 ns).
-* Open issue: mismatch of M_D against M_X (sigma Vt about 3 mV at 20/0.15, gm about 0.75 mS)
-* moves o1 by roughly 0.3 V per sigma (estimate, not yet simulated); o1 sits mid-range
-* (about 1.2 V), but a DC servo or trim of the replica ratio is likely needed for mismatch.
+* Open point: mismatch of M_D against M_X (sigma Vt about 3 mV at 20/0.15, gm about 0.75 mS) moves
+* o1's DC: over 6 fixed-seed mismatch samples at tt (testmode bench, `.ci/run` of 2026-12-23) the RF-off
+* reading spread from 175 to 740 mV with no sample at a rail, and the test-mode error grew with it, from
+* 0.08 dB (175 mV) to 0.74 dB (740 mV); a DC servo or a trim of the replica ratio may be needed.
 * Output: NMOS follower M_F (20/0.15, low Vgs for headroom at out) from o1 to out, sunk by
 * M_FS (about 17 uA, 1/3 of M_R); it drives the tester's meter (1 Mohm || 10 pF) at out
 * about 0.5 V.
