@@ -4,6 +4,7 @@
 #   make test          the tests: pytest, then the sign-off (what CI runs)
 #   make bench B=sparam C=tt    one bench at one corner while designing
 #   make blocks        the block benches (benches/blocks/blocks.toml) at every corner, outside CI
+#   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
@@ -11,8 +12,8 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all ctrl sim test pytest bench blocks logic-bench logic-gates clean
-BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran testmode_nocontact
+.PHONY: all ctrl sim test pytest bench blocks testmode-contacts logic-bench logic-gates clean
+BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
 all: ctrl
@@ -37,6 +38,9 @@ blocks: ctrl
 	@rc=0; for b in $(BLOCK_BENCHES); do for c in $(CORNERS); do \
 	  out=$$(signoff sim benches/blocks/blocks.toml $$b --corner $$c 2>&1) || rc=1; \
 	  echo "$$out" | head -n 1; done; done; exit $$rc
+
+testmode-contacts: ctrl
+	signoff sim signoff/needa.toml testmode --corner ss_cold --at rcontact=1m
 
 logic-bench:
 	sh logic/logic_bench.sh

@@ -14,9 +14,11 @@ NEEDA testmode: one run of the datasheet's tester procedure, stepping G through 
 * R2: each path's RF-off reading is printed: r_off_mv (path a, code 0, from measure.testmode) and
 * r_off_b_mv (path b, code 3, from this deck).
 .include benches/needa_fixture.inc
+* contact resistance of each supply path (0.2 ohm; `--at rcontact=1m` shows how much of the error is theirs)
+.param rcontact=0.2
 Vsup vsup 0 {vdd}
-Rcvdd vsup vdd 0.2
-Rcvss vss 0 0.2
+Rcvdd vsup vdd {rcontact}
+Rcvss vss 0 {rcontact}
 Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 Vtest test_s 0 pwl(0 0 1u 0 1.0002u {vdd} 2.2u {vdd} 2.2002u 0 2.3u 0 2.3002u {vdd})
 Vg0 g0_s 0 pwl(0 0 2.9u 0 2.9002u {vdd} 3.5u {vdd} 3.5002u 0 4.1u 0 4.1002u {vdd})

@@ -77,7 +77,7 @@ other (path a at code 0, path b at code 3); supply power 44.9 mW at tt.
 The test-mode error of codes 1 to 3 (1.11 dB at ss_cold) comes from the bench's 0.2 ohm in each supply
 path: every code step adds 3.25 mA, which moves ATEST against the tester's ground after R_off was read
 at code 0. The same procedure with 1 milliohm contacts reads at most 0.19 dB at ss_cold
-(`signoff sim benches/blocks/blocks.toml testmode_nocontact --corner ss_cold`, 2026-12-23).
+(`make testmode-contacts`: the testmode bench with `--at rcontact=1m`, ss_cold, schematic, 2026-12-23).
 
 ## Commands
 
@@ -86,6 +86,7 @@ at code 0. The same procedure with 1 milliohm contacts reads at most 0.19 dB at 
 - `make test` -- the tests, as CI runs them: `pytest` on measure/ and logic/, then `make sim`.
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
 - `make blocks` -- the block benches (benches/blocks/blocks.toml) at every corner, outside CI.
+- `make testmode-contacts` -- the testmode bench at ss_cold with 1 milliohm supply contacts, outside CI.
 
 `.ci/run` installs what the project uses and runs `make test`, then prints signoff/pending and its
 wall time.

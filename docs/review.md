@@ -17,7 +17,7 @@ unless the row names another run. Corners: tt, ss_hot, ss_cold, ff_cold.
 | R8 | ports did not close: AI2 had no node, Cin and Cout in two places | needa_out exposes pk; needa_core holds AI2 on pk; Cin only in needa_lna, Cout only in the top | cells/needa.spice and cells/needa_core.spice; sparam at tt | the netlists follow the block diagram in README.md; S21 15.5 dB at tt |
 | R9 | CI near 28 minutes of simulation before flow, DRC, LVS and fits | codes in one sparam run, codes and VTUNE ends in one stab run, the testmode procedure in one run per corner, 5 ps steps only in quiet | `.ci/run` prints its wall time | 22 min 21 s on 8 cores, of which quiet (about 10 min a corner, the corners in parallel) is the longest run |
 | R10 | read order lost after power-up with PD low or a stray TEST edge | the procedure starts with a PD-high pulse; sel_out cleared while PD is high | Icarus case R10 in tb/needa_ctrl_tb.sv (logic bench); scenario (supply ramp with PD low, then the procedure) | logic failures 0; scenario gain 15.3 dB at tt |
-| S1 | second review, case 1: the RF-off reading's gain code was not fixed, so the drop in the chip's ground path between code 3 and code 0 could swamp the least (code 0) reading | the procedure holds code 0 through R_off, R_in and R_out0 (README, tester procedure); the testmode bench has 0.2 ohm in each of the VDD and VSS paths | testmode at every corner; the project's own row test_gain_code0_ground | code-0 error at most 0.08 dB (ss_cold); codes 1 to 3 at most 1.11 dB, which the contacts cause: with 1 milliohm contacts the same procedure reads at most 0.19 dB at ss_cold (benches/blocks/testmode_nocontact.sp) |
+| S1 | second review, case 1: the RF-off reading's gain code was not fixed, so the drop in the chip's ground path between code 3 and code 0 could swamp the least (code 0) reading | the procedure holds code 0 through R_off, R_in and R_out0 (README, tester procedure); the testmode bench has 0.2 ohm in each of the VDD and VSS paths | testmode at every corner; the project's own row test_gain_code0_ground | code-0 error at most 0.08 dB (ss_cold); codes 1 to 3 at most 1.11 dB, which the contacts cause: with 1 milliohm contacts the same procedure reads at most 0.19 dB at ss_cold (`make testmode-contacts`, the testmode bench at rcontact = 1 milliohm) |
 
 S1 held for the plan: the plan's procedure named no code for the RF-off reading, and its bench had no
 supply or ground resistance.
