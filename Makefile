@@ -1,4 +1,5 @@
 # NEEDA -- build and sign-off. Run from the project root.
+#   make deps          the Python packages that measure/ and the tests import (pip, when missing)
 #   make ctrl          the logic's transistor netlist (build/ctrl/needa_ctrl.spice, generated)
 #   make sim           the sign-off: signoff run on each configuration in signoff/ (the main job)
 #   make test          the tests: pytest, then the sign-off (what CI runs)
@@ -12,7 +13,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all ctrl sim test pytest bench blocks testmode-contacts logic-bench logic-gates clean
+.PHONY: all deps ctrl sim test pytest bench blocks testmode-contacts logic-bench logic-gates clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
@@ -23,15 +24,20 @@ ctrl: build/ctrl/needa_ctrl.spice
 build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv logic/synth.tcl logic/yosys2spice.py logic/build.sh
 	sh logic/build.sh
 
-pytest:
+# Python packages that measure/ and the tests import
+deps:
+	@python3 -c 'import numpy, scipy, skrf, pytest, matplotlib' 2>/dev/null || \
+	  python3 -m pip install -q numpy scipy scikit-rf pytest matplotlib
+
+pytest: deps
 	python3 -m pytest -q tests
 
-sim: ctrl
+sim: deps ctrl
 	@rc=0; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: pytest sim
 
-bench: ctrl
+bench: deps ctrl
 	signoff sim signoff/needa.toml $(B) --corner $(C)
 
 blocks: ctrl

@@ -28,7 +28,18 @@ Xai2gm pk gf2 en en_b ib_ai2 it_ai2 vdd 0 needa_ai_gm
 Vpai2 gf2x gf2 dc 0 ac 0
 Ipai2 0 gf2x dc 0 ac 0
 Xai2fol gf2x pk vdd needa_ai_fol
-XCout n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCouta n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutb n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutc n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutd n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoute n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutf n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutg n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCouth n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCouti n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutj n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* DC return of the RF_OUT pin: 5 kohm, so a DC-blocked load leaves no floating node
+XRout rf_out 0 0 sky130_fd_pr__res_high_po_0p35 l=4.06
 Xmux rf_in rf_out y sel_out sel_out_b det_en det_en_b vdd 0 needa_mux
 Xdet y atest det_en det_en_b ib_det vdd 0 needa_det
 * the tester: digital pins through 100 ohm, VTUNE through 10 kohm, 50 ohm on both RF pins

@@ -17,8 +17,19 @@ Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out 
 Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd vss needa_bias
 Xlna rf_in n1 en en_b ib_lna ib_sf ib_ai1 it_ai1 vdd vss needa_lna
 Xcore n1 n3 en en_b en_g0 en_g0_b en_g1 en_g1_b ib_buf ib_out ib_ai2 it_ai2 vdd vss needa_core
-* Cout: 10 pF kit MIM (70 x 70 um), top plate on n3, bottom plate on the pin (R8: only here)
-XCout n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* Cout: 9.7 pF, ten 22 x 22 um MIM units, top plates on n3, bottom plates on the pin (R8: only here)
+XCouta n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutb n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutc n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutd n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoute n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutf n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutg n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCouth n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCouti n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCoutj n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* DC return of the RF_OUT pin: 5 kohm, so a DC-blocked load leaves no floating node
+XRout rf_out vss vss sky130_fd_pr__res_high_po_0p35 l=4.06
 Xmux rf_in rf_out y sel_out sel_out_b det_en det_en_b vdd vss needa_mux
 Xdet y atest det_en det_en_b ib_det vdd vss needa_det
 * estimated wire loads (not extracted): each bias line runs about 300 um from needa_bias: 30 fF;

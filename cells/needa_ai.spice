@@ -19,7 +19,7 @@
 * 7.8 GHz, Re(Z) at least 9.8 ohm from 0.1 to 30 GHz at tt; L 2.0 to 4.3 nH, Q 1.9 to 2.9 and the
 * self-resonance at least 7.0 GHz over the corners (2026-12-23). One cell serves both AIs; the
 * architecture's 8 nH (AI1) and 4 nH (AI2) were first-cut targets: 0.5 mA a side (the plan's 0.25 mA
-* gave 6.6 nH) keeps AI1's resonance with n1 above the input loop's crossover (docs/failures.md).
+* gave 6.6 nH) keeps AI1's resonance with n1 above the input loop's crossover (doc/failures.md).
 *
 * Written as two halves joined by needa_ai, so the loop bench can open the AI's own loop at M_f's gate
 * (Tian probe between needa_ai_gm's gf and needa_ai_fol's gate), design review R5:
@@ -42,7 +42,7 @@ XMNt p it vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.
 XMc x p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 * R_g: series gate resistor of M_f, 1.41 x 1 um res_high_po, 510 ohm at tt with its contacts: with C_gs,f
 * it sets the lag that raises L and Q (Elahi-Nabavi). 1.66 kohm gave L = 9 nH and Q = 5, but that
-* resonance at n1 took the input loop's phase margin to 30 deg with the input open (docs/failures.md)
+* resonance at n1 took the input loop's phase margin to 30 deg with the input open (doc/failures.md)
 XRg x gf vss sky130_fd_pr__res_high_po_1p41 l=1
 * power-down clamp of M_f's gate (small: its drain adds under 1 fF at gf)
 XMNcl gf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -13,7 +13,7 @@
 * the loop's phase margin with the input open (R4): with RF_IN open the loop's first pole is at M1's gate,
 * 1/(2 pi (R_F + 1/gm4) C_g1), about 1 GHz, so the loop crosses 0 dB before the resonance of AI1 with
 * n1's capacitance (near 4 GHz since the AIs carry 0.5 mA) turns its phase (loop bench: 61 deg at tt,
-* 52 deg at ss_cold; 30 deg in the first cut, docs/failures.md).
+* 52 deg at ss_cold; 30 deg in the first cut, doc/failures.md).
 * C_F is 30 fF, the most R4 allows: its zero at 30 GHz adds a few degrees at the crossing.
 * Headroom (R1): MPu pushes 2.75 mA up from M1's gate through R_F into the follower's sink, so M1's gate
 * sits I_u*R_F = 0.45 V above the follower's source: n1 = V_gs1 + V_gs4 - I_u*R_F (1.1 V at tt, 1.36 V at
@@ -25,9 +25,20 @@
 * ib_ai, it_ai feed AI1. In power-down needa_bias clamps ib_lna to vdd and ib_sf to vss: all off.
 
 .subckt needa_lna_amp in g1 n1 pa en en_b ib_lna vdd vss
-* Cin: 10 pF kit MIM (70 x 70 um), top plate on M1's gate, bottom plate (and its substrate parasitic) on
-* the pin; -j6.5 ohm at 2.45 GHz (R4)
-XCin g1 in sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* Cin: 9.7 pF, ten 22 x 22 um MIM units (the kit's MIM is at most 30 um a side), top plates on M1's gate,
+* bottom plates (and their substrate parasitic) on the pin; -j6.7 ohm at 2.45 GHz (R4)
+XCina g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinb g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinc g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCind g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCine g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinf g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCing g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinh g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCini g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinj g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* DC return of the RF_IN pin: 5 kohm, so a DC-blocked tester source leaves no floating node (0.1 dB of S11)
+XRin in vss vss sky130_fd_pr__res_high_po_0p35 l=4.06
 * C_g: 0.43 pF (14.5 x 14.5 um) from M1's gate to vss, the input pole of the loop (see above)
 XCg g1 vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 * M1: 3 mA at 15 uA/um (gm about 35 mS at tt, C_gs about 150 fF), 20 fingers of 10 um
@@ -48,8 +59,11 @@ XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * load: R_C in series with AI1 (on pa, outside this half) through C_C (pa sits at 0.7 V DC, n1 at 1.1 V)
 * R_C: 130 ohm, 5.73 um wide res_high_po (5.73 x 1.0 um with its contacts), at least sqrt(L1/C_n1)
 XRC n1 nc vss sky130_fd_pr__res_high_po_5p73 l=1.0
-* C_C: 4 pF (44 x 44 um), -j16 ohm at 2.45 GHz
-XCC nc pa sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* C_C: 3.9 pF, four 22 x 22 um units, -j17 ohm at 2.45 GHz
+XCCa nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCCb nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCCc nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCCd nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * estimated wire loads (not extracted): n1 about 60 um of metal to M4, R_C and the buffer: 8 fF;
 * g1 about 40 um to Cin, R_F and the sink: 5 fF
 Cwn1 n1 vss 8f

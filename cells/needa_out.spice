@@ -3,7 +3,7 @@
 * Three groups of common-source fingers share the drain n3: base 0.5 unit (always on with en), G0 1 unit,
 * G1 2 units. R7 planned a 0.7 base (ideal step 20 log(3.7/0.7) = 14.5 dB); the erosion by g_ds, the
 * code-dependent V_ds on n3 and the off groups' smaller gate capacitance took 6 dB at ff_cold, leaving
-* 8.4 dB, so the base is 0.5 unit: ideal step 20 log(3.5/0.5) = 16.9 dB (docs/failures.md).
+* 8.4 dB, so the base is 0.5 unit: ideal step 20 log(3.5/0.5) = 16.9 dB (doc/failures.md).
 * A unit is 130 um at 25 uA/um: 3.25 mA, gm about 32 mS; code 3 draws 11.4 mA, gm about 110 mS.
 * Each group has its own MIM coupling cap from `in` and its own gate-bias resistor (5 kohm) to a replica
 * diode line that carries 50 uA when the group is enabled and sits at vss when not; with the diode's
@@ -23,7 +23,7 @@ XMNr ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * G0 and G1: each its own replica diode (MNr1, MNr2) fed 50 uA from a PMOS mirror of ib (MNm -> MPr ->
 * MP1, MP2) through a PMOS switch near vdd (MS1, MS2, on with en_gK_b low); off, the diode line is clamped
 * to vss (MC1, MC2). A pass switch at the diode's 0.9 V (the first cut) had under 0.8 V of V_gs at ss_cold
-* and 1.71 V, was nearly off, and left the gate lines settling for microseconds (docs/failures.md).
+* and 1.71 V, was nearly off, and left the gate lines settling for microseconds (doc/failures.md).
 XMNm pr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPr pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPrc pr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,9 +56,12 @@ XRDc vdd n3 vss sky130_fd_pr__res_high_po_5p73 l=7.2
 XRDd vdd n3 vss sky130_fd_pr__res_high_po_5p73 l=7.2
 XRDe vdd n3 vss sky130_fd_pr__res_high_po_5p73 l=7.2
 XRDf vdd n3 vss sky130_fd_pr__res_high_po_5p73 l=7.2
-* --- shunt-peaking branch: R_L 100 ohm (5.73 x 0.5 um), C_C 4 pF (44 x 44 um) to pk (AI2)
+* --- shunt-peaking branch: R_L 100 ohm (5.73 x 0.5 um), C_C 3.9 pF (four 22 x 22 um units) to pk (AI2)
 XRL n3 nl vss sky130_fd_pr__res_high_po_5p73 l=0.5
-XCC nl pk sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCCa nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCCb nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCCc nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCCd nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * estimated wire loads (not extracted): n3 about 100 um of wide metal to R_D, R_L and Cout: 15 fF;
 * each gate line about 30 um: 3 fF
 Cwn3 n3 vss 15f

@@ -10,7 +10,7 @@ unless the row names another run. Corners: tt, ss_hot, ss_cold, ff_cold.
 | R1 | headroom at ss_cold, 1.71 V: n1 = V_gs1 + V_gs4 leaves M3 no V_sd; each AI's x runs out the same way | followers (M4, buffer, each AI's M_f) body-tied in an isolated p-well; a 0.45 V level shift across R_F (MPu pushes current up through it: n1 = V_gs1 + V_gs4 - I_u R_F); M3 at L = 0.18 um | sparam prints hr_m3_v, hr_ai1_v, hr_ai2_v, hr_n3_v; stab prints hr_ai*_vtmax_v (VTUNE = VDD) | all positive at every corner; least: M3 0.18 V, AIs 0.07 V (0.05 V at VTUNE = VDD) at ss_cold, n3 0.33 V at ss_hot. The AI margin is thin |
 | R2 | test mode: tap without DC path, switch charge, tap ratio moving with the cap corner, budget at exactly 1.5 dB | matched dividers of five equal MIM units a side (k = C_b1/C_a1 = 0.25), 43 kohm res_high_po returns on ya and yb, detector AC-coupled with its own bias and a replica branch | testmode at every corner and 6 mismatch samples; prints each path's RF-off reading | err_db at most 1.11 dB (ss_cold, code 1), 0.74 dB over mismatch; RF-off readings of paths a and b within 5 mV. The input reading changes only 5.8 mV at tt (target 10 mV, pending det_input_reading) |
 | R3 | the start-up injects into the clamped core for the whole power-down | start-up gated by en, off in power-down, silent once the core runs | pd (entered from the amplifying state with the tone on); startup | 0.22 uA at ff_cold, 85 C (limit 2 uA); start-up ratios 1.000 at every corner |
-| R4 | S11 carries (1+T) C_F and Cin's reactance; C_F for the open-input margin breaks S11 | C_F 30 fF, Cin 10 pF bottom plate on the pin; the open-input margin from AI1's resonance kept above the crossover (AIs at 0.5 mA) and an input pole (C_g 0.43 pF), with R_F 164 ohm | sparam s11_max_db at every corner; loop pm_deg with the input open | S11 at most -10.2 dB (ss_hot), -12.3 dB over mismatch; phase margin at least 51.7 deg (ss_cold), 60.8 at tt. The first cut's 40.8 deg at ss_cold and its attempts are in docs/failures.md |
+| R4 | S11 carries (1+T) C_F and Cin's reactance; C_F for the open-input margin breaks S11 | C_F 30 fF, Cin 10 pF bottom plate on the pin; the open-input margin from AI1's resonance kept above the crossover (AIs at 0.5 mA) and an input pole (C_g 0.43 pF), with R_F 164 ohm | sparam s11_max_db at every corner; loop pm_deg with the input open | S11 at most -10.2 dB (ss_hot), -12.3 dB over mismatch; phase margin at least 51.7 deg (ss_cold), 60.8 at tt. The first cut's 40.8 deg at ss_cold and its attempts are in doc/failures.md |
 | R5 | each AI's own loop can turn Re(Z) negative above the band; AC K cannot see inner modes | R_g 510 ohm, AIs at 0.5 mA; each AI written as two halves so its loop can be opened; quiet with trapezoidal steps of 5 ps and each RF pin open; K printed to 30 GHz | quiet at every corner (six cases); loop prints pm_ai*_deg; stab prints k_min_30g; block bench ai_z prints Re(Z) to 30 GHz | quiet at most 0.53 mV (ss_hot); AI loop margins 46 to 54 deg; K to 30 GHz at least 15.3; Re(Z) of the AI at least 6.7 ohm to 30 GHz (ai_z, all corners) |
 | R6 | RF_IN held at 0 V only by a DC-coupled source | path a behind C_a1 with its own 43 kohm return; detector AC-coupled | testmode with a DC-blocked 50-ohm source (100 pF) | the procedure works at every corner (R2's figures) |
 | R7 | the gain step erodes to 8.5 to 9.8 dB | base 0.5 unit (the planned 0.7 gave 8.4 dB at ff_cold); each group its own replica diode | sparam step_db, min_step_db at every corner and over 30 mismatch samples | step at least 10.9 dB (ff_cold), least step between codes 1.34 dB; over mismatch 1.55 dB |
