@@ -5,6 +5,8 @@
 #   make test          the tests: pytest, then the sign-off (what CI runs)
 #   make bench B=sparam C=tt    one bench at one corner while designing
 #   make blocks        the block benches (benches/blocks/blocks.toml) at every corner, outside CI
+#   make crossings     each block's shortest bench and the whole-circuit sparam, stab, loop, wake and testmode
+#                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in build/crossings/)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
 SHELL := /bin/bash
@@ -13,7 +15,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all deps ctrl sim test pytest bench blocks testmode-contacts logic-bench logic-gates clean
+.PHONY: all deps ctrl sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
@@ -44,6 +46,18 @@ blocks: ctrl
 	@rc=0; for b in $(BLOCK_BENCHES); do for c in $(CORNERS); do \
 	  out=$$(signoff sim benches/blocks/blocks.toml $$b --corner $$c 2>&1) || rc=1; \
 	  echo "$$out" | head -n 1; done; done; exit $$rc
+
+XCORNERS := x_ss_cold_hv x_ss_cold_lo x_ss_hot_lo x_ff_hot_lv_lo x_ff_hot_lv_hi x_ff_cold_hi x_ff_hot_hi x_ff_cold_lv_hi
+XBENCHES ?= $(BLOCK_BENCHES) sparam stab loop wake testmode
+
+# Run one bench at every crossing (a bench's corners one after another: they share its run folder),
+# two benches at a time; each bench's lines go to build/crossings/BENCH.txt.
+crossings: deps ctrl
+	@mkdir -p build/crossings
+	@echo $(XBENCHES) | tr ' ' '\n' | xargs -P 2 -I{} sh -c 'rm -f build/crossings/{}.txt; \
+	  for c in $(XCORNERS); do echo "crossings: {} at $$c"; \
+	  signoff sim benches/crossings/crossings.toml {} --corner $$c --samples 0 >> build/crossings/{}.txt 2>&1; done'
+	@cat build/crossings/*.txt | grep -v '^Not a sign-off' > build/crossings/all.txt; echo "crossings: build/crossings/all.txt"
 
 testmode-contacts: ctrl
 	signoff sim signoff/needa.toml testmode --corner ss_cold --at rcontact=1m
