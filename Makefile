@@ -6,7 +6,7 @@
 #   make bench B=sparam C=tt    one bench at one corner while designing
 #   make blocks        the block benches (benches/blocks/blocks.toml) at every corner, outside CI
 #   make crossings     each block's shortest bench and the whole-circuit sparam, stab, loop, wake and testmode
-#                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in build/crossings/)
+#                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in doc/crossings.md)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
 SHELL := /bin/bash
@@ -57,7 +57,7 @@ crossings: deps ctrl
 	@echo $(XBENCHES) | tr ' ' '\n' | xargs -P 2 -I{} sh -c 'rm -f build/crossings/{}.txt; \
 	  for c in $(XCORNERS); do echo "crossings: {} at $$c"; \
 	  signoff sim benches/crossings/crossings.toml {} --corner $$c --samples 0 >> build/crossings/{}.txt 2>&1; done'
-	@cat build/crossings/*.txt | grep -v '^Not a sign-off' > build/crossings/all.txt; echo "crossings: build/crossings/all.txt"
+	python3 benches/crossings/table.py build/crossings doc/crossings.md
 
 testmode-contacts: ctrl
 	signoff sim signoff/needa.toml testmode --corner ss_cold --at rcontact=1m

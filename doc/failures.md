@@ -113,3 +113,30 @@ benches/blocks/blocks.toml), all on the schematic, 2026-12-23.
    print them before.
 30. **Static current read 351 nA at ss_cold** 12 ns after an edge, while the 0.5 pF lines still moved.
    Fix: measured 60 ns after the last edge: 0.6 to 0.9 nA.
+
+## Corners and crossings
+
+Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on the schematic,
+2026-12-23 (corners named as in that file: x_ff_hot_hi is fast, 1.89 V, 85 C, passives high).
+
+31. **S11 -6.0 dB at fast, 85 C, passives high** (-8.3 dB at 1.71 V; the first cut's four corners all
+   passed). The input admittance was 9 mS in parallel with 0.7 pF against 0.42 pF at tt. Cause: the
+   follower M4 carried only 0.47 mA there (1.94 mA at tt). Its current was the difference between one
+   sink, mirrored from ib_sf, and the level-shift current of MPu, mirrored from ib_lna. The
+   constant-gm current grows at 85 C and with fast transistors, so the level shift I_u R_F grew to
+   0.59 V and pushed the sink into triode (s4 at 0.20 V against a V_dsat of 0.21 V). Fix: the sink is
+   split. M4 has its own sink of 2.5 mA from ib_sf, and MPu's current is returned by a copy of itself
+   (MPk into MNk, mirrored into MNsu). MPu went from 2.75 to 2.4 mA, so the shift is 0.36 V at tt, and
+   the sinks are twice as wide. S11 is now -9.7 dB at x_ff_hot_hi.
+32. **Input loop's phase margin 43.9 deg at slow, -40 C, 1.89 V** (limit 45; loop bench, open input,
+   VTUNE = 0). Cause: the most loop gain of any crossing, with AI1's resonance at its lowest (VTUNE = 0).
+   Attempts: R_C 130 to 160 ohm (43.3 deg) and to 100 ohm (44.1 deg, and S21 0.5 dB lower); M4 wider
+   (46.1 deg, S11 -8.9 dB at ss_cold); C_g 0.43 to 0.51 pF (47.9 deg, S11 -9.1 dB at ss_cold). Fix:
+   C_g 0.58 pF with R_F 164 to 150 ohm, which gives back the S11 that C_g costs. Result: 47.5 deg there,
+   S11 at most -9.3 dB (ss_cold) over every corner and crossing.
+33. **AI headroom below zero with slow transistors and passives low** (VDD - x - V_dsat of MPb: -0.03 V
+   at 85 C and -0.02 V at -40 C, both at 1.71 V; 0.047 V at ss_cold). The constant-gm current is
+   highest with the passives low, and x = V_gs,c + V_gs,f. Attempt: MPb (and its diode) twice as wide.
+   This gained 0.035 to 0.05 V, but C_x grew, AI1's inductance rose, and the input loop's margin fell
+   to 41.4 deg at slow, -40 C, 1.89 V. The change was not kept, and the target stays open in
+   signoff/pending.
