@@ -8,6 +8,7 @@
 #   make crossings     each block's shortest bench and the whole-circuit sparam, stab, loop, wake and testmode
 #                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in build/crossings/)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
+#   make layout        the drawn core's GDS (build/gds/needa_core.gds, generated) from layout/needa_core.py
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
@@ -15,7 +16,12 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all deps ctrl sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
+layout: build/gds/needa_core.gds
+
+build/gds/needa_core.gds: layout/needa_core.py
+	$${PYTHON_EXE:-python3} layout/needa_core.py
+
+.PHONY: all deps ctrl layout sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
