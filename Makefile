@@ -16,11 +16,6 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-layout: build/gds/needa_core.gds
-
-build/gds/needa_core.gds: layout/needa_core.py
-	$${PYTHON_EXE:-python3} layout/needa_core.py
-
 .PHONY: all deps ctrl layout sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
@@ -28,6 +23,9 @@ CORNERS := tt ss_hot ss_cold ff_cold
 all: ctrl
 
 ctrl: build/ctrl/needa_ctrl.spice
+
+layout:
+	$${PYTHON_EXE:-python3} layout/needa_core.py
 
 build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv logic/synth.tcl logic/yosys2spice.py logic/build.sh
 	sh logic/build.sh
