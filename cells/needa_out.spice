@@ -62,10 +62,4 @@ XCCa nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCb nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCc nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCd nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* estimated wire loads (not extracted): n3 about 100 um of wide metal to R_D, R_L and Cout: 15 fF;
-* each gate line about 30 um: 3 fF
-Cwn3 n3 vss 15f
-Cwg0 g0 vss 3f
-Cwg1 g1 vss 3f
-Cwg2 g2 vss 3f
 .ends needa_out
