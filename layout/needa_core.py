@@ -333,7 +333,8 @@ RES_SLOTS = {0.35: [0.0], 1.41: [-0.355, 0.355], 5.73: [-2.485 + 0.71 * k for k 
 
 def res(x, w, l, top_net, bot_net, stub_w=0.37, dx=0.45, met1_top=None):
     """res_high_po of width w and length l, centred at x, its upper end 3 um under row B's top"""
-    yc_ = ROW_B - 2.3 - l / 2
+    yc_ = g(ROW_B - 2.3 - l / 2) * 0.001
+    x = g(x) * 0.001
     hw = w / 2
     box("poly", x - hw, yc_ - l / 2 - 2.08, x + hw, yc_ + l / 2 + 2.08)
     box("polyres", x - hw, yc_ - l / 2, x + hw, yc_ + l / 2)
@@ -346,7 +347,7 @@ def res(x, w, l, top_net, bot_net, stub_w=0.37, dx=0.45, met1_top=None):
         y1, y2 = sorted((yc_ + sgn * l / 2, yc_ + sgn * (l / 2 + 2.0)))
         for sx in RES_SLOTS[w]:
             box("licon", x + sx - 0.095, y1, x + sx + 0.095, y2)
-        a, b = sorted((yc_ + sgn * (l / 2 - 0.08), yc_ + sgn * (l / 2 + 2.08)))
+        a, b = sorted((yc_ + sgn * (l / 2), yc_ + sgn * (l / 2 + 2.08)))
         box("li", x - hw, a, x + hw, b)
         a, b = sorted((yc_ + sgn * (l / 2 - 0.055), yc_ + sgn * (l / 2 + 2.05)))
         mw = hw - 0.05 if w > 0.4 else 0.145
