@@ -1,0 +1,19 @@
+# needa_core layout picture: doc/needa_core_layout.png from build/gds/needa_core.gds
+# Run from the project root after `make layout`: klayout -zz -r layout/plot_needa_core.py
+# (KLayout's own view, the kit's layer colours).
+import os
+import pya
+
+gds = "build/gds/needa_core.gds"
+png = "doc/needa_core_layout.png"
+lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+lv = pya.LayoutView()
+lv.set_config("background-color", "#ffffff")
+lv.set_config("grid-visible", "false")
+lv.set_config("text-visible", "true")
+lv.load_layout(gds, True)
+lv.load_layer_props(lyp)
+lv.max_hier()
+lv.zoom_fit()
+lv.save_image(png, 1400, 760)
+print(f"generated {png} from {gds} by layout/plot_needa_core.py")
