@@ -331,7 +331,7 @@ def gain_array(x0):
 RES_SLOTS = {0.35: [0.0], 1.41: [-0.355, 0.355], 5.73: [-2.485 + 0.71 * k for k in range(8)]}
 
 
-def res(x, w, l, top_net, bot_net, stub_w=0.37, dx=0.45, met1_top=None):
+def res(x, w, l, top_net, bot_net, dx=0.45):
     """res_high_po of width w and length l, centred at x, its upper end 3 um under row B's top"""
     yc_ = g(ROW_B - 2.3 - l / 2) * 0.001
     x = g(x) * 0.001
@@ -377,7 +377,7 @@ def lift(net, x, y, w=0.37):
     stub(net, x, y, w, "m4")
 
 
-def mim_row(x0, caps, bot_net, cols=None):
+def mim_row(x0, caps, cols=None):
     """MIM units side by side on one met3 bottom plate; caps = [(side, top net)], top edges aligned.
     Returns the right edge and each unit's box."""
     ytop = ROW_B - 2.5
@@ -437,9 +437,9 @@ XEND_A = x
 
 # row B: the coupling caps (bottom plate n2), the gate resistors, R_D and R_L, C_C, R_g
 xb = 2.0
-xb, inbox, inplate = mim_row(xb, [(CAP["C0"], "g0"), (CAP["C1"], "g1"), (CAP["C2a"], "g2"), (CAP["C2b"], "g2")], "n2")
+xb, inbox, inplate = mim_row(xb, [(CAP["C0"], "g0"), (CAP["C1"], "g1"), (CAP["C2a"], "g2"), (CAP["C2b"], "g2")])
 box("m4", inbox[2][0][2] - 0.2, inbox[2][0][1] + 0.2, inbox[3][0][0] + 0.2, inbox[2][0][3] - 0.2)  # C2a-C2b tops
-for (bx, net), sx in zip(inbox, (0, 1, 2)):
+for bx, net in inbox:
     stub(net, bx[0] + 2.0, bx[3] - 0.2, 1.2, "m4")
 for k, off in ((0, 6.0), (1, 6.0), (2, 6.0)):   # n2: wide via3 rows on the plate's edge, on met4
     xx = inbox[k][0][2] - off
@@ -469,11 +469,9 @@ w, l = RES["RL"]
 t = res(xb + 3.1, w, l, "n3", "nl", dx=0.0)
 lift("n3", xb + 2.0, t[1][1], 1.5); lift("nl", xb + 4.2, t[-1][1], 1.5)
 xb += 6.2 + 2.0
-xb, ccbox, ccplate = mim_row(xb, [(CAP["CC"], "nl")] * CC_UNITS, "pk", cols=2)
+xb, ccbox, ccplate = mim_row(xb, [(CAP["CC"], "nl")] * CC_UNITS, cols=2)
 box("m4", ccbox[0][0][0] + 0.2, ccbox[2][0][1] + 0.2, ccbox[3][0][2] - 0.2, ccbox[0][0][3] - 0.2)
 stub("nl", ccbox[0][0][0] + 3.0, ccbox[0][0][3] - 0.2, 4.0, "m4")
-for xx in (ccbox[1][0][0] - 0.6 + 0.0, ):
-    pass
 for k in range(2):
     xx = ccbox[k][0][0] + 14.0
     for i in range(8):
@@ -517,9 +515,3 @@ os.makedirs("build/gds", exist_ok=True)
 ly.write("build/gds/needa_core.gds")
 w_um, h_um = bb.width() * ly.dbu, bb.height() * ly.dbu
 print(f"needa_core: {w_um:.1f} x {h_um:.1f} um = {w_um * h_um:.0f} um2, {bad} clashes")
-if os.environ.get("NEEDA_DEBUG"):
-    for net, (t0, t1) in TRACK_Y.items():
-        print(net, t0, t1)
-    for s_ in STUBS:
-        if s_[2] < 113 and s_[3] > 111.5:
-            print(s_)
