@@ -468,7 +468,11 @@ xb += 3.1 + (RD_STRIPS - 1) * 7.4 + 3.0 + 2.0
 w, l = RES["RL"]
 t = res(xb + 3.1, w, l, "n3", "nl", dx=0.0)
 lift("n3", xb + 2.0, t[1][1], 1.5); lift("nl", xb + 4.2, t[-1][1], 1.5)
-xb += 6.2 + 2.0
+xb += 6.2 + 1.0
+w, l = RES["Rg"]           # R_g beside R_L, under AI2's M_c: x and gf stay short
+t = res(xb + 1.0, w, l, "x", "gf")
+lift("x", *t[1]); lift("gf", *t[-1])
+xb += 3.0 + 1.0
 xb, ccbox, ccplate = mim_row(xb, [(CAP["CC"], "nl")] * CC_UNITS, cols=2)
 box("m4", ccbox[0][0][0] + 0.2, ccbox[2][0][1] + 0.2, ccbox[3][0][2] - 0.2, ccbox[0][0][3] - 0.2)
 stub("nl", ccbox[0][0][0] + 3.0, ccbox[0][0][3] - 0.2, 4.0, "m4")
@@ -477,11 +481,6 @@ for k in range(2):
     for i in range(8):
         v3(xx - 1.4 + 0.4 * i, ccplate[3] - 0.6)
     stub("pk", xx, ccplate[3] - 0.6, 3.2, "m4")
-xb += 2.0
-w, l = RES["Rg"]
-t = res(xb + 1.0, w, l, "x", "gf")
-lift("x", *t[1]); lift("gf", *t[-1])
-xb += 3.0
 XEND = max(XEND_A, xb)
 
 # ---- tracks, port labels -------------------------------------------------------------------------
