@@ -8,6 +8,7 @@
 #   make crossings     each block's shortest bench and the whole-circuit sparam, stab, loop, wake and testmode
 #                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in doc/crossings.md)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
+#   make layout        the drawn core's GDS (build/gds/needa_core.gds, generated) from layout/needa_core.py
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
@@ -15,13 +16,16 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all deps ctrl sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
+.PHONY: all deps ctrl layout sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
 all: ctrl
 
 ctrl: build/ctrl/needa_ctrl.spice
+
+layout:
+	$${PYTHON_EXE:-python3} layout/needa_core.py
 
 build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv logic/synth.tcl logic/yosys2spice.py logic/build.sh
 	sh logic/build.sh
