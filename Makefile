@@ -38,12 +38,12 @@ deps:
 pytest: deps
 	python3 -m pytest -q tests
 
-sim: deps ctrl
+sim: deps ctrl layout
 	@rc=0; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: pytest sim
 
-bench: deps ctrl
+bench: deps ctrl layout
 	signoff sim signoff/needa.toml $(B) --corner $(C)
 
 blocks: ctrl

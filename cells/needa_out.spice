@@ -56,8 +56,8 @@ XRDc vdd n3 vss sky130_fd_pr__res_high_po_5p73 l=7.2
 XRDd vdd n3 vss sky130_fd_pr__res_high_po_5p73 l=7.2
 XRDe vdd n3 vss sky130_fd_pr__res_high_po_5p73 l=7.2
 XRDf vdd n3 vss sky130_fd_pr__res_high_po_5p73 l=7.2
-* --- shunt-peaking branch: R_L 100 ohm (5.73 x 0.5 um), C_C 3.9 pF (four 22 x 22 um units) to pk (AI2)
-XRL n3 nl vss sky130_fd_pr__res_high_po_5p73 l=0.5
+* --- shunt-peaking branch: R_L 100 ohm (5.73 x 0.52 um: 0.5 fails Magic's P+poly.1a once drawn), C_C 3.9 pF (four 22 x 22 um units) to pk (AI2)
+XRL n3 nl vss sky130_fd_pr__res_high_po_5p73 l=0.52
 XCCa nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCb nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCc nl pk sky130_fd_pr__cap_mim_m3_1 w=22 l=22
