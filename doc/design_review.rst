@@ -1,0 +1,125 @@
+Design review
+=============
+
+You find here every fault found in NEEDA's plan and in reviews of the design, with its failing case,
+its severity, the fix (or the reason for none) and the run that shows it. R1 to R10 are the plan's
+review, S1 the second review of the plan, V1 to V8 the review of the first cut. Figures are from the
+schematic unless a row says extracted. Rows R1 to R10 and S1 quote the clean-clone `.ci/run` of
+commit ed808f9 (2026-12-23) and were not rerun since, except where a V row gives newer figures. Rows
+V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make crossings`
+(benches/crossings/crossings.toml, results in doc/crossings.md), 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run that shows it, and its result
+   * - R1
+     - headroom at ss_cold, 1.71 V: n1 = V_gs1 + V_gs4 leaves M3 no V_sd; each AI's x runs out the same way
+     - high
+     - followers (M4, buffer, each AI's M_f) body-tied in an isolated p-well; a 0.45 V level shift across R_F (MPu pushes current up through it: n1 = V_gs1 + V_gs4 - I_u R_F); M3 at L = 0.18 um
+     - sparam prints hr_m3_v, hr_ai1_v, hr_ai2_v, hr_n3_v; stab prints hr_ai*_vtmax_v (VTUNE = VDD): all positive at every corner; least: M3 0.18 V, AIs 0.07 V (0.05 V at VTUNE = VDD) at ss_cold, n3 0.33 V at ss_hot. The AI margin is thin
+   * - R2
+     - test mode: tap without DC path, switch charge, tap ratio moving with the cap corner, budget at exactly 1.5 dB
+     - high
+     - matched dividers of five equal MIM units a side (k = C_b1/C_a1 = 0.25), 43 kohm res_high_po returns on ya and yb, detector AC-coupled with its own bias and a replica branch
+     - testmode at every corner and 6 mismatch samples; prints each path's RF-off reading: err_db at most 1.11 dB (ss_cold, code 1), 0.74 dB over mismatch; RF-off readings of paths a and b within 5 mV. The input reading changes only 5.8 mV at tt (target 10 mV, pending det_input_reading)
+   * - R3
+     - the start-up injects into the clamped core for the whole power-down
+     - medium
+     - start-up gated by en, off in power-down, silent once the core runs
+     - pd (entered from the amplifying state with the tone on); startup: 0.22 uA at ff_cold, 85 C (limit 2 uA); start-up ratios 1.000 at every corner
+   * - R4
+     - S11 carries (1+T) C_F and Cin's reactance; C_F for the open-input margin breaks S11
+     - high
+     - C_F 30 fF, Cin 10 pF bottom plate on the pin; the open-input margin from AI1's resonance kept above the crossover (AIs at 0.5 mA) and an input pole (C_g 0.43 pF), with R_F 164 ohm
+     - sparam s11_max_db at every corner; loop pm_deg with the input open: S11 at most -10.2 dB (ss_hot), -12.3 dB over mismatch; phase margin at least 51.7 deg (ss_cold), 60.8 at tt. The first cut's 40.8 deg at ss_cold and its attempts are in doc/failures.md
+   * - R5
+     - each AI's own loop can turn Re(Z) negative above the band; AC K cannot see inner modes
+     - high
+     - R_g 510 ohm, AIs at 0.5 mA; each AI written as two halves so its loop can be opened; quiet with trapezoidal steps of 5 ps and each RF pin open; K printed to 30 GHz
+     - quiet at every corner (six cases); loop prints pm_ai*_deg; stab prints k_min_30g; block bench ai_z prints Re(Z) to 30 GHz: quiet at most 0.53 mV (ss_hot); AI loop margins 46 to 54 deg; K to 30 GHz at least 15.3; Re(Z) of the AI at least 6.7 ohm to 30 GHz (ai_z, all corners)
+   * - R6
+     - RF_IN held at 0 V only by a DC-coupled source
+     - medium
+     - path a behind C_a1 with its own 43 kohm return; detector AC-coupled
+     - testmode with a DC-blocked 50-ohm source (100 pF): the procedure works at every corner (R2's figures)
+   * - R7
+     - the gain step erodes to 8.5 to 9.8 dB
+     - high
+     - base 0.5 unit (the planned 0.7 gave 8.4 dB at ff_cold); each group its own replica diode
+     - sparam step_db, min_step_db at every corner and over 30 mismatch samples: step at least 10.9 dB (ff_cold), least step between codes 1.34 dB; over mismatch 1.55 dB
+   * - R8
+     - ports did not close: AI2 had no node, Cin and Cout in two places
+     - high
+     - needa_out exposes pk; needa_core holds AI2 on pk; Cin only in needa_lna, Cout only in the top
+     - cells/needa.spice and cells/needa_core.spice; sparam at tt: the netlists follow the block diagram in README.md; S21 15.5 dB at tt
+   * - R9
+     - CI near 28 minutes of simulation before flow, DRC, LVS and fits
+     - medium
+     - codes in one sparam run, codes and VTUNE ends in one stab run, the testmode procedure in one run per corner, 5 ps steps only in quiet
+     - `.ci/run` prints its wall time: 22 min 21 s on 8 cores, of which quiet (about 10 min a corner, the corners in parallel) is the longest run
+   * - R10
+     - read order lost after power-up with PD low or a stray TEST edge
+     - high
+     - the procedure starts with a PD-high pulse; sel_out cleared while PD is high
+     - Icarus case R10 in tb/needa_ctrl_tb.sv (logic bench); scenario (supply ramp with PD low, then the procedure): logic failures 0; scenario gain 15.3 dB at tt
+   * - S1
+     - second review, case 1: the RF-off reading's gain code was not fixed, so the drop in the chip's ground path between code 3 and code 0 could swamp the least (code 0) reading
+     - high
+     - the procedure holds code 0 through R_off, R_in and R_out0 (README, tester procedure); the testmode bench has 0.2 ohm in each of the VDD and VSS paths
+     - testmode at every corner; the project's own row test_gain_code0_ground: code-0 error at most 0.08 dB (ss_cold); codes 1 to 3 at most 1.11 dB, which the contacts cause: with 1 milliohm contacts the same procedure reads at most 0.19 dB at ss_cold (`make testmode-contacts`, the testmode bench at rcontact = 1 milliohm)
+   * - V1
+     - the detector's input reading changed only 2.6 mV at fast, 85 C, 1.71 V (10 mV at ss_cold), so a code step's 0.65 mV of contact drop and a tone 3 dB off -25 dBm moved the estimate by up to 3.1 dB; its RF-off reading spread 175 to 740 mV over six tt samples and the error grew with it
+     - high
+     - DETFIX
+     - DETRUN
+   * - V2
+     - mismatch ran at tt only, where the test mode has most margin
+     - medium
+     - own row test_gain_mismatch_ss_cold: six fixed-seed samples at ss_cold
+     - V2RUN
+   * - V3
+     - S11 -8.1 dB at fast, 85 C, 1.71 V, passives high (-6.0 dB at 1.89 V); S21 11.1 dB at fast, 85 C, 1.71 V, passives low
+     - high
+     - the cause was the input follower M4 starved to 0.47 mA: its current was the difference of two mirrors from different lines, and the level shift pushed its sink into triode at 85 C. M4 now has its own 2.5 mA sink, MPu's current is returned by a copy of itself, the shift is 0.36 V; R_F 150 ohm and C_g 0.58 pF restore S11 and the loop margin (doc/failures.md 31, 32)
+     - `make crossings` (doc/crossings.md): S11 at most -9.45 dB over every crossing (x_ff_hot_lv_hi), -9.71 dB at fast, 85 C, 1.89 V, passives high; S21 at least 11.8 dB (fast, 85 C, 1.71 V, passives low). Own rows s11_fast_hot_low_supply and s21_fast_hot_low_supply keep that crossing in CI. The margin targets (S21 13 dB, S11 -10 dB) are not met there: signoff/pending
+   * - V4
+     - Cin, Cout (70 x 70 um) and both C_C (44 x 44 um) exceeded the kit's largest MIM device
+     - high
+     - every MIM is at most 22 x 22 um, repeated units as drawn: Cin and Cout ten units, each C_C four
+     - sparam at tt on the schematic after the change: S21 15.38 dB (15.5 before), S11 -13.16 dB (-13.0); the core's LVS matches (signoff/needa_core.toml)
+   * - V5
+     - RF_IN had no DC path behind a DC-blocked source: the testmode bench's operating point fell back to a transient one
+     - medium
+     - 5 kohm res_high_po DC returns on RF_IN (needa_lna) and RF_OUT (top), 1% of the 50-ohm port
+     - testmode at tt: signoff no longer notes a transient operating point
+   * - V6
+     - each AI's headroom 0.05 V at ss_cold with VTUNE at VDD and below zero with the passives low; input loop's margin 51.7 deg
+     - medium
+     - loop: C_g 0.58 pF (V3). AI headroom: a PMOS source twice as wide gained 0.04 V but took the loop margin to 41.4 deg, so it was not kept (doc/failures.md 33)
+     - loop at every corner and crossing: least 47.5 deg (slow, -40 C, 1.89 V; own row loop_pm_slow_cold_high_supply), target 50 missed; AI headroom 0.047 V at ss_cold and -0.030 V at slow, 85 C, 1.71 V, passives low, target 0.1 V missed (signoff/pending)
+   * - V7
+     - the review table sat in docs/review.md
+     - low
+     - this file, doc/design_review.rst; docs/ is now doc/
+     - the file
+   * - V8
+     - `make sim` and `make test` needed .ci/run's pip step first
+     - low
+     - `make deps` (a prerequisite of pytest, sim and bench) installs numpy, scipy, scikit-rf, pytest and matplotlib when one is missing; .ci/run calls only make
+     - `make bench` on this machine before the packages were installed failed on skrf; after `make deps` it ran (2026-12-23)
+
+S1 held for the plan: the plan's procedure named no code for the RF-off reading, and its bench had no
+supply or ground resistance.
+
+Seen and kept
+-------------
+
+With each AI's port AC-grounded, S21 falls 1.5 dB (AI1) and 0.5 dB (AI2) at tt, so the peaking works
+but is weak. This is the root of the missed VTUNE stretch rows. RF_OUT swings -0.37 V about 30 ns after
+PD falls at ss_cold, before the tone builds.
