@@ -1,76 +1,95 @@
-* needa_det -- square-law MOS power detector with a replica branch, for the ATEST pin
+* needa_det -- RF pre-amplifier, square-law MOS detector with replica, transimpedance read-out
 *
-* in (y of needa_mux) -> C_C (about 40 fF MIM) -> g, gate of the detector M_D (nfet 20/0.15,
-* moderate inversion at about 40 uA). g gets its DC through R_G (about 45 kohm) from vb, the
-* gate of the diode M_R that carries the ib line (50 uA from needa_bias): no reading depends on a pin's DC. High-pass at g:
-* 1/(2 pi R_G (C_C + C_gg)) about 70 MHz, far below 2.45 GHz.
-* M_D's mean drain current rises by (1/4) I''(V) (alpha A)^2 for a tone of peak A at in
-* (alpha = C_C/(C_C + C_gg + R_G's body), about 0.7); that is the square law as long as
-* alpha A stays small against the gate's curvature scale.
-* Replica: M_X is M_D's copy at the same gate DC and with no RF. M_D's current, through the PMOS
-* diode MP_X, sets the PMOS source MP_D (9/10 of MP_X) that feeds M_X's cascoded drain o1; the
-* rest of M_X's current, less 0.9 of M_D's RF-induced rise, flows through R_L from ve:
-* o1 = VDD - R_L (I_X - 0.9 I_D): the reading rises with the tone (a first cut had M_D on o1's
-* side, which made the reading fall; the tester's formula works either way, but a rising reading
-* is what a tester expects). The DC part of I_D and its drift with temperature and supply are
-* cancelled by the replica; what remains is set by the ratio of matched copies.
-* R_L (about 133 kohm) in parallel with the output resistances of MP_D and the cascode, with
-* C_F (about 0.4 pF) from o1 to vss, is the reading's low-pass (tau about 50 ns).
-* Open point: mismatch of M_D against M_X (sigma Vt about 3 mV at 20/0.15, gm about 0.75 mS) moves
-* o1's DC: over 6 fixed-seed mismatch samples at tt (testmode bench, `.ci/run` of 2026-12-23) the RF-off
-* reading spread from 175 to 740 mV with no sample at a rail, and the test-mode error grew with it, from
-* 0.08 dB (175 mV) to 0.74 dB (740 mV); a DC servo or a trim of the replica ratio may be needed.
-* Output: NMOS follower M_F (20/0.15, low Vgs for headroom at out) from o1 to out, sunk by
-* M_FS (about 17 uA, 1/3 of M_R); it drives the tester's meter (1 Mohm || 10 pF) at out
-* about 0.5 V.
-* det_en low: the ib line is cut by MN_EN (needa_bias's PMOS source then carries nothing), vb and
-* o1 are clamped to vss and pd to vdd, the resistor supply ve is off: no current, and out is
-* undriven (M_F and M_FS off: leakage only).
-* Cascode gate vcas about 1.0 V from the diode M_VC fed by R_VC from ve (about 5 uA).
+* Why a pre-amplifier: the tap (C_a1 = 56 fF) is a weak source. A detector hung on it directly must
+* be small (its C_gg loads the tap), and a small pair mismatches: with 20/0.15 the RF-off offset was
+* about ten times the input reading (sigma), so the reading could not be both 20 mV and inside the
+* rails over mismatch. M_A (small, 10/0.15) loads the tap lightly and drives the large, well-matched
+* detector pair (20/0.5) through C_C2 from a low impedance (R_D, about 2 kohm).
 *
-* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um.
+* in (y of needa_mux) -> C_C1 -> ga, gate of M_A (about 100 uA, DC from vb through R_G1).
+* a1 (M_A's drain, R_D to ve) -> C_C2 -> g, gate of the detector M_D (DC from vb2 through R_G2).
+* M_D's mean current rises by (1/4) I''(V) A^2 for a tone of peak A at g.
+* Replica: M_X, M_D's copy at vb2 with no tone. M_X's current, through the PMOS diode MP_X, sets MP_D,
+* which feeds o1; M_D pulls from o1. Both drains sit under equal cascodes.
+* Read-out: the op-amp (PMOS pair MA1/MA2, NMOS mirror, NMOS common source MN6, Miller C_M) holds
+* o1 at pd, MP_X's gate, so MP_D and MP_X see equal V_sd and o1 does not move with the reading:
+* v(oa) = pd (1 + R_F/R_S) + R_F (I_D - I_X), rising with the tone. Its slope is R_F alone, whatever
+* the RF-off level that mismatch sets, as long as oa stays inside the op-amp's range (about 0.15 V
+* to VDD - 0.2 V). C_F across R_F is the reading's low-pass (tau = R_F C_F, about 30 ns); R_O
+* isolates the tester's 10 pF from the loop.
+* Bias: ib (50 uA from needa_bias) into M_R (vb); MB copies about 10 uA into the PMOS diode MPB
+* (vbp), which feeds the op-amp and, through MPR2, the detector's diode M_R2 (vb2).
+* det_en low: the ib line is cut by MN_EN; vb, vb2, vcas and x are clamped to vss, pd and vbp to vdd,
+* the resistor supply ve is off: no current, out undriven (MN6 and MPL off).
+*
+* Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um (W the total width).
 
 .subckt needa_det in out det_en det_en_b ib vdd vss
 
-* ---- bias: ib line -> M_R diode (the NMOS diode of the interface) -------------------------------
+* ---- bias: ib line -> M_R (10/0.15, about 0.7 V); MB -> MPB (vbp); MPR2 -> M_R2 (vb2) ---------------
 XMNEN ib det_en vb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC1 vb det_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR   vb vb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMR   vb vb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB   vbp vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPR2 vb2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR2  vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ---- input coupling -----------------------------------------------------------------------------
-* C_C: about 40 fF (4.2 x 4.2 um MIM), bottom plate on in
-XCC   g in sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-* R_G: about 45 kohm (0p35, 40 um), short to keep its body capacitance off g
-XRG   g vb vss sky130_fd_pr__res_high_po_0p35 l=40
+* ---- RF pre-amplifier ------------------------------------------------------------------------------
+* C_C1: about 100 fF (7 x 7 um MIM), bottom plate on in; R_G1 about 45 kohm (0p35, 40 um)
+XCC1  ga in sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRG1  ga vb vss sky130_fd_pr__res_high_po_0p35 l=40
+* M_A: 10/0.15, a copy of M_R, about 85 uA at its higher V_ds: gm about 1.4 mS, C_gg about 7 fF
+XMA   a1 ga vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* R_D: about 2 kohm (1p41, 7.5 um): gain about 1.5 at 2.45 GHz into about 50 fF
+XRD   ve a1 vss sky130_fd_pr__res_high_po_1p41 l=7.5
+* C_C2: about 200 fF (10 x 10 um MIM), bottom plate on a1; R_G2 about 45 kohm (0p35, 40 um)
+XCC2  g a1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRG2  g vb2 vss sky130_fd_pr__res_high_po_0p35 l=40
 
-* ---- detector and replica: equal devices, equal cascodes ---------------------------------------------
-* M_D (tone on its gate) in MP_X's diode branch; M_X (no tone) on o1's branch
-XMD   dx g  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMX   dd vb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- detector and replica: 20/0.5 (pair sigma about 1.9 mV), equal cascodes, about 10 uA each ------
+XMD   dd g   vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMX   dx vb2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCD  o1 vcas dd vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCX  pd vcas dx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* MP_X diode 10 x 4/1; MP_D 9 x 4/1 -> 0.9 I_X into o1
-XMPX  pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPD  o1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=9 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* MP_X diode and MP_D copy: 8/2 (V_ov about 0.3 V, so pd leaves the op-amp's pair headroom)
+XMPX  pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPD  o1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* C_O: about 0.4 pF (14 x 14 um MIM): o1's RF return, so the op-amp's pair sees little of the tone
+XCO   o1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* ---- load, low-pass, cascode bias -------------------------------------------------------------------
-* ve: resistor supply, on only with det_en high
-XMPEN ve det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* R_L: about 133 kohm (0p35, 122 um): carries I_X - 0.9 I_D, about 4 uA
-XRL   ve o1 vss sky130_fd_pr__res_high_po_0p35 l=122
-* C_F: about 0.4 pF (14 x 14 um MIM): tau = R_L C_F about 55 ns
-XCF   o1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* vcas: R_VC about 150 kohm into M_VC 0.42/2 -> about 1.0 V
+* ---- resistor supply and cascode bias --------------------------------------------------------------
+* ve: on only with det_en high (carries M_A's 100 uA: 20/0.15)
+XMPEN ve det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* vcas: R_VC about 150 kohm into M_VC 1/2 -> about 0.9 V
 XRVC  ve vcas vss sky130_fd_pr__res_high_po_0p35 l=140
-XMVC  vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMVC  vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- output follower ----------------------------------------------------------------------------------
-XMF   vdd o1 out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMFS  out vb vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 ad=1.91 as=1.91 pd=13.78 ps=13.78
+* ---- op-amp: o1 (-), pd (+); tail about 9 uA (slew about 20 V/us into C_M), second stage about 18 uA -------------------------------------------
+XMPT  ts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMA1  xa o1 ts ts sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA2  x  pd ts ts sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN3  xa xa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4  x  xa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN6  oa x  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPL  oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Miller: C_M about 0.5 pF (16 x 16 um MIM) with R_Z about 5 kohm (0p35, 4.3 um)
+XCM   xz oa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRZ   x xz vss sky130_fd_pr__res_high_po_0p35 l=4.3
+
+* ---- transimpedance: R_F about 250 kohm (0p35, 250 um), C_F about 0.12 pF (7.7 x 7.7 um) ------------
+XRF   oa o1 vss sky130_fd_pr__res_high_po_0p35 l=250
+XCF   oa o1 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+* R_S: about 500 kohm (0p35, 500 um) from o1: lifts the RF-off reading to pd (1 + R_F/R_S), mid-range
+XRS   o1 vss vss sky130_fd_pr__res_high_po_0p35 l=500
+* R_O: about 3 kohm (0p35, 2.1 um) to the pin
+XRO   oa out vss sky130_fd_pr__res_high_po_0p35 l=2.1
 
 * ---- det_en low: clamps --------------------------------------------------------------------------------
-XMNC2 o1 det_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC2 vb2 det_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNC3 vcas det_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC4 x det_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC1 pd det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC2 vbp det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends needa_det

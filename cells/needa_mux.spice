@@ -27,13 +27,11 @@ XCA1a ya a sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCA1b ya a sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCA1c ya a sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCA1d ya a sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCA2  ya vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * ---- path b: C_b1 = 1 unit, C_b2 = 4 units -----------------------------------------------------
 XCB1  yb b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCB2a yb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCB2b yb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCB2c yb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCB2d yb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * ---- DC returns: about 43 kohm each (0p35, 40 um) ------------------------------------------------
 XRYA  ya vss vss sky130_fd_pr__res_high_po_0p35 l=40
