@@ -6,8 +6,9 @@ NEEDA testmode: one run of the datasheet's tester procedure, stepping G through 
 * (-25 dBm unless a row sets it), R_in; TEST low then high (the mux reads the output tap); R_out at codes
 * 0, 1, 2, 3. The code is held at 0 through R_off, R_in and R_out0, so those three readings share one
 * supply current and ground drop. Each reading is a 100 ns mean taken 250 ns or more after the last
-* change (the detector settles in about 100 ns; the core wakes in under 0.2 us at every corner):
-*   0-100 ns PD high | 100 ns PD falls | 0.5 us TEST rises | R_off 0.80-0.90 us | 0.90 us tone on |
+* change, 450 ns after TEST first rises (the detector settles in about 150 ns after a step and
+* 450 ns after it is enabled, the core wakes in under 0.2 us):
+*   0-100 ns PD high | 100 ns PD falls | 0.35 us TEST rises | R_off 0.80-0.90 us | 0.90 us tone on |
 *   R_in 1.15-1.25 us | 1.25 us TEST falls, 1.30 us rises | R_out0 1.55-1.65 | 1.65 code 1 |
 *   R_out1 1.90-2.00 | 2.00 code 2 | R_out2 2.25-2.35 | 2.35 code 3 | R_out3 2.60-2.70 us |
 *   2.70 us tone off | path b's RF-off reading 2.95-3.05 us (printed, not part of the procedure)
@@ -22,7 +23,7 @@ Vsup vsup 0 {vdd}
 Rcvdd vsup vdd {rcontact}
 Rcvss vss 0 {rcontact}
 Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-Vtest test_s 0 pwl(0 0 0.5u 0 0.5002u {vdd} 1.25u {vdd} 1.2502u 0 1.3u 0 1.3002u {vdd})
+Vtest test_s 0 pwl(0 0 0.35u 0 0.3502u {vdd} 1.25u {vdd} 1.2502u 0 1.3u 0 1.3002u {vdd})
 Vg0 g0_s 0 pwl(0 0 1.65u 0 1.6502u {vdd} 2.0u {vdd} 2.0002u 0 2.35u 0 2.3502u {vdd})
 Vg1 g1_s 0 pwl(0 0 2.0u 0 2.0002u {vdd})
 Vvt vtune_s 0 {vdd/2}

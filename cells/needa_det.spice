@@ -55,8 +55,9 @@ XMCX  pd vcas dx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=4
 * MP_X diode and MP_D copy: 8/2 (V_ov about 0.3 V, so pd leaves the op-amp's pair headroom)
 XMPX  pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPD  o1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* C_O: about 0.4 pF (14 x 14 um MIM): o1's RF return, so the op-amp's pair sees little of the tone
-XCO   o1 vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* C_O: about 32 fF (4 x 4 um MIM): with o1's own 30 fF, C_O + C_o1 = (R_F/R_S) C_F, so the feedback
+* divider R_F, R_S is flat in frequency (a larger C_O rang the loop at 4 MHz)
+XCO   o1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ---- resistor supply and cascode bias --------------------------------------------------------------
 * ve: on only with det_en high (carries M_A's 100 uA: 20/0.15)
@@ -65,14 +66,14 @@ XMPEN ve det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8
 XRVC  ve vcas vss sky130_fd_pr__res_high_po_0p35 l=140
 XMVC  vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- op-amp: o1 (-), pd (+); tail about 9 uA (slew about 20 V/us into C_M), second stage about 18 uA -------------------------------------------
+* ---- op-amp: o1 (-), pd (+); tail about 9 uA (slew about 20 V/us into C_M), second stage about 45 uA (slews the tester's 10 pF at about 4 V/us) -------------------------------------------
 XMPT  ts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMA1  xa o1 ts ts sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2  x  pd ts ts sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN3  xa xa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4  x  xa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN6  oa x  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPL  oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN6  oa x  vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPL  oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * Miller: C_M about 0.5 pF (16 x 16 um MIM) with R_Z about 5 kohm (0p35, 4.3 um)
 XCM   xz oa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRZ   x xz vss sky130_fd_pr__res_high_po_0p35 l=4.3
