@@ -5,13 +5,13 @@ NEEDA testmode: one run of the datasheet's tester procedure, stepping G through 
 * Procedure (datasheet): PD pulse; TEST high (the mux reads RF_IN); tone off, R_off; tone on at tone_dbm
 * (-25 dBm unless a row sets it), R_in; TEST low then high (the mux reads the output tap); R_out at codes
 * 0, 1, 2, 3. The code is held at 0 through R_off, R_in and R_out0, so those three readings share one
-* supply current and ground drop. Each reading is a 100 ns mean taken 250 ns or more after the last
-* change, 450 ns after TEST first rises (the detector settles in about 150 ns after a step and
-* 450 ns after it is enabled, the core wakes in under 0.2 us):
-*   0-100 ns PD high | 100 ns PD falls | 0.35 us TEST rises | R_off 0.80-0.90 us | 0.90 us tone on |
-*   R_in 1.15-1.25 us | 1.25 us TEST falls, 1.30 us rises | R_out0 1.55-1.65 | 1.65 code 1 |
-*   R_out1 1.90-2.00 | 2.00 code 2 | R_out2 2.25-2.35 | 2.35 code 3 | R_out3 2.60-2.70 us |
-*   2.70 us tone off | path b's RF-off reading 2.95-3.05 us (printed, not part of the procedure)
+* supply current and ground drop. Each reading is a 100 ns mean taken 250 ns after a tone or code
+* step, 600 ns after TEST first rises and 500 ns after it rises again (the detector settles in about
+* 150 ns after a step; TEST low disables it, and it takes up to 550 ns at ss_cold to come back):
+*   0-100 ns PD high | 100 ns PD falls | 0.35 us TEST rises | R_off 0.95-1.05 us | 1.05 us tone on |
+*   R_in 1.30-1.40 us | 1.40 us TEST falls, 1.45 us rises | R_out0 1.95-2.05 | 2.05 code 1 |
+*   R_out1 2.30-2.40 | 2.40 code 2 | R_out2 2.65-2.75 | 2.75 code 3 | R_out3 3.00-3.10 us |
+*   3.10 us tone off | path b's RF-off reading 3.35-3.45 us (printed, not part of the procedure)
 * Writes testmode.txt (time, atest, rf_in, rf_out; atest against the tester's ground);
 * measure.testmode prints err_db against the pin-to-pin gain of the same windows, and the readings.
 * R2: each path's RF-off reading is printed: r_off_mv (path a, code 0, from measure.testmode) and
@@ -23,15 +23,15 @@ Vsup vsup 0 {vdd}
 Rcvdd vsup vdd {rcontact}
 Rcvss vss 0 {rcontact}
 Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-Vtest test_s 0 pwl(0 0 0.35u 0 0.3502u {vdd} 1.25u {vdd} 1.2502u 0 1.3u 0 1.3002u {vdd})
-Vg0 g0_s 0 pwl(0 0 1.65u 0 1.6502u {vdd} 2.0u {vdd} 2.0002u 0 2.35u 0 2.3502u {vdd})
-Vg1 g1_s 0 pwl(0 0 2.0u 0 2.0002u {vdd})
+Vtest test_s 0 pwl(0 0 0.35u 0 0.3502u {vdd} 1.4u {vdd} 1.4002u 0 1.45u 0 1.4502u {vdd})
+Vg0 g0_s 0 pwl(0 0 2.05u 0 2.0502u {vdd} 2.4u {vdd} 2.4002u 0 2.75u 0 2.7502u {vdd})
+Vg1 g1_s 0 pwl(0 0 2.4u 0 2.4002u {vdd})
 Vvt vtune_s 0 {vdd/2}
 * the tone: tone_dbm available from the 50-ohm source (EMF amplitude 2 sqrt(2 R P), 35.57 mV at -25 dBm);
-* gated off until 0.9 us, on (1 ns ramp) until 2.7 us
+* gated off until 1.05 us, on (1 ns ramp) until 3.1 us
 .param tone_dbm=-25
 .param tone_emf={2*sqrt(2*50*pow(10, (tone_dbm - 30)/10))}
-Vgate gate 0 pwl(0 0 0.9u 0 0.901u 1 2.7u 1 2.701u 0)
+Vgate gate 0 pwl(0 0 1.05u 0 1.051u 1 3.1u 1 3.101u 0)
 Brf src 0 v = v(gate)*{tone_emf}*sin(2*pi*2.45e9*time)
 Rsrc src sb 50
 Cblk sb rf_in 100p
@@ -39,9 +39,9 @@ Rload rf_out 0 50
 .control
 set num_threads=1
 save v(atest) v(rf_in) v(rf_out)
-tran 20p 3.05u 0 20p
+tran 20p 3.45u 0 20p
 wrdata testmode.txt v(atest) v(rf_in) v(rf_out)
-meas tran r_off_b avg v(atest) from=2.95u to=3.05u
+meas tran r_off_b avg v(atest) from=3.35u to=3.45u
 let r_off_b_mv = r_off_b*1000
 echo "r_off_b_mv = $&r_off_b_mv"
 .endc

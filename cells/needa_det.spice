@@ -12,15 +12,15 @@
 * Replica: M_X, M_D's copy at vb2 with no tone. M_X's current, through the PMOS diode MP_X, sets MP_D,
 * which feeds o1; M_D pulls from o1. Both drains sit under equal cascodes.
 * Read-out: the op-amp (PMOS pair MA1/MA2, NMOS mirror, NMOS common source MN6, Miller C_M) holds
-* o1 at pd, MP_X's gate, so MP_D and MP_X see equal V_sd and o1 does not move with the reading:
-* v(oa) = pd (1 + R_F/R_S) + R_F (I_D - I_X), rising with the tone. Its slope is R_F alone, whatever
+* o1 at vref = VDD/3 (near pd, MP_X's gate, so MP_D and MP_X see nearly equal V_sd), and o1 does
+* not move with the reading: v(oa) = vref (1 + R_F/R_S) + R_F (I_D - I_X), rising with the tone. Its slope is R_F alone, whatever
 * the RF-off level that mismatch sets, as long as oa stays inside the op-amp's range (about 0.15 V
 * to VDD - 0.2 V). C_F across R_F is the reading's low-pass (tau = R_F C_F, about 30 ns); R_O
 * isolates the tester's 10 pF from the loop.
 * Bias: ib (50 uA from needa_bias) into M_R (vb); MB copies about 10 uA into the PMOS diode MPB
 * (vbp), which feeds the op-amp and, through MPR2, the detector's diode M_R2 (vb2).
 * det_en low: the ib line is cut by MN_EN; vb, vb2, vcas and x are clamped to vss, pd and vbp to vdd,
-* the resistor supply ve is off: no current, out undriven (MN6 and MPL off).
+* the resistor supplies ve and vt are off: no current, out undriven (MN6 and MPL off).
 *
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um (W the total width).
 
@@ -59,17 +59,26 @@ XMPD  o1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.5
 * divider R_F, R_S is flat in frequency (a larger C_O rang the loop at 4 MHz)
 XCO   o1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* ---- resistor supply and cascode bias --------------------------------------------------------------
+* ---- resistor supply, reference, cascode bias ------------------------------------------------------
+* vref = VDD/3 from R_A (about 400 kohm, 0p35 400 um) and R_B (about 200 kohm, 0p35 200 um), fed by
+* MPEN2: the RF-off reading is then vref (1 + R_F/R_S) = VDD/2 against the chip's own rails, so a
+* supply current step through equal contacts in vdd and vss (vdd falls as much as vss rises) leaves
+* ATEST, read against the tester's ground, where it was
+XMPEN2 vt det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRA   vt vref vss sky130_fd_pr__res_high_po_0p35 l=400
+XRB   vref vss vss sky130_fd_pr__res_high_po_0p35 l=200
+* C_R: about 0.1 pF (7 x 7 um MIM) on vref
+XCR   vref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * ve: on only with det_en high (carries M_A's 100 uA: 20/0.15)
 XMPEN ve det_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * vcas: R_VC about 150 kohm into M_VC 1/2 -> about 0.9 V
 XRVC  ve vcas vss sky130_fd_pr__res_high_po_0p35 l=140
 XMVC  vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- op-amp: o1 (-), pd (+); tail about 9 uA (slew about 20 V/us into C_M), second stage about 45 uA (slews the tester's 10 pF at about 4 V/us) -------------------------------------------
+* ---- op-amp: o1 (-), vref (+); tail about 9 uA (slew about 20 V/us into C_M), second stage about 45 uA (slews the tester's 10 pF at about 4 V/us) -------------------------------------------
 XMPT  ts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMA1  xa o1 ts ts sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMA2  x  pd ts ts sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA2  x  vref ts ts sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN3  xa xa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4  x  xa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN6  oa x  vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -81,7 +90,7 @@ XRZ   x xz vss sky130_fd_pr__res_high_po_0p35 l=4.3
 * ---- transimpedance: R_F about 250 kohm (0p35, 250 um), C_F about 0.12 pF (7.7 x 7.7 um) ------------
 XRF   oa o1 vss sky130_fd_pr__res_high_po_0p35 l=250
 XCF   oa o1 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-* R_S: about 500 kohm (0p35, 500 um) from o1: lifts the RF-off reading to pd (1 + R_F/R_S), mid-range
+* R_S: about 500 kohm (0p35, 500 um) from o1: lifts the RF-off reading to 1.5 vref = VDD/2, mid-range
 XRS   o1 vss vss sky130_fd_pr__res_high_po_0p35 l=500
 * R_O: about 3 kohm (0p35, 2.1 um) to the pin
 XRO   oa out vss sky130_fd_pr__res_high_po_0p35 l=2.1
