@@ -30,7 +30,8 @@ Vvt vtune_s 0 {vdd/2}
 * the tone: tone_dbm available from the 50-ohm source (EMF amplitude 2 sqrt(2 R P), 35.57 mV at -25 dBm);
 * gated off until 1.05 us, on (1 ns ramp) until 3.1 us
 .param tone_dbm=-25
-.param tone_emf={2*sqrt(2*50*pow(10, (tone_dbm - 30)/10))}
+.param tone_lvl={tone_dbm}
+.param tone_emf={2*sqrt(2*50*pow(10, (tone_lvl - 30)/10))}
 Vgate gate 0 pwl(0 0 1.05u 0 1.051u 1 3.1u 1 3.101u 0)
 Brf src 0 v = v(gate)*{tone_emf}*sin(2*pi*2.45e9*time)
 Rsrc src sb 50
