@@ -27,7 +27,8 @@
 .subckt needa_det in out det_en det_en_b ib vdd vss
 
 * ---- bias: ib line -> M_R (10/0.15, about 0.7 V); MB -> MPB (vbp); MPR2 -> M_R2 (vb2) ---------------
-XMNEN ib det_en vb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MN_EN 8/0.15: passes 50 uA with little V_ds, so needa_bias's PMOS source keeps its headroom at ss_cold
+XMNEN ib det_en vb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNC1 vb det_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR   vb vb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB   vbp vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,9 +56,9 @@ XMCX  pd vcas dx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=4
 * MP_X diode and MP_D copy: 8/2 (V_ov about 0.3 V, so pd leaves the op-amp's pair headroom)
 XMPX  pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPD  o1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* C_O: about 32 fF (4 x 4 um MIM): with o1's own 30 fF, C_O + C_o1 = (R_F/R_S) C_F, so the feedback
+* C_O: about 12 fF (2.5 x 2.5 um MIM): with o1's own 30 fF, C_O + C_o1 = (R_F/R_S) C_F, so the feedback
 * divider R_F, R_S is flat in frequency (a larger C_O rang the loop at 4 MHz)
-XCO   o1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCO   o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * ---- resistor supply, reference, cascode bias ------------------------------------------------------
 * vref = VDD/3 from R_A (about 400 kohm, 0p35 400 um) and R_B (about 200 kohm, 0p35 200 um), fed by
@@ -87,11 +88,11 @@ XMPL  oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd
 XCM   xz oa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRZ   x xz vss sky130_fd_pr__res_high_po_0p35 l=4.3
 
-* ---- transimpedance: R_F about 250 kohm (0p35, 250 um), C_F about 0.12 pF (7.7 x 7.7 um) ------------
-XRF   oa o1 vss sky130_fd_pr__res_high_po_0p35 l=250
-XCF   oa o1 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-* R_S: about 500 kohm (0p35, 500 um) from o1: lifts the RF-off reading to 1.5 vref = VDD/2, mid-range
-XRS   o1 vss vss sky130_fd_pr__res_high_po_0p35 l=500
+* ---- transimpedance: R_F about 360 kohm (0p35, 360 um), C_F about 83 fF (6.4 x 6.4 um) ---------------
+XRF   oa o1 vss sky130_fd_pr__res_high_po_0p35 l=360
+XCF   oa o1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+* R_S: about 720 kohm (0p35, 720 um) from o1: lifts the RF-off reading to 1.5 vref = VDD/2, mid-range
+XRS   o1 vss vss sky130_fd_pr__res_high_po_0p35 l=720
 * R_O: about 3 kohm (0p35, 2.1 um) to the pin
 XRO   oa out vss sky130_fd_pr__res_high_po_0p35 l=2.1
 

@@ -79,7 +79,7 @@ set rd_3 = $&rd
 set ay_3 = $&ay
 set rip_3 = $&rip
 let r_0 = $rd_0
-* the reading falls as the tone rises (o1 = VDD - R_L (I_D - 0.9 I_X)): changes as magnitudes
+* the reading rises with the tone (out = VDD/2 + R_F (I_D - I_X)); changes as magnitudes
 let d1 = abs($rd_1 - $rd_0)*1e3
 let d2 = abs($rd_2 - $rd_0)*1e3
 let d3 = abs($rd_3 - $rd_0)*1e3
