@@ -4,12 +4,13 @@
 * Unit: cap_mim_m3_1 2.5 x 2.5 um, about 14 fF, sized so the off-state pin load stays under
 * 15 fF at cap high. Every capacitor is built of repeated units, so area and perimeter
 * scale together and the ratio holds at every cap corner.
-*   path a: C_a1 = 4 units (a -> ya), C_a2 = 1 unit (ya -> vss)      k_a = 4/5 = 0.8
-*   path b: C_b1 = 1 unit  (b -> yb), C_b2 = 4 units (yb -> vss)     k_b = 1/5 = 0.2
-* Both dividers total 5 units, and both paths see the same switch and detector load, so the
-* parasitics at y divide both paths alike and cancel in k (R2). Loaded by needa_det (about
-* 10 fF) and the switches (together about 0.7 unit at y), k_a is about 0.55.
-* Off-state load on each pin: 4 units in series with 1 unit, plus switch junctions.
+*   path a: C_a1 = 4 units (a -> ya), no shunt unit                   k_a = 4/(4 + C_y)
+*   path b: C_b1 = 1 unit  (b -> yb), C_b2 = 3 units (yb -> vss)     k_b = 1/(4 + C_y)
+* Both dividers total 4 units, and both paths see the same switch and detector load C_y, so the
+* parasitics at y divide both paths alike and cancel in k (R2). Path a has no shunt unit, so the
+* detector's pre-amplifier gets the most of RF_IN's tone (k_a about 0.6 with its load).
+* Off-state load on each pin: C_a1 (or C_b1) in series with the tap's own parasitics, plus
+* switch junctions.
 * ya and yb return to vss through R_Ya, R_Yb (res_high_po, about 43 kohm each), so the taps sit at
 * 0 V whatever a pin's DC (R6); high-pass at 1/(2 pi 43k 70f) about 53 MHz.
 * Switches: two series nfets per path (gates det_en and sel_out_b for a, det_en and sel_out
@@ -22,18 +23,16 @@
 
 .subckt needa_mux a b y sel_out sel_out_b det_en det_en_b vdd vss
 
-* ---- path a: C_a1 = 4 units, C_a2 = 1 unit -----------------------------------------------------
+* ---- path a: C_a1 = 4 units -----------------------------------------------------------------
 XCA1a ya a sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCA1b ya a sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCA1c ya a sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCA1d ya a sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCA2  ya vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-* ---- path b: C_b1 = 1 unit, C_b2 = 4 units -----------------------------------------------------
+* ---- path b: C_b1 = 1 unit, C_b2 = 3 units -----------------------------------------------------
 XCB1  yb b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCB2a yb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCB2b yb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCB2c yb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCB2d yb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * ---- DC returns: about 43 kohm each (0p35, 40 um) ------------------------------------------------
 XRYA  ya vss vss sky130_fd_pr__res_high_po_0p35 l=40
