@@ -7,9 +7,19 @@ each gain stage is shunt-peaked by a gyrator-C active inductor (two transconduct
 resistor, tuned by VTUNE). It wakes from power-down in well under a microsecond, and a tester can read
 its gain from DC readings of the ATEST pin while it applies one tone.
 
-This is a first cut: every block is transistors (schematic, with junction areas and estimated wire
-loads), the whole circuit works in every bench, and the core is not drawn yet. What is not met or not
-built stands in [signoff/pending](signoff/pending).
+Every block is transistors. The core (needa_buf, needa_out and AI2) is drawn by layout/needa_core.py,
+passes DRC and LVS, and is simulated from its extracted netlist (capacitance only) in every
+whole-circuit bench; the other blocks are schematics with junction areas and estimated wire loads.
+The design is checked at the four corners of the specification and, outside CI, at eight crossings of
+its ranges ([doc/crossings.md](doc/crossings.md)). What is not met or not built stands in
+[signoff/pending](signoff/pending); the review findings and their runs are in
+[doc/design_review.rst](doc/design_review.rst).
+
+![needa_core layout](doc/needa_core_layout.png)
+
+The drawn core is 207.5 x 109.2 um (22,649 um2, signoff's needa_core.area_um2), made by `make layout`
+(2026-12-23). Its gain fingers (base 0.5, G0 1, G1 2 units as seven half units, dummies at both ends)
+are interdigitated in common centroid, and its followers sit in isolated p-wells over deep n-well.
 
 ## Block diagram
 
@@ -18,11 +28,11 @@ built stands in [signoff/pending](signoff/pending).
  RF_IN ─┬─► needa_lna ──n1──► needa_buf ──n2──► needa_out ──n3── Cout ─┬─ RF_OUT
         │   Cin, M1/M2 cascode,  source        base 0.5 + G0 1 +      │
         │   M3, follower M4 + R_F follower     G1 2 units, R_D, R_L,  │
-        │   feedback, AI1 load   └──────── needa_core (to be drawn) ──┘│
+        │   feedback, AI1 load   └──────── needa_core (drawn) ────────┘│
         │                                          AI2 on pk           │
-        └─ C_a1/C_a2 ─ya─► needa_mux ◄─yb─ C_b1/C_b2 ──────────────────┘
+        └─ C_a1 ─ya─► needa_mux ◄─yb─ C_b1/C_b2 ──────────────────────┘
                                │ y
-                            needa_det ─► ATEST
+                            needa_det (pre-amplifier, square law, transimpedance) ─► ATEST
  PD, TEST, G1, G0 ─► needa_ctrl (sky130_fd_sc_hd cells) ─► en, en_g0, en_g1, det_en, sel_out (+ complements)
 ```
 
@@ -81,11 +91,19 @@ at code 0. The same procedure with 1 milliohm contacts reads at most 0.19 dB at 
 
 ## Commands
 
-- `make sim` -- the main job: builds the logic's transistor netlist and runs `signoff run` on each
-  configuration in signoff/ (every bench at every corner, mismatch samples, planted faults).
+- `make sim` -- the main job: builds the logic's transistor netlist, draws the core
+  (build/gds/needa_core.gds) and runs `signoff run` on each configuration in signoff/: needa.toml
+  (every bench at every corner, mismatch samples, planted faults) and needa_core.toml (the core's DRC,
+  LVS, extraction and its own row).
 - `make test` -- the tests, as CI runs them: `pytest` on measure/ and logic/, then `make sim`.
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
+- `make layout` -- the core's GDS from layout/needa_core.py; `klayout -zz -r layout/plot_needa_core.py`
+  redraws doc/needa_core_layout.png.
 - `make blocks` -- the block benches (benches/blocks/blocks.toml) at every corner, outside CI.
+- `make crossings` -- each block's shortest bench and the whole-circuit sparam, stab, loop, wake and
+  testmode benches at the eight crossings of benches/crossings/crossings.toml, outside CI (about an
+  hour on two cores); writes doc/crossings.md.
+- `make deps` -- the Python packages that measure/ and the tests import (a prerequisite of the others).
 - `make testmode-contacts` -- the testmode bench at ss_cold with 1 milliohm supply contacts, outside CI.
 
 `.ci/run` installs what the project uses and runs `make test`, then prints signoff/pending and its
@@ -96,14 +114,17 @@ wall time.
 The project needs `signoff`, the sign-off tool on this machine's PATH (`signoff help`). It judges the
 benches against the specification's limits, which signoff/needa.limits.toml holds unchanged. Its last
 line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in signoff/pending, each with its reason; that is where this first cut stands.
+failed is listed in signoff/pending, each with its reason; that is where this design stands.
 
 ## Tester procedure (test mode)
 
 TEST high connects the detector to a capacitive tap of RF_IN (first TEST-high period after PD falls)
 or of RF_OUT (second period, and alternating after that). The tap ratio is k = C_b1/C_a1 = 0.25, a
-ratio of equal MIM units (needa_mux). The procedure, with a -25 dBm tone at 2.45 GHz from a DC-blocked
-50-ohm source:
+ratio of equal MIM units (needa_mux). The procedure uses a -25 dBm tone (within 3 dB) at 2.45 GHz from
+a DC-blocked 50-ohm source, and each reading is the mean of ATEST over 100 ns into a 1 Mohm, 10 pF
+meter. Take a reading at least 250 ns after a tone or code change, 1 us after TEST first rises and
+600 ns after it rises again: the detector's output slews the meter's capacitance from 0 V and
+overshoots before it settles (1.1 us at slow, -40 C).
 
 1. PD high, then low (the pulse resets the read order, R10); G1:G0 = 00, and hold code 0 through steps
    2 to 5.
@@ -116,12 +137,12 @@ ratio of equal MIM units (needa_mux). The procedure, with a -25 dBm tone at 2.45
 Gain estimate = 10 log10((R_out - R_off)/(R_in - R_off)) - 20 log10(k). Holding code 0 through the
 RF-off, input and first output readings keeps the supply current, and so the drop in the chip's ground
 path, the same for the three readings that the least estimate (code 0) is made of. The testmode bench
-runs this procedure with 0.2 ohm of contact resistance in each supply path.
+runs this procedure with 0.2 ohm of contact resistance in each supply path, at -25, -28 and -22 dBm.
 
 ## Files
 
 `cells/` blocks (SPICE), `rtl/` and `tb/` the logic and its Icarus bench, `logic/` its mapping to
 sky130_fd_sc_hd and the logic command bench, `benches/` the whole-circuit decks (benches/blocks/ the
 block benches), `measure/` the measurement code (numpy, scipy, scikit-rf) with its tests in `tests/`,
-`signoff/` the configuration, the locked limits and the pending list, `docs/` failures and the review
-table, `Makefile`, `.ci/run`.
+`signoff/` the configurations, the locked limits and the pending list, `layout/` the core's klayout.db
+script and its picture, `doc/` the failures, the review table and the crossings, `Makefile`, `.ci/run`.

@@ -140,3 +140,37 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    This gained 0.035 to 0.05 V, but C_x grew, AI1's inductance rose, and the input loop's margin fell
    to 41.4 deg at slow, -40 C, 1.89 V. The change was not kept, and the target stays open in
    signoff/pending.
+
+## Detector and test mode (review V1)
+
+34. **Input reading 2.6 mV at fast, 85 C, 1.71 V; RF-off reading 175 to 740 mV over six tt samples.**
+   Cause: the square-law pair hung on the tap directly. A gate large enough to match loaded the tap
+   (k_a 0.30 to 0.55), and a small one mismatched by about ten times the reading, so the reading could
+   not be both large and inside the rails. Attempts: a larger pair with a transimpedance read-out and no
+   RF gain (about 4 mV in the whole circuit; det_law, tt); RF gain of about 3 ahead of a 4/0.6 pair
+   with an OTA read-out (26.5 mV at tt, but code 0 at ss_cold read 3.3 dB off, as note 35 explains).
+   Fix: a small RF pre-amplifier (M_A, 10/0.15) on the tap drives a 20/0.5 detector pair and its
+   replica, and an op-amp with R_F holds the pair's nodes still, so the reading's slope is R_F whatever
+   the RF-off level. Path a's shunt unit is gone, so k_a is about 0.6. Results (testmode, schematic,
+   `signoff sim`): R_in - R_off is 39.6 mV at tt, 48.6 mV at ff_cold and 24.2 mV at ss_hot. err_db is
+   0.14 dB at tt, 0.32 dB at ff_cold and 0.42 dB at ss_hot.
+35. **Code 0 at ss_cold read no estimate (err_db 99)** with the first short timeline (TEST at 0.35 us,
+   R_off at 0.95 to 1.05 us). Cause: after TEST rises, the read-out slews the meter's 10 pF up from
+   0 V and overshoots to 1.06 V. At ss_cold it settles only 1.1 us after the edge, so R_off read 915 mV
+   against a settled 854 mV, above R_in. Fix: R_off 1.0 us after TEST rises, and R_out0 600 ns after
+   the second rise. The README's tester procedure gives these waits. The timeline is 3.95 us (5.3 us
+   in the first cut).
+
+## Layout (needa_core)
+
+36. **Magic's DRC flagged R_L (P+poly.1a)**: 5.73 x 0.5 um is the kit's least length, and once written
+   to GDS and read back, the contacts leave 0.34 um of body. Fix: R_L is 0.52 um long in the schematic
+   and the script (29.5 against 28.4 ohm of body). KLayout's deck passed it either way.
+37. **Benches lost their probes on the extracted core.** sparam and stab read V_dsat of core devices,
+   which the extracted netlist renames, and quiet read its inner nets by their schematic names. Fix:
+   the core's inner nets are read by their extracted names (xai2_xgm_x). V_dsat comes from bench
+   replicas of the same devices at the same terminal voltages, driven by B-sources that only read
+   the circuit.
+38. **First drawing failed KLayout's DRC** (via and contact sizes 5 nm off from rounding, overlapping
+   via landings of one net, met3 pads under 0.24 um2, mcons without li). Fix: centres snapped to the
+   5 nm grid, one via per spot on a track, 0.5 um met3 pads, and li over every mcon.
