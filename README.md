@@ -122,7 +122,7 @@ TEST high connects the detector to a capacitive tap of RF_IN (first TEST-high pe
 or of RF_OUT (second period, and alternating after that). The tap ratio is k = C_b1/C_a1 = 0.25, a
 ratio of equal MIM units (needa_mux). The procedure uses a -25 dBm tone (within 3 dB) at 2.45 GHz from
 a DC-blocked 50-ohm source, and each reading is the mean of ATEST over 100 ns into a 1 Mohm, 10 pF
-meter. Take a reading at least 250 ns after a tone or code change, 1 us after TEST first rises and
+meter. Take a reading at least 250 ns after the tone starts, 400 ns after a code change, 1 us after TEST first rises and
 600 ns after it rises again: the detector's output slews the meter's capacitance from 0 V and
 overshoots before it settles (1.1 us at slow, -40 C).
 

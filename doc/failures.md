@@ -158,8 +158,9 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    R_off at 0.95 to 1.05 us). Cause: after TEST rises, the read-out slews the meter's 10 pF up from
    0 V and overshoots to 1.06 V. At ss_cold it settles only 1.1 us after the edge, so R_off read 915 mV
    against a settled 854 mV, above R_in. Fix: R_off 1.0 us after TEST rises, and R_out0 600 ns after
-   the second rise. The README's tester procedure gives these waits. The timeline is 3.95 us (5.3 us
-   in the first cut).
+   the second rise. The README's tester procedure gives these waits. A code step needs 400 ns at ss_cold:
+   at 250 ns one of six mismatch samples read code 2 2.7 dB low while the gate lines still settled.
+   The timeline is 4.4 us (5.3 us in the first cut).
 
 ## Layout (needa_core)
 
