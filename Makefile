@@ -57,7 +57,7 @@ XBENCHES ?= $(BLOCK_BENCHES) sparam stab loop wake testmode
 # Run one bench at every crossing (a bench's corners one after another: they share its run folder),
 # two benches at a time; each bench's lines go to build/crossings/BENCH.txt.
 crossings: deps ctrl
-	@mkdir -p build/crossings
+	@mkdir -p build/crossings; git rev-parse --short HEAD > build/crossings/commit
 	@echo $(XBENCHES) | tr ' ' '\n' | xargs -P 2 -I{} sh -c 'rm -f build/crossings/{}.txt; \
 	  for c in $(XCORNERS); do echo "crossings: {} at $$c"; \
 	  signoff sim benches/crossings/crossings.toml {} --corner $$c --samples 0 >> build/crossings/{}.txt 2>&1; done'

@@ -76,13 +76,13 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
    * - V1
      - the detector's input reading changed only 2.6 mV at fast, 85 C, 1.71 V (10 mV at ss_cold), so a code step's 0.65 mV of contact drop and a tone 3 dB off -25 dBm moved the estimate by up to 3.1 dB; its RF-off reading spread 175 to 740 mV over six tt samples and the error grew with it
      - high
-     - DETFIX
-     - DETRUN
+     - a small RF pre-amplifier on the tap drives a 20/0.5 detector pair and its replica; an op-amp with R_F holds the pair's nodes still, so the reading's slope is R_F whatever the RF-off level; path a's shunt unit removed (k_a about 0.6); readings taken after the read-out has settled (1 us after TEST first rises, 600 ns after the second rise, 400 ns after a code step). Own rows test_gain_tone_low and test_gain_tone_high (-28 and -22 dBm, 0.2 ohm contacts) at every corner (doc/failures.md 34, 35)
+     - testmode at each corner (`.ci/run` of 45c2330, core extracted): err_db at -25 dBm 0.10 (tt), 0.06 (ss_hot), 0.26 (ss_cold), 0.18 dB (ff_cold), inside the 0.75 dB design target; over 6 tt samples at most 0.16 dB. Input reading R_in - R_off (`signoff sim`, schematic): 39.6 mV at tt, 48.6 mV at ff_cold, 34.2 mV at ss_cold, 24.2 mV at ss_hot (target 20 mV); at ss_cold 0.66 dB at -28 dBm and 0.11 dB at -22 dBm
    * - V2
      - mismatch ran at tt only, where the test mode has most margin
      - medium
      - own row test_gain_mismatch_ss_cold: six fixed-seed samples at ss_cold
-     - V2RUN
+     - testmode with 6 samples at ss_cold: with readings 250 ns after a code step, five samples read 0.35 to 1.03 dB and one 2.73 dB (code 2 still settling); the committed bench waits 400 ns. The clean-clone `.ci/run` figure is in README.md and signoff/pending
    * - V3
      - S11 -8.1 dB at fast, 85 C, 1.71 V, passives high (-6.0 dB at 1.89 V); S21 11.1 dB at fast, 85 C, 1.71 V, passives low
      - high

@@ -41,53 +41,50 @@ One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet, so the rows that the specification
-judges on the extracted core also run on the schematic), made by `.ci/run` on a clean clone of commit
-ed808f9, 2026-12-23 (`signoff run signoff/needa.toml`: 22 min on 8 cores, verdict SIGNOFF OPEN with
-every open item in signoff/pending; spec/table.md and spec/values.csv in build/signoff/needa/).
-Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V, -40 C);
-mismatch samples at tt with fixed seeds.
+The figures below come from `.ci/run` on a clean clone of commit 45c2330, 2026-12-23
+(`signoff run signoff/needa.toml`, run with 8 cores). The rows that the specification judges on the
+extracted core (S21, S11, wake-up) ran with needa_core extracted (capacitance only). So did every
+whole-circuit bench except loop, which joins the core's schematic halves through its probes. The other
+blocks are schematics. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C)
+and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds. The closing lines of that run (test-mode
+tone rows, ss_cold samples, faults) and its verdict are in signoff/pending and doc/design_review.rst.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | worst | status |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | worst | source |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz, code 3 | >= 10 dB | 15.5 | 16.2 | 16.3 | 17.0 | 15.5 | met |
-| S21, 30 mismatch samples | >= 10 dB | 14.9 to 15.9 |  |  |  | 14.9 | met |
-| gain step, code 0 to 3 | >= 9 dB | 12.6 | 13.2 | 12.8 | 10.9 | 10.9 | met |
-| least step between codes | >= 0 dB | 1.80 | 1.92 | 2.00 | 1.34 | 1.34 | met |
-| least step, 30 mismatch samples | >= 0 dB | 1.55 to 2.06 |  |  |  | 1.55 | met |
-| worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -13.0 | -10.2 | -10.8 | -15.0 | -10.2 | met |
-| worst S11, 30 mismatch samples | <= -9 dB | -14.1 to -12.3 |  |  |  | -12.3 | met |
-| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 64.7 | 86.4 | 136 | 65.3 | 136 | met |
-| power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 0.22 | 0.22 | met |
-| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.37 | 0.20 | 1.11 | 0.50 | 1.11 | met |
-| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.08 to 0.74 |  |  |  | 0.74 | met |
-| supply power, code 3 | <= 75 mW | 44.9 |  |  |  | 44.9 | met |
-| least Rollett K, 0.1 to 10 GHz | >= 1 | 19.6 | 18.9 | 15.3 | 18.1 | 15.3 | met |
-| greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.80 | 0.72 | 0.72 | 0.88 | 0.88 | met |
-| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.08 | 0.52 | 0.03 | 0.009 | 0.52 | met |
-| input loop phase margin | >= 45 deg | 60.8 | 64.4 | 51.7 | 56.1 | 51.7 | met |
-| start-up current ratio, least | >= 0.95 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| start-up current ratio, greatest | <= 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| whole-circuit transient gain, code 3 | >= 10 dB | 15.3 | 15.2 | 15.3 | 18.6 | 15.2 | met |
-| packet scenario gain, code 3 | >= 10 dB | 15.3 |  |  |  | 15.3 | met |
-| logic bench failures | 0 | 0 |  |  |  | 0 | met |
+| S21 at 2.45 GHz, code 3 | >= 10 dB | 15.1 | 15.9 | 15.6 | 16.3 | 15.1 | extracted core |
+| S21, 30 mismatch samples | >= 10 dB | 14.1 to 15.7 |  |  |  | 14.1 | extracted core |
+| gain step, code 0 to 3 | >= 9 dB | 12.4 | 12.9 | 12.5 | 10.7 | 10.7 | extracted core |
+| least step between codes | >= 0 dB | 1.75 | 1.85 | 1.92 | 1.30 | 1.30 | extracted core |
+| least step, 30 mismatch samples | >= 0 dB | 1.52 to 2.05 |  |  |  | 1.52 | extracted core |
+| worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -12.7 | -9.95 | -9.08 | -14.6 | -9.08 | extracted core |
+| worst S11, 30 mismatch samples | <= -9 dB | -13.9 to -11.6 |  |  |  | -11.6 | extracted core |
+| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 80.8 | 81.4 | 159 | 73.7 | 159 | extracted core |
+| power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 0.98 | 0.98 | extracted core |
+| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.10 | 0.06 | 0.26 | 0.18 | 0.26 | extracted core |
+| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.09 to 0.16 |  |  |  | 0.16 | extracted core |
+| supply power, code 3 | <= 75 mW | 45.6 |  |  |  | 45.6 | extracted core |
+| least Rollett K, 0.1 to 10 GHz | >= 1 | 16.8 | 15.1 | 14.9 | 14.7 | 14.7 | extracted core |
+| greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.79 | 0.72 | 0.70 | 0.85 | 0.85 | extracted core |
+| input loop phase margin | >= 45 deg | 63.5 | 66.0 | 61.3 | 53.4 | 53.4 | schematic |
+| start-up current ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | extracted core |
+| whole-circuit transient gain, code 3 | >= 10 dB | 14.7 | 14.5 | 13.8 | 17.8 | 13.8 | extracted core |
+| packet scenario gain, code 3 | >= 10 dB | 14.7 |  |  |  | 14.7 | extracted core |
+| own row: loop margin at ss_cold, 1.89 V | >= 45 deg |  |  | 47.1 |  | 47.1 | schematic |
+| own row: S11 at ff, 85 C, 1.71 V | <= -9 dB |  |  |  | -12.95 | -12.95 | extracted core |
+| own row: S21 at ff, 85 C, 1.71 V | >= 10 dB |  |  |  | 11.8 | 11.8 | extracted core |
 | model S21 agreement | <= 1 dB | | | | | | not built (pending) |
 | logic slack and routing (OpenROAD flow) | >= 0 ns, 0 violations | | | | | | not built (pending) |
-| own row: test-mode error at code 0, 0.2 ohm contacts | <= 1.5 dB | 0.03 | 0.04 | 0.08 | 0.01 | 0.08 | met |
-| stretch: output 1 dB compression | >= -3 dBm | 3.55 |  |  |  | 3.55 | met (stretch) |
-| stretch: VTUNE raises S21 | >= 2 dB | 1.63 |  |  |  | 1.63 | **missed** (stretch, gates nothing) |
-| stretch: VTUNE lowers S21 | >= 2 dB | 0.61 |  |  |  | 0.61 | **missed** (stretch, gates nothing) |
+| stretch: output 1 dB compression | >= -3 dBm | 2.78 |  |  |  | 2.78 | extracted core |
+| stretch: VTUNE raises S21 | >= 2 dB | 1.53 |  |  |  | 1.53 | **missed** (stretch, gates nothing) |
+| stretch: VTUNE lowers S21 | >= 2 dB | 0.67 |  |  |  | 0.67 | **missed** (stretch, gates nothing) |
 
-Printed beside the rows (same run): S22 at code 3 -11.7 dB at tt, -8.0 dB at ff_cold; headroom margins
-(R1) VDD - n1 - V_dsat(M3) 0.18 V and VDD - x - V_dsat in each AI 0.07 V at ss_cold (0.05 V at
-VTUNE = VDD), n3 - V_dsat - 0.224 V at least 0.33 V (ss_hot); each AI's own loop margin 46 to 54 deg;
-Rollett K to 30 GHz at least 15.3; test-mode RF-off readings of both paths (R2) within 5 mV of each
-other (path a at code 0, path b at code 3); supply power 44.9 mW at tt.
-
-The test-mode error of codes 1 to 3 (1.11 dB at ss_cold) comes from the bench's 0.2 ohm in each supply
-path: every code step adds 3.25 mA, which moves ATEST against the tester's ground after R_off was read
-at code 0. The same procedure with 1 milliohm contacts reads at most 0.19 dB at ss_cold
-(`make testmode-contacts`: the testmode bench with `--at rcontact=1m`, ss_cold, schematic, 2026-12-23).
+The same run also prints these figures:
+- S22 at code 3 is -10.8 dB at tt and -7.9 dB at ff_cold.
+- The headroom margins at ss_cold are 0.12 V for VDD - n1 - V_dsat(M3), 0.07 V for AI2's VDD - x - V_dsat, and
+  0.05 V for AI2's at VTUNE = VDD.
+- The RF-off readings of both paths agree within 1 mV.
+- The core alone (signoff/needa_core.toml, row core_gain) is met at every corner.
+- The S-parameters of the crossings of the specification's ranges are in doc/crossings.md.
 
 ## Commands
 
