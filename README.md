@@ -46,8 +46,9 @@ The figures below come from `.ci/run` on a clean clone of commit 45c2330, 2026-1
 extracted core (S21, S11, wake-up) ran with needa_core extracted (capacitance only). So did every
 whole-circuit bench except loop, which joins the core's schematic halves through its probes. The other
 blocks are schematics. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C)
-and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds. The closing lines of that run (test-mode
-tone rows, ss_cold samples, faults) and its verdict are in signoff/pending and doc/design_review.rst.
+and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds. That run missed the locked row no_oscillation at ss_cold (below), so it
+fails; its closing lines (test-mode tone rows, ss_cold samples, faults) had not finished when these
+figures were taken.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | source |
 |---|---|---|---|---|---|---|---|
@@ -65,6 +66,7 @@ tone rows, ss_cold samples, faults) and its verdict are in signoff/pending and d
 | supply power, code 3 | <= 75 mW | 45.6 |  |  |  | 45.6 | extracted core |
 | least Rollett K, 0.1 to 10 GHz | >= 1 | 16.8 | 15.1 | 14.9 | 14.7 | 14.7 | extracted core |
 | greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.79 | 0.72 | 0.70 | 0.85 | 0.85 | extracted core |
+| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.11 | 0.48 | **1.43** | 0.018 | **1.43** | extracted core: **missed at ss_cold** (a settling tail on n3, code 3) |
 | input loop phase margin | >= 45 deg | 63.5 | 66.0 | 61.3 | 53.4 | 53.4 | schematic |
 | start-up current ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | extracted core |
 | whole-circuit transient gain, code 3 | >= 10 dB | 14.7 | 14.5 | 13.8 | 17.8 | 13.8 | extracted core |

@@ -175,3 +175,10 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
 38. **First drawing failed KLayout's DRC** (via and contact sizes 5 nm off from rounding, overlapping
    via landings of one net, met3 pads under 0.24 um2, mcons without li). Fix: centres snapped to the
    5 nm grid, one via per spot on a track, 0.5 um met3 pads, and li over every mcon.
+
+39. **No-oscillation row missed at ss_cold with the core extracted** (quiet bench, `.ci/run` of 45c2330:
+   1.43 mV against the 1 mV limit, code 3 with RF_IN open; 0.77 mV with 50-ohm ports; 0.64 mV on the
+   schematic core before the layout). It is no oscillation. n3 is still settling after the PD release,
+   1.31 mV peak-to-peak from 300 to 400 ns and 0.12 mV from 400 to 500 ns. The extracted core's wiring
+   (about 1.4 pF) slows the output stage's bias settling, and wake-up went from 136 to 159 ns there.
+   Not mended yet: the output groups' bias settling must be faster at ss_cold.
