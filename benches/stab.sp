@@ -13,19 +13,14 @@ Vg0 g0_s 0 {vdd}
 Vvt vtune_s 0 {vdd}
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 V2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-* bench replica of AI2's PMOS source: the core is drawn, so its devices can't be probed and its inner nets
-* carry the extracted names (xai2_xgm_x for xai2.xgm.x). The replica is the same
-* device at the same gate, source and drain voltages, read through B-sources that load nothing
-Bai2g ai2g 0 v = v(xdut.ib_ai2)
-Bai2d ai2d 0 v = v(xdut.xcore.xai2_xgm_x)
-XMrai2 ai2d ai2g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+.include benches/core_replicas.inc
 .control
 set num_threads=1
 let Rbase = 50
 op
 set vddval = $&v(vdd)
-let hr_ai1 = v(vdd) - v(xdut.xlna.xai1.xgm.x) - @m.xdut.xlna.xai1.xgm.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
-let hr_ai2 = v(vdd) - v(xdut.xcore.xai2_xgm_x) - @m.xmrai2.msky130_fd_pr__pfet_01v8[vdsat]
+let hr_ai1 = v(vdd) - v(xdut.xlna.xai1.x) - @m.xdut.xlna.xai1.xgm.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
+let hr_ai2 = v(vdd) - v(xdut.xcore.xai2_x) - @m.xmrai2.msky130_fd_pr__pfet_01v8[vdsat]
 echo "hr_ai1_vtmax_v = $&hr_ai1"
 echo "hr_ai2_vtmax_v = $&hr_ai2"
 * VTUNE = VDD, codes 3, 2, 1, 0

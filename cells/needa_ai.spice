@@ -27,7 +27,7 @@
 *   needa_ai_fol: the follower M_f
 * Ports of needa_ai: p en en_b ib it vdd vss
 
-.subckt needa_ai_gm p gf en en_b ib it vdd vss
+.subckt needa_ai_gm p gf x en en_b ib it vdd vss
 * --- bias mirrors
 * PMOS diode for the ib line, 50 uA; L=0.2 keeps V_sg near 1 V (longer PMOS lose too much V_th here)
 XMPd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -46,8 +46,6 @@ XMc x p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74
 XRg x gf vss sky130_fd_pr__res_high_po_1p41 l=1
 * power-down clamp of M_f's gate (small: its drain adds under 1 fF at gf)
 XMNcl gf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* estimated wire load on x (about 30 um of metal 1 between MPb, M_c and R_g): 3 fF, an estimate
-Cwx x vss 3f
 .ends needa_ai_gm
 
 .subckt needa_ai_fol gf p vdd
@@ -57,24 +55,15 @@ XMf vdd gf p p sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 
 .ends needa_ai_fol
 
 .subckt needa_ai p en en_b ib it vdd vss
-Xgm p gf en en_b ib it vdd vss needa_ai_gm
+Xgm p gf x en en_b ib it vdd vss needa_ai_gm
 Xfol gf p vdd needa_ai_fol
+* estimated wire load on x (about 30 um of metal 1 between MPb, M_c and R_g): 3 fF, an estimate
+Cwx x vss 3f
 .ends needa_ai
 
-* AI2 as drawn in needa_core (layout/needa_core.py): needa_ai_gm's devices without the wire-load estimate,
-* which the extraction gives instead; AI1 (needa_lna, a schematic) keeps needa_ai with its estimate.
-* Keep the two device lists alike: a size changed in needa_ai_gm is changed here and in the layout's table.
-.subckt needa_ai_gm_drawn p gf en en_b ib it vdd vss
-XMPd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMPb x ib vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-XMNd it it vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNt p it vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-XMc x p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XRg x gf vss sky130_fd_pr__res_high_po_1p41 l=1
-XMNcl gf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends needa_ai_gm_drawn
-
+* AI2 as drawn in needa_core (layout/needa_core.py): the same halves without the wire-load estimate on x,
+* which the extraction gives instead
 .subckt needa_ai_drawn p en en_b ib it vdd vss
-Xgm p gf en en_b ib it vdd vss needa_ai_gm_drawn
+Xgm p gf x en en_b ib it vdd vss needa_ai_gm
 Xfol gf p vdd needa_ai_fol
 .ends needa_ai_drawn

@@ -15,8 +15,8 @@ Xai p en en_b ib it vdd 0 needa_ai
 set num_threads=1
 op
 echo "v_p = $&v(p)"
-echo "v_x = $&v(xai.xgm.x)"
-let hr = $&v(vdd) - v(xai.xgm.x)
+echo "v_x = $&v(xai.x)"
+let hr = $&v(vdd) - v(xai.x)
 echo "margin_x = $&hr"
 ac dec 50 1e8 3e10
 let z = v(p)

@@ -1,0 +1,12 @@
+* core_replicas.inc -- bench replicas of drawn devices whose V_dsat the benches print
+* The core is drawn, so its devices can't be probed and its inner nets carry the extracted names (xai2_x
+* for AI2's x). Each replica is the same device at the same terminal voltages, driven by B-sources that
+* only read the circuit.
+* AI2's PMOS source MPb
+Bai2g ai2g 0 v = v(xdut.ib_ai2)
+Bai2d ai2d 0 v = v(xdut.xcore.xai2_x)
+XMrai2 ai2d ai2g vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* a G0 unit of the output stage
+Bn3g n3g 0 v = v(xdut.xcore.xout_g1)
+Bn3d n3d 0 v = v(xdut.n3)
+XMrn3 n3d n3g 0 0 sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=10 ad=18.85 as=22.62 pd=132.9 ps=159.5
