@@ -82,7 +82,7 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - mismatch ran at tt only, where the test mode has most margin
      - medium
      - own row test_gain_mismatch_ss_cold: six fixed-seed samples at ss_cold
-     - testmode with 6 samples at ss_cold: with readings 250 ns after a code step, five samples read 0.35 to 1.03 dB and one 2.73 dB (code 2 still settling); the committed bench waits 400 ns. The clean-clone `.ci/run` figure is in README.md and signoff/pending
+     - testmode with 6 samples at ss_cold, `.ci/run` of 45c2330 (core extracted): 0.04 to 1.53 dB, one sample over the 1.5 dB limit (the read-out's recovery after TEST rises); the row is open in signoff/pending
    * - V3
      - S11 -8.1 dB at fast, 85 C, 1.71 V, passives high (-6.0 dB at 1.89 V); S21 11.1 dB at fast, 85 C, 1.71 V, passives low
      - high
@@ -113,6 +113,9 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - low
      - `make deps` (a prerequisite of pytest, sim and bench) installs numpy, scipy, scikit-rf, pytest and matplotlib when one is missing; .ci/run calls only make
      - `make bench` on this machine before the packages were installed failed on skrf; after `make deps` it ran (2026-12-23)
+
+That same run took 52 min 21 s on 8 cores (R9's 30-minute aim is missed): 24 testmode runs of about
+8 minutes and quiet runs of about 19 minutes a corner with the core extracted.
 
 S1 held for the plan: the plan's procedure named no code for the RF-off reading, and its bench had no
 supply or ground resistance.

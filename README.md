@@ -42,13 +42,17 @@ One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of commit 45c2330, 2026-12-23
-(`signoff run signoff/needa.toml`, run with 8 cores). The rows that the specification judges on the
-extracted core (S21, S11, wake-up) ran with needa_core extracted (capacitance only). So did every
+(`signoff run` on each configuration, 52 min 21 s on 8 cores). The rows that the specification judges
+on the extracted core (S21, S11, wake-up) ran with needa_core extracted (capacitance only). So did every
 whole-circuit bench except loop, which joins the core's schematic halves through its probes. The other
 blocks are schematics. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C)
-and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds. That run missed the locked row no_oscillation at ss_cold (below), so it
-fails; its closing lines (test-mode tone rows, ss_cold samples, faults) had not finished when these
-figures were taken.
+and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds.
+
+That run ends in SIGNOFF FAIL for signoff/needa.toml. It misses the locked row no_oscillation at ss_cold
+(1.43 mV, a settling tail on n3, doc/failures.md 39) and the own row test_gain_mismatch_ss_cold (1.53 dB
+in one of six samples, listed in signoff/pending). signoff/needa_core.toml ends in SIGNOFF PASS (DRC,
+LVS, extraction, its row core_gain and the planted layout fault). Both planted faults of
+signoff/needa.toml are caught.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | source |
 |---|---|---|---|---|---|---|---|
@@ -63,6 +67,9 @@ figures were taken.
 | power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 0.98 | 0.98 | extracted core |
 | test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.10 | 0.06 | 0.26 | 0.18 | 0.26 | extracted core |
 | test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.09 to 0.16 |  |  |  | 0.16 | extracted core |
+| test-mode error, tone -28 dBm (own row) | <= 1.5 dB | | | 0.66 | | 0.66 | extracted core |
+| test-mode error, tone -22 dBm (own row) | <= 1.5 dB | | | | 0.12 | 0.12 | extracted core |
+| test-mode error, 6 samples at ss_cold (own row) | <= 1.5 dB | | | 0.04 to **1.53** | | **1.53** | extracted core: **missed** (pending) |
 | supply power, code 3 | <= 75 mW | 45.6 |  |  |  | 45.6 | extracted core |
 | least Rollett K, 0.1 to 10 GHz | >= 1 | 16.8 | 15.1 | 14.9 | 14.7 | 14.7 | extracted core |
 | greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.79 | 0.72 | 0.70 | 0.85 | 0.85 | extracted core |
@@ -85,7 +92,6 @@ The same run also prints these figures:
 - The headroom margins at ss_cold are 0.12 V for VDD - n1 - V_dsat(M3), 0.07 V for AI2's VDD - x - V_dsat, and
   0.05 V for AI2's at VTUNE = VDD.
 - The RF-off readings of both paths agree within 1 mV.
-- The core alone (signoff/needa_core.toml, row core_gain) is met at every corner.
 - The S-parameters of the crossings of the specification's ranges are in doc/crossings.md.
 
 ## Commands
