@@ -31,9 +31,12 @@ XMP1 s1 pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 XMS1 b1 en_g0_b s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNr1 b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC1 b1 en_g0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 s2 pr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 b2 en_g1_b s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNr2 b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* G1 drives twice G0's gate load, so its replica gets twice the current at the same density: its gate
+* line then charges as fast as G0's after a wake (at 50 uA it still lagged 0.3 V 90 ns after PD fell at
+* ss_cold, and n3 carried the tail into the no-oscillation window)
+XMP2 s2 pr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMS2 b2 en_g1_b s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMNr2 b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMC2 b2 en_g1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- base group: 0.5 unit (65 um), coupling 0.5 pF (15.6 x 15.6 um, top plate on the gate), 5 kohm bias
 XC0 g0 in sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6

@@ -24,14 +24,14 @@ MOS = {
     "MNm":   ("n", 2.0, 0.15, 1),
     "MNr1":  ("n", 2.0, 0.15, 1),
     "MC1":   ("n", 1.0, 0.15, 1),
-    "MNr2":  ("n", 2.0, 0.15, 1),
+    "MNr2":  ("n", 2.0, 0.15, 2),    # w=4: G1's 100 uA at the units' density
     "MC2":   ("n", 1.0, 0.15, 1),
     "MPr":   ("p", 4.0, 0.50, 1),
     "MPrc":  ("p", 1.0, 0.15, 1),
     "MP1":   ("p", 4.0, 0.50, 1),
     "MS1":   ("p", 2.0, 0.15, 1),
-    "MP2":   ("p", 4.0, 0.50, 1),
-    "MS2":   ("p", 2.0, 0.15, 1),
+    "MP2":   ("p", 4.0, 0.50, 2),     # w=8
+    "MS2":   ("p", 2.0, 0.15, 2),     # w=4
     # needa_ai (AI2)
     "MPd":   ("p", 4.0, 0.20, 2),     # w=8
     "MPb":   ("p", 4.0, 0.20, 20),    # w=80
@@ -413,8 +413,10 @@ x = mos("MNs", x + 1.7, ("n2", "ib_buf", "vss", "vss"), stubs={"d": (x + 1.7 + 4
 x = mos("MNd", x + 1.7, ("ib_buf", "ib_buf", "vss", "vss")) + GAP
 x = mos("MNr", x + 1.7, ("ib_out", "ib_out", "vss", "vss")) + GAP
 x = mos("MNm", x + 1.7, ("pr", "ib_out", "vss", "vss")) + GAP
-x = mos("MNr1", x + 1.7, ("b1", "b1", "vss", "vss")) + GAP
-x = mos("MC1", x + 1.7, ("b1", "en_g0_b", "vss", "vss")) + GAP
+# 0.94 um after MNr1 and MC1 (not GAP): MNr2's second finger then leaves the array and the
+# channel landings where they were
+x = mos("MNr1", x + 1.7, ("b1", "b1", "vss", "vss")) + 0.94
+x = mos("MC1", x + 1.7, ("b1", "en_g0_b", "vss", "vss")) + 0.94
 x = mos("MNr2", x + 1.7, ("b2", "b2", "vss", "vss")) + GAP
 x = mos("MC2", x + 1.7, ("b2", "en_g1_b", "vss", "vss")) + GAP
 XARR = x
