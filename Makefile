@@ -6,7 +6,8 @@
 #   make bench B=sparam C=tt    one bench at one corner while designing
 #   make blocks        the block benches (benches/blocks/blocks.toml) at every corner, outside CI
 #   make crossings     each block's shortest bench and the whole-circuit sparam, stab, loop, wake and testmode
-#                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in doc/crossings.md)
+#                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in doc/crossings.md;
+#                      XBENCHES="..." reruns some, XJOBS=N runs N at a time)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
 #   make layout        the drawn core's GDS (build/gds/needa_core.gds, generated) from layout/needa_core.py
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
@@ -53,14 +54,19 @@ blocks: ctrl
 
 XCORNERS := x_ss_cold_hv x_ss_cold_lo x_ss_hot_lo x_ff_hot_lv_lo x_ff_hot_lv_hi x_ff_cold_hi x_ff_hot_hi x_ff_cold_lv_hi
 XBENCHES ?= $(BLOCK_BENCHES) sparam stab loop wake testmode
+XJOBS ?= 4
 
-# Run one bench at every crossing (a bench's corners one after another: they share its run folder),
-# two benches at a time; each bench's lines go to build/crossings/BENCH.txt.
-crossings: deps ctrl
-	@mkdir -p build/crossings; git rev-parse --short HEAD > build/crossings/commit
-	@echo $(XBENCHES) | tr ' ' '\n' | xargs -P 2 -I{} sh -c 'rm -f build/crossings/{}.txt; \
-	  for c in $(XCORNERS); do echo "crossings: {} at $$c"; \
-	  signoff sim benches/crossings/crossings.toml {} --corner $$c --samples 0 >> build/crossings/{}.txt 2>&1; done'
+# Run each bench at each crossing, XJOBS runs at a time, each in its own folder
+# (build/crossings/run/BENCH.CROSSING); its lines go to build/crossings/BENCH.CROSSING.txt and the
+# commit it ran on to BENCH.CROSSING.commit. XBENCHES=... reruns some benches and keeps the others' files.
+crossings: deps ctrl layout
+	@mkdir -p build/crossings/run
+	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$b $$c"; done; done | \
+	  xargs -P $(XJOBS) -L 1 sh -c 'echo "crossings: $$0 at $$1"; rm -f build/crossings/$$0.$$1.*; \
+	  signoff sim benches/crossings/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/run/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
+	  grep -E "^$$0 $$1: " build/crossings/$$0.$$1.log > build/crossings/$$0.$$1.txt; \
+	  git describe --always --dirty > build/crossings/$$0.$$1.commit'
 	python3 benches/crossings/table.py build/crossings doc/crossings.md
 
 testmode-contacts: ctrl
