@@ -10,6 +10,7 @@
 #                      XBENCHES="..." reruns some, XJOBS=N runs N at a time)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
 #   make layout        the drawn core's GDS (build/gds/needa_core.gds, generated) from layout/needa_core.py
+#   make extract       its extracted netlist, fingers merged (build/extracted/needa_core_nf.spice, generated)
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
@@ -17,7 +18,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all deps ctrl layout sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
+.PHONY: all deps ctrl layout extract sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
@@ -27,6 +28,11 @@ ctrl: build/ctrl/needa_ctrl.spice
 
 layout:
 	$${PYTHON_EXE:-python3} layout/needa_core.py
+
+# Magic's netlist of the drawn core (signoff extract), then each transistor's fingers as one device
+extract: layout
+	signoff extract signoff/needa_core.toml needa_core
+	python3 layout/merge_fingers.py build/extracted/needa_core.spice build/extracted/needa_core_nf.spice
 
 build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv logic/synth.tcl logic/yosys2spice.py logic/build.sh
 	sh logic/build.sh
@@ -39,12 +45,12 @@ deps:
 pytest: deps
 	python3 -m pytest -q tests
 
-sim: deps ctrl layout
+sim: deps ctrl extract
 	@rc=0; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: pytest sim
 
-bench: deps ctrl layout
+bench: deps ctrl extract
 	signoff sim signoff/needa.toml $(B) --corner $(C)
 
 blocks: ctrl
@@ -59,7 +65,7 @@ XJOBS ?= 4
 # Run each bench at each crossing, XJOBS runs at a time, each in its own folder
 # (build/crossings/run/BENCH.CROSSING); its lines go to build/crossings/BENCH.CROSSING.txt and the
 # commit it ran on to BENCH.CROSSING.commit. XBENCHES=... reruns some benches and keeps the others' files.
-crossings: deps ctrl layout
+crossings: deps ctrl extract
 	@mkdir -p build/crossings/run
 	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$b $$c"; done; done | \
 	  xargs -P $(XJOBS) -L 1 sh -c 'echo "crossings: $$0 at $$1"; rm -f build/crossings/$$0.$$1.*; \
