@@ -45,8 +45,17 @@ deps:
 pytest: deps
 	python3 -m pytest -q tests
 
+# The whole-circuit configuration runs in front; the others run alongside it (their logs follow it),
+# so the core's DRC and LVS use cores that the last long benches leave idle.
+LONG := signoff/needa.toml
 sim: deps ctrl extract
-	@rc=0; for c in $(RUNS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	@mkdir -p build/sim; rc=0; \
+	for c in $(filter-out $(LONG),$(RUNS)); do n=$$(basename $$c .toml); rm -f build/sim/$$n.*; \
+	  (signoff run $$c > build/sim/$$n.log 2>&1; echo $$? > build/sim/$$n.rc) & done; \
+	echo "== signoff run $(LONG)"; signoff run $(LONG) || rc=1; wait; \
+	for c in $(filter-out $(LONG),$(RUNS)); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c (ran alongside; its log)"; cat build/sim/$$n.log; \
+	  [ "$$(cat build/sim/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; exit $$rc
 
 test: pytest sim
 

@@ -1,13 +1,15 @@
 needa_det enable: current and out with det_en low, settling of the reading after det_en rises
 * ib comes from a PMOS mirror output as in needa_bias (pfet 20/1, nf=5, gate from a 10 uA
 * diode), so with det_en low the line rises toward vdd and carries nothing. det_en rises at
-* 2 us (100 ohm, 200 ps). out into 1 Mohm || 10 pF. No tone: the RF-off reading's settling.
+* 2 us (100 ohm, 200 ps), falls at 3 us and rises again at 3.05 us: the tester's TEST-low pulse.
+* out into 1 Mohm || 10 pF. No tone: the RF-off reading's settling after each rise, to 0.5 mV
+* (t_read_settle_ns, as before) and to 0.1 mV (t_settle_01_ns, t_settle2_01_ns after the second rise).
 Vdd vdd 0 {vdd}
 Iref pg 0 10u
 XPD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPO ib pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Vde  de_s 0 PWL(0 0 2u 0 2.0002u {vdd})
-Vdeb deb_s 0 PWL(0 {vdd} 2u {vdd} 2.0002u 0)
+Vde  de_s 0 PWL(0 0 2u 0 2.0002u {vdd} 3u {vdd} 3.0002u 0 3.05u 0 3.0502u {vdd})
+Vdeb deb_s 0 PWL(0 {vdd} 2u {vdd} 2.0002u 0 3u 0 3.0002u {vdd} 3.05u {vdd} 3.0502u 0)
 Rde  de_s det_en 100
 Rdeb deb_s det_en_b 100
 Vin in_s 0 0
@@ -27,10 +29,20 @@ let idd_on = abs(ion)*1e6 - 10
 echo "idd_det_off_ua = $&idd_off"
 echo "idd_det_on_ua = $&idd_on"
 echo "v_out_off = $&vout_off"
-meas tran rfin avg v(out) from=3.9u to=4u
-let e = abs(v(out) - rfin) - 0.5e-3
-meas tran tset when e=0 cross=LAST
-let tns = (tset - 2.0001e-6)*1e9
+meas tran rfin avg v(out) from=2.9u to=3u
+meas tran rfin2 avg v(out) from=3.9u to=4u
+* last time before 3 us (after 4 us) that out is off its final value by more than the bound
+let w1 = (time gt 2.0001e-6) * (time lt 3e-6)
+let w2 = (time gt 3.0501e-6)
+let l05 = vecmax(w1 * (abs(v(out) - rfin) gt 0.5e-3) * time)
+let l01 = vecmax(w1 * (abs(v(out) - rfin) gt 0.1e-3) * time)
+let l201 = vecmax(w2 * (abs(v(out) - rfin2) gt 0.1e-3) * time)
+let tns = (l05 - 2.0001e-6)*1e9
+let t01 = (l01 - 2.0001e-6)*1e9
+* 0 when it never leaves the bound after the second rise
+let t201 = ((l201 - 3.0501e-6) gt 0) * (l201 - 3.0501e-6) * 1e9
 echo "t_read_settle_ns = $&tns"
+echo "t_settle_01_ns = $&t01"
+echo "t_settle2_01_ns = $&t201"
 .endc
 .end

@@ -104,10 +104,14 @@ The same run also prints these figures:
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
 - `make layout` -- the core's GDS from layout/needa_core.py; `klayout -zz -r layout/plot_needa_core.py`
   redraws doc/needa_core_layout.png.
+- `make extract` -- the core's extracted netlist as the whole-circuit benches simulate it: Magic's
+  (`signoff extract`), with each transistor's fingers merged into one device by layout/merge_fingers.py
+  (build/extracted/needa_core_nf.spice, generated).
 - `make blocks` -- the block benches (benches/blocks/blocks.toml) at every corner, outside CI.
 - `make crossings` -- each block's shortest bench and the whole-circuit sparam, stab, loop, wake and
-  testmode benches at the eight crossings of benches/crossings/crossings.toml, outside CI (about an
-  hour on two cores); writes doc/crossings.md.
+  testmode benches at the eight crossings of benches/crossings/crossings.toml, outside CI, four runs
+  at a time (`XJOBS=N`; `XBENCHES="..."` reruns some benches); writes doc/crossings.md, which names
+  the commit each bench ran on.
 - `make deps` -- the Python packages that measure/ and the tests import (a prerequisite of the others).
 - `make testmode-contacts` -- the testmode bench at ss_cold with 1 milliohm supply contacts, outside CI.
 
@@ -127,9 +131,12 @@ TEST high connects the detector to a capacitive tap of RF_IN (first TEST-high pe
 or of RF_OUT (second period, and alternating after that). The tap ratio is k = C_b1/C_a1 = 0.25, a
 ratio of equal MIM units (needa_mux). The procedure uses a -25 dBm tone (within 3 dB) at 2.45 GHz from
 a DC-blocked 50-ohm source, and each reading is the mean of ATEST over 100 ns into a 1 Mohm, 10 pF
-meter. Take a reading at least 250 ns after the tone starts, 400 ns after a code change, 1 us after TEST first rises and
-600 ns after it rises again: the detector's output slews the meter's capacitance from 0 V and
-overshoots before it settles (1.1 us at slow, -40 C).
+meter. Take a reading at least 600 ns after TEST first rises (the detector's read-out slews the
+meter's capacitance up from 0 V), 250 ns after the tone starts, 400 ns after TEST rises again and
+400 ns after a code change. Keep TEST low for at most 50 ns in step 5: the detector holds its own
+enable for about 150 ns after TEST falls, so a short pulse leaves it biased and only the mux moves.
+After a longer TEST-low time it starts again from cold, and the output readings then need the
+600 ns of step 2. In test mode the detector draws about 0.41 mA (tt).
 
 1. PD high, then low (the pulse resets the read order, R10); G1:G0 = 00, and hold code 0 through steps
    2 to 5.

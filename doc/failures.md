@@ -181,4 +181,34 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    schematic core before the layout). It is no oscillation. n3 is still settling after the PD release,
    1.31 mV peak-to-peak from 300 to 400 ns and 0.12 mV from 400 to 500 ns. The extracted core's wiring
    (about 1.4 pF) slows the output stage's bias settling, and wake-up went from 136 to 159 ns there.
-   Not mended yet: the output groups' bias settling must be faster at ss_cold.
+   Fix (ae7ee4d): G1's replica carries 100 uA, twice G0's at the same density, so G1's gate line
+   charges through its 5 kohm as fast as G0's after a wake. The quiet bench at ss_cold then reads
+   0.43 mV at worst over its six cases (`signoff sim signoff/needa.toml quiet --corner ss_cold`, core
+   extracted, 2026-12-23); n3's peak-to-peak in the last 200 ns fell from 0.77 to 0.11 mV with 50-ohm
+   ports (probe bench at ss_cold).
+
+## Test-mode read-out and CI time
+
+40. **CI took 46 to 52 minutes** (`.ci/run` of 45c2330: 52 min 21 s; of ae7ee4d: 2795 s), against 30.
+   Cause: most of it is the 24 testmode runs (4.4 us each) and the quiet runs, and the extracted core
+   made every run about 1.7 times slower: Magic writes one transistor a finger (131 fingers in the core
+   against 26 devices). Fix: `make extract` writes Magic's netlist with each device's fingers merged
+   (layout/merge_fingers.py: w summed, nf = fingers, junctions summed on their nets, every capacitor
+   kept), and ngspice solves with KLU. A 0.6 us piece of the testmode bench at tt took 74 s as
+   extracted, 53 s merged and 44 s merged with KLU; rf_out moved 0.024 dB (2026-12-23).
+41. **The read-out restarted at every TEST edge** (test_gain_mismatch_ss_cold: 1.53 dB in one of six
+   ss_cold samples, `.ci/run` of 45c2330). Cause, from the det_en block bench (det_en low for 50 ns
+   after 1 us on): turned off, vref, g and o1 collapse, and at the next enable M_D's gate is kicked up
+   through C_C2, o1 falls to 0 V, the op-amp winds up and ATEST overshoots to 1.6 V. At ss_cold the
+   reading came within 0.1 mV of final 0.63 us after the second rise and 0.79 us after the first
+   (0.38 and 0.46 us at tt; the read-out slews the meter's 10 pF at about 2.4 V/us at ss_cold).
+   Attempts, in copies of that bench at ss_cold, each the time to within 0.1 mV after the second rise:
+   MPL five times wider, 0.58 us; also the pd and vbp clamps taken out, 0.61 us; also every clamp but
+   x's, 0.66 us; also R_G2 a quarter, 0.54 us. Fix: the detector keeps its own enable den, which
+   follows det_en up at once and falls about 150 ns after it (R_DL, C_DL and two inverters), so the
+   50 ns TEST-low pulse leaves it biased and the reading never leaves 0.1 mV of final; and MPL is five
+   times wider (about 230 uA), so after the first rise the reading is within 0.1 mV in 0.48 us at
+   ss_cold and 0.35 to 0.40 us at the other corners (det_en, `signoff sim benches/blocks/blocks.toml
+   det_en`, 2026-12-23). The testmode timeline is 3.6 us: R_off 600 ns after TEST rises, R_out0 400 ns
+   after the second rise. In test mode the detector draws 0.41 mA at tt (0.23 mA before); the
+   architecture's first-cut figure is 0.2 mA.
