@@ -76,13 +76,13 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
    * - V1
      - the detector's input reading changed only 2.6 mV at fast, 85 C, 1.71 V (10 mV at ss_cold), so a code step's 0.65 mV of contact drop and a tone 3 dB off -25 dBm moved the estimate by up to 3.1 dB; its RF-off reading spread 175 to 740 mV over six tt samples and the error grew with it
      - high
-     - a small RF pre-amplifier on the tap drives a 20/0.5 detector pair and its replica; an op-amp with R_F holds the pair's nodes still, so the reading's slope is R_F whatever the RF-off level; path a's shunt unit removed (k_a about 0.6); readings taken after the read-out has settled (1 us after TEST first rises, 600 ns after the second rise, 400 ns after a code step). Own rows test_gain_tone_low and test_gain_tone_high (-28 and -22 dBm, 0.2 ohm contacts) at every corner (doc/failures.md 34, 35)
-     - testmode at each corner (`.ci/run` of 45c2330, core extracted): err_db at -25 dBm 0.10 (tt), 0.06 (ss_hot), 0.26 (ss_cold), 0.18 dB (ff_cold), inside the 0.75 dB design target; over 6 tt samples at most 0.16 dB. Input reading R_in - R_off (`signoff sim`, schematic): 39.6 mV at tt, 48.6 mV at ff_cold, 34.2 mV at ss_cold, 24.2 mV at ss_hot (target 20 mV); at ss_cold 0.66 dB at -28 dBm and 0.11 dB at -22 dBm
+     - a small RF pre-amplifier on the tap drives a 20/0.5 detector pair and its replica; an op-amp with R_F holds the pair's nodes still, so the reading's slope is R_F whatever the RF-off level; path a's shunt unit removed (k_a about 0.6). The detector keeps its own enable, which outlasts the tester's 50 ns TEST-low pulse, and its output stage slews the meter five times faster, so the readings settle 600 ns after TEST first rises and 400 ns after the second rise (doc/failures.md 34, 35, 41). Own rows test_gain_tone_low and test_gain_tone_high (-28 and -22 dBm, 0.2 ohm contacts) at every corner
+     - testmode, every row (`signoff sim signoff/needa.toml testmode`, commit 9811ddd, core extracted): err_db at -25 dBm 0.11 (tt), 0.08 (ss_hot), 0.07 (ss_cold), 0.18 dB (ff_cold); at most 0.21 dB with the tone at -28 or -22 dBm; 0.08 to 0.14 dB over 6 tt samples: inside the 0.75 dB design target. `make crossings` (9811ddd): at most 0.26 dB over the eight crossings. Input reading R_in - R_off (same run): 39.6 mV at tt, 46.6 mV at ff_cold, 24.1 mV at ss_hot, 33.7 mV at ss_cold (target 20 mV)
    * - V2
      - mismatch ran at tt only, where the test mode has most margin
      - medium
      - own row test_gain_mismatch_ss_cold: six fixed-seed samples at ss_cold
-     - testmode with 6 samples at ss_cold, `.ci/run` of 45c2330 (core extracted): 0.04 to 1.53 dB, one sample over the 1.5 dB limit (the read-out's recovery after TEST rises); the row is open in signoff/pending
+     - testmode with 6 samples at ss_cold (`signoff sim signoff/needa.toml testmode`, 9811ddd, core extracted): 0.05 to 0.11 dB. Before the detector kept its own enable it read up to 1.53 dB (`.ci/run` of 45c2330) and 1.38 dB (`.ci/run` of eb83cd3), with the error in the R_off and R_out0 readings as the read-out restarted
    * - V3
      - S11 -8.1 dB at fast, 85 C, 1.71 V, passives high (-6.0 dB at 1.89 V); S21 11.1 dB at fast, 85 C, 1.71 V, passives low
      - high

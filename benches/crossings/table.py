@@ -29,7 +29,7 @@ SHOWN = {
     "bias_wake": ["t_ib_sf_ns", "t_it_ai1_ns"],
     "mux_tap": ["k_tap", "k_a", "c_off_a_ff", "c_off_b_ff"],
     "det_law": ["sens_mv", "sq_err_db", "read_off_v"],
-    "det_en": ["idd_det_off_ua", "idd_det_on_ua", "t_read_settle_ns"],
+    "det_en": ["idd_det_off_ua", "idd_det_on_ua", "t_read_settle_ns", "t_settle_01_ns", "t_settle2_01_ns"],
     "ctrl_tran": ["wrong_levels", "idd_static_na"],
 }
 LINE = re.compile(r"^(\w+) (x_\w+): (.*)$")
@@ -85,7 +85,7 @@ def main():
                 missing.append(f"{bench} {corner} ({word})")
                 lines.append(f"| {corner} | " + " | ".join(word for _ in names) + " |")
                 continue
-            cells = [f"{float(values[n]):.4g}" if n in values else "none" for n in names]
+            cells = [f"{float(values[n]) + 0.0:.4g}" if n in values else "none" for n in names]
             lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     Path(out).write_text("\n".join(lines) + "\n")
     print(f"crossings table: {out}, {len(figures)} bench runs, {len(missing)} without figures")
