@@ -61,8 +61,8 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
    * - R9
      - CI near 28 minutes of simulation before flow, DRC, LVS and fits
      - medium
-     - codes in one sparam run, codes and VTUNE ends in one stab run, the testmode procedure in one run per corner, 5 ps steps only in quiet
-     - `.ci/run` prints its wall time: 22 min 21 s on 8 cores, of which quiet (about 10 min a corner, the corners in parallel) is the longest run
+     - codes in one sparam run, codes and VTUNE ends in one stab run, the testmode procedure in one run per corner, 5 ps steps only in quiet; the core simulated with its fingers merged and ngspice's KLU solver; a 3.6 us testmode timeline; the core's configuration run alongside (doc/failures.md 40, 41)
+     - `.ci/run` prints its wall time: 26 min 14 s on 8 cores on a clean clone of 855e8bd with an empty HOME (52 min 21 s for 45c2330 and 32 min 15 s for eb83cd3); the 24 testmode runs take about 4.5 minutes each and the quiet runs about 11 minutes a corner
    * - R10
      - read order lost after power-up with PD low or a stray TEST edge
      - high
@@ -113,9 +113,6 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - low
      - `make deps` (a prerequisite of pytest, sim and bench) installs numpy, scipy, scikit-rf, pytest and matplotlib when one is missing; .ci/run calls only make
      - `make bench` on this machine before the packages were installed failed on skrf; after `make deps` it ran (2026-12-23)
-
-That same run took 52 min 21 s on 8 cores (R9's 30-minute aim is missed): 24 testmode runs of about
-8 minutes and quiet runs of about 19 minutes a corner with the core extracted.
 
 S1 held for the plan: the plan's procedure named no code for the RF-off reading, and its bench had no
 supply or ground resistance.

@@ -41,54 +41,56 @@ One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 45c2330, 2026-12-23
-(`signoff run` on each configuration, 52 min 21 s on 8 cores). The rows that the specification judges
-on the extracted core (S21, S11, wake-up) ran with needa_core extracted (capacitance only). So did every
-whole-circuit bench except loop, which joins the core's schematic halves through its probes. The other
-blocks are schematics. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C)
-and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds.
+The figures below come from `.ci/run` on a clean clone of commit 855e8bd with an empty HOME,
+2026-12-23 (`make test`: pytest, then `signoff run` on each configuration; 26 min 14 s on 8 cores).
+The rows that the specification judges on the extracted core (S21, S11, wake-up) ran with needa_core
+extracted (capacitance only; Magic's netlist with each transistor's fingers merged, `make extract`).
+So did every whole-circuit bench except loop, which joins the core's schematic halves through its
+probes. The other blocks are schematics. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C),
+ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds. (signoff
+prints "met on the schematic" for every row, also where the core was extracted.)
 
-That run ends in SIGNOFF FAIL for signoff/needa.toml. It misses the locked row no_oscillation at ss_cold
-(1.43 mV, a settling tail on n3, doc/failures.md 39) and the own row test_gain_mismatch_ss_cold (1.53 dB
-in one of six samples, listed in signoff/pending). signoff/needa_core.toml ends in SIGNOFF PASS (DRC,
-LVS, extraction, its row core_gain and the planted layout fault). Both planted faults of
-signoff/needa.toml are caught.
+That run ends in SIGNOFF OPEN for signoff/needa.toml: every row that was run is met, and what fails
+is the model and the flow, not built yet and listed in signoff/pending. signoff/needa_core.toml ends
+in SIGNOFF PASS (DRC, LVS, extraction, its row core_gain and the planted layout fault). Both planted
+faults of signoff/needa.toml are caught.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | source |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz, code 3 | >= 10 dB | 15.1 | 15.9 | 15.6 | 16.3 | 15.1 | extracted core |
-| S21, 30 mismatch samples | >= 10 dB | 14.1 to 15.7 |  |  |  | 14.1 | extracted core |
+| S21 at 2.45 GHz, code 3 | >= 10 dB | 15.0 | 15.8 | 15.5 | 16.3 | 15.0 | extracted core |
+| S21, 30 mismatch samples | >= 10 dB | 14.1 to 15.5 |  |  |  | 14.1 | extracted core |
 | gain step, code 0 to 3 | >= 9 dB | 12.4 | 12.9 | 12.5 | 10.7 | 10.7 | extracted core |
-| least step between codes | >= 0 dB | 1.75 | 1.85 | 1.92 | 1.30 | 1.30 | extracted core |
-| least step, 30 mismatch samples | >= 0 dB | 1.52 to 2.05 |  |  |  | 1.52 | extracted core |
-| worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -12.7 | -9.95 | -9.08 | -14.6 | -9.08 | extracted core |
+| least step between codes | >= 0 dB | 1.74 | 1.87 | 1.95 | 1.29 | 1.29 | extracted core |
+| least step, 30 mismatch samples | >= 0 dB | 1.61 to 1.96 |  |  |  | 1.61 | extracted core |
+| worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -12.7 | -9.94 | -9.07 | -14.6 | -9.07 | extracted core |
 | worst S11, 30 mismatch samples | <= -9 dB | -13.9 to -11.6 |  |  |  | -11.6 | extracted core |
-| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 80.8 | 81.4 | 159 | 73.7 | 159 | extracted core |
-| power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 0.98 | 0.98 | extracted core |
-| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.10 | 0.06 | 0.26 | 0.18 | 0.26 | extracted core |
-| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.09 to 0.16 |  |  |  | 0.16 | extracted core |
-| test-mode error, tone -28 dBm (own row) | <= 1.5 dB | | | 0.66 | | 0.66 | extracted core |
-| test-mode error, tone -22 dBm (own row) | <= 1.5 dB | | | | 0.12 | 0.12 | extracted core |
-| test-mode error, 6 samples at ss_cold (own row) | <= 1.5 dB | | | 0.04 to **1.53** | | **1.53** | extracted core: **missed** (pending) |
-| supply power, code 3 | <= 75 mW | 45.6 |  |  |  | 45.6 | extracted core |
-| least Rollett K, 0.1 to 10 GHz | >= 1 | 16.8 | 15.1 | 14.9 | 14.7 | 14.7 | extracted core |
+| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 53.5 | 71.6 | 83.3 | 46.6 | 83.3 | extracted core |
+| power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 1.10 | 1.10 | extracted core |
+| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.11 | 0.08 | 0.07 | 0.18 | 0.18 | extracted core |
+| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.08 to 0.14 |  |  |  | 0.14 | extracted core |
+| test-mode error at code 0 (own row) | <= 1.5 dB | 0.11 | 0.02 | 0.07 | 0.13 | 0.13 | extracted core |
+| test-mode error, tone -28 dBm (own row) | <= 1.5 dB | 0.11 | 0.07 | 0.06 | 0.21 | 0.21 | extracted core |
+| test-mode error, tone -22 dBm (own row) | <= 1.5 dB | 0.11 | 0.11 | 0.10 | 0.13 | 0.13 | extracted core |
+| test-mode error, 6 samples at ss_cold (own row) | <= 1.5 dB | | | 0.05 to 0.11 | | 0.11 | extracted core |
+| supply power, code 3 | <= 75 mW | 45.4 |  |  |  | 45.4 | extracted core |
+| least Rollett K, 0.1 to 10 GHz | >= 1 | 17.2 | 15.6 | 15.3 | 15.1 | 15.1 | extracted core |
 | greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.79 | 0.72 | 0.70 | 0.85 | 0.85 | extracted core |
-| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.11 | 0.48 | **1.43** | 0.018 | **1.43** | extracted core: **missed at ss_cold** (a settling tail on n3, code 3) |
-| input loop phase margin | >= 45 deg | 63.5 | 66.0 | 61.3 | 53.4 | 53.4 | schematic |
+| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.093 | 0.33 | 0.42 | 0.015 | 0.42 | extracted core |
+| input loop phase margin | >= 45 deg | 63.6 | 66.0 | 61.3 | 53.4 | 53.4 | schematic |
 | start-up current ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | extracted core |
-| whole-circuit transient gain, code 3 | >= 10 dB | 14.7 | 14.5 | 13.8 | 17.8 | 13.8 | extracted core |
-| packet scenario gain, code 3 | >= 10 dB | 14.7 |  |  |  | 14.7 | extracted core |
+| whole-circuit transient gain, code 3 | >= 10 dB | 14.6 | 14.5 | 13.7 | 17.8 | 13.7 | extracted core |
+| packet scenario gain, code 3 | >= 10 dB | 14.6 |  |  |  | 14.6 | extracted core |
 | own row: loop margin at ss_cold, 1.89 V | >= 45 deg |  |  | 47.1 |  | 47.1 | schematic |
-| own row: S11 at ff, 85 C, 1.71 V | <= -9 dB |  |  |  | -12.95 | -12.95 | extracted core |
+| own row: S11 at ff, 85 C, 1.71 V | <= -9 dB |  |  |  | -12.96 | -12.96 | extracted core |
 | own row: S21 at ff, 85 C, 1.71 V | >= 10 dB |  |  |  | 11.8 | 11.8 | extracted core |
 | model S21 agreement | <= 1 dB | | | | | | not built (pending) |
 | logic slack and routing (OpenROAD flow) | >= 0 ns, 0 violations | | | | | | not built (pending) |
-| stretch: output 1 dB compression | >= -3 dBm | 2.78 |  |  |  | 2.78 | extracted core |
-| stretch: VTUNE raises S21 | >= 2 dB | 1.53 |  |  |  | 1.53 | **missed** (stretch, gates nothing) |
-| stretch: VTUNE lowers S21 | >= 2 dB | 0.67 |  |  |  | 0.67 | **missed** (stretch, gates nothing) |
+| stretch: output 1 dB compression | >= -3 dBm | 2.76 |  |  |  | 2.76 | extracted core |
+| stretch: VTUNE raises S21 | >= 2 dB | 1.52 |  |  |  | 1.52 | **missed** (stretch, gates nothing) |
+| stretch: VTUNE lowers S21 | >= 2 dB | 0.66 |  |  |  | 0.66 | **missed** (stretch, gates nothing) |
 
 The same run also prints these figures:
-- S22 at code 3 is -10.8 dB at tt and -7.9 dB at ff_cold.
+- S22 at code 3 is -10.6 dB at tt and -7.9 dB at ff_cold (design target -8 dB: signoff/pending).
 - The headroom margins at ss_cold are 0.12 V for VDD - n1 - V_dsat(M3), 0.07 V for AI2's VDD - x - V_dsat, and
   0.05 V for AI2's at VTUNE = VDD.
 - The RF-off readings of both paths agree within 1 mV.
@@ -99,7 +101,7 @@ The same run also prints these figures:
 - `make sim` -- the main job: builds the logic's transistor netlist, draws the core
   (build/gds/needa_core.gds) and runs `signoff run` on each configuration in signoff/: needa.toml
   (every bench at every corner, mismatch samples, planted faults) and needa_core.toml (the core's DRC,
-  LVS, extraction and its own row).
+  LVS, extraction and its own row), the latter alongside the former.
 - `make test` -- the tests, as CI runs them: `pytest` on measure/ and logic/, then `make sim`.
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
 - `make layout` -- the core's GDS from layout/needa_core.py; `klayout -zz -r layout/plot_needa_core.py`

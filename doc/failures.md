@@ -195,7 +195,9 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    against 26 devices). Fix: `make extract` writes Magic's netlist with each device's fingers merged
    (layout/merge_fingers.py: w summed, nf = fingers, junctions summed on their nets, every capacitor
    kept), and ngspice solves with KLU. A 0.6 us piece of the testmode bench at tt took 74 s as
-   extracted, 53 s merged and 44 s merged with KLU; rf_out moved 0.024 dB (2026-12-23).
+   extracted, 53 s merged and 44 s merged with KLU; rf_out moved 0.024 dB (2026-12-23). With the
+   3.6 us testmode timeline (note 41) and the core's configuration run alongside, `.ci/run` on a clean
+   clone of 855e8bd took 26 min 14 s.
 41. **The read-out restarted at every TEST edge** (test_gain_mismatch_ss_cold: 1.53 dB in one of six
    ss_cold samples, `.ci/run` of 45c2330). Cause, from the det_en block bench (det_en low for 50 ns
    after 1 us on): turned off, vref, g and o1 collapse, and at the next enable M_D's gate is kicked up
