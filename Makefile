@@ -72,16 +72,16 @@ XBENCHES ?= $(BLOCK_BENCHES) sparam stab loop wake testmode
 XJOBS ?= 4
 
 # Run each bench at each crossing, XJOBS runs at a time, each in its own folder
-# (build/crossings/run/BENCH.CROSSING); its lines go to build/crossings/BENCH.CROSSING.txt and the
-# commit it ran on to BENCH.CROSSING.commit. XBENCHES=... reruns some benches and keeps the others' files.
+# (build/crossings/run/BENCH.CROSSING); the commit it starts on goes to build/crossings/BENCH.CROSSING.commit
+# and its lines to BENCH.CROSSING.txt. XBENCHES=... reruns some benches and keeps the others' files.
 crossings: deps ctrl extract
 	@mkdir -p build/crossings/run
 	@for b in $(XBENCHES); do for c in $(XCORNERS); do echo "$$b $$c"; done; done | \
 	  xargs -P $(XJOBS) -L 1 sh -c 'echo "crossings: $$0 at $$1"; rm -f build/crossings/$$0.$$1.*; \
+	  git describe --always --dirty > build/crossings/$$0.$$1.commit; \
 	  signoff sim benches/crossings/crossings.toml $$0 --corner $$1 --samples 0 \
 	    --out build/crossings/run/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
-	  grep -E "^$$0 $$1: " build/crossings/$$0.$$1.log > build/crossings/$$0.$$1.txt; \
-	  git describe --always --dirty > build/crossings/$$0.$$1.commit'
+	  grep -E "^$$0 $$1: " build/crossings/$$0.$$1.log > build/crossings/$$0.$$1.txt'
 	python3 benches/crossings/table.py build/crossings doc/crossings.md
 
 testmode-contacts: ctrl

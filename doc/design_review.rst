@@ -27,7 +27,7 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - test mode: tap without DC path, switch charge, tap ratio moving with the cap corner, budget at exactly 1.5 dB
      - high
      - matched dividers of five equal MIM units a side (k = C_b1/C_a1 = 0.25), 43 kohm res_high_po returns on ya and yb, detector AC-coupled with its own bias and a replica branch
-     - testmode at every corner and 6 mismatch samples; prints each path's RF-off reading: err_db at most 1.11 dB (ss_cold, code 1), 0.74 dB over mismatch; RF-off readings of paths a and b within 5 mV. The input reading changes only 5.8 mV at tt (target 10 mV, pending det_input_reading)
+     - testmode at every corner and 6 mismatch samples; prints each path's RF-off reading: err_db at most 1.11 dB (ss_cold, code 1), 0.74 dB over mismatch; RF-off readings of paths a and b within 5 mV. The input reading changed only 5.8 mV at tt (target 10 mV); V1 gives the detector that replaced it
    * - R3
      - the start-up injects into the clamped core for the whole power-down
      - medium
@@ -87,7 +87,7 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - S11 -8.1 dB at fast, 85 C, 1.71 V, passives high (-6.0 dB at 1.89 V); S21 11.1 dB at fast, 85 C, 1.71 V, passives low
      - high
      - the cause was the input follower M4 starved to 0.47 mA: its current was the difference of two mirrors from different lines, and the level shift pushed its sink into triode at 85 C. M4 now has its own 2.5 mA sink, MPu's current is returned by a copy of itself, the shift is 0.36 V; R_F 150 ohm and C_g 0.58 pF restore S11 and the loop margin (doc/failures.md 31, 32)
-     - `make crossings` (doc/crossings.md): S11 at most -9.45 dB over every crossing (x_ff_hot_lv_hi), -9.71 dB at fast, 85 C, 1.89 V, passives high; S21 at least 11.8 dB (fast, 85 C, 1.71 V, passives low). Own rows s11_fast_hot_low_supply and s21_fast_hot_low_supply keep that crossing in CI. The margin targets (S21 13 dB, S11 -10 dB) are not met there: signoff/pending
+     - `make crossings` (doc/crossings.md, commit c74020d, core extracted): S11 at most -9.53 dB over every crossing (x_ff_hot_lv_hi), -9.84 dB at fast, 85 C, 1.89 V, passives high; S21 at least 11.8 dB (fast, 85 C, 1.71 V, passives low). Own rows s11_fast_hot_low_supply and s21_fast_hot_low_supply keep that crossing in CI (-12.96 and 11.8 dB, `.ci/run` of 855e8bd). The margin targets (S21 13 dB, S11 -10 dB) are not met there: signoff/pending
    * - V4
      - Cin, Cout (70 x 70 um) and both C_C (44 x 44 um) exceeded the kit's largest MIM device
      - high
@@ -102,7 +102,7 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - each AI's headroom 0.05 V at ss_cold with VTUNE at VDD and below zero with the passives low; input loop's margin 51.7 deg
      - medium
      - loop: C_g 0.58 pF (V3). AI headroom: a PMOS source twice as wide gained 0.04 V but took the loop margin to 41.4 deg, so it was not kept (doc/failures.md 33)
-     - loop at every corner and crossing: least 47.5 deg (slow, -40 C, 1.89 V; own row loop_pm_slow_cold_high_supply), target 50 missed; AI headroom 0.047 V at ss_cold and -0.030 V at slow, 85 C, 1.71 V, passives low, target 0.1 V missed (signoff/pending)
+     - loop at every corner and crossing (schematic core halves): least 47.1 deg at slow, -40 C, 1.89 V (own row loop_pm_slow_cold_high_supply, `.ci/run` of 855e8bd; 47.1 deg at that crossing, `make crossings`, c74020d), target 50 missed; AI headroom 0.047 V at ss_cold with VTUNE at VDD (`.ci/run` of 855e8bd) and -0.030 V at slow, 85 C, 1.71 V, passives low (stab, `make crossings`, c74020d), target 0.1 V missed (signoff/pending)
    * - V7
      - the review table sat in docs/review.md
      - low

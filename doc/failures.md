@@ -194,13 +194,14 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    made every run about 1.7 times slower: Magic writes one transistor a finger (131 fingers in the core
    against 26 devices). Fix: `make extract` writes Magic's netlist with each device's fingers merged
    (layout/merge_fingers.py: w summed, nf = fingers, junctions summed on their nets, every capacitor
-   kept), and ngspice solves with KLU. A 0.6 us piece of the testmode bench at tt took 74 s as
-   extracted, 53 s merged and 44 s merged with KLU; rf_out moved 0.024 dB (2026-12-23). With the
+   kept), and ngspice solves with KLU. A copy of the testmode run deck at tt (eb83cd3's cells), cut to
+   0.6 us and run by hand three at a time, took 74 s as extracted, 53 s merged and 44 s merged with KLU;
+   rf_out's amplitude moved 0.024 dB (2026-12-23). With the
    3.6 us testmode timeline (note 41) and the core's configuration run alongside, `.ci/run` on a clean
    clone of 855e8bd took 26 min 14 s.
 41. **The read-out restarted at every TEST edge** (test_gain_mismatch_ss_cold: 1.53 dB in one of six
    ss_cold samples, `.ci/run` of 45c2330). Cause, from the det_en block bench (det_en low for 50 ns
-   after 1 us on): turned off, vref, g and o1 collapse, and at the next enable M_D's gate is kicked up
+   after 1 us on; cells of ae7ee4d, schematic): turned off, vref, g and o1 collapse, and at the next enable M_D's gate is kicked up
    through C_C2, o1 falls to 0 V, the op-amp winds up and ATEST overshoots to 1.6 V. At ss_cold the
    reading came within 0.1 mV of final 0.63 us after the second rise and 0.79 us after the first
    (0.38 and 0.46 us at tt; the read-out slews the meter's 10 pF at about 2.4 V/us at ss_cold).
@@ -211,6 +212,8 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    50 ns TEST-low pulse leaves it biased and the reading never leaves 0.1 mV of final; and MPL is five
    times wider (about 230 uA), so after the first rise the reading is within 0.1 mV in 0.48 us at
    ss_cold and 0.35 to 0.40 us at the other corners (det_en, `signoff sim benches/blocks/blocks.toml
-   det_en`, 2026-12-23). The testmode timeline is 3.6 us: R_off 600 ns after TEST rises, R_out0 400 ns
+   det_en`, 9811ddd, schematic, 2026-12-23). pd_current rose from 0.97 to 1.10 uA (ff, 85 C; `.ci/run` of
+   eb83cd3 and 855e8bd), the detector being the only change between them; MPL's off-state leakage is
+   the likely cause, not separated. The testmode timeline is 3.6 us: R_off 600 ns after TEST rises, R_out0 400 ns
    after the second rise. In test mode the detector draws 0.41 mA at tt (0.23 mA before); the
    architecture's first-cut figure is 0.2 mA.
