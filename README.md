@@ -43,6 +43,8 @@ One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`.
 
 The figures below come from `.ci/run` on a clean clone of commit 855e8bd with an empty HOME,
 2026-12-23 (`make test`: pytest, then `signoff run` on each configuration; 26 min 14 s on 8 cores).
+The run of commit c607990 (review mends to docs, signoff/pending and the Makefile's crossings target)
+read the same figures and verdicts in 25 min 55 s.
 The rows that the specification judges on the extracted core (S21, S11, wake-up) ran with needa_core
 extracted (capacitance only; Magic's netlist with each transistor's fingers merged, `make extract`).
 So did every whole-circuit bench except loop, which joins the core's schematic halves through its
