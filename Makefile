@@ -12,13 +12,14 @@
 #   make layout        the drawn core's GDS (build/gds/needa_core.gds, generated) from layout/needa_core.py
 #   make extract       its extracted netlist, fingers merged (build/extracted/needa_core_nf.spice, generated)
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
+#   make plots RUN=folder LABEL="..."  the datasheet's PNGs in doc/ from a signoff run's spec folder
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all deps ctrl layout extract sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
+.PHONY: all deps ctrl layout extract sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates plots clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
@@ -86,6 +87,13 @@ crossings: deps ctrl extract
 
 testmode-contacts: ctrl
 	signoff sim signoff/needa.toml testmode --corner ss_cold --at rcontact=1m
+
+# The datasheet's curves (doc/plots.py). LABEL names the run on every plot; by default it is this
+# clone's commit and today's date, which is right only for a `make sim` of the same clean tree.
+RUN ?= build/signoff/needa/spec
+LABEL ?= make sim, commit $(shell git describe --always --dirty), $(shell date +%F)
+plots: deps
+	python3 doc/plots.py $(RUN) --label "$(LABEL)"
 
 logic-bench:
 	sh logic/logic_bench.sh
