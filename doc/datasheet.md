@@ -1,0 +1,453 @@
+# NEEDA datasheet
+
+NEEDA is a 2.45 GHz transmit pre-driver and 4-step variable-gain amplifier for the low-power radio
+of a microcontroller. It drives the 50-ohm input of a power amplifier with 15 dB of gain at the
+typical corner and at least 10 dB at every corner, without a spiral inductor. Each gain stage is
+shunt-peaked by a gyrator-C active inductor instead. It wakes from power-down in under 100 ns, and a
+tester can read its gain from DC readings of the ATEST pin while it applies one tone.
+
+NEEDA is built on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, for 1.71 to 1.89 V
+and -40 to 85 C. You instantiate the subcircuit `needa` of cells/needa.spice. Its core (interstage
+buffer, output stage and the output's active inductor) is drawn and simulated from its extracted
+layout. The other blocks are schematics with junction areas and estimated wire loads.
+
+## Figures and their runs
+
+Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit c607990 with an
+empty HOME, 2026-12-23 (`make test`, that is pytest and then `signoff run` on each configuration in
+signoff/). The source column of each table says whether a figure comes from the schematic, from the
+extracted core (the drawn core extracted with its capacitance, the other blocks as schematics) or from
+the model. The corners are these.
+
+| corner | process | VDD | temperature | res_high_po and MIM |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_hot | slow | 1.71 V | 85 C | high |
+| ss_cold | slow | 1.71 V | -40 C | high |
+| ff_cold | fast | 1.89 V | -40 C | low |
+
+Mismatch samples use fixed seeds at tt. The crossings of the operating ranges (for example fast,
+85 C, 1.71 V with the passives low) ran outside CI with `make crossings`, and doc/crossings.md holds
+their tables with the commit of each bench.
+
+## Block diagram
+
+```
+ VTUNE ─► needa_bias ══ reference currents to every block (all off, start-up too, with PD high)
+ RF_IN ─┬─► needa_lna ──n1──► needa_buf ──n2──► needa_out ──n3── Cout ─┬─ RF_OUT
+        │   Cin, M1/M2 cascode,  source        base 0.5 + G0 1 +      │
+        │   M3, follower M4 + R_F follower     G1 2 units, R_D, R_L,  │
+        │   feedback, AI1 load   └──────── needa_core (drawn) ────────┘│
+        │                                          AI2 on pk           │
+        └─ C_a1 ─ya─► needa_mux ◄─yb─ C_b1/C_b2 ──────────────────────┘
+                               │ y
+                            needa_det (pre-amplifier, square law, transimpedance) ─► ATEST
+ PD, TEST, G1, G0 ─► needa_ctrl (sky130_fd_sc_hd cells) ─► en, en_g0, en_g1, det_en, sel_out (+ complements)
+```
+
+The RF path has three stages after the topology of Reja, Moez and Filanovsky ("An Area-Efficient
+Multistage 3.0- to 8.5-GHz CMOS UWB LNA Using Tunable Active Inductors", section II). The input stage
+sets the input match, the buffer isolates it from the output stage, and the output stage sets the gain
+code and the output match.
+
+## How it works
+
+### Active inductor (needa_ai, AI1 and AI2)
+
+The port p looks into AC ground as an inductor. M_c (common source, gate on p) turns v(p) into a
+current that charges the capacitance C_x of its drain node x. The follower M_f drives p back from x
+through the series gate resistor R_g. The admittance at p is
+
+    Y(p) = gm_f + gm_c gm_f / (jw C_x),   so  L = C_x / (gm_c gm_f) + R_g C_gs,f / gm_f,  R_parallel = 1/gm_f
+
+R_g raises L and Q (Elahi and Nabavi, "A UWB LNA with interference rejection using enhanced-Q active
+inductor", section 2). It lags M_f's gate, which adds a negative resistance that cancels the loss at
+x. Too much of it turns Re(Z) negative above the band, so R_g is 510 ohm. With 1.66 kohm, L was 9 nH
+and Q was 5, but AI1's resonance with n1 then took the input loop's phase margin to 30 degrees with
+the input open. VTUNE sets the current of M_f, the feedback transconductor, and so gm_f and L.
+
+Each side carries 0.5 mA at VTUNE mid-scale (0.25 to 0.75 mA over VTUNE). Both NMOS run at about
+8 uA/um, and M_f sits in an isolated p-well over deep n-well with its body tied to its source, which
+saves about 0.18 V of threshold. The node x sits at V_gs,c + V_gs,f and must stay below VDD less the
+V_dsat of the PMOS source MPb. This headroom is the design's thinnest margin (see the table of
+printed figures). In power-down both bias lines are clamped to their rails and a small switch pulls
+M_f's gate to VSS.
+
+The block bench benches/blocks/ai_z.sp (schematic, 50 uA lines, 2026-12-23) gives L = 3.6 nH, Q = 2.7,
+a self-resonance of 7.8 GHz and Re(Z) of at least 9.8 ohm from 0.1 to 30 GHz at tt. Over the corners L
+is 2.0 to 4.3 nH, Q 1.9 to 2.9 and the self-resonance at least 7.0 GHz. One cell serves both
+inductors. The AI is written as two halves (needa_ai_gm and needa_ai_fol), so that the loop bench can
+open its own loop at M_f's gate.
+
+### Input stage (needa_lna)
+
+The input stage is a cascode common source (M1, M2) with a PMOS current source M3 on its output n1,
+resistive shunt feedback from n1 through the follower M4 and R_F (150 ohm, with C_F of 30 fF across
+it) to M1's gate, and a load of R_C (130 ohm) in series with C_C (3.9 pF) and AI1. The input
+resistance is R_F / (1 + A1 a_sf), where A1 = gm1 Z1 and a_sf is the follower's gain, so 50 ohm needs
+A1 a_sf of about 2. M1 carries 3 mA at 15 uA/um (gm about 35 mS at tt).
+
+The input capacitance (M1, the level-shift source MPu and C_g, about 0.85 pF) buys the loop's phase
+margin with the input open. With RF_IN open, the loop's first pole is at M1's gate, 1/(2 pi (R_F +
+1/gm4) C_g1), about 1 GHz, so the loop crosses 0 dB before the resonance of AI1 with n1 (near 4 GHz)
+turns its phase. C_g is 0.58 pF, since 0.43 pF left only 43.5 degrees at slow, -40 C, 1.89 V. Cin is 9.7 pF
+(ten 22 x 22 um MIM units, -j6.7 ohm at 2.45 GHz) with its bottom plates on the pin, and a 5 kohm
+res_high_po returns the pin to VSS, so a DC-blocked source leaves no floating node (0.1 dB of S11).
+
+MPu pushes 2.4 mA up from M1's gate through R_F into the follower's sink, so M1's gate sits 0.36 V
+above the follower's source. n1 is then V_gs1 + V_gs4 - I_u R_F (1.22 V at tt, 1.43 V at ss_cold)
+instead of V_gs1 + V_gs4, which left M3 no headroom at ss_cold. M4 sits in an isolated p-well over
+deep n-well with its body tied to its source. M3 is 0.18 um long, not 0.15, for output resistance and
+mirror accuracy. At 0.15 um it gave 2.2 mA at tt and 0.9 mA at ss_cold instead of 3 mA, and S11
+failed there. The cascode gate tracks M2's V_gs and leaves M1 0.19 to 0.25 V of V_ds over the corners.
+
+M4 has its own 2.5 mA sink from the ib_sf line, and MPu's current is returned by a copy of itself.
+When M4's current was the difference of two mirrors from different lines, it fell to 0.47 mA at fast,
+85 C and S11 read -6.0 dB there. The stage is written as two halves (needa_lna_amp and needa_lna_fb)
+with AI1 beside them, so that the loop bench can open the loop at n1.
+
+### Interstage buffer (needa_buf)
+
+A source follower M_b (3 mA at 15 uA/um, gm about 36 mS) isolates n1, AI1's peaked load, from the
+output stage's gate capacitance (about 0.4 pF at code 3). Its gain with that load is about -1.5 dB at
+2.45 GHz, and 1/gm against 0.4 pF puts its pole well above 5 GHz. M_b sits in an isolated p-well with
+its body tied to its source, because body effect would cost 0.18 V of threshold and lower the gain to
+0.72. Its output sits near 0.35 V, which only the coupling capacitors see.
+
+### Output stage (needa_out)
+
+Three groups of common-source fingers share the drain n3: the base group of 0.5 unit is on whenever
+the chip is on, G0 adds 1 unit and G1 adds 2 units. A unit is 130 um at 25 uA/um (3.25 mA, gm about
+32 mS), and code 3 draws 11.4 mA. The ideal step from code 0 to code 3 is 20 log(3.5/0.5) = 16.9 dB.
+Output conductance, the code-dependent V_ds on n3 and the smaller gate capacitance of the off groups
+take some of it. A 0.7-unit base left only 8.4 dB at ff_cold, so the base is 0.5 unit.
+
+Each group has its own MIM coupling capacitor from the buffer and its own 5 kohm gate-bias resistor to
+a replica diode line. The line carries the replica current when the group is enabled and sits at VSS
+when it is not. With the diode's 1.3 kohm, R C is at most 14 ns, so a gate line settles within about
+130 ns of a wake or a code change. The 5 kohm costs under 0.1 dB against the gate's 650 ohm at
+2.45 GHz. G1 drives twice G0's gate load, so its replica gets 100 uA, twice G0's at the same density,
+and its line charges as fast as G0's after a wake. Each replica is fed by a PMOS mirror through a PMOS
+switch near VDD. A pass switch at the diode's 0.9 V had under 0.8 V of V_gs at ss_cold and left the
+gate lines settling for microseconds.
+
+R_D (six parallel res_high_po strips, 80 ohm) feeds n3 from VDD. The shunt-peaking branch R_L
+(100 ohm) and C_C (3.9 pF) runs from n3 to pk, where AI2 sits. It resonates n3's capacitance near
+2.45 GHz and, with R_D, sets the output match. Cout (9.7 pF, ten MIM units) couples n3 to RF_OUT, and
+a 5 kohm res_high_po returns RF_OUT to VSS.
+
+### Drawn core (needa_core)
+
+needa_core holds the buffer, the output stage and AI2 on pk. It is the block that is drawn
+(layout/needa_core.py), and every whole-circuit bench simulates it from its extracted netlist. Cout
+stays in the top. AI2 is needa_ai_drawn, the AI without its estimated wire load on x, since the
+extraction gives that load instead.
+
+### Bias (needa_bias)
+
+A constant-gm beta multiplier sets every current. MN1 (one unit) and MN2 (K = 4 units, repeated for
+matching) with R_B (about 10 kohm of res_high_po) in MN2's source give gm(MN1) = 2 (1 - 1/sqrt(K)) / R_B
+= 1/R_B in strong inversion. Every consumer's NMOS mirror device at the same current density then has
+a gm that tracks 1/R_B, and the stage gains track ratios of res_high_po. The core branch carries about
+10 uA at tt.
+
+Each line is a mirror output of 50 uA at tt. ib_sf, ib_buf, ib_out and ib_det are sourced into an NMOS
+diode in their consumer. ib_lna, ib_ai1 and ib_ai2 are sunk from a PMOS diode in their consumer.
+it_ai1 and it_ai2 are sourced and follow VTUNE. Each consumer mirrors its line locally.
+
+VTUNE drives only gates. It sets it_ai from 0.5 to 1.5 times its mid-scale value over 0 V to VDD.
+Because the PMOS threshold is about 1.0 V, no single device can read VTUNE over the whole range. A
+PMOS with a source resistor reads the lower part, an NMOS with a source resistor reads the upper part,
+and their soft edges meet near 0.6 to 0.8 V. The NMOS current is folded up through a PMOS cascode and
+mirrored back into the summing node with the sign that adds it.
+
+The start-up is on only while the chip is enabled. A weak pull-up (0.42/8 um, under 1 uA) lifts a
+node that pulls the PMOS gate line low until the core conducts, and a copy of MN1 then holds that node
+at VSS. The start-up does not tie the two gate lines together, because at ss_cold V_tn + |V_tp| is
+about VDD and such a short has no start state. In power-down every gate line and every bias line is
+clamped to its rail, so every branch of the chip is off.
+
+### Test taps (needa_mux)
+
+Two capacitive dividers of equal total capacitance tap the pins. Path a reads RF_IN through
+C_a1 = 4 units. Path b reads RF_OUT through C_b1 = 1 unit over C_b2 = 3 units. The unit is a
+2.5 x 2.5 um MIM capacitor (about 14 fF), and every capacitor is built of repeated units, so area and
+perimeter scale together and the ratio holds at every corner. Both paths see the same switches and
+detector load C_y, so the parasitics at y cancel in the tap ratio
+
+    k = C_b1 / C_a1 = 1/4 = 0.25   (-12.04 dB)
+
+Path a has no shunt unit, so the detector gets the most of RF_IN's tone (k_a about 0.6 with its load).
+ya and yb return to VSS through about 43 kohm of res_high_po each, so the taps sit at 0 V whatever a
+pin's DC. Each path passes through two series NMOS switches of 1/0.15 um (gates det_en and sel_out_b
+for a, det_en and sel_out for b). The off-state load on each pin is at most 15 fF (12.7 fF at worst
+over the crossings, block bench mux_tap).
+
+### Detector (needa_det)
+
+The tap is a weak source. A detector hung on it directly must be small, and a small pair mismatches
+by about ten times the input reading. A small RF pre-amplifier M_A (10/0.15 um, gm about 1.4 mS)
+therefore loads the tap lightly and drives a large, well-matched detector pair M_D and M_X
+(20/0.5 um, pair sigma about 1.9 mV) through C_C2 from about 2 kohm. M_D's mean current rises by
+(1/4) I''(V) A^2 for a tone of peak A at its gate. M_X is its replica with no tone.
+
+An op-amp with the transimpedance R_F (about 360 kohm) holds o1 at vref = VDD/3 and reads the
+difference of the two currents:
+
+    v(ATEST) = vref (1 + R_F/R_S) + R_F (I_D - I_X)
+
+The reading's slope is R_F alone, whatever the RF-off level that mismatch sets, as long as the output
+stays within about 0.15 V and VDD - 0.2 V. With R_S the RF-off reading is VDD/2 against the chip's
+own rails, so a supply current step through equal contacts in VDD and VSS leaves ATEST where it was.
+C_F across R_F gives the reading a 30 ns low-pass, and 3 kohm isolates the tester's 10 pF from the
+loop. The output stage carries about 230 uA, so it slews the meter's 10 pF fast enough to settle the
+first reading within 0.5 us of TEST rising.
+
+The detector keeps its own enable, den. It follows det_en up at once and falls about 150 ns after it
+(an RC of about 400 kohm and 0.5 pF and two inverters), so the tester's 50 ns TEST-low pulse between
+the input and output readings leaves the detector biased and only the mux moves. With den low every
+node is clamped, the detector draws no current and ATEST is undriven.
+
+### Logic (needa_ctrl)
+
+The logic is rtl/needa_ctrl.sv, mapped by Yosys to sky130_fd_sc_hd cells and simulated from the kit's
+SPICE. It gives en = !PD, en_g0 = G0 and en, en_g1 = G1 and en, det_en = TEST and en, and sel_out,
+which toggles on each falling edge of TEST and is cleared while PD is high. It draws only leakage.
+
+## Pins
+
+| pin | direction | type | range and notes |
+|---|---|---|---|
+| RF_IN | input | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 5 kohm DC return to VSS. Input 1 dB compression at -11.4 dBm (tt) |
+| RF_OUT | output | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 5 kohm DC return to VSS. Drives a 50-ohm load |
+| PD | input | CMOS, VDD domain | high for power-down, low to amplify |
+| G1, G0 | input | CMOS, VDD domain | gain code G1:G0, 0 to 3 |
+| TEST | input | CMOS, VDD domain | high: the detector reads a tap (see Modes) |
+| VTUNE | input | analog, gates only | 0 V to VDD. Every figure here is taken at mid-scale, VDD/2 |
+| ATEST | output | analog DC, through 3 kohm | driven with TEST high and PD low, undriven otherwise. The RF-off reading is near VDD/2. Load it with a meter of 1 Mohm and 10 pF |
+| VDD | supply | | 1.71 to 1.89 V |
+| VSS | ground | | |
+
+The SPICE order of the subcircuit's ports is `rf_in rf_out pd g1 g0 test vtune atest vdd vss`.
+
+## Operating conditions
+
+| quantity | min | typical | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.71 | 1.80 | 1.89 | V |
+| temperature | -40 | 27 | 85 | C |
+| VTUNE | 0 | VDD/2 | VDD | V |
+| carrier | 2.40 | 2.45 | 2.4835 | GHz |
+| source and load impedance | | 50 | | ohm |
+| digital inputs, through | | 100 ohm, 200 ps edges | | |
+
+## Modes
+
+| PD | TEST | mode |
+|---|---|---|
+| 1 | x | power-down. Every bias branch and the start-up are off, the gate lines are clamped to a rail, ATEST is undriven and sel_out is cleared |
+| 0 | 0 | amplify at the code G1:G0. The output groups' gate lines settle within about 130 ns of a change |
+| 0 | 1 | amplify and detect. The mux reads RF_IN in the first TEST-high period after PD falls, the output tap in the second, and alternates after that |
+
+After a power-up with PD low, or after a stray TEST edge, the read order is unknown. Start every test
+with a PD-high pulse.
+
+## Electrical characteristics
+
+At VTUNE mid-scale, code 3, 50-ohm source and load, unless a row says otherwise. Run c607990 as above.
+
+| parameter | conditions | tt | ss_hot | ss_cold | ff_cold | limit | source |
+|---|---|---|---|---|---|---|---|
+| S21 (dB) | 2.45 GHz | 15.0 | 15.8 | 15.5 | 16.3 | at least 10 | extracted |
+| S21 over 30 mismatch samples (dB) | tt | 14.1 to 15.5 | | | | at least 10 | extracted |
+| S21 at code 0, 1, 2 (dB) | 2.45 GHz | 2.7, 10.3, 13.3 | | | | | extracted |
+| gain step, code 0 to 3 (dB) | 2.45 GHz | 12.4 | 12.9 | 12.5 | 10.7 | at least 9 | extracted |
+| least step between codes (dB) | 2.45 GHz | 1.74 | 1.87 | 1.95 | 1.29 | above 0 | extracted |
+| least step, 30 mismatch samples (dB) | tt | 1.61 to 1.96 | | | | above 0 | extracted |
+| worst S11 (dB) | 2.40 to 2.4835 GHz | -12.7 | -9.94 | -9.07 | -14.6 | at most -9 | extracted |
+| worst S11, 30 mismatch samples (dB) | tt | -13.9 to -11.6 | | | | at most -9 | extracted |
+| S22 (dB) | 2.45 GHz | -10.6 | -10.5 | -10.2 | -7.85 | -8 (design target) | extracted |
+| output 1 dB compression (dBm) | 2.45 GHz | 2.76 | | | | at least -3 (stretch) | extracted |
+| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 53.5 | 71.6 | 83.3 | 46.6 | at most 1000 | extracted |
+| supply power (mW) | -25 dBm tone, whole circuit with its logic | 45.4 | | | | at most 75 | extracted |
+| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 1.10 | at most 2 | extracted |
+| least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 17.2 | 15.6 | 15.3 | 15.1 | at least 1 | extracted |
+| greatest abs(Delta) | as K | 0.79 | 0.72 | 0.70 | 0.85 | at most 1 | extracted |
+| greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.093 | 0.33 | 0.42 | 0.015 | at most 1 | extracted |
+| input loop phase margin (deg) | 50-ohm and open input, VTUNE 0 and VDD | 63.6 | 66.0 | 61.3 | 53.4 | at least 45 | schematic |
+| start-up current ratio | supply ramp and PD release against a forced start | 1.00 | 1.00 | 1.00 | 1.00 | 0.95 to 1.05 | extracted |
+| transient gain (dB) | whole circuit with its logic, PD release, -25 dBm | 14.6 | 14.5 | 13.7 | 17.8 | at least 10 | extracted |
+| packet scenario gain (dB) | wake, codes 0 to 3, test mode, power-down | 14.6 | | | | at least 10 | extracted |
+| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.11 | 0.08 | 0.07 | 0.18 | at most 1.5 | extracted |
+| test-mode gain error at code 0 (dB) | as above | 0.11 | 0.02 | 0.07 | 0.13 | at most 1.5 | extracted |
+| test-mode gain error (dB) | tone at -28 dBm | 0.11 | 0.07 | 0.06 | 0.21 | at most 1.5 | extracted |
+| test-mode gain error (dB) | tone at -22 dBm | 0.11 | 0.11 | 0.10 | 0.13 | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | tt | 0.08 to 0.14 | | | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.05 to 0.11 | | at most 1.5 | extracted |
+| S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 1.52 | | | | at least 2 (stretch, missed) | extracted |
+| S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
+
+The same run prints these margins. You need not check them, but they show where the design is
+thinnest.
+
+| printed figure (V) | tt | ss_hot | ss_cold | ff_cold | source |
+|---|---|---|---|---|---|
+| VDD - n1 - V_dsat of M3 | 0.36 | 0.25 | 0.12 | 0.51 | extracted |
+| VDD - x - V_dsat of each AI's PMOS source | 0.22 | 0.10 | 0.07 | 0.35 | extracted |
+| the same at VTUNE = VDD (stab bench) | 0.20 | 0.07 | 0.05 | 0.33 | extracted |
+| n3 - V_dsat of the output fingers - 0.224 V (the -3 dBm swing) | 0.53 | 0.34 | 0.72 | 0.61 | extracted |
+
+### At the crossings
+
+Three crossings are rows of CI of their own (run c607990).
+
+| parameter | crossing | figure | limit | source |
+|---|---|---|---|---|
+| worst S11 (dB) | fast, 85 C, 1.71 V | -12.96 | at most -9 | extracted |
+| S21 (dB) | fast, 85 C, 1.71 V | 11.8 | at least 10 | extracted |
+| input loop phase margin (deg) | slow, -40 C, 1.89 V | 47.1 | at least 45 | schematic |
+
+`make crossings` ran every whole-circuit bench that judges S-parameters, stability, the loop,
+wake-up and the test mode, and each block bench, at eight crossings that also move the passives
+against the transistors (doc/crossings.md, commits c74020d and 9811ddd, extracted core). Every limit
+holds there. S11 is at most -9.53 dB, S21 at least 11.8 dB, the input loop's margin at least
+47.1 degrees, wake-up at most 89.4 ns and the test-mode error at most 0.26 dB.
+
+### Curves
+
+![S21 against frequency at each code](needa_s21.png)
+
+*S21 at each code and corner, run c607990 (sparam bench, extracted core).*
+
+![S11 against frequency at each code](needa_s11.png)
+
+*S11 at each code and corner, run c607990 (sparam bench, extracted core). The shaded band is 2.40 to
+2.4835 GHz.*
+
+![S22 against frequency at each code](needa_s22.png)
+
+*S22 at each code and corner, run c607990 (sparam bench, extracted core).*
+
+![S21 at 2.45 GHz against the gain code](needa_gain_code.png)
+
+*Gain against code at each corner and over 30 mismatch samples at tt, run c607990 (sparam bench,
+extracted core).*
+
+![Wake-up waveform and envelope](needa_wake.png)
+
+*RF_OUT at tt and the output envelope at each corner after PD falls, with a -25 dBm tone at code 3,
+run c607990 (wake bench, extracted core, envelope by measure/envelope.py). The legend gives each
+corner's wake-up time.*
+
+![Test-mode gain error](needa_testmode.png)
+
+*Test-mode gain error at each code and corner, run c607990 (testmode bench, extracted core).*
+
+![Rollett K and abs(Delta)](needa_stab.png)
+
+*Least K and greatest abs(Delta) over codes 0 to 3 and both VTUNE ends, at each corner, run c607990
+(stab bench, extracted core). The rows judge 0.1 to 10 GHz, and the shaded part is printed only.*
+
+`make plots RUN=FOLDER LABEL="..."` redraws these PNGs with doc/plots.py from a signoff run's spec
+folder (build/signoff/needa/spec after `make sim`).
+
+## What each active inductor adds to S21
+
+To see what each inductor adds, its port was AC-grounded with 10 nF in a copy of the sparam bench.
+This leaves R_C and C_C of its stage to AC ground. The table gives S21 at 2.45 GHz, code 3. The runs
+were `signoff sim` of that copy at each corner, commit f05009c (the circuit of c607990), extracted
+core, 2026-12-23.
+
+| S21 (dB) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| as built (run c607990) | 15.05 | 15.81 | 15.52 | 16.32 |
+| AI1's port AC-grounded | 13.51 | 13.72 | 12.37 | 15.81 |
+| AI2's port AC-grounded | 14.04 | 14.72 | 14.33 | 15.74 |
+| gain from AI1 | 1.54 | 2.10 | 3.15 | 0.52 |
+| gain from AI2 | 1.01 | 1.09 | 1.19 | 0.58 |
+
+The peaking works, but it is weak, and this is why VTUNE moves S21 by less than 2 dB. AI1 also
+helps the input match. Without it, the worst S11 at ss_cold is -6.3 dB instead of -9.07 dB. AI2
+helps the output match. Without it, S22 at ff_cold is -6.7 dB instead of -7.85 dB.
+
+## Tester procedure (test mode)
+
+With TEST high the detector reads a capacitive tap of RF_IN (the first TEST-high period after PD
+falls) or of RF_OUT (the second period, and alternating after that). You read the chip's gain at each
+code from DC readings of ATEST.
+
+Use these conditions:
+- a 2.45 GHz tone of -25 dBm available power, within 3 dB, from a DC-blocked 50-ohm source,
+- a 50-ohm load on RF_OUT,
+- a meter of 1 Mohm and 10 pF on ATEST, each reading the mean over 100 ns,
+- the tap ratio k = C_b1/C_a1 = 0.25.
+
+Wait before each reading. Take it at least 600 ns after TEST first rises, because the read-out
+slews the meter's capacitance up from 0 V. Take it 250 ns after the tone starts, 400 ns after TEST
+rises again and 400 ns after a code change. Keep TEST low for at most 50 ns in step 5. The detector
+holds its own enable for about 150 ns after TEST falls, so a short pulse leaves it biased and only
+the mux moves. After a longer TEST-low time it starts again from cold, and the output readings then
+need the 600 ns of step 2.
+
+1. Set PD high, then low. The pulse resets the read order. Set G1:G0 = 00, and hold code 0 through
+   steps 2 to 5.
+2. Set TEST high. The detector reads RF_IN.
+3. With the tone off, read R_off.
+4. With the tone on, read R_in.
+5. Set TEST low, then high. The detector reads the output tap. Read R_out at code 0.
+6. Set each further code and read R_out for it.
+
+The gain estimate at each code is
+
+    G = 10 log10((R_out - R_off) / (R_in - R_off)) - 20 log10(k)
+
+Holding code 0 through R_off, R_in and the first R_out keeps the supply current the same for the
+three readings that the least estimate (code 0) is made of, and so the drop in the chip's ground path.
+
+In test mode the detector draws about 0.41 mA at tt (0.27 to 0.45 mA over the corners and
+crossings). In run c607990 the RF-off reading is 857 to 941 mV over the corners, and R_in is 24 to
+47 mV above it. The testmode bench runs this procedure with 0.2 ohm of contact resistance in each
+supply path. The error it reads is in the table above and in the test-mode plot.
+
+## Layout
+
+![needa_core layout](needa_core_layout.png)
+
+*needa_core as drawn by layout/needa_core.py (`make layout`), pictured by layout/plot_needa_core.py,
+2026-12-23.*
+
+The drawn core (needa_buf, needa_out and AI2) is 207.5 x 109.2 um, 22,649 um2, as signoff reports it
+(needa_core.area_um2 of signoff/needa_core.toml). It passes DRC and LVS. Its gain fingers (base 0.5,
+G0 1 and G1 2 units, drawn as seven half units, G1 G0 G1 base G1 G0 G1) are interdigitated in common
+centroid with a dummy finger at each end. The followers (the buffer's M_b and AI2's M_f) sit in
+isolated p-wells over deep n-well with their bodies tied to their sources. The other blocks are not
+drawn yet, so the chip's total area is not given here.
+
+## Behavioural model
+
+A Verilog-A model, compiled with OpenVAF, is being built. It will cover the gain at each code, the port
+impedances, the compression and the wake-up time constant, with parameters from block simulations at
+the same corner. Its S21 at 2.45 GHz will be compared with the transistors at each corner, within
+1 dB. Records too long for CI, such as full linearity and long spectra, will come from the model.
+Its records go to doc/model_records.md. No figure in this datasheet comes from the model.
+
+## Open items
+
+These are listed in signoff/pending, where their runs are named.
+
+- The Verilog-A model and its agreement with the transistors are not built, nor is the planted
+  circuit fault that must move a figure of the model.
+- The logic has not been through the kit's OpenROAD flow, so its slack and routing are not reported.
+- The crossings with the passives moved against the transistors run only outside CI
+  (`make crossings`). Every limit holds there.
+- Design targets that are missed, though no limit is: S21 is 11.8 dB at fast, 85 C, 1.71 V with the
+  passives low (target 13 dB). S11 is -9.07 dB at ss_cold (target -10 dB). Each AI's headroom is
+  0.047 V at ss_cold with VTUNE at VDD and slightly negative at slow, 85 C, 1.71 V with the passives
+  low (target 0.1 V). The input loop's margin is 47.1 degrees at slow, -40 C, 1.89 V (target 50).
+  The AI's Q is 1.66 to 1.92 at the slow, cold corners (target 2). S22 is -7.85 dB at ff_cold
+  (target -8 dB).
+- The VTUNE stretch rows are missed (1.52 and 0.66 dB against 2 dB), because the peaking is weak.
+- The detector's square law is off by up to 3.34 dB at the top of its 3 to 50 mV range at the fast,
+  cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
+  range, and the test-mode error stays at most 0.26 dB.
+- The detector draws 0.41 mA in test mode at tt against a first-cut figure of 0.2 mA.
