@@ -1,23 +1,13 @@
-* needa -- top: 2.45 GHz transmit pre-driver and 4-step VGA with gyrator-C active inductors
-*
-*  RF_IN -+-> needa_lna --n1--> needa_core (buf, out, AI2) --n3-- Cout --+-- RF_OUT
-*         |                                                              |
-*         +---------------------> needa_mux <----------------------------+
-*                                     | y
-*                                 needa_det --> ATEST
-*  VTUNE --> needa_bias ==> reference currents to every block (all off with PD high)
-*  PD, TEST, G1, G0 --> needa_ctrl (sky130_fd_sc_hd cells mapped from rtl/needa_ctrl.sv)
-*
-* Included by the benches (not a listed cell): the blocks come from signoff's cell list; needa_ctrl
-* from the netlist that `make ctrl` maps from the RTL.
-* Pins: rf_in rf_out pd g1 g0 test vtune atest vdd vss
+* NEEDA top
+
+* The benches include this file, since it is not a listed cell. needa_ctrl comes from `make ctrl`.
 .subckt needa rf_in rf_out pd g1 g0 test vtune atest vdd vss
 Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd vss
 + needa_ctrl
 Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd vss needa_bias
 Xlna rf_in n1 en en_b ib_lna ib_sf ib_ai1 it_ai1 vdd vss needa_lna
 Xcore n1 n3 en en_b en_g0 en_g0_b en_g1 en_g1_b ib_buf ib_out ib_ai2 it_ai2 vdd vss needa_core
-* Cout: 9.7 pF, ten 22 x 22 um MIM units, top plates on n3, bottom plates on the pin (R8: only here)
+* Cout: 9.7 pF, ten 22 x 22 um MIM units, bottom plates on the pin
 XCouta n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCoutb n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCoutc n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -32,8 +22,7 @@ XCoutj n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRout rf_out vss vss sky130_fd_pr__res_high_po_0p35 l=4.06
 Xmux rf_in rf_out y sel_out sel_out_b det_en det_en_b vdd vss needa_mux
 Xdet y atest det_en det_en_b ib_det vdd vss needa_det
-* estimated wire loads (not extracted): each bias line runs about 300 um from needa_bias: 30 fF;
-* n1 between needa_lna and needa_core about 50 um: 5 fF; y about 40 um: 4 fF
+* estimated wire loads: 300 um a bias line (30 fF), 50 um of n1 (5 fF), 40 um of y (4 fF)
 Cwl1 ib_lna vss 30f
 Cwl2 ib_sf vss 30f
 Cwl3 ib_ai1 vss 30f
