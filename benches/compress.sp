@@ -1,8 +1,6 @@
-NEEDA compress: output 1 dB compression at 2.45 GHz, code 3 (stretch row)
-* The chip starts amplifying (PD low, operating point); for each available input power from -30 to -4 dBm
-* a 40 ns transient, the tone fitted over its last 20 ns (measure.compress). Amplitudes are open-circuit:
-* 2*sqrt(2*50*P).
+NEEDA compress: output 1 dB compression
 .include benches/needa_fixture.inc
+* amplifying from the operating point, code 3
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd_s 0 0
@@ -16,6 +14,7 @@ Rload rf_out 0 50
 .control
 set num_threads=1
 save v(rf_out)
+* -30 to -4 dBm available, EMF amplitude 2 sqrt(2 50 P); 40 ns each, fitted over the last 20 ns
 alter @vrf[sin] = [ 0 0.02 2.45e9 ]
 tran 20p 40n 0 20p
 wrdata comp_m30.txt v(rf_out)

@@ -1,7 +1,7 @@
-* core_replicas.inc -- bench replicas of drawn devices whose V_dsat the benches print
-* The core is drawn, so its devices can't be probed and its inner nets carry the extracted names (xai2_x
-* for AI2's x). Each replica is the same device at the same terminal voltages, driven by B-sources that
-* only read the circuit.
+* Bench replicas of drawn devices
+
+* The drawn core's devices can't be probed, and its nets carry extracted names (xai2_x is AI2's x).
+* Each replica is the same device at the same terminal voltages, driven by B-sources that only read.
 * AI2's PMOS source MPb
 Bai2g ai2g 0 v = v(xdut.ib_ai2)
 Bai2d ai2d 0 v = v(xdut.xcore.xai2_x)

@@ -1,14 +1,6 @@
-NEEDA loop: the input stage's feedback loop and each active inductor's own loop, by Tian's probe
-* The top is built here block by block, as cells/needa.spice builds it, except that three loops are joined
-* through probes (Vprobe: x the load side, y the driving side; see measure.loop):
-*   input loop: x = the follower's gate (needa_lna_fb's input), y = n1 (needa_lna_amp's output, which
-*               also drives needa_buf as in the circuit); 50-ohm and open input, VTUNE 0 and VDD (R4)
-*   AI1, AI2:   x = M_f's gate (needa_ai_fol), y = the far end of R_g (needa_ai_gm); VTUNE 0 and VDD (R5)
-* Every other block is in place: logic, bias, buffer, output stage with Cout, mux and detector, the
-* tester's 50 ohm on RF_OUT.
-* Writes loop_NAME_{v,i}.txt (measure.loop: pm_NAME_deg, worst pm_deg, the locked row) and
-* ailoop_NAME_{v,i}.txt (measure.loop --prefix ailoop: pm_ai1_vt0_deg ..., worst pm_ai_deg, printed).
+NEEDA loop: loop gains by Tian's probe
 .include cells/needa.spice
+* the top, block by block, with three loops joined through probes (x the load side, y the driving side)
 Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd 0
 + needa_ctrl
 Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd 0 needa_bias
@@ -17,9 +9,11 @@ Xamp rf_in g1n n1 pa en en_b ib_lna vdd 0 needa_lna_amp
 Xai1gm pa gf1 x1 en en_b ib_ai1 it_ai1 vdd 0 needa_ai_gm
 * AI1's x-node wire estimate, as needa_ai carries it
 Cwx1 x1 0 3f
+* AI1's own loop: x M_f's gate, y the far end of R_g
 Vpai1 gf1x gf1 dc 0 ac 0
 Ipai1 0 gf1x dc 0 ac 0
 Xai1fol gf1x pa vdd needa_ai_fol
+* input loop: x the follower's gate, y n1, which also drives the buffer
 Vprobe n1x n1 dc 0 ac 0
 Iprobe 0 n1x dc 0 ac 0
 Xfb n1x g1n en en_b ib_lna ib_sf vdd 0 needa_lna_fb
@@ -27,6 +21,7 @@ Xfb n1x g1n en en_b ib_lna ib_sf vdd 0 needa_lna_fb
 Xbuf n1 n2 en en_b ib_buf vdd 0 needa_buf
 Xout n2 n3 pk en en_b en_g0 en_g0_b en_g1 en_g1_b ib_out vdd 0 needa_out
 Xai2gm pk gf2 x2 en en_b ib_ai2 it_ai2 vdd 0 needa_ai_gm
+* AI2's own loop at M_f's gate, like AI1's
 Vpai2 gf2x gf2 dc 0 ac 0
 Ipai2 0 gf2x dc 0 ac 0
 Xai2fol gf2x pk vdd needa_ai_fol

@@ -1,7 +1,7 @@
-* needa_fixture.inc -- the tester's side of every whole-circuit bench (included by the decks)
-* The deck defines the ideal drivers: vdd and vss (supply and the chip's ground; a deck may put a contact
-* resistance between vss and the tester's ground 0), pd_s, test_s, g1_s, g0_s (digital, 200 ps edges),
-* vtune_s, and the RF terminations on rf_in and rf_out. Here: the real source impedances and loads.
+* Tester fixture
+
+* The deck drives vdd, vss, pd_s, test_s, g1_s, g0_s (200 ps edges) and vtune_s, and terminates the RF
+* pins. vss is the chip's ground, which a deck may lift from the tester's ground 0 by a contact.
 .include cells/needa.spice
 Xdut rf_in rf_out pd g1 g0 test vtune atest vdd vss needa
 * digital pins through 100 ohm

@@ -1,10 +1,8 @@
-NEEDA pd: supply current in power-down, entered from the amplifying state with the tone on (R3)
-* Starts amplifying (code 3, -25 dBm tone); PD rises at 100 ns through 100 ohm with a 200 ps edge; the
-* figure is the mean VDD current over the last 200 ns of 2 us, from the transient (a failed operating point
-* could leave the logic or the start-up in a false state, so no .op is trusted for it).
+NEEDA pd: power-down current
 .include benches/needa_fixture.inc
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+* PD rises at 100 ns from code 3 with the tone on
 Vpd pd_s 0 pwl(0 0 100n 0 100.2n {vdd})
 Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}
@@ -17,6 +15,8 @@ Rload rf_out 0 50
 set num_threads=1
 save i(vdd) v(rf_out)
 tran 20p 2u 0 50p
+* From the transient, not an .op: a failed operating point can leave the logic or the start-up in
+* a false state
 meas tran iavg avg i(vdd) from=1.8u to=2u
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"

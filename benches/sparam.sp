@@ -1,11 +1,4 @@
-NEEDA sparam: S-parameters of the whole circuit, codes 0 to 3 in one run, and the headroom margins
-* Port 1 on RF_IN, port 2 on RF_OUT (50 ohm port sources, DC at 0 V as a DC-coupled tester port).
-* PD low, TEST low, VTUNE at VDD/2 through 10 kohm. The G pins step the code between sp analyses.
-* Writes sparam_code0..3.s2p; measure.sparam prints s21_db, s11_max_db, s22_db, step_db, min_step_db.
-* Headroom margins (R1), printed at each corner from the code-3 operating point:
-*   hr_m3_v   = VDD - v(n1) - V_dsat of M3 (input stage's PMOS source)
-*   hr_ai1_v, hr_ai2_v = VDD - v(x) - V_dsat of each AI's PMOS source
-*   hr_n3_v   = v(n3) - V_dsat of the output fingers - 0.224 V (the -3 dBm swing into 50 ohm)
+NEEDA sparam: S-parameters and headroom
 .include benches/needa_fixture.inc
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -14,6 +7,7 @@ Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}
 Vvt vtune_s 0 {vdd/2}
+* ports at 0 V DC, as a DC-coupled tester port
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 V2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .include benches/core_replicas.inc
@@ -21,14 +15,18 @@ V2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 set num_threads=1
 op
 set vddval = $&v(vdd)
+* headroom at code 3: VDD - n1 - V_dsat of M3
 let hr_m3 = v(vdd) - v(xdut.n1) - @m.xdut.xlna.xamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]
+* VDD - x - V_dsat of each AI's PMOS source
 let hr_ai1 = v(vdd) - v(xdut.xlna.xai1.x) - @m.xdut.xlna.xai1.xgm.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
 let hr_ai2 = v(vdd) - v(xdut.xcore.xai2_x) - @m.xmrai2.msky130_fd_pr__pfet_01v8[vdsat]
+* n3 - V_dsat of the output fingers - 0.224 V, the -3 dBm swing into 50 ohm
 let hr_n3 = v(xdut.n3) - @m.xmrn3.msky130_fd_pr__nfet_01v8[vdsat] - 0.224
 echo "hr_m3_v = $&hr_m3"
 echo "hr_ai1_v = $&hr_ai1"
 echo "hr_ai2_v = $&hr_ai2"
 echo "hr_n3_v = $&hr_n3"
+* codes 3, 2, 1, 0; wrs2p writes nothing without Rbase
 sp lin 21 2.4e9 2.5e9
 let Rbase = 50
 wrs2p sparam_code3.s2p

@@ -1,8 +1,4 @@
-NEEDA stab: Rollett K and |Delta| of the whole circuit, codes 0 to 3 at VTUNE 0 and VDD, 0.1 to 30 GHz
-* Port 1 on RF_IN, port 2 on RF_OUT (50 ohm). PD low, TEST low. VTUNE through 10 kohm.
-* Writes stab_cK_vtL.s2p (K = code, L = 0 for VTUNE = 0 V, 1 for VDD); measure.stab prints k_min and
-* delta_max over 0.1 to 10 GHz (the locked rows) and the same to 30 GHz (printed, R5).
-* Headroom margins of both AIs at VTUNE = VDD, where x sits highest (R1).
+NEEDA stab: Rollett K and |Delta|
 .include benches/needa_fixture.inc
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -11,6 +7,7 @@ Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}
 Vvt vtune_s 0 {vdd}
+* ports on RF_IN and RF_OUT, 50 ohm
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 V2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .include benches/core_replicas.inc
@@ -19,11 +16,12 @@ set num_threads=1
 let Rbase = 50
 op
 set vddval = $&v(vdd)
+* AI headroom at VTUNE = VDD, where x sits highest
 let hr_ai1 = v(vdd) - v(xdut.xlna.xai1.x) - @m.xdut.xlna.xai1.xgm.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
 let hr_ai2 = v(vdd) - v(xdut.xcore.xai2_x) - @m.xmrai2.msky130_fd_pr__pfet_01v8[vdsat]
 echo "hr_ai1_vtmax_v = $&hr_ai1"
 echo "hr_ai2_vtmax_v = $&hr_ai2"
-* VTUNE = VDD, codes 3, 2, 1, 0
+* VTUNE = VDD, codes 3, 2, 1, 0, swept to 30 GHz (the rows judge 0.1 to 10 GHz)
 sp dec 40 1e8 3e10
 wrs2p stab_c3_vt1.s2p
 alter vg0 dc=0

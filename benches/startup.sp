@@ -1,15 +1,8 @@
-NEEDA startup: the self-biased bias core starts from a supply ramp and from a PD release (R3)
-* Two whole chips side by side, each with its tester (digital pins through 100 ohm, VTUNE through 10 kohm,
-* 50 ohm on the RF pins, ATEST into 1 Mohm || 10 pF):
-*   chip A: VDD ramps from 0 over 10 us with PD held low (the chip wakes as the supply comes up) and
-*           settles to 12 us; a PD pulse from 12 to 13 us; the PD release settles to 15 us.
-*   chip B: full supply from the start, forced into its operating state by .ic on the beta multiplier's
-*           gate lines (released after the initial point).
-* Figures: chip A's settled core current (MN1 of needa_bias) and whole supply current over 11.5-12 us
-* (ramp) and 14.5-15 us (PD release), each as a ratio to chip B's over 14.5-15 us:
-* ratio_min and ratio_max over the four ratios.
+NEEDA startup: bias start-up
 .include cells/needa.spice
+* chip A: VDD ramps over 10 us with PD low, then a PD pulse from 12 to 13 us
 XA rfa_in rfa_out pda g1a g0a testa vtunea atesta vdda 0 needa
+* chip B: full supply, forced into its operating state by .ic on the core's gate lines
 XB rfb_in rfb_out pdb g1b g0b testb vtuneb atestb vddb 0 needa
 Vdda vdda 0 pwl(0 0 10u {vdd})
 Vddb vddb 0 {vdd}
@@ -19,6 +12,8 @@ Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}
 Vtest test_s 0 0
 Vvt vtune_s 0 {vdd/2}
+* each chip's tester: digital pins through 100 ohm, VTUNE through 10 kohm, 50 ohm RF ports,
+* ATEST into 1 Mohm || 10 pF
 Rpda pda_s pda 100
 Rpdb pdb_s pdb 100
 Rg1a g1_s g1a 100
@@ -42,6 +37,7 @@ Cmb atestb 0 10p
 set num_threads=1
 save i(vdda) i(vddb) @m.xa.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xb.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 tran 2n 15u 0 2n
+* chip A's core and supply currents after the ramp and after the PD release, each against chip B's
 meas tran ca_ramp avg @m.xa.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=11.5u to=12u
 meas tran da_ramp avg i(vdda) from=11.5u to=12u
 meas tran ca_pd avg @m.xa.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=14.5u to=15u

@@ -1,8 +1,8 @@
-NEEDA system: pin-to-pin gain from a transient of the whole circuit with its logic, PD release, code 3
-* PD falls at 50 ns; -25 dBm tone; the gain is fitted over the last 100 ns of 1 us (measure.gain).
+NEEDA system: transient gain
 .include benches/needa_fixture.inc
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+* PD falls at 50 ns, -25 dBm tone, code 3; gain over the last 100 ns
 Vpd pd_s 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}

@@ -1,6 +1,4 @@
-NEEDA vtune: S21 at 2.45 GHz against VTUNE (stretch rows), code 3
-* S-parameters at VTUNE = VDD/2, 0 and VDD; up_db is the rise from mid-scale to the end that raises S21,
-* down_db the fall to the other end (both printed as magnitudes).
+NEEDA vtune: S21 against VTUNE
 .include benches/needa_fixture.inc
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -29,6 +27,7 @@ set s1 = $&t
 echo "s21_vtmid_db = $smid"
 echo "s21_vt0_db = $s0"
 echo "s21_vtvdd_db = $s1"
+* up_db: the rise to the end that raises S21; down_db: the fall to the other, both magnitudes
 let d0 = $s0 - $smid
 let d1 = $s1 - $smid
 if d0 > d1

@@ -1,15 +1,14 @@
-NEEDA wake: PD falls at 100 ns with a -25 dBm tone on; time until the output envelope stays within 1 dB
-* -25 dBm available from the 50-ohm source: 35.6 mV peak open-circuit (17.8 mV into a matched input).
-* Code 3, TEST low, VTUNE at VDD/2. PD through 100 ohm with a 200 ps edge; the chip starts powered down.
-* Writes wake.txt (time, v(rf_out)); measure.envelope prints t_ns from the PD edge.
+NEEDA wake: wake-up time
 .include benches/needa_fixture.inc
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+* powered down until PD falls at 100 ns; code 3
 Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}
 Vvt vtune_s 0 {vdd/2}
+* -25 dBm available: 35.6 mV peak open-circuit, 17.8 mV into a matched input
 Vrf src 0 dc 0 sin(0 35.57m 2.45e9)
 Rsrc src rf_in 50
 Rload rf_out 0 50

@@ -1,12 +1,11 @@
-needa_ai: impedance of the active inductor at port p (block bench)
-* The AI alone, its bias lines fed by bench current sources (needa_bias's nominal 50 uA each, VTUNE mid)
-* through the consumer diodes inside the cell; p is DC-blocked by a 10 pF kit MIM as in the stage, and an
-* AC current of 1 A into p gives Z = v(p).
+needa_ai: impedance at port p
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Venb en_b 0 0
+* bias lines at needa_bias's nominal 50 uA, VTUNE mid-scale
 Iib ib 0 50u
 Iit vdd it 50u
+* p DC-blocked by 10 pF as in the stage; 1 A of AC into p gives Z = v(p)
 Cbl pin p 10p
 Iac 0 pin dc 0 ac 1
 Rdc pin 0 1e9

@@ -1,6 +1,4 @@
-needa_bias DC: line currents into representative consumer diodes, VTUNE law, supply current
-* Consumers: sourced lines into nfet_01v8 4/0.5 diodes, sunk lines from pfet_01v8 8/0.5 diodes.
-* Each line passes a 0 V ammeter. VTUNE through 10 kohm; en/en_b through 100 ohm.
+needa_bias: DC currents and VTUNE law
 Vdd  vdd  0 {vdd}
 Vddc vddc 0 {vdd}
 Ven  en_s  0 {vdd}
@@ -9,6 +7,8 @@ Ren  en_s  en  100
 Renb enb_s en_b 100
 Vtun vt_s 0 {vdd/2}
 Rtun vt_s vtune 10k
+* consumers: sourced lines into nfet 4/0.5 diodes, sunk lines from pfet 8/0.5 diodes, each
+* through a 0 V ammeter
 Xb vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd 0 needa_bias
 * sourced lines -> NMOS diodes
 Vm_sf  ib_sf  d_sf  0

@@ -1,8 +1,11 @@
-needa_ctrl: transistor netlist (Yosys-mapped sky130_fd_sc_hd cells) against its equations (block bench)
-* Inputs through 100 ohm with 200 ps edges, 0.5 pF on each output (an analog enable line).
-* Twelve 20 ns slots (then 60 ns held, for the static current) walk the gain codes, TEST periods and a PD pulse in both TEST levels;
-* every output is sampled 1 ns before each slot ends and counted wrong unless it lies within
-* 10% of the rail that the equations give.
+needa_ctrl: mapped cells against the equations
+
+Vdd vdd 0 {vdd}
+Xdut pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd 0
++ needa_ctrl
+
+* Twelve 20 ns slots, then 60 ns held for the static current. Each output is sampled 1 ns before
+* its slot ends and counted wrong unless it lies within 10% of the rail that the equations give.
 *
 * slot     0  1  2  3  4  5  6  7  8  9 10 11
 * PD       1  0  0  0  0  0  0  1  1  0  0  0
@@ -10,12 +13,7 @@ needa_ctrl: transistor netlist (Yosys-mapped sky130_fd_sc_hd cells) against its 
 * G1       0  0  0  1  1  1  1  1  1  1  1  1
 * G0       0  0  1  0  1  1  1  1  1  1  1  1
 * sel_out  0  0  0  1  1  0  0  0  0  0  0  1   (TEST falls at 60, 100 and 220 ns with PD low)
-
-Vdd vdd 0 {vdd}
-Xdut pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd 0
-+ needa_ctrl
-
-* Digital pins: ideal PWL behind 100 ohm, 200 ps edges at the slot boundaries.
+* digital pins: PWL behind 100 ohm, 200 ps edges at the slot boundaries
 Vpd  pd_s 0   pwl(0 {vdd} 20n {vdd} 20.2n 0 140n 0 140.2n {vdd} 180n {vdd} 180.2n 0)
 Vtst tst_s 0  pwl(0 0 40n 0 40.2n {vdd} 60n {vdd} 60.2n 0 80n 0 80.2n {vdd} 100n {vdd} 100.2n 0
 + 120n 0 120.2n {vdd} 160n {vdd} 160.2n 0 200n 0 200.2n {vdd} 220n {vdd} 220.2n 0)

@@ -1,17 +1,15 @@
-needa_det enable: current and out with det_en low, settling of the reading after det_en rises
-* ib comes from a PMOS mirror output as in needa_bias (pfet 20/1, nf=5, gate from a 10 uA
-* diode), so with det_en low the line rises toward vdd and carries nothing. det_en rises at
-* 2 us (100 ohm, 200 ps), falls at 3 us and rises again at 3.05 us: the tester's TEST-low pulse.
-* out into 1 Mohm || 10 pF. No tone: the RF-off reading's settling after each rise, to 0.5 mV
-* (t_read_settle_ns, as before) and to 0.1 mV (t_settle_01_ns, t_settle2_01_ns after the second rise).
+needa_det: enable and settling
 Vdd vdd 0 {vdd}
+* ib from a PMOS mirror output as in needa_bias, so with det_en low the line rises toward vdd
 Iref pg 0 10u
 XPD pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPO ib pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* det_en rises at 2 us, falls at 3 us and rises at 3.05 us, the tester's TEST-low pulse
 Vde  de_s 0 PWL(0 0 2u 0 2.0002u {vdd} 3u {vdd} 3.0002u 0 3.05u 0 3.0502u {vdd})
 Vdeb deb_s 0 PWL(0 {vdd} 2u {vdd} 2.0002u 0 3u 0 3.0002u {vdd} 3.05u {vdd} 3.0502u 0)
 Rde  de_s det_en 100
 Rdeb deb_s det_en_b 100
+* no tone: the RF-off reading's settling to 0.5 and 0.1 mV after each rise
 Vin in_s 0 0
 Rin in_s y 1k
 Xd y out det_en det_en_b ib vdd 0 needa_det

@@ -1,11 +1,9 @@
-needa_det square law through needa_mux: reading change at 3, 14.2, 50 mV peak at in, 2.45 GHz
-* RF_IN driven by a 50 ohm source (bench), tapped by needa_mux path a (det_en high, sel_out low);
-* ib = 50 uA as needa_bias delivers it; out into the tester's meter, 1 Mohm || 10 pF.
-* Digital pins through 100 ohm. The tone amplitude is set from an AC run so that the
-* peak at `in` is 3, 14.2 and 50 mV; each reading is the mean of out over the last 100 ns,
-* less the reading with no tone (same deck, same settling).
+needa_det: square law through needa_mux
+* tight tolerances: the readings are millivolt changes on a 0.9 V level
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 Vdd vdd 0 {vdd}
+* RF_IN from 50 ohm, read through path a. An AC run sets the tone for 3, 14.2 and 50 mV peak at
+* in; each reading is the mean of out over the last 100 ns less the no-tone reading
 Vrf rf_s 0 dc 0 ac 1 sin(0 0 2.45e9)
 Rrf rf_s a 50
 Rb  b 0 50

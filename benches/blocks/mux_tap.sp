@@ -1,8 +1,6 @@
-needa_mux taps: k from the two paths' amplitudes at y against each pin; off-state pin load
-* Each pin is driven by its own AC source through 50 ohm; y is loaded by needa_det (biased by
-* 50 uA as needa_bias gives it). AC at 2.45 GHz: path a with sel_out low, path b with sel_out
-* high (the other pin's source set to zero). Off-state load: det_en low, each pin driven directly.
+needa_mux: tap ratio and pin load
 Vdd vdd 0 {vdd}
+* each pin from its own AC source through 50 ohm; path a with sel_out low, path b with it high
 Va a_s 0 dc 0 ac 1
 Vb b_s 0 dc 0 ac 0
 Ra a_s a 50

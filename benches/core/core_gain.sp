@@ -1,8 +1,4 @@
-needa_core: voltage gain from n1 to RF_OUT at 2.45 GHz, code 3 (core bench)
-* The core alone. Its input is fed as needa_lna's n1 feeds it: 1.22 V DC (n1 at tt) through 100 ohm.
-* Its output drives Cout (ten 22 x 22 um MIM units, as in the top) into 50 ohm with the 5 kohm DC return.
-* Bias lines fed by bench current sources at needa_bias's nominal 50 uA; code 3 (G1 and G0 on).
-* Prints av_db = 20 log |v(rf_out)/v(in)| at 2.45 GHz and the least of it from 2.40 to 2.4835 GHz.
+needa_core: gain from n1 to RF_OUT
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Venb en_b 0 0
@@ -10,13 +6,16 @@ Vg0 en_g0 0 {vdd}
 Vg0b en_g0_b 0 0
 Vg1 en_g1 0 {vdd}
 Vg1b en_g1_b 0 0
+* bias lines at needa_bias's nominal 50 uA, code 3
 Ibb vdd ib_buf 50u
 Ibo vdd ib_out 50u
 Iba ib_ai 0 50u
 Ita vdd it_ai 50u
+* input as needa_lna's n1 feeds it: 1.22 V DC through 100 ohm
 Vsrc src 0 dc 1.22 ac 1
 Rsrc src in 100
 Xdut in n3 en en_b en_g0 en_g0_b en_g1 en_g1_b ib_buf ib_out ib_ai it_ai vdd 0 needa_core
+* Cout into 50 ohm with the 5 kohm DC return, as in the top
 XCouta n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCoutb n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCoutc n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
