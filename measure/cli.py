@@ -1,11 +1,4 @@
-"""Command-line frame shared by the measure.X modules.
-
-Every CLI reads from the run folder given by --dir, or by $SIGNOFF_DIR when --dir is left
-out, and prints "name = number" figure lines and "# ..." comment lines on stdout. Nothing
-is printed until every figure has been computed: a failure (a MeasureError from a missing
-or garbled file, an unset folder, a measurement that cannot be made) prints one message on
-stderr, no figure line, and exits 1; a bad option exits 2 (argparse).
-"""
+"""Command-line frame of the measure modules"""
 
 import argparse
 import math
@@ -51,7 +44,14 @@ class Report:
 
 
 def main(prog, body, argv=None):
-    """Run body(argv) -> Report; print it, or the failure on stderr and exit 1."""
+    """Run body(argv) -> Report; print it, or the failure on stderr and exit 1.
+
+    Every CLI reads from the run folder given by --dir, or by $SIGNOFF_DIR when --dir is left
+    out, and prints "name = number" figure lines and "# ..." comment lines on stdout. Nothing
+    is printed until every figure has been computed: a failure (a MeasureError from a missing
+    or garbled file, an unset folder, a measurement that cannot be made) prints one message on
+    stderr, no figure line, and exits 1; a bad option exits 2 (argparse).
+    """
     try:
         report = body(argv)
     except MeasureError as exc:

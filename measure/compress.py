@@ -1,17 +1,4 @@
-"""Output 1 dB compression point at 2.45 GHz from transients at stepped tone levels.
-
-Input: one wrdata file per input level, time and the output voltage across the 50-ohm load
-(``wrdata comp_m20.txt v(rf_out)``), named comp_<level>.txt, the level being the available
-input power in dBm written with m for minus, p for plus and p again for a decimal point:
-    comp_m20.txt = -20 dBm,  comp_m12p5.txt = -12.5 dBm,  comp_p3.txt = +3 dBm
-(every comp_* file in the run folder must follow this; at least three levels). The tone at
---f is fitted over --window T0:T1 (the same window in every file), and
-    P_out = A^2 / (2 R)  in dBm, R = --rload (default 50 ohm);   G = P_out - P_in.
-The small-signal gain G0 is G at the lowest level. Walking up in level, the first level at
-which G <= G0 - 1 dB is bracketed with the one below it, and P_in at G0 - 1 dB is found by
-linear interpolation of G in P_in. Figure: op1db_dbm = P_in,1dB + G0 - 1. If G never falls
-1 dB below G0, compression is not in the data and the measurement fails.
-"""
+"""Output 1 dB compression point"""
 
 import glob
 import os
@@ -55,6 +42,20 @@ def op1db(pin, pout):
 
 
 def body(argv):
+    """Read the run folder, measure, and return the Report.
+
+    Input: one wrdata file per input level, time and the output voltage across the 50-ohm load
+    (``wrdata comp_m20.txt v(rf_out)``), named comp_<level>.txt, the level being the available
+    input power in dBm written with m for minus, p for plus and p again for a decimal point:
+        comp_m20.txt = -20 dBm,  comp_m12p5.txt = -12.5 dBm,  comp_p3.txt = +3 dBm
+    (every comp_* file in the run folder must follow this; at least three levels). The tone at
+    --f is fitted over --window T0:T1 (the same window in every file), and
+        P_out = A^2 / (2 R)  in dBm, R = --rload (default 50 ohm);   G = P_out - P_in.
+    The small-signal gain G0 is G at the lowest level. Walking up in level, the first level at
+    which G <= G0 - 1 dB is bracketed with the one below it, and P_in at G0 - 1 dB is found by
+    linear interpolation of G in P_in. Figure: op1db_dbm = P_in,1dB + G0 - 1. If G never falls
+    1 dB below G0, compression is not in the data and the measurement fails.
+    """
     p = cli.parser("measure.compress", "output 1 dB compression point")
     p.add_argument("--window", required=True, help="T0:T1, seconds, the same in every file")
     p.add_argument("--f", type=float, default=tone.F_RF, help="tone frequency, Hz (default 2.45e9)")

@@ -1,21 +1,4 @@
-"""Wake-up time: when the envelope of the 2.45 GHz output settles after the PD edge.
-
-Input: a wrdata file of time and one output voltage (``wrdata wake.txt v(out)``; for a
-differential output write v(outp,outn)). The waveform is resampled linearly onto 64 points
-in each RF period, counted from the first time point; the envelope of period k is its tone
-amplitude, 2 |mean of v exp(-j 2 pi f t)| over the period (the least-squares fit of a sine,
-a cosine and an offset over one whole period), placed at the period's centre. The final value is
-the mean envelope over the last --last periods. The settling time is the time at which the
-envelope last enters and then stays within +-1 dB (--band) of the final value, interpolated
-in dB between period centres, less --edge (the PD edge, seconds):
-
-    t_ns = (t_settle - edge) / 1 ns
-
-A final envelope below --floor (default 1 mV; the -25 dBm tone gives about 18 mV at a
-matched input) means no tone: it fails. An envelope still outside the band in the last
-period gives the time of that period (the run ends unsettled: a '#' line says so), so a
-run too short to settle never reads small.
-"""
+"""Wake-up time from the output envelope"""
 
 import os
 import sys
@@ -68,6 +51,24 @@ def settle(centres, amp, last=20, band_db=1.0, floor=1e-3):
 
 
 def body(argv):
+    """Read the run folder, measure, and return the Report.
+
+    Input: a wrdata file of time and one output voltage (``wrdata wake.txt v(out)``; for a
+    differential output write v(outp,outn)). The waveform is resampled linearly onto 64 points
+    in each RF period, counted from the first time point; the envelope of period k is its tone
+    amplitude, 2 |mean of v exp(-j 2 pi f t)| over the period (the least-squares fit of a sine,
+    a cosine and an offset over one whole period), placed at the period's centre. The final value is
+    the mean envelope over the last --last periods. The settling time is the time at which the
+    envelope last enters and then stays within +-1 dB (--band) of the final value, interpolated
+    in dB between period centres, less --edge (the PD edge, seconds):
+
+        t_ns = (t_settle - edge) / 1 ns
+
+    A final envelope below --floor (default 1 mV; the -25 dBm tone gives about 18 mV at a
+    matched input) means no tone: it fails. An envelope still outside the band in the last
+    period gives the time of that period (the run ends unsettled: a '#' line says so), so a
+    run too short to settle never reads small.
+    """
     p = cli.parser("measure.envelope", "wake-up time of the output envelope")
     p.add_argument("--file", default="wake.txt",
                    help="wrdata file: time, v(out) (default wake.txt)")

@@ -1,10 +1,4 @@
-"""Pin-to-pin gain at 2.45 GHz from a transient.
-
-Input: a wrdata file of time, v_in, v_out in that order (``wrdata gain.txt v(rf_in) v(rf_out)``;
-differential pins as v(a,b)). Both tones are fitted over --window T0:T1 (see measure.tone).
-Figure (name set by --name, default gain_db):  20 log10(A(v_out) / A(v_in)).
-An input tone below --floor (default 1 uV) fails.
-"""
+"""Pin-to-pin gain at one frequency"""
 
 import os
 import sys
@@ -16,6 +10,13 @@ from .readers import MeasureError, parse_window, read_wrdata
 
 
 def body(argv):
+    """Read the run folder, measure, and return the Report.
+
+    Input: a wrdata file of time, v_in, v_out in that order (``wrdata gain.txt v(rf_in) v(rf_out)``;
+    differential pins as v(a,b)). Both tones are fitted over --window T0:T1 (see measure.tone).
+    Figure (name set by --name, default gain_db):  20 log10(A(v_out) / A(v_in)).
+    An input tone below --floor (default 1 uV) fails.
+    """
     p = cli.parser("measure.gain", "pin-to-pin gain at one frequency")
     p.add_argument("--file", default="gain.txt",
                    help="wrdata file: time, v_in, v_out (default gain.txt)")

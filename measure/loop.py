@@ -1,54 +1,4 @@
-"""Loop gain and phase margin from Tian's probe (M. Tian, V. Visvanathan, J. Hantgan,
-K. Kundert, "Striving for small-signal stability", IEEE Circuits and Devices Magazine, 2001).
-
-Probe, at the point where the loop is broken (write it exactly so):
-
-        Vprobe x y dc 0 ac {va}        V(x) - V(y) = va; i(vprobe) flows x -> source -> y
-        Iprobe 0 x dc 0 ac {ia}        ia is pushed into node x
-
-  * x is the LOAD side: the node that feeds on into the loop (the input of the stage the
-    loop signal reaches next, and whatever else loads that node);
-  * y is the DRIVING side: the output of the stage that drives the break point.
-  Going round the loop in the signal's direction: x -> circuit -> y -> Vprobe -> x.
-  Swapping x and y gives a wrong answer, not a warning.
-
-Two ac runs, the same sweep (``alter @vprobe[acmag] = 1`` and so on between them):
-    run A: va = 1, ia = 0   ->  wrdata loop_NAME_v.txt v(x) i(vprobe)
-    run B: va = 0, ia = 1   ->  wrdata loop_NAME_i.txt v(x) i(vprobe)
-(each file: complex, so ``f re im f re im``, or the wr_singlescale layout).
-
-With the rest of the circuit a two-port seen from x and y, Middlebrook's voltage and current
-ratios are Tv = (1 - vA)/vA and Ti = iB/(1 - iB), where vA = v(x) of run A and iB =
-i(vprobe) of run B, and Tian's loop gain, equal to Middlebrook's general result
-T = (Tv Ti - 1)/(Tv + Ti + 2), reduces to
-
-        1 + T = 1 / (1 + vA - iB),     T = (iB - vA) / (1 + vA - iB).
-
-T is the return ratio with the negative sign of negative feedback taken in: a loop that
-feeds back negatively has T > 0 at low frequency, and poles where T = -1. The other two
-readings (i(vprobe) of run A, v(x) of run B) carry no further information for T; they are
-read and checked only.
-
-Phase margin, at every crossing of |T| through 0 dB (interpolated linearly in dB against
-log frequency, the phase likewise): phi is arg T unwrapped along the sweep from the lowest
-frequency, where it is taken in (-180, 180]; PM = 180 + phi where phi < -180 (past the
-critical point: a negative margin), else PM = 180 - |phi wrapped into (-180, 180]|, the
-angle from the critical point. A loop whose |T| stays below 0 dB over the sweep has
-PM = 180. One that is still above 0 dB at the top of the sweep fails (widen the sweep).
-A loop whose T at the lowest frequency lies on the negative real axis (within 6 deg)
-beyond -1 feeds back positively with gain: its closed loop has a real right-half-plane pole
-(it latches), and it reads PM = -180 whatever its crossings.
-
-Check the convention on a new deck: a negative-feedback loop reads T > 0 (phase near 0) at
-low frequency; the '#' line of each loop gives T at the lowest frequency. The same loop
-probed with x and y swapped reads about -A/(1 + 2A), near -1/2, and so a false 180.
-
-Figures: pm_NAME_deg for every loop_NAME_v.txt (with its loop_NAME_i.txt), and pm_deg, the
-least of them; '#' lines give every crossing frequency and the worst one of each loop.
---prefix P reads the family P_NAME_v.txt / P_NAME_i.txt instead (a plain word with no '_'), and
---worst-name names the family's least margin, so loops judged apart (the input stage's loop against
-the active inductors' own loops) share a run folder without one family's worst standing for the other.
-"""
+"""Loop gain and phase margin by Tian's probe"""
 
 import glob
 import os
@@ -118,6 +68,59 @@ def read_loop(dirname, name, prefix="loop"):
 
 
 def body(argv):
+    """Read the run folder, measure, and return the Report.
+
+    The probe is Tian's (M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for
+    small-signal stability", IEEE Circuits and Devices Magazine, 2001).
+
+    Probe, at the point where the loop is broken (write it exactly so):
+
+            Vprobe x y dc 0 ac {va}        V(x) - V(y) = va; i(vprobe) flows x -> source -> y
+            Iprobe 0 x dc 0 ac {ia}        ia is pushed into node x
+
+      * x is the LOAD side: the node that feeds on into the loop (the input of the stage the
+        loop signal reaches next, and whatever else loads that node);
+      * y is the DRIVING side: the output of the stage that drives the break point.
+      Going round the loop in the signal's direction: x -> circuit -> y -> Vprobe -> x.
+      Swapping x and y gives a wrong answer, not a warning.
+
+    Two ac runs, the same sweep (``alter @vprobe[acmag] = 1`` and so on between them):
+        run A: va = 1, ia = 0   ->  wrdata loop_NAME_v.txt v(x) i(vprobe)
+        run B: va = 0, ia = 1   ->  wrdata loop_NAME_i.txt v(x) i(vprobe)
+    (each file: complex, so ``f re im f re im``, or the wr_singlescale layout).
+
+    With the rest of the circuit a two-port seen from x and y, Middlebrook's voltage and current
+    ratios are Tv = (1 - vA)/vA and Ti = iB/(1 - iB), where vA = v(x) of run A and iB =
+    i(vprobe) of run B, and Tian's loop gain, equal to Middlebrook's general result
+    T = (Tv Ti - 1)/(Tv + Ti + 2), reduces to
+
+            1 + T = 1 / (1 + vA - iB),     T = (iB - vA) / (1 + vA - iB).
+
+    T is the return ratio with the negative sign of negative feedback taken in: a loop that
+    feeds back negatively has T > 0 at low frequency, and poles where T = -1. The other two
+    readings (i(vprobe) of run A, v(x) of run B) carry no further information for T; they are
+    read and checked only.
+
+    Phase margin, at every crossing of |T| through 0 dB (interpolated linearly in dB against
+    log frequency, the phase likewise): phi is arg T unwrapped along the sweep from the lowest
+    frequency, where it is taken in (-180, 180]; PM = 180 + phi where phi < -180 (past the
+    critical point: a negative margin), else PM = 180 - |phi wrapped into (-180, 180]|, the
+    angle from the critical point. A loop whose |T| stays below 0 dB over the sweep has
+    PM = 180. One that is still above 0 dB at the top of the sweep fails (widen the sweep).
+    A loop whose T at the lowest frequency lies on the negative real axis (within 6 deg)
+    beyond -1 feeds back positively with gain: its closed loop has a real right-half-plane pole
+    (it latches), and it reads PM = -180 whatever its crossings.
+
+    Check the convention on a new deck: a negative-feedback loop reads T > 0 (phase near 0) at
+    low frequency; the '#' line of each loop gives T at the lowest frequency. The same loop
+    probed with x and y swapped reads about -A/(1 + 2A), near -1/2, and so a false 180.
+
+    Figures: pm_NAME_deg for every loop_NAME_v.txt (with its loop_NAME_i.txt), and pm_deg, the
+    least of them; '#' lines give every crossing frequency and the worst one of each loop.
+    --prefix P reads the family P_NAME_v.txt / P_NAME_i.txt instead (a plain word with no '_'), and
+    --worst-name names the family's least margin, so loops judged apart (the input stage's loop against
+    the active inductors' own loops) share a run folder without one family's worst standing for the other.
+    """
     p = cli.parser("measure.loop", "phase margin of each loop from Tian's probe")
     p.add_argument("--prefix", default="loop",
                    help="file family PREFIX_NAME_v.txt / PREFIX_NAME_i.txt (default loop)")

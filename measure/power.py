@@ -1,15 +1,4 @@
-"""Mean supply power over a window.
-
-Input: a wrdata file of time and, for each supply, its voltage then its source's current:
-``wrdata power.txt v(vdd) i(vvdd)`` (more supplies: more pairs, v(vdd2) i(vvdd2) ...).
-ngspice's current of a voltage source flows into its + terminal, through the source, out
-of its - terminal: a supply ``Vvdd vdd 0 1.8`` that feeds the circuit reads NEGATIVE.
-So the power drawn is
-        P = - sum over supplies of  mean( v(t) i(t) )      (time-weighted, trapezoid rule)
-and is positive for power drawn from the supplies. Figure: p_mw (name set by --name).
-With --current-name NAME it also prints NAME, the mean current drawn from all the supplies
-(- sum of mean i), in uA: for a power-down current, e.g. --current-name idd_ua.
-"""
+"""Mean supply power over a window"""
 
 import os
 import sys
@@ -19,6 +8,18 @@ from .readers import MeasureError, parse_window, read_wrdata
 
 
 def body(argv):
+    """Read the run folder, measure, and return the Report.
+
+    Input: a wrdata file of time and, for each supply, its voltage then its source's current:
+    ``wrdata power.txt v(vdd) i(vvdd)`` (more supplies: more pairs, v(vdd2) i(vvdd2) ...).
+    ngspice's current of a voltage source flows into its + terminal, through the source, out
+    of its - terminal: a supply ``Vvdd vdd 0 1.8`` that feeds the circuit reads NEGATIVE.
+    So the power drawn is
+            P = - sum over supplies of  mean( v(t) i(t) )      (time-weighted, trapezoid rule)
+    and is positive for power drawn from the supplies. Figure: p_mw (name set by --name).
+    With --current-name NAME it also prints NAME, the mean current drawn from all the supplies
+    (- sum of mean i), in uA: for a power-down current, e.g. --current-name idd_ua.
+    """
     p = cli.parser("measure.power", "mean supply power over a window")
     p.add_argument("--file", default="power.txt",
                    help="wrdata file: time, v, i [, v, i ...] (default power.txt)")

@@ -1,11 +1,4 @@
-"""No-oscillation check: greatest peak-to-peak of any probed node at the end of a run.
-
-Input: a wrdata file of several node voltages over time (``wrdata quiet.txt v(a) v(b) ...``),
-either wrdata layout. --names gives the nodes' names in column order (comma separated);
-without it they are taken from a wr_vecnames header, or numbered col1, col2, ...
-Figure: pp_mv, the greatest (max - min) of any column over [t_end - window, t_end], in mV;
-'#' lines give each node's peak-to-peak and the largest time step inside the window.
-"""
+"""Greatest swing at the end of a run"""
 
 import os
 import sys
@@ -18,6 +11,14 @@ from .tone import window
 
 
 def body(argv):
+    """Read the run folder, measure, and return the Report.
+
+    Input: a wrdata file of several node voltages over time (``wrdata quiet.txt v(a) v(b) ...``),
+    either wrdata layout. --names gives the nodes' names in column order (comma separated);
+    without it they are taken from a wr_vecnames header, or numbered col1, col2, ...
+    Figure: pp_mv, the greatest (max - min) of any column over [t_end - window, t_end], in mV;
+    '#' lines give each node's peak-to-peak and the largest time step inside the window.
+    """
     p = cli.parser("measure.quiet", "greatest peak-to-peak swing at the end of a run")
     p.add_argument("--file", default="quiet.txt",
                    help="wrdata file: time, node voltages (default quiet.txt)")

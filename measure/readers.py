@@ -1,23 +1,4 @@
-"""Strict readers for the files ngspice 45 writes.
-
-wrdata (``wrdata FILE vec1 vec2 ...``), as measured on ngspice 45:
-  * real vectors (tran, dc): two columns per vector, ``scale value``, the scale repeated
-    before every vector: ``t v1 t v2 ...`` (2 n columns);
-  * complex vectors (ac): three columns per vector, ``scale re im``: ``f re1 im1 f re2 im2``
-    (3 n columns); the scale is written as a real number;
-  * with ``set wr_singlescale`` the scale is written once: ``t v1 v2 ...`` (n + 1 columns,
-    or 1 + 2 n for complex); with ``set wr_vecnames`` the first line holds the names.
-Both layouts are accepted; anything else (a missing or empty file, a line that is not
-numbers, a wrong column count, a repeated scale column that differs from the first, NaN or
-infinity, a scale that runs backwards) raises MeasureError.
-
-wrs2p (``let Rbase = 50`` then ``wrs2p FILE.s2p`` after an ``sp`` analysis; without the
-Rbase vector ngspice 45 writes no file and says "Error: No Rbase vector given"):
-Touchstone 1, option line ``# Hz S RI R 50``, one frequency per line with nine numbers:
-``f ReS11 ImS11 ReS21 ImS21 ReS12 ImS12 ReS22 ImS22``. Each data line is checked for nine
-numbers here before scikit-rf reads the file (scikit-rf joins lines and would take a split
-row).
-"""
+"""Strict readers for ngspice's files"""
 
 import math
 import os
@@ -70,6 +51,24 @@ def _parse_rows(path, lines, first_lineno):
 
 def read_wrdata(path, nvec=None, complex_values=False):
     """Read a wrdata file.
+
+    wrdata (``wrdata FILE vec1 vec2 ...``), as measured on ngspice 45:
+      * real vectors (tran, dc): two columns per vector, ``scale value``, the scale repeated
+        before every vector: ``t v1 t v2 ...`` (2 n columns);
+      * complex vectors (ac): three columns per vector, ``scale re im``: ``f re1 im1 f re2 im2``
+        (3 n columns); the scale is written as a real number;
+      * with ``set wr_singlescale`` the scale is written once: ``t v1 v2 ...`` (n + 1 columns,
+        or 1 + 2 n for complex); with ``set wr_vecnames`` the first line holds the names.
+    Both layouts are accepted; anything else (a missing or empty file, a line that is not
+    numbers, a wrong column count, a repeated scale column that differs from the first, NaN or
+    infinity, a scale that runs backwards) raises MeasureError.
+
+    wrs2p (``let Rbase = 50`` then ``wrs2p FILE.s2p`` after an ``sp`` analysis; without the
+    Rbase vector ngspice 45 writes no file and says "Error: No Rbase vector given"):
+    Touchstone 1, option line ``# Hz S RI R 50``, one frequency per line with nine numbers:
+    ``f ReS11 ImS11 ReS21 ImS21 ReS12 ImS12 ReS22 ImS22``. Each data line is checked for nine
+    numbers here before scikit-rf reads the file (scikit-rf joins lines and would take a split
+    row).
 
     Returns (scale, values, names): scale is a 1-D float array, values has shape
     (points, nvec), complex when complex_values, and names is the header's list of

@@ -1,18 +1,4 @@
-"""S-parameters of the four gain codes.
-
-Reads sparam_code0.s2p .. sparam_code3.s2p from the run folder (port 1 = RF_IN,
-port 2 = RF_OUT, 50 ohm; the deck writes each with ``let Rbase = 50`` and ``wrs2p``).
-Figures (dB = 20 log10 |S|):
-    s21_db        code 3, |S21| at 2.45 GHz
-    s11_max_db    code 3, worst (greatest) |S11| over 2.40 to 2.4835 GHz, band edges included
-    s22_db        code 3, |S22| at 2.45 GHz
-    s21_codeK_db  |S21| at 2.45 GHz for K = 0..3
-    step_db       s21_code3_db - s21_code0_db
-    min_step_db   least of s21_code(K+1)_db - s21_codeK_db, K = 0, 1, 2
-|S| below 1e-12 reads as -240 dB. Values between frequency points are interpolated
-linearly in dB against frequency; a frequency outside the file's sweep fails (no
-extrapolation).
-"""
+"""S-parameters of the four gain codes"""
 
 import os
 import sys
@@ -50,7 +36,21 @@ def band_max(f, y, lo, hi, what):
 
 
 def measure(nets):
-    """nets: dict code -> skrf.Network. Returns a list of (name, value)."""
+    """nets: dict code -> skrf.Network. Returns a list of (name, value).
+
+    Reads sparam_code0.s2p .. sparam_code3.s2p from the run folder (port 1 = RF_IN,
+    port 2 = RF_OUT, 50 ohm; the deck writes each with ``let Rbase = 50`` and ``wrs2p``).
+    Figures (dB = 20 log10 |S|):
+        s21_db        code 3, |S21| at 2.45 GHz
+        s11_max_db    code 3, worst (greatest) |S11| over 2.40 to 2.4835 GHz, band edges included
+        s22_db        code 3, |S22| at 2.45 GHz
+        s21_codeK_db  |S21| at 2.45 GHz for K = 0..3
+        step_db       s21_code3_db - s21_code0_db
+        min_step_db   least of s21_code(K+1)_db - s21_codeK_db, K = 0, 1, 2
+    |S| below 1e-12 reads as -240 dB. Values between frequency points are interpolated
+    linearly in dB against frequency; a frequency outside the file's sweep fails (no
+    extrapolation).
+    """
     s21 = {}
     for k in CODES:
         n = nets[k]

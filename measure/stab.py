@@ -1,19 +1,4 @@
-"""Rollett stability factor K and |Delta| over every stab_*.s2p in the run folder.
-
-Each file is one gain code at one VTUNE end (the deck writes it with ``let Rbase = 50``
-and ``wrs2p``); port 1 = RF_IN, port 2 = RF_OUT.
-    Delta = S11 S22 - S12 S21
-    K     = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|)
-Figures:
-    k_min          least K over 0.1 to 10 GHz (points of the sweep in that band) in all files
-    delta_max      greatest |Delta| there
-    k_min_30g      least K over each file's whole sweep (the decks sweep to 30 GHz)
-    delta_max_30g  greatest |Delta| over the whole sweep
-'#' lines name the file and frequency of each worst. Where |S12 S21| = 0 the two-port is
-unilateral and K is unbounded: it is taken as +1e9 when the numerator is positive and -1e9
-otherwise, and a '#' line says how many points that was. A sweep that does not reach both
-0.1 and 10 GHz fails.
-"""
+"""Rollett K and |Delta| over every stab_*.s2p"""
 
 import glob
 import os
@@ -42,7 +27,22 @@ def rollett(s):
 
 
 def measure(nets):
-    """nets: list of (label, skrf.Network). Returns (figures, comments)."""
+    """nets: list of (label, skrf.Network). Returns (figures, comments).
+
+    Each file is one gain code at one VTUNE end (the deck writes it with ``let Rbase = 50``
+    and ``wrs2p``); port 1 = RF_IN, port 2 = RF_OUT.
+        Delta = S11 S22 - S12 S21
+        K     = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|)
+    Figures:
+        k_min          least K over 0.1 to 10 GHz (points of the sweep in that band) in all files
+        delta_max      greatest |Delta| there
+        k_min_30g      least K over each file's whole sweep (the decks sweep to 30 GHz)
+        delta_max_30g  greatest |Delta| over the whole sweep
+    '#' lines name the file and frequency of each worst. Where |S12 S21| = 0 the two-port is
+    unilateral and K is unbounded: it is taken as +1e9 when the numerator is positive and -1e9
+    otherwise, and a '#' line says how many points that was. A sweep that does not reach both
+    0.1 and 10 GHz fails.
+    """
     if not nets:
         raise MeasureError("no stab_*.s2p file")
     worst = {}   # figure -> (value, label, f)

@@ -1,18 +1,4 @@
-"""The tester's procedure for the test-mode gain, against the pin-to-pin gain.
-
-Input: a wrdata file of time, atest, rf_in, rf_out in that order
-(``wrdata testmode.txt v(atest) v(rf_in) v(rf_out)``). Windows, T0:T1 in seconds:
-    --off      RF off (first TEST-high period)      R_off  = mean of ATEST there
-    --in       ATEST reading the input               R_in
-    --out0 .. --out3  ATEST reading the output at code K   R_outK
-Each reading is the time-weighted mean of ATEST over its window. --k is the tap ratio.
-    estimate_K  = 10 log10((R_outK - R_off) / (R_in - R_off)) - 20 log10(k)
-    reference_K = 20 log10(A(rf_out) / A(rf_in)), tones at --f fitted over the --outK window
-Figures: err_db (worst |estimate - reference| over the codes), err_codeK_db, est_codeK_db,
-ref_codeK_db, r_off_mv, r_in_mv, r_outK_mv. A difference that is not positive
-(R_outK <= R_off, or R_in <= R_off for every code) leaves that code without an estimate:
-its err_codeK_db and err_db read 99 and a '#' line says why; nothing is skipped.
-"""
+"""Test-mode gain estimate against the pin-to-pin gain"""
 
 import os
 import sys
@@ -45,6 +31,21 @@ def evaluate(r_off, r_in, r_out, ref, k):
 
 
 def body(argv):
+    """Read the run folder, measure, and return the Report.
+
+    Input: a wrdata file of time, atest, rf_in, rf_out in that order
+    (``wrdata testmode.txt v(atest) v(rf_in) v(rf_out)``). Windows, T0:T1 in seconds:
+        --off      RF off (first TEST-high period)      R_off  = mean of ATEST there
+        --in       ATEST reading the input               R_in
+        --out0 .. --out3  ATEST reading the output at code K   R_outK
+    Each reading is the time-weighted mean of ATEST over its window. --k is the tap ratio.
+        estimate_K  = 10 log10((R_outK - R_off) / (R_in - R_off)) - 20 log10(k)
+        reference_K = 20 log10(A(rf_out) / A(rf_in)), tones at --f fitted over the --outK window
+    Figures: err_db (worst |estimate - reference| over the codes), err_codeK_db, est_codeK_db,
+    ref_codeK_db, r_off_mv, r_in_mv, r_outK_mv. A difference that is not positive
+    (R_outK <= R_off, or R_in <= R_off for every code) leaves that code without an estimate:
+    its err_codeK_db and err_db read 99 and a '#' line says why; nothing is skipped.
+    """
     p = cli.parser("measure.testmode", "test-mode gain estimate against the pin-to-pin gain")
     p.add_argument("--file", default="testmode.txt",
                    help="wrdata file: time, atest, rf_in, rf_out (default testmode.txt)")

@@ -1,13 +1,4 @@
-"""Tone amplitude and phase on a non-uniform time grid, and time-weighted window means.
-
-ngspice's transient steps are not uniform, so a tone is found by a weighted least-squares
-fit of
-        v(t) ~ a cos(2 pi f t) + b sin(2 pi f t) + c          over t0 <= t <= t1,
-each sample weighted by the time it stands for (trapezoid rule), which makes the fit the
-continuous one,  min over a, b, c of  integral (v - fit)^2 dt. The waveform is taken
-piecewise linear between samples, and values at t0 and t1 are interpolated and added.
-Amplitude A = hypot(a, b); phase phi from v = A cos(2 pi f t + phi), so phi = atan2(-b, a).
-"""
+"""Tone fit and window means on a non-uniform grid"""
 
 import numpy as np
 
@@ -53,7 +44,16 @@ def mean(t, y, t0, t1):
 
 
 def fit(t, v, t0, t1, f=F_RF):
-    """(amplitude, phase in radians, offset) of the tone at f in v over [t0, t1]."""
+    """(amplitude, phase in radians, offset) of the tone at f in v over [t0, t1].
+
+    ngspice's transient steps are not uniform, so a tone is found by a weighted least-squares
+    fit of
+            v(t) ~ a cos(2 pi f t) + b sin(2 pi f t) + c          over t0 <= t <= t1,
+    each sample weighted by the time it stands for (trapezoid rule), which makes the fit the
+    continuous one,  min over a, b, c of  integral (v - fit)^2 dt. The waveform is taken
+    piecewise linear between samples, and values at t0 and t1 are interpolated and added.
+    Amplitude A = hypot(a, b); phase phi from v = A cos(2 pi f t + phi), so phi = atan2(-b, a).
+    """
     tw, vw = window(t, v, t0, t1)
     period = 1.0 / f
     if tw[-1] - tw[0] < period * (1 - 1e-9):
