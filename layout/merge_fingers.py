@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Finger merge: Magic's extracted netlist with each multi-finger transistor written as one device.
-
-Usage: merge_fingers.py IN.spice OUT.spice
-
-Magic writes one instance per finger. Fingers with the same model, gate, bulk, W and L whose drain and
-source join the same two nets (in either order) are one device: it is written with w = the sum of the
-fingers' widths and nf = their count, and with the junction area and perimeter that the fingers have on
-each of the two nets, summed. This is how the schematic writes them, and ngspice evaluates one device in
-place of nf. Every other line (capacitors, resistors, MIMs, the subcircuit lines) is copied unchanged, so
-the extracted capacitance is all kept. Prints what it merged.
-"""
+"""Finger merge of Magic's extracted netlist"""
 
 import re
 import sys
@@ -33,7 +23,15 @@ def join_continuations(lines):
 
 
 def merge(lines):
-    """Returns (new lines, fingers read, devices written)."""
+    """Returns (new lines, fingers read, devices written).
+
+    Magic writes one instance per finger. Fingers with the same model, gate, bulk, W and L whose drain and
+    source join the same two nets (in either order) are one device: it is written with w = the sum of the
+    fingers' widths and nf = their count, and with the junction area and perimeter that the fingers have on
+    each of the two nets, summed. This is how the schematic writes them, and ngspice evaluates one device in
+    place of nf. Every other line (capacitors, resistors, MIMs, the subcircuit lines) is copied unchanged, so
+    the extracted capacitance is all kept.
+    """
     groups = OrderedDict()
     body = []
     fingers = 0

@@ -1,18 +1,8 @@
-# needa_core layout -- interstage buffer, output stage and AI2, drawn with klayout.db
-#
-# Run from the project root: $PYTHON_EXE layout/needa_core.py  (or make layout); writes
-# build/gds/needa_core.gds. Units are um; every coordinate is snapped to the 5 nm grid.
-#
-# Plan: one horizontal wiring channel of met2 tracks (one net a track, the order in TRACKS).
-# Row A (above it): the MOS devices, each in its own guard ring, terminals brought to met2 bars
-# and dropped to their track on a met3 stub. Row B (below it): resistors and MIM units, lifted to
-# their track on met4 stubs, so that the two rows' stubs never meet. The gain fingers sit in one
-# common-centroid array; the followers (needa_buf's M_b, AI2's M_f) in isolated p-wells over deep
-# n-well, body tied to source. The RF nets (n2, n3, pk, x, in) get wide tracks and stubs.
+# needa_core layout
 import os
 import klayout.db as db
 
-# ---- device sizes, as in cells/needa_buf.spice, needa_out.spice, needa_ai.spice ---------------
+# device sizes, as in cells/needa_buf.spice, needa_out.spice, needa_ai.spice
 # name: (type, finger width, L, fingers); a size change in a cell is one edit here
 MOS = {
     # needa_buf
@@ -53,7 +43,7 @@ RD_STRIPS = 6
 CAP = {"C0": 15.6, "C1": 22.0, "C2a": 22.0, "C2b": 22.0, "CC": 22.0}
 CC_UNITS = 4
 
-# ---- channel tracks, top to bottom: (net, width) -----------------------------------------------
+# channel tracks, top to bottom: (net, width)
 TRACKS = [("vss", 2.0), ("in", 1.0), ("ib_buf", 0.5), ("pr", 0.5), ("en", 0.5), ("en_g0", 0.5),
           ("en_g0_b", 0.5), ("en_g1", 0.5), ("en_g1_b", 0.5), ("s1", 0.5), ("s2", 0.5),
           ("ib_ai", 0.5), ("it_ai", 0.5), ("en_b", 0.5), ("ib_out", 0.5), ("b1", 0.5), ("b2", 0.5),
@@ -74,6 +64,7 @@ top = ly.create_cell("needa_core")
 LI_ = {k: ly.layer(*v) for k, v in L.items()}
 
 
+# um to database units (nm), snapped to the 5 nm grid
 def g(v):
     return int(round(v * 200.0)) * 5
 
@@ -117,7 +108,7 @@ def mc(x, y):
     sq("mcon", x, y, 0.085); sq("li", x, y, 0.165); sq("m1", x, y, 0.16)
 
 
-# ---- channel -----------------------------------------------------------------------------------
+# channel
 TRACK_Y = {}
 yc = 0.0
 for net, w in TRACKS:
@@ -163,7 +154,7 @@ def stub(net, x, y, w=0.37, layer="m3"):
     STUBS.append((net, layer, x1, x2, min(y, yt), max(y, yt)))
 
 
-# ---- MOS in a guard ring (row A) ---------------------------------------------------------------
+# MOS in a guard ring (row A)
 SD = 0.37           # source/drain strip between gates
 
 
@@ -253,7 +244,7 @@ def mos(name, x0, nets, stubs=None, dnw=False):
     return right
 
 
-# ---- the gain array: common centroid, one met2 bus a gate, n3 as a met2 plate ------------------
+# the gain array: common centroid, one met2 bus a gate, n3 as a met2 plate
 def gain_array(x0):
     wf, lg, pitch = GAIN_WF, GAIN_L, SD + GAIN_L
     fingers = [gn for gn in GAIN_ORDER for _ in range(GAIN_HALF)]
@@ -327,7 +318,7 @@ def gain_array(x0):
     return rx2 + 0.41
 
 
-# ---- row B: resistors and MIM units --------------------------------------------------------------
+# row B: resistors and MIM units
 RES_SLOTS = {0.35: [0.0], 1.41: [-0.355, 0.355], 5.73: [-2.485 + 0.71 * k for k in range(8)]}
 
 
@@ -403,7 +394,10 @@ def mim_row(x0, caps, cols=None):
     return x2, boxes, (x1, y1, x2, ytop + 2.0)
 
 
-# ================================== placement ====================================================
+# placement
+# One horizontal channel of met2 tracks, one net a track. Row A above it: the MOS devices in guard
+# rings, dropped to their tracks on met3 stubs. Row B below it: resistors and MIM units, lifted on
+# met4 stubs, so the two rows' stubs never meet. The RF nets get wide tracks and stubs.
 GAP = 1.2
 x = 0.0
 x = mos("Mb", x + 5.0, ("vdd", "in", "n2", "n2"), dnw=True,
@@ -436,6 +430,7 @@ x = mos("MNcl", x + 1.7, ("gf", "en_b", "vss", "vss")) + GAP
 x = mos("Mf", x + 5.0, ("vdd", "gf", "pk", "pk"), dnw=True,
         stubs={"d": (x + 5.0 + 1.8, 1.2)})
 XEND_A = x
+print(f"needa_core: row A placed, {XEND_A:.1f} um", flush=True)
 
 # row B: the coupling caps (bottom plate n2), the gate resistors, R_D and R_L, C_C, R_g
 xb = 2.0
@@ -484,8 +479,9 @@ for k in range(2):
         v3(xx - 1.4 + 0.4 * i, ccplate[3] - 0.6)
     stub("pk", xx, ccplate[3] - 0.6, 3.2, "m4")
 XEND = max(XEND_A, xb)
+print(f"needa_core: row B placed, {xb:.1f} um", flush=True)
 
-# ---- tracks, port labels -------------------------------------------------------------------------
+# tracks, port labels
 for net, (t0, t1) in TRACK_Y.items():
     xs = [s[2] for s in STUBS if s[0] == net] + [s[3] for s in STUBS if s[0] == net]
     x1 = min(xs + [0.0]) - 0.3
@@ -503,7 +499,7 @@ for net in TRACK_Y:
 bb = top.bbox()
 top.shapes(LI_["bound"]).insert(bb)
 
-# ---- check: a row A stub (met3) never meets a row B landing (met3) of another net ---------------
+# check: a row A stub (met3) never meets a row B landing (met3) of another net
 bad = 0
 for net, lay, x1, x2, y1, y2 in STUBS:
     if lay != "m3":
@@ -512,6 +508,8 @@ for net, lay, x1, x2, y1, y2 in STUBS:
         if n2_ != net and x1 - 0.35 < a2 and a1 < x2 + 0.3 and y1 - 0.5 < b2 and b1 < y2 + 0.5:
             print(f"clash: {net} stub at x {x1:.2f}..{x2:.2f} with {n2_} landing at {a1:.2f}")
             bad += 1
+# write the GDS
+print("needa_core: writing build/gds/needa_core.gds", flush=True)
 os.makedirs("build/gds", exist_ok=True)
 ly.write("build/gds/needa_core.gds")
 w_um, h_um = bb.width() * ly.dbu, bb.height() * ly.dbu

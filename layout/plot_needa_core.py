@@ -1,12 +1,11 @@
-# needa_core layout picture: doc/needa_core_layout.png from build/gds/needa_core.gds
-# Run from the project root after `make layout`: klayout -zz -r layout/plot_needa_core.py
-# (KLayout's own view, the kit's layer colours).
+# needa_core layout picture
 import os
 import pya
 
 gds = "build/gds/needa_core.gds"
 png = "doc/needa_core_layout.png"
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+# KLayout's own view with the kit's layer colours
 lv = pya.LayoutView()
 lv.set_config("background-color", "#ffffff")
 lv.set_config("grid-visible", "false")
