@@ -121,5 +121,7 @@ Seen and kept
 -------------
 
 With each AI's port AC-grounded, S21 falls 1.5 dB (AI1) and 0.5 dB (AI2) at tt, so the peaking works
-but is weak. This is the root of the missed VTUNE stretch rows. RF_OUT swings -0.37 V about 30 ns after
+but is weak. A rerun with 10 nF from each port to ground in a copy of the sparam bench (`signoff sim`,
+commit f05009c, which has the circuit of c607990, core extracted, 2026-12-23) reads 1.54 dB (AI1) and
+1.01 dB (AI2) at tt, and up to 3.15 dB for AI1 at ss_cold. doc/datasheet.md gives every corner. This is the root of the missed VTUNE stretch rows. RF_OUT swings -0.37 V about 30 ns after
 PD falls at ss_cold, before the tone builds.

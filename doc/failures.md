@@ -1,8 +1,9 @@
 # Design failures
 
-Each failure met while building NEEDA: what failed, its cause, its fix. Figures name their run
-(`signoff sim signoff/needa.toml BENCH --corner C`, or the block benches of
-benches/blocks/blocks.toml), all on the schematic, 2026-12-23.
+This page keeps each failure met while building NEEDA, with its cause and its fix. Unless a note names
+another run, its figures come from `signoff sim signoff/needa.toml BENCH --corner C` or from the block
+benches of benches/blocks/blocks.toml, on the schematic, 2026-12-23. You find the review findings in
+doc/design_review.rst and the design as it stands in doc/datasheet.md.
 
 ## RF chain
 
