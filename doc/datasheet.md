@@ -11,25 +11,6 @@ and -40 to 85 C. You instantiate the subcircuit `needa` of cells/needa.spice. It
 buffer, output stage and the output's active inductor) is drawn and simulated from its extracted
 layout. The other blocks are schematics with junction areas and estimated wire loads.
 
-## Figures and their runs
-
-Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit c607990 with an
-empty HOME, 2026-12-23 (`make test`, that is pytest and then `signoff run` on each configuration in
-signoff/). The source column of each table says whether a figure comes from the schematic, from the
-extracted core (the drawn core extracted with its capacitance, the other blocks as schematics) or from
-the model. The corners are these.
-
-| corner | process | VDD | temperature | res_high_po and MIM |
-|---|---|---|---|---|
-| tt | typical | 1.80 V | 27 C | typical |
-| ss_hot | slow | 1.71 V | 85 C | high |
-| ss_cold | slow | 1.71 V | -40 C | high |
-| ff_cold | fast | 1.89 V | -40 C | low |
-
-Mismatch samples use fixed seeds at tt. The crossings of the operating ranges (for example fast,
-85 C, 1.71 V with the passives low) ran outside CI with `make crossings`, and doc/crossings.md holds
-their tables with the commit of each bench.
-
 ## Block diagram
 
 ```
@@ -222,7 +203,7 @@ which toggles on each falling edge of TEST and is cleared while PD is high. It d
 | RF_OUT | output | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 5 kohm DC return to VSS. Drives a 50-ohm load |
 | PD | input | CMOS, VDD domain | high for power-down, low to amplify |
 | G1, G0 | input | CMOS, VDD domain | gain code G1:G0, 0 to 3 |
-| TEST | input | CMOS, VDD domain | high: the detector reads a tap (see Modes) |
+| TEST | input | CMOS, VDD domain | high to let the detector read a tap (see Modes) |
 | VTUNE | input | analog, gates only | 0 V to VDD. Every figure here is taken at mid-scale, VDD/2 |
 | ATEST | output | analog DC, through 3 kohm | driven with TEST high and PD low, undriven otherwise. The RF-off reading is near VDD/2. Load it with a meter of 1 Mohm and 10 pF |
 | VDD | supply | | 1.71 to 1.89 V |
@@ -252,9 +233,28 @@ The SPICE order of the subcircuit's ports is `rf_in rf_out pd g1 g0 test vtune a
 After a power-up with PD low, or after a stray TEST edge, the read order is unknown. Start every test
 with a PD-high pulse.
 
+## Figures and their runs
+
+Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit c607990 with an
+empty HOME, 2026-12-23 (`make test`, that is pytest and then `signoff run` on each configuration in
+signoff/). The source column of each table says whether a figure comes from the schematic, from the
+extracted core (the drawn core extracted with its capacitance, the other blocks as schematics) or from
+the model. The corners are these.
+
+| corner | process | VDD | temperature | res_high_po and MIM |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_hot | slow | 1.71 V | 85 C | high |
+| ss_cold | slow | 1.71 V | -40 C | high |
+| ff_cold | fast | 1.89 V | -40 C | low |
+
+Mismatch samples use fixed seeds at tt. The crossings of the operating ranges (for example fast,
+85 C, 1.71 V with the passives low) ran outside CI with `make crossings`, and doc/crossings.md holds
+their tables with the commit of each bench.
+
 ## Electrical characteristics
 
-At VTUNE mid-scale, code 3, 50-ohm source and load, unless a row says otherwise. Run c607990 as above.
+These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a row says otherwise.
 
 | parameter | conditions | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|---|
