@@ -12,19 +12,32 @@
 #   make layout        the drawn core's GDS (build/gds/needa_core.gds, generated) from layout/needa_core.py
 #   make extract       its extracted netlist, fingers merged (build/extracted/needa_core_nf.spice, generated)
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
+#   make model         the Verilog-A model compiled by OpenVAF (build/model/needa.osdi)
+#   make model-records the model bench at tt, then the model alone: output power to saturation per code,
+#                      gain against VTUNE and a packet's envelope (doc/model_records.md and its PNGs)
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all deps ctrl layout extract sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
+.PHONY: all deps ctrl model model-records layout extract sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
-all: ctrl
+all: ctrl model
 
 ctrl: build/ctrl/needa_ctrl.spice
+
+model: build/model/needa.osdi
+
+build/model/needa.osdi: model/needa.va
+	@mkdir -p build/model
+	openvaf model/needa.va -o build/model/needa.osdi
+
+# One model bench run at tt (its fit is the parameter file), then the records of the model alone
+model-records: deps ctrl extract model
+	python3 -m model.records --out build/model_records
 
 layout:
 	$${PYTHON_EXE:-python3} layout/needa_core.py

@@ -1,0 +1,141 @@
+// NEEDA behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// The RF path as a unilateral two-port. TEST and ATEST (mux and detector) are left out.
+module needa(rf_in, rf_out, pd, g1, g0, vtune, vdd, vss);
+    inout rf_in, rf_out, pd, g1, g0, vtune, vdd, vss;
+    electrical rf_in, rf_out, pd, g1, g0, vtune, vdd, vss;
+    electrical x_ap, x_lp, x_bp, x_timer, x_wake;
+
+    // port admittances (output per code)
+    (*type="instance"*) parameter real r_in = 50 from (0:inf);
+    (*type="instance"*) parameter real c_in = 0 from [0:1e-9];
+    (*type="instance"*) parameter real r_out0 = 50 from (0:inf);
+    (*type="instance"*) parameter real r_out1 = 50 from (0:inf);
+    (*type="instance"*) parameter real r_out2 = 50 from (0:inf);
+    (*type="instance"*) parameter real r_out3 = 50 from (0:inf);
+    (*type="instance"*) parameter real c_out0 = 0 from [0:1e-9];
+    (*type="instance"*) parameter real c_out1 = 0 from [0:1e-9];
+    (*type="instance"*) parameter real c_out2 = 0 from [0:1e-9];
+    (*type="instance"*) parameter real c_out3 = 0 from [0:1e-9];
+
+    // transadmittance Y21 at f0 per code: magnitude (S) and phase (deg)
+    (*type="instance"*) parameter real f0 = 2.45e9 from (0:inf);
+    (*type="instance"*) parameter real y21_mag0 = 0 from [0:inf);
+    (*type="instance"*) parameter real y21_mag1 = 0 from [0:inf);
+    (*type="instance"*) parameter real y21_mag2 = 0 from [0:inf);
+    (*type="instance"*) parameter real y21_mag3 = 0 from [0:inf);
+    (*type="instance"*) parameter real y21_ph0 = 0;
+    (*type="instance"*) parameter real y21_ph1 = 0;
+    (*type="instance"*) parameter real y21_ph2 = 0;
+    (*type="instance"*) parameter real y21_ph3 = 0;
+
+    // band shape: band-pass resonance and Q, all-pass time constant
+    (*type="instance"*) parameter real f_res = 2.45e9 from (0:inf);
+    (*type="instance"*) parameter real q_res = 1 from (0:inf);
+    (*type="instance"*) parameter real tau_ap = 1e-12 from (0:inf);
+
+    // VTUNE: gain (dB) and phase (deg) against u = V(vtune)/V(vdd) - 0.5
+    (*type="instance"*) parameter real vt_db1 = 0;
+    (*type="instance"*) parameter real vt_db2 = 0;
+    (*type="instance"*) parameter real vt_ph1 = 0;
+    (*type="instance"*) parameter real vt_ph2 = 0;
+
+    // compression, wake-up, supply
+    (*type="instance"*) parameter real i_sat = 1 from (0:inf);
+    (*type="instance"*) parameter real tau_wake = 10e-9 from (0:inf);
+    (*type="instance"*) parameter real t_delay = 1e-12 from (0:inf);
+    (*type="instance"*) parameter real idd0 = 0 from [0:inf);
+    (*type="instance"*) parameter real idd1 = 0 from [0:inf);
+    (*type="instance"*) parameter real idd2 = 0 from [0:inf);
+    (*type="instance"*) parameter real idd3 = 0 from [0:inf);
+    (*type="instance"*) parameter real idd_pd = 0 from [0:inf);
+
+    // logic inputs: threshold at V(vdd)/2, width of the smooth step
+    (*type="instance"*) parameter real v_logic = 0.05 from (0:inf);
+
+    // state scale: each state equation is a current of g_state per volt
+    localparam real g_state = 1e-3;
+
+    real v_in, v_out, v_dd, b1, b0, w0, w1, w2, w3, en;
+    real omega0, tau_res, x, bp_mag, bp_ph, h_ph;
+    real c_re0, c_re1, c_re2, c_re3, c_im0, c_im1, c_im2, c_im3;
+    real u, m_mag, m_ph, s_re, s_im, a, b;
+    real r_out, c_out, idd, i_lin, gate;
+
+    analog begin
+        v_in = V(rf_in, vss);
+        v_out = V(rf_out, vss);
+        v_dd = V(vdd, vss);
+
+        // code weights from G1 and G0
+        b1 = 0.5 * (1 + tanh((V(g1, vss) - 0.5 * v_dd) / v_logic));
+        b0 = 0.5 * (1 + tanh((V(g0, vss) - 0.5 * v_dd) / v_logic));
+        w0 = (1 - b1) * (1 - b0);
+        w1 = (1 - b1) * b0;
+        w2 = b1 * (1 - b0);
+        w3 = b1 * b0;
+        en = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * v_dd) / v_logic));
+
+        // response of the band shape at f0
+        omega0 = 2 * `M_PI * f0;
+        tau_res = 1 / (2 * `M_PI * f_res);
+        x = omega0 * tau_res;
+        bp_mag = (x / q_res) / sqrt(pow(1 - x * x, 2) + pow(x / q_res, 2));
+        bp_ph = `M_PI / 2 - atan2(x / q_res, 1 - x * x);
+        h_ph = bp_ph - 2 * atan(omega0 * tau_ap);
+
+        // coefficient a + jb = Y21(f0) / (AP BP)(j w0) per code
+        c_re0 = y21_mag0 / bp_mag * cos(y21_ph0 * `M_PI / 180 - h_ph);
+        c_im0 = y21_mag0 / bp_mag * sin(y21_ph0 * `M_PI / 180 - h_ph);
+        c_re1 = y21_mag1 / bp_mag * cos(y21_ph1 * `M_PI / 180 - h_ph);
+        c_im1 = y21_mag1 / bp_mag * sin(y21_ph1 * `M_PI / 180 - h_ph);
+        c_re2 = y21_mag2 / bp_mag * cos(y21_ph2 * `M_PI / 180 - h_ph);
+        c_im2 = y21_mag2 / bp_mag * sin(y21_ph2 * `M_PI / 180 - h_ph);
+        c_re3 = y21_mag3 / bp_mag * cos(y21_ph3 * `M_PI / 180 - h_ph);
+        c_im3 = y21_mag3 / bp_mag * sin(y21_ph3 * `M_PI / 180 - h_ph);
+
+        // VTUNE multiplier M(u) = 10^(dB(u)/20) exp(j ph(u))
+        u = V(vtune, vss) / max(v_dd, 0.1) - 0.5;
+        m_mag = pow(10, (vt_db1 * u + vt_db2 * u * u) / 20);
+        m_ph = (vt_ph1 * u + vt_ph2 * u * u) * `M_PI / 180;
+
+        // blended coefficient a + jb = M(u) sum(w_k c_k)
+        s_re = w0 * c_re0 + w1 * c_re1 + w2 * c_re2 + w3 * c_re3;
+        s_im = w0 * c_im0 + w1 * c_im1 + w2 * c_im2 + w3 * c_im3;
+        a = m_mag * (s_re * cos(m_ph) - s_im * sin(m_ph));
+        b = m_mag * (s_re * sin(m_ph) + s_im * cos(m_ph));
+
+        // all-pass: tau_ap dx/dt = v_in - x, output 2x - v_in
+        I(x_ap) <+ g_state * (tau_ap * ddt(V(x_ap)) - (v_in - V(x_ap)));
+
+        // band-pass: tau dlp/dt = bp, tau dbp/dt = (v_ap - bp)/Q - lp
+        I(x_lp) <+ g_state * (tau_res * ddt(V(x_lp)) - V(x_bp));
+        I(x_bp) <+ g_state * (tau_res * ddt(V(x_bp))
+                   - ((2 * V(x_ap) - v_in - V(x_bp)) / q_res - V(x_lp)));
+
+        // wake-up timer: rises 2(1 - exp(-t ln2/t_delay)), through 1 at t_delay; PD resets it
+        I(x_timer) <+ g_state * (t_delay / `M_LN2 * ddt(V(x_timer))
+                     - (en * (2 - V(x_timer)) - (1 - en) * 10 * V(x_timer)));
+        gate = 0.5 * (1 + tanh((V(x_timer) - 1) / 0.02));
+
+        // wake-up envelope: one lag behind the timer's gate
+        I(x_wake) <+ g_state * (tau_wake * ddt(V(x_wake)) - (gate - V(x_wake)));
+
+        // output current: i_lin = wake (a + b s/w0) BP AP v_in, soft limit I_sat tanh(i_lin/I_sat)
+        i_lin = V(x_wake) * (a * V(x_bp)
+                + b / x * ((2 * V(x_ap) - v_in - V(x_bp)) / q_res - V(x_lp)));
+        r_out = w0 * r_out0 + w1 * r_out1 + w2 * r_out2 + w3 * r_out3;
+        c_out = w0 * c_out0 + w1 * c_out1 + w2 * c_out2 + w3 * c_out3;
+        I(rf_out, vss) <+ i_sat * tanh(i_lin / i_sat) + v_out / r_out + ddt(c_out * v_out);
+
+        // input admittance; power-down leaves both port admittances as they are active
+        I(rf_in, vss) <+ v_in / r_in + c_in * ddt(v_in);
+
+        // supply current
+        idd = w0 * idd0 + w1 * idd1 + w2 * idd2 + w3 * idd3;
+        I(vdd, vss) <+ V(x_wake) * idd + (1 - V(x_wake)) * idd_pd;
+    end
+endmodule

@@ -217,3 +217,18 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    the likely cause, not separated. The testmode timeline is 3.6 us: R_off 600 ns after TEST rises, R_out0 400 ns
    after the second rise. In test mode the detector draws 0.41 mA at tt (0.23 mA before); the
    architecture's first-cut figure is 0.2 mA.
+
+## Verilog-A model and its fit
+
+42. **The wake-up fit read half the transistors' wake-up time** (t_delay 22 ns and tau_wake 3 ns at
+   tt, so the model settled in 29 ns against the transistors' 53.5 ns; first run of the model bench,
+   `signoff sim signoff/needa.toml model --corner tt`, 2026-12-23). Cause: about 25 ns after PD falls,
+   while the bias starts, the output envelope has a glitch of about 2 ns that reaches 1.02 times its
+   final value, and the fit took its range and its starting point from the first crossings of 10% and
+   of the final value. Fix: model/fit.py fits from the last point below 10% of final to the first point
+   at final after it (t_delay 38.7 ns, tau_wake 7.0 ns, 54.1 ns in the model at tt), and
+   tests/test_model_fit.py plants such a glitch.
+43. **The transistors' 1 dB compression point was interpolated across 14 dB at ss_cold** (levels -30,
+   -16, -12, -9, -6 and -3 dBm; op1db -4.0 dBm). Cause: the gain at -16 dBm was already 1.2 dB below its
+   small-signal value at ss_cold, while at tt and ff_cold it rises by 1.5 to 1.8 dB there before it falls.
+   Fix: nine levels, 3 dB apart from -24 dBm, with -30 dBm for the small-signal gain.
