@@ -85,7 +85,7 @@ faults of signoff/needa.toml are caught.
 | own row: loop margin at ss_cold, 1.89 V | >= 45 deg |  |  | 47.1 |  | 47.1 | schematic |
 | own row: S11 at ff, 85 C, 1.71 V | <= -9 dB |  |  |  | -12.96 | -12.96 | extracted core |
 | own row: S21 at ff, 85 C, 1.71 V | >= 10 dB |  |  |  | 11.8 | 11.8 | extracted core |
-| model S21 agreement | <= 1 dB | | | | | | not built (pending) |
+| model S21 agreement | <= 1 dB | 0.0010 | 0.0042 | 0.0065 | 0.0008 | 0.0065 | model against extracted core (see Model; `signoff sim`, not yet a CI run) |
 | logic slack and routing (OpenROAD flow) | >= 0 ns, 0 violations | | | | | | not built (pending) |
 | stretch: output 1 dB compression | >= -3 dBm | 2.76 |  |  |  | 2.76 | extracted core |
 | stretch: VTUNE raises S21 | >= 2 dB | 1.52 |  |  |  | 1.52 | **missed** (stretch, gates nothing) |
@@ -98,13 +98,58 @@ The same run also prints these figures:
 - The RF-off readings of both paths agree within 1 mV.
 - The S-parameters of the crossings of the specification's ranges are in doc/crossings.md.
 
+## Model
+
+model/needa.va is a behavioural model of the RF path in Verilog-A, compiled by OpenVAF (`make model`
+writes build/model/needa.osdi; ngspice loads it with `pre_osdi` and instantiates it as an N device).
+Its ports are those of the top without TEST and ATEST: `rf_in rf_out pd g1 g0 vtune vdd vss`. The test
+path (mux and detector) is not modelled. The model is a unilateral two-port made only of continuous
+ddt() states:
+
+| part | model | fitted from |
+|---|---|---|
+| input port | R_in in parallel with C_in | S11 at code 3, 2.3 to 2.6 GHz |
+| output port | R_out and C_out per code | S22 per code |
+| gain | Y21 per code, magnitude and phase at 2.45 GHz, through a first-order all-pass and a second-order band-pass shared by the codes | S21 per code, with the fitted ports |
+| code | smooth weights of V(G1) and V(G0), no events | |
+| VTUNE | factor quadratic in dB and in phase over 0 to VDD | S21 at VTUNE = 0, VDD/2 and VDD, code 3 |
+| compression | I_sat tanh(i/I_sat) on the output current | output 1 dB point, code 3 (nine levels, -30 to -3 dBm) |
+| wake-up | a delay t_delay, then one lag tau_wake, after PD falls; PD high mutes the output | envelope of the output after PD falls, -25 dBm tone |
+| supply | current per code, and in power-down | operating points, and the wake run before PD falls |
+
+Power-down mutes the output current only. The port admittances keep their active values.
+
+The model bench (`python3 -m model.bench`, the command bench `model` in signoff/needa.toml) runs at each
+corner from the same cells as the other benches, with needa_core extracted. It simulates the
+transistors (S-parameters per code and at the VTUNE ends, the power sweep, the wake transient), fits
+the model (model/fit.py, tested by tests/test_model_fit.py), simulates the compiled model in the same
+fixture and prints `s21_err_db` (the row model_s21), the model's S21, S11 and S22, the errors at each
+code, and every fitted parameter. Its parameter file is needa_model.json and needa_model.inc in its run
+folder. The figures below come from `signoff sim signoff/needa.toml model --corner C --samples 0` at
+commit ae92e6b, 2026-12-23, three corners at a time on one core each.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| abs(S21 model - S21 transistors), 2.45 GHz, code 3 (dB) | 0.0010 | 0.0042 | 0.0065 | 0.0008 |
+| worst of the same over 2.40 to 2.4835 GHz and codes 0 to 3 (dB) | 0.0027 | 0.0069 | 0.0095 | 0.0122 |
+| model S21, code 3 (dB) | 15.05 | 15.81 | 15.51 | 16.33 |
+| model S11, code 3 (dB) | -12.83 | -10.08 | -9.24 | -14.65 |
+| output 1 dB point of the transistors, code 3 (dBm) | 2.81 | 1.03 | -2.01 | 4.40 |
+| wake-up: t_delay, tau_wake (ns) | 38.7, 7.0 | 50.4, 9.9 | 50.4, 16.7 | 33.5, 5.8 |
+| wake-up to 1 dB, transistors and model (ns) | 53.5, 54.1 | 71.6, 72.5 | 83.3, 87.5 | 46.6, 46.4 |
+| bench time (s) | 60 | 59 | 58 | 66 |
+
+`make model-records` makes the records that are too long for CI with the model alone, from one model
+bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
+a packet's envelope through the wake-up and a code change ([doc/model_records.md](doc/model_records.md)).
+
 ## Commands
 
 - `make sim` -- the main job: builds the logic's transistor netlist, draws the core
   (build/gds/needa_core.gds) and runs `signoff run` on each configuration in signoff/: needa.toml
   (every bench at every corner, mismatch samples, planted faults) and needa_core.toml (the core's DRC,
   LVS, extraction and its own row), the latter alongside the former.
-- `make test` -- the tests, as CI runs them: `pytest` on measure/ and logic/, then `make sim`.
+- `make test` -- the tests, as CI runs them: `pytest` on measure/, logic/ and model/, then `make sim`.
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
 - `make layout` -- the core's GDS from layout/needa_core.py; `klayout -zz -r layout/plot_needa_core.py`
   redraws doc/needa_core_layout.png.
@@ -118,6 +163,8 @@ The same run also prints these figures:
   the commit each bench ran on.
 - `make deps` -- the Python packages that measure/ and the tests import (a prerequisite of the others).
 - `make testmode-contacts` -- the testmode bench at ss_cold with 1 milliohm supply contacts, outside CI.
+- `make model` -- the Verilog-A model compiled by OpenVAF (build/model/needa.osdi).
+- `make model-records` -- the model bench at tt, then the model alone: doc/model_records.md and its plots.
 
 `.ci/run` installs what the project uses and runs `make test`, then prints signoff/pending and its
 wall time.
@@ -160,5 +207,6 @@ runs this procedure with 0.2 ohm of contact resistance in each supply path, at -
 `cells/` blocks (SPICE), `rtl/` and `tb/` the logic and its Icarus bench, `logic/` its mapping to
 sky130_fd_sc_hd and the logic command bench, `benches/` the whole-circuit decks (benches/blocks/ the
 block benches), `measure/` the measurement code (numpy, scipy, scikit-rf) with its tests in `tests/`,
+`model/` the Verilog-A model, its fit, its bench and its records,
 `signoff/` the configurations, the locked limits and the pending list, `layout/` the core's klayout.db
 script and its picture, `doc/` the failures, the review table and the crossings, `Makefile`, `.ci/run`.
