@@ -269,7 +269,6 @@ def main():
     write_spiceinit(d)
 
     # transistors: S-parameters, compression, wake-up
-    lo, hi, n = F_SWEEP
     sp_outputs = [f"tr_code{k}.s2p" for k in fit.CODES] + ["tr_vt0.s2p", "tr_vtvdd.s2p"]
     log = run_ngspice(d, "tr_sparam", transistor_deck(
         "S-parameters of the transistors, codes 0 to 3 and VTUNE ends", SP_PORTS,
