@@ -1,6 +1,7 @@
 # NEEDA -- build and sign-off. Run from the project root.
 #   make deps          the Python packages that measure/ and the tests import (pip, when missing)
-#   make ctrl          the logic's transistor netlist (build/ctrl/needa_ctrl.spice, generated)
+#   make ctrl          the logic's transistor netlist (build/ctrl/needa_ctrl.spice, generated) from the flow's synthesis
+#   make flow          the logic through the stock OpenROAD flow, timed at slow and fast (build/flow)
 #   make sim           the sign-off: signoff run on each configuration in signoff/ (the main job)
 #   make test          the tests: pytest, then the sign-off (what CI runs)
 #   make bench B=sparam C=tt    one bench at one corner while designing
@@ -18,7 +19,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all deps ctrl layout extract sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
+.PHONY: all deps ctrl flow layout extract sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
@@ -34,8 +35,11 @@ extract: layout
 	signoff extract signoff/needa_core.toml needa_core
 	python3 layout/merge_fingers.py build/extracted/needa_core.spice build/extracted/needa_core_nf.spice
 
-build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv logic/synth.tcl logic/yosys2spice.py logic/build.sh
+build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv flow/config.mk flow/needa_ctrl.sdc logic/yosys2spice.py logic/build.sh
 	sh logic/build.sh
+
+flow:
+	sh flow/flow.sh
 
 # Python packages that measure/ and the tests import
 deps:

@@ -1,15 +1,34 @@
 #!/bin/sh
 # Builds the transistor netlist of needa_ctrl for the whole-circuit ngspice runs:
-#   rtl/needa_ctrl.sv -> Yosys (logic/synth.tcl, sky130_fd_sc_hd tt) -> build/ctrl/needa_ctrl.{v,json}
-#   -> logic/yosys2spice.py -> build/ctrl/needa_ctrl.spice (kit cell subcircuits copied in)
+#   rtl/needa_ctrl.sv -> the stock flow's synthesis step (flow/config.mk, as the routed logic)
+#   -> build/ctrl/needa_ctrl.{v,json} -> logic/yosys2spice.py -> build/ctrl/needa_ctrl.spice
+#   (kit cell subcircuits copied in)
 # Run from the project root. Generated files only; none is committed.
 set -eu
 
+root=$(pwd)
 kit="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 ports="pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b"
+work="$root/build/ctrl/orfs"
 
-mkdir -p build/ctrl
-# Yosys's abc needs a writable TMPDIR that it can clean up; /tmp is one.
-TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c logic/synth.tcl
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "build: no stock flow at FLOW_HOME" >&2; exit 2; }
+
+# Synthesise with the flow's own step, from a clean work area
+rm -rf "$work"
+mkdir -p "$work"
+echo "build: synthesis (stock flow, log $work/synth.log)"
+make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    NUM_CORES=2 synth >"$work/synth.log" 2>&1 || {
+    tail -n 30 "$work/synth.log" >&2
+    echo "build: the synthesis failed" >&2
+    exit 1
+}
+cp "$work/results/sky130hd/needa_ctrl/base/1_2_yosys.v" build/ctrl/needa_ctrl.v
+
+# Read the netlist back for the converter, with the cells as black boxes
+yosys -q -l build/ctrl/synth.log -p "read_liberty -lib $lib; read_verilog build/ctrl/needa_ctrl.v;
+    hierarchy -check -top needa_ctrl; check -assert -noinit;
+    tee -o build/ctrl/needa_ctrl.stat stat -liberty $lib; write_json build/ctrl/needa_ctrl.json"
 python3 logic/yosys2spice.py build/ctrl/needa_ctrl.json "$kit" build/ctrl/needa_ctrl.spice \
     --top needa_ctrl --ports "$ports" --supplies "vdd vss"
