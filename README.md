@@ -86,7 +86,9 @@ faults of signoff/needa.toml are caught.
 | own row: S11 at ff, 85 C, 1.71 V | <= -9 dB |  |  |  | -12.96 | -12.96 | extracted core |
 | own row: S21 at ff, 85 C, 1.71 V | >= 10 dB |  |  |  | 11.8 | 11.8 | extracted core |
 | model S21 agreement | <= 1 dB | | | | | | not built (pending) |
-| logic slack and routing (OpenROAD flow) | >= 0 ns, 0 violations | | | | | | not built (pending) |
+| logic setup slack, routed (slow and fast, 5% derate) | >= 0 ns | | | | | 2.52 | routed logic (flow bench, c5e8e96) |
+| logic hold slack, routed (slow and fast, 5% derate) | >= 0 ns | | | | | 0.106 | routed logic (flow bench, c5e8e96) |
+| logic routing and DRC violations | 0 | | | | | 0 | routed logic (flow bench, c5e8e96) |
 | stretch: output 1 dB compression | >= -3 dBm | 2.76 |  |  |  | 2.76 | extracted core |
 | stretch: VTUNE raises S21 | >= 2 dB | 1.52 |  |  |  | 1.52 | **missed** (stretch, gates nothing) |
 | stretch: VTUNE lowers S21 | >= 2 dB | 0.66 |  |  |  | 0.66 | **missed** (stretch, gates nothing) |
@@ -98,13 +100,54 @@ The same run also prints these figures:
 - The RF-off readings of both paths agree within 1 mV.
 - The S-parameters of the crossings of the specification's ranges are in doc/crossings.md.
 
+## Logic
+
+needa_ctrl (rtl/needa_ctrl.sv) is mapped to sky130_fd_sc_hd cells by the synthesis step of the kit's
+stock OpenROAD flow, configured by flow/config.mk and constrained by flow/needa_ctrl.sdc. `make ctrl`
+runs that step alone (a few seconds) and converts its netlist into the transistor subcircuit that the
+whole-circuit benches simulate. The flow bench (`make flow`, or `sh flow/flow.sh`) takes the same
+synthesis through placement, clock tree and routing to a GDS, checks it with the flow's KLayout DRC,
+and times the routed design with its extracted parasitics at the slow corner (ss, 1.60 V, 100 C) and at
+the fast corner (ff, 1.95 V, -40 C), each loaded alone with a 5% derate.
+
+The constraints treat TEST as a 20 ns clock, since it comes from a tester pin and the procedure's
+shortest phase is 50 ns. PD is the flop's asynchronous clear, and its release is timed for recovery
+and removal. Inputs and outputs each get a 4 ns budget, and every output drives 0.5 pF. Note that TEST
+also gates det_en and det_en_b, so the flow counts their nets in TEST's clock network and leaves them
+unrepaired; flow/drive_clock_outputs.tcl gives their port buffers the drive of the other outputs.
+
+| cells | synthesis (`make ctrl`, simulated) | routed (flow bench) |
+|---|---|---|
+| logic | 3 nor2b_4, 3 nand2b_4, 3 inv_2, 1 buf_4, 1 dfrtp_2 | 3 nor2b_4, 3 nand2b_4, 3 inv_2, 1 dfrtp_4 |
+| port buffers | none | 10 buf_8 (outputs, one of them replacing buf_4), 3 buf_2 (pd, g1, g0) |
+| clock tree and hold | none | 6 clkbuf_4, 1 clkbuf_2 (hold) |
+| physical only | none | 30 tapvpwrvgnd_1, 283 fill cells |
+
+The whole-circuit benches simulate the synthesised netlist. The routed one adds the port buffers that
+the Liberty limits call for at 0.5 pF (a _2 or _4 cell is characterised to only about 0.13 to 0.26 pF at
+the slow corner), the clock tree, a hold buffer, and taps and fill, which carry no signal. Its Liberty
+leakage at ff, 1.95 V, 100 C is about 0.26 uA, against about 0.09 uA for the synthesised cells, and the
+power-down current figure does not include the difference.
+
+The flow bench of commit c5e8e96 (`signoff sim signoff/needa.toml flow --corner tt`, 2026-12-23, 71 s
+on 2 cores) read these figures:
+
+| figure | slow | fast | worst |
+|---|---|---|---|
+| setup slack (ns) | 2.52 | 4.53 | 2.52 |
+| hold slack (ns) | 0.690 | 0.106 | 0.106 |
+| router DRC, KLayout DRC, antenna and unrouted-net violations | | | 0 |
+| Liberty slew and capacitance violations | 0 | 0 | 0 |
+
 ## Commands
 
 - `make sim` -- the main job: builds the logic's transistor netlist, draws the core
   (build/gds/needa_core.gds) and runs `signoff run` on each configuration in signoff/: needa.toml
   (every bench at every corner, mismatch samples, planted faults) and needa_core.toml (the core's DRC,
   LVS, extraction and its own row), the latter alongside the former.
-- `make test` -- the tests, as CI runs them: `pytest` on measure/ and logic/, then `make sim`.
+- `make test` -- the tests, as CI runs them: `pytest` on measure/, logic/ and flow/, then `make sim`.
+- `make ctrl` -- the logic's transistor netlist from the flow's synthesis (build/ctrl/needa_ctrl.spice, generated).
+- `make flow` -- the logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow).
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
 - `make layout` -- the core's GDS from layout/needa_core.py; `klayout -zz -r layout/plot_needa_core.py`
   redraws doc/needa_core_layout.png.
@@ -157,8 +200,9 @@ runs this procedure with 0.2 ohm of contact resistance in each supply path, at -
 
 ## Files
 
-`cells/` blocks (SPICE), `rtl/` and `tb/` the logic and its Icarus bench, `logic/` its mapping to
-sky130_fd_sc_hd and the logic command bench, `benches/` the whole-circuit decks (benches/blocks/ the
-block benches), `measure/` the measurement code (numpy, scipy, scikit-rf) with its tests in `tests/`,
-`signoff/` the configurations, the locked limits and the pending list, `layout/` the core's klayout.db
-script and its picture, `doc/` the failures, the review table and the crossings, `Makefile`, `.ci/run`.
+`cells/` blocks (SPICE), `rtl/` and `tb/` the logic and its Icarus bench, `logic/` its conversion to
+a transistor netlist and the logic command bench, `flow/` its OpenROAD flow and the flow bench,
+`benches/` the whole-circuit decks (benches/blocks/ the block benches), `measure/` the measurement code
+(numpy, scipy, scikit-rf) with its tests in `tests/`, `signoff/` the configurations, the locked limits
+and the pending list, `layout/` the core's klayout.db script and its picture, `doc/` the failures, the
+review table and the crossings, `Makefile`, `.ci/run`.

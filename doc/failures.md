@@ -217,3 +217,12 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    the likely cause, not separated. The testmode timeline is 3.6 us: R_off 600 ns after TEST rises, R_out0 400 ns
    after the second rise. In test mode the detector draws 0.41 mA at tt (0.23 mA before); the
    architecture's first-cut figure is 0.2 mA.
+
+## Logic flow
+
+42. **det_en and det_en_b left the routed logic with slew and capacitance violations** (3.76 ns against
+   1.51 ns, and 0.50 pF on a buf_2 against 0.20 pF, at the slow corner; the first flow run, by hand,
+   2026-12-23). Cause: TEST also gates them, so the flow counts both nets in TEST's clock network, and
+   its repair leaves clock nets alone. A `set_sense -stop_propagation` at the gates changed the timing
+   but not the repair. Fix: flow/drive_clock_outputs.tcl gives their port buffers the buf_8 that the
+   repair gives the other outputs, after the flow's own repair (0 violations at both corners, c5e8e96).
