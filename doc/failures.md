@@ -233,3 +233,12 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    -16, -12, -9, -6 and -3 dBm; op1db -4.0 dBm). Cause: the gain at -16 dBm was already 1.2 dB below its
    small-signal value at ss_cold, while at tt and ff_cold it rises by 1.5 to 1.8 dB there before it falls.
    Fix: nine levels, 3 dB apart from -24 dBm, with -30 dBm for the small-signal gain.
+
+## Logic flow
+
+44. **det_en and det_en_b left the routed logic with slew and capacitance violations** (3.76 ns against
+   1.51 ns, and 0.50 pF on a buf_2 against 0.20 pF, at the slow corner; the first flow run, by hand,
+   2026-12-23). Cause: TEST also gates them, so the flow counts both nets in TEST's clock network, and
+   its repair leaves clock nets alone. A `set_sense -stop_propagation` at the gates changed the timing
+   but not the repair. Fix: flow/drive_clock_outputs.tcl gives their port buffers the buf_8 that the
+   repair gives the other outputs, after the flow's own repair (0 violations at both corners, c5e8e96).
