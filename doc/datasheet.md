@@ -425,11 +425,87 @@ drawn yet, so the chip's total area is not given here.
 
 ## Behavioural model
 
-A Verilog-A model, compiled with OpenVAF, is being built. It will cover the gain at each code, the port
-impedances, the compression and the wake-up time constant, with parameters from block simulations at
-the same corner. Its S21 at 2.45 GHz will be compared with the transistors at each corner, within
-1 dB. Records too long for CI, such as full linearity and long spectra, will come from the model.
-Its records go to doc/model_records.md. No figure in this datasheet comes from the model.
+model/needa.va is a behavioural model of the RF path in Verilog-A, compiled by OpenVAF (`make model`
+writes build/model/needa.osdi; ngspice loads it with `pre_osdi` and instantiates it as an N device).
+Its ports are those of the top without TEST and ATEST: `rf_in rf_out pd g1 g0 vtune vdd vss`. The test
+path (mux and detector) is not modelled. The model is a unilateral two-port made only of continuous
+ddt() states:
+
+| part | model | fitted from |
+|---|---|---|
+| input port | R_in in parallel with C_in | S11 at code 3, 2.3 to 2.6 GHz |
+| output port | R_out and C_out per code | S22 per code |
+| gain | Y21 per code, magnitude and phase at 2.45 GHz, through a first-order all-pass and a second-order band-pass shared by the codes | S21 per code, with the fitted ports |
+| code | smooth weights of V(G1) and V(G0), no events | |
+| VTUNE | factor quadratic in dB and in phase over 0 to VDD | S21 at VTUNE = 0, VDD/2 and VDD, code 3 |
+| compression | I_sat tanh(i/I_sat) on the output current | output 1 dB point, code 3 (nine levels, -30 to -3 dBm) |
+| wake-up | a delay t_delay, then one lag tau_wake, after PD falls; PD high mutes the output | envelope of the output after PD falls, -25 dBm tone |
+| supply | current per code, and in power-down | operating points, and the wake run before PD falls |
+
+Power-down mutes the output current only. The port admittances keep their active values.
+
+The model bench (`python3 -m model.bench`, the command bench `model` in signoff/needa.toml) runs at each
+corner from the same cells as the other benches, with needa_core extracted. It simulates the
+transistors (S-parameters per code and at the VTUNE ends, the power sweep, the wake transient), fits
+the model (model/fit.py, tested by tests/test_model_fit.py), simulates the compiled model in the same
+fixture and prints `s21_err_db` (the row model_s21), the model's S21, S11 and S22, the errors at each
+code, and every fitted parameter. Its parameter file is needa_model.json and needa_model.inc in its run
+folder. The figures below come from `signoff sim signoff/needa.toml model --corner C --samples 0` at
+commit ae92e6b, 2026-12-23, three corners at a time on one core each.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| abs(S21 model - S21 transistors), 2.45 GHz, code 3 (dB) | 0.0010 | 0.0042 | 0.0065 | 0.0008 |
+| worst of the same over 2.40 to 2.4835 GHz and codes 0 to 3 (dB) | 0.0027 | 0.0069 | 0.0095 | 0.0122 |
+| model S21, code 3 (dB) | 15.05 | 15.81 | 15.51 | 16.33 |
+| model S11, code 3 (dB) | -12.83 | -10.08 | -9.24 | -14.65 |
+| output 1 dB point of the transistors, code 3 (dBm) | 2.81 | 1.03 | -2.01 | 4.40 |
+| wake-up: t_delay, tau_wake (ns) | 38.7, 7.0 | 50.4, 9.9 | 50.4, 16.7 | 33.5, 5.8 |
+| wake-up to 1 dB, transistors and model (ns) | 53.5, 54.1 | 71.6, 72.5 | 83.3, 87.5 | 46.6, 46.4 |
+| bench time (s) | 60 | 59 | 58 | 66 |
+
+`make model-records` makes the records that are too long for CI with the model alone, from one model
+bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
+a packet's envelope through the wake-up and a code change ([model_records.md](model_records.md)).
+
+## Logic and its flow
+
+needa_ctrl (rtl/needa_ctrl.sv) is mapped to sky130_fd_sc_hd cells by the synthesis step of the kit's
+stock OpenROAD flow, configured by flow/config.mk and constrained by flow/needa_ctrl.sdc. `make ctrl`
+runs that step alone (a few seconds) and converts its netlist into the transistor subcircuit that the
+whole-circuit benches simulate. The flow bench (`make flow`, or `sh flow/flow.sh`) takes the same
+synthesis through placement, clock tree and routing to a GDS, checks it with the flow's KLayout DRC,
+and times the routed design with its extracted parasitics at the slow corner (ss, 1.60 V, 100 C) and at
+the fast corner (ff, 1.95 V, -40 C), each loaded alone with a 5% derate.
+
+The constraints treat TEST as a 20 ns clock, since it comes from a tester pin and the procedure's
+shortest phase is 50 ns. PD is the flop's asynchronous clear, and its release is timed for recovery
+and removal. Inputs and outputs each get a 4 ns budget, and every output drives 0.5 pF. Note that TEST
+also gates det_en and det_en_b, so the flow counts their nets in TEST's clock network and leaves them
+unrepaired; flow/drive_clock_outputs.tcl gives their port buffers the drive of the other outputs.
+
+| cells | synthesis (`make ctrl`, simulated) | routed (flow bench) |
+|---|---|---|
+| logic | 3 nor2b_4, 3 nand2b_4, 3 inv_2, 1 buf_4, 1 dfrtp_2 | 3 nor2b_4, 3 nand2b_4, 3 inv_2, 1 dfrtp_4 |
+| port buffers | none | 10 buf_8 (outputs, one of them replacing buf_4), 3 buf_2 (pd, g1, g0) |
+| clock tree and hold | none | 6 clkbuf_4, 1 clkbuf_2 (hold) |
+| physical only | none | 30 tapvpwrvgnd_1, 283 fill cells |
+
+The whole-circuit benches simulate the synthesised netlist. The routed one adds the port buffers that
+the Liberty limits call for at 0.5 pF (a _2 or _4 cell is characterised to only about 0.13 to 0.26 pF at
+the slow corner), the clock tree, a hold buffer, and taps and fill, which carry no signal. Its Liberty
+leakage at ff, 1.95 V, 100 C is about 0.26 uA, against about 0.09 uA for the synthesised cells, and the
+power-down current figure does not include the difference.
+
+The flow bench of commit c5e8e96 (`signoff sim signoff/needa.toml flow --corner tt`, 2026-12-23, 71 s
+on 2 cores) read these figures:
+
+| figure | slow | fast | worst |
+|---|---|---|---|
+| setup slack (ns) | 2.52 | 4.53 | 2.52 |
+| hold slack (ns) | 0.690 | 0.106 | 0.106 |
+| router DRC, KLayout DRC, antenna and unrouted-net violations | | | 0 |
+| Liberty slew and capacitance violations | 0 | 0 | 0 |
 
 ## Open items
 
