@@ -41,6 +41,9 @@ XCCa nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCb nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCc nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCd nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* power-down clamp on n1: keeps the followers M4 and needa_buf's M_b off (a floating n1 left a
+* sub-threshold tail, doc/failures.md 45); about 1 fF on n1
+XMNcn1 n1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire loads: 60 um of n1 (8 fF), 40 um of g1 (5 fF)
 Cwn1 n1 vss 8f
 Cwg1 g1 vss 5f

@@ -214,8 +214,9 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    times wider (about 230 uA), so after the first rise the reading is within 0.1 mV in 0.48 us at
    ss_cold and 0.35 to 0.40 us at the other corners (det_en, `signoff sim benches/blocks/blocks.toml
    det_en`, 9811ddd, schematic, 2026-12-23). pd_current rose from 0.97 to 1.10 uA (ff, 85 C; `.ci/run` of
-   eb83cd3 and 855e8bd), the detector being the only change between them; MPL's off-state leakage is
-   the likely cause, not separated. The testmode timeline is 3.6 us: R_off 600 ns after TEST rises, R_out0 400 ns
+   eb83cd3 and 855e8bd), the detector being the only change between them. The cause, found later (note 45): the
+   off-state leakage of MI2P and MPR, the short-channel PMOS devices of the delayed enable (0.080 and
+   0.043 uA in the operating point with PD high, ff, 85 C), not MPL (0.6 pA). The testmode timeline is 3.6 us: R_off 600 ns after TEST rises, R_out0 400 ns
    after the second rise. In test mode the detector draws 0.41 mA at tt (0.23 mA before); the
    architecture's first-cut figure is 0.2 mA.
 
@@ -242,3 +243,15 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    its repair leaves clock nets alone. A `set_sense -stop_propagation` at the gates changed the timing
    but not the repair. Fix: flow/drive_clock_outputs.tcl gives their port buffers the buf_8 that the
    repair gives the other outputs, after the flow's own repair (0 violations at both corners, c5e8e96).
+45. **pd_current rose from 1.10 to 1.60 uA with the flow's cells** (ff, 85 C, mean over 1.8 to 2.0 us;
+   `signoff sim signoff/needa.toml pd --corner ff_cold --at temp=85`, 3e7dbb5, 2026-12-23). Cause: n1
+   had no power-down clamp. After PD rose it floated at about 0.5 V, and the followers on it (M4 and
+   needa_buf's M_b) drew a sub-threshold current that decayed over 2 to 4 us: M4 fed MNsu, whose gate uk
+   decays on MNk alone, and charged g1 through R_F until M1 pulled n1 down. Where n1 was left depended on
+   how the clamps raced at the PD edge: en_b from buf_4 rises about 0.4 ns sooner than from buf_2, left n1
+   27 mV lower, and the tail ended about 0.4 us later, across the measuring window (with en_b's driver
+   alone swapped the figures trade places, 1.11 and 1.58 uA; copies of the pd run deck with a 0 V source
+   in each block's supply). Both cell sets settle to 0.68 uA in the operating point with PD high: the
+   detector's PMOS leakage 0.63 uA (MPEN 0.47 uA) and the input stage 0.04 uA. Fix: a 1/0.15 NMOS from n1
+   to vss gated by en_b in needa_lna_amp (XMNcn1). In copies of the run decks it read 0.80 uA with either
+   cell set, and wake-up 82.96 ns at ss_cold and 46.33 ns at ff_cold (83.28 and 46.61 ns without it).
