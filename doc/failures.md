@@ -255,3 +255,17 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    detector's PMOS leakage 0.63 uA (MPEN 0.47 uA) and the input stage 0.04 uA. Fix: a 1/0.15 NMOS from n1
    to vss gated by en_b in needa_lna_amp (XMNcn1). In copies of the run decks it read 0.80 uA with either
    cell set, and wake-up 82.96 ns at ss_cold and 46.33 ns at ff_cold (83.28 and 46.61 ns without it).
+
+## CI time
+
+46. **`.ci/run` took 38 min 21 s** (clean clone of 4c730e0, 2026-12-23; the aim is 30 min). Cause: the
+   model bench (about 60 s a corner) and its planted fault (four more model runs after the spec
+   check, about 160 s), the flow bench (about 70 s), and testmode runs about 12% slower with the flow's
+   cells (about 5.6 min against 5.0 at tt); two helper runs shared the machine for the first 20 min.
+   Testmode's 24 runs are about 60% of the simulation. Fix: testmode's step is at most 25 ps (16 a
+   period) in place of 20 ps: copies of the run decks at tt, ss_cold and ff_cold read every err figure
+   within 0.004 dB of the 20 ps runs (err_db 0.1006, 0.0628, 0.1746 dB against 0.1015, 0.0658, 0.1773)
+   in a fifth less time (263 s against about 330 s at tt); 30 ps saved a little more and moved them up
+   to 0.004 dB as well. The model bench reads compression over 15 to 30 ns and wake-up from a 240 ns run
+   (op1db within 0.03 dB and wake-up within 0.1 ns of the longer runs at every corner).
+
