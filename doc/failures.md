@@ -265,7 +265,7 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    Testmode's 24 runs are about 60% of the simulation. Fix: testmode's step is at most 25 ps (16 a
    period) in place of 20 ps: copies of the run decks at tt, ss_cold and ff_cold read every err figure
    within 0.004 dB of the 20 ps runs (err_db 0.1006, 0.0628, 0.1746 dB against 0.1015, 0.0658, 0.1773)
-   in a fifth less time (263 s against about 330 s at tt); 30 ps saved a little more and moved them up
-   to 0.004 dB as well. The model bench reads compression over 15 to 30 ns and wake-up from a 240 ns run
+   in a fifth less time (263 s against about 330 s at tt); 30 ps, run at tt only, took 236 s and moved
+   err_code3_db by 0.004 dB. The model bench reads compression over 15 to 30 ns and wake-up from a 240 ns run
    (op1db within 0.03 dB and wake-up within 0.1 ns of the longer runs at every corner).
 
