@@ -87,6 +87,11 @@ When M4's current was the difference of two mirrors from different lines, it fel
 85 C and S11 read -6.0 dB there. The stage is written as two halves (needa_lna_amp and needa_lna_fb)
 with AI1 beside them, so that the loop bench can open the loop at n1.
 
+In power-down a small NMOS (XMNcn1) holds n1 at VSS. Without it n1 floated at about 0.5 V, and the
+followers on it (M4 and the buffer's M_b) drew a sub-threshold current that took 2 to 4 us to die away:
+the power-down current read 1.10 to 1.60 uA at 2 us, depending on the logic's edges, and reads 0.80 uA
+with the clamp (doc/failures.md 45). It settles to about 0.7 uA, most of it the detector's PMOS leakage.
+
 ### Interstage buffer (needa_buf)
 
 A source follower M_b (3 mA at 15 uA/um, gm about 36 mS) isolates n1, AI1's peaked load, from the
@@ -235,8 +240,8 @@ with a PD-high pulse.
 
 ## Figures and their runs
 
-Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit c607990 with an
-empty HOME, 2026-12-23 (`make test`, that is pytest and then `signoff run` on each configuration in
+Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit 4cc6f51 with an
+empty HOME, 2026-12-23 (29 min 3 s on 8 cores) (`make test`, that is pytest and then `signoff run` on each configuration in
 signoff/). The source column of each table says whether a figure comes from the schematic, from the
 extracted core (the drawn core extracted with its capacitance, the other blocks as schematics) or from
 the model. The corners are these.
@@ -259,31 +264,31 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | parameter | conditions | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|---|
 | S21 (dB) | 2.45 GHz | 15.0 | 15.8 | 15.5 | 16.3 | at least 10 | extracted |
-| S21 over 30 mismatch samples (dB) | tt | 14.1 to 15.5 | | | | at least 10 | extracted |
+| S21 over 30 mismatch samples (dB) | tt | 14.4 to 15.6 | | | | at least 10 | extracted |
 | S21 at code 0, 1, 2 (dB) | 2.45 GHz | 2.7, 10.3, 13.3 | | | | | extracted |
 | gain step, code 0 to 3 (dB) | 2.45 GHz | 12.4 | 12.9 | 12.5 | 10.7 | at least 9 | extracted |
 | least step between codes (dB) | 2.45 GHz | 1.74 | 1.87 | 1.95 | 1.29 | above 0 | extracted |
-| least step, 30 mismatch samples (dB) | tt | 1.61 to 1.96 | | | | above 0 | extracted |
-| worst S11 (dB) | 2.40 to 2.4835 GHz | -12.7 | -9.94 | -9.07 | -14.6 | at most -9 | extracted |
-| worst S11, 30 mismatch samples (dB) | tt | -13.9 to -11.6 | | | | at most -9 | extracted |
+| least step, 30 mismatch samples (dB) | tt | 1.56 to 2.11 | | | | above 0 | extracted |
+| worst S11 (dB) | 2.40 to 2.4835 GHz | -12.7 | -9.92 | -9.06 | -14.6 | at most -9 | extracted |
+| worst S11, 30 mismatch samples (dB) | tt | -13.6 to -11.8 | | | | at most -9 | extracted |
 | S22 (dB) | 2.45 GHz | -10.6 | -10.5 | -10.2 | -7.85 | -8 (design target) | extracted |
 | output 1 dB compression (dBm) | 2.45 GHz | 2.76 | | | | at least -3 (stretch) | extracted |
-| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 53.5 | 71.6 | 83.3 | 46.6 | at most 1000 | extracted |
+| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 50.1 | 68.7 | 83.0 | 46.3 | at most 1000 | extracted |
 | supply power (mW) | -25 dBm tone, whole circuit with its logic | 45.4 | | | | at most 75 | extracted |
-| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 1.10 | at most 2 | extracted |
+| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 0.80 | at most 2 | extracted |
 | least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 17.2 | 15.6 | 15.3 | 15.1 | at least 1 | extracted |
 | greatest abs(Delta) | as K | 0.79 | 0.72 | 0.70 | 0.85 | at most 1 | extracted |
-| greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.093 | 0.33 | 0.42 | 0.015 | at most 1 | extracted |
+| greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.053 | 0.33 | 0.12 | 0.006 | at most 1 | extracted |
 | input loop phase margin (deg) | 50-ohm and open input, VTUNE 0 and VDD | 63.6 | 66.0 | 61.3 | 53.4 | at least 45 | schematic |
 | start-up current ratio | supply ramp and PD release against a forced start | 1.00 | 1.00 | 1.00 | 1.00 | 0.95 to 1.05 | extracted |
-| transient gain (dB) | whole circuit with its logic, PD release, -25 dBm | 14.6 | 14.5 | 13.7 | 17.8 | at least 10 | extracted |
+| transient gain (dB) | whole circuit with its logic, PD release, -25 dBm | 14.6 | 14.4 | 13.7 | 17.8 | at least 10 | extracted |
 | packet scenario gain (dB) | wake, codes 0 to 3, test mode, power-down | 14.6 | | | | at least 10 | extracted |
-| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.11 | 0.08 | 0.07 | 0.18 | at most 1.5 | extracted |
-| test-mode gain error at code 0 (dB) | as above | 0.11 | 0.02 | 0.07 | 0.13 | at most 1.5 | extracted |
-| test-mode gain error (dB) | tone at -28 dBm | 0.11 | 0.07 | 0.06 | 0.21 | at most 1.5 | extracted |
-| test-mode gain error (dB) | tone at -22 dBm | 0.11 | 0.11 | 0.10 | 0.13 | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | tt | 0.08 to 0.14 | | | | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.05 to 0.11 | | at most 1.5 | extracted |
+| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.10 | 0.08 | 0.06 | 0.17 | at most 1.5 | extracted |
+| test-mode gain error at code 0 (dB) | as above | 0.10 | 0.03 | 0.06 | 0.12 | at most 1.5 | extracted |
+| test-mode gain error (dB) | tone at -28 dBm | 0.10 | 0.08 | 0.05 | 0.20 | at most 1.5 | extracted |
+| test-mode gain error (dB) | tone at -22 dBm | 0.11 | 0.11 | 0.09 | 0.13 | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | tt | 0.10 to 0.15 | | | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.06 to 0.18 | | at most 1.5 | extracted |
 | S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 1.52 | | | | at least 2 (stretch, missed) | extracted |
 | S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
 
@@ -299,13 +304,13 @@ thinnest.
 
 ### At the crossings
 
-Three crossings are rows of CI of their own (run c607990).
+Three crossings are rows of CI of their own (run 4cc6f51).
 
 | parameter | crossing | figure | limit | source |
 |---|---|---|---|---|
 | worst S11 (dB) | fast, 85 C, 1.71 V | -12.96 | at most -9 | extracted |
 | S21 (dB) | fast, 85 C, 1.71 V | 11.8 | at least 10 | extracted |
-| input loop phase margin (deg) | slow, -40 C, 1.89 V | 47.1 | at least 45 | schematic |
+| input loop phase margin (deg) | slow, -40 C, 1.89 V | 47.2 | at least 45 | schematic |
 
 `make crossings` ran every whole-circuit bench that judges S-parameters, stability, the loop,
 wake-up and the test mode, and each block bench, at eight crossings that also move the passives
@@ -317,35 +322,35 @@ holds there. S11 is at most -9.53 dB, S21 at least 11.8 dB, the input loop's mar
 
 ![S21 against frequency at each code](needa_s21.png)
 
-*S21 at each code and corner, run c607990 (sparam bench, extracted core).*
+*S21 at each code and corner, run 4cc6f51 (sparam bench, extracted core).*
 
 ![S11 against frequency at each code](needa_s11.png)
 
-*S11 at each code and corner, run c607990 (sparam bench, extracted core). The shaded band is 2.40 to
+*S11 at each code and corner, run 4cc6f51 (sparam bench, extracted core). The shaded band is 2.40 to
 2.4835 GHz.*
 
 ![S22 against frequency at each code](needa_s22.png)
 
-*S22 at each code and corner, run c607990 (sparam bench, extracted core).*
+*S22 at each code and corner, run 4cc6f51 (sparam bench, extracted core).*
 
 ![S21 at 2.45 GHz against the gain code](needa_gain_code.png)
 
-*Gain against code at each corner and over 30 mismatch samples at tt, run c607990 (sparam bench,
+*Gain against code at each corner and over 30 mismatch samples at tt, run 4cc6f51 (sparam bench,
 extracted core).*
 
 ![Wake-up waveform and envelope](needa_wake.png)
 
 *RF_OUT at tt and the output envelope at each corner after PD falls, with a -25 dBm tone at code 3,
-run c607990 (wake bench, extracted core, envelope by measure/envelope.py). The legend gives each
+run 4cc6f51 (wake bench, extracted core, envelope by measure/envelope.py). The legend gives each
 corner's wake-up time.*
 
 ![Test-mode gain error](needa_testmode.png)
 
-*Test-mode gain error at each code and corner, run c607990 (testmode bench, extracted core).*
+*Test-mode gain error at each code and corner, run 4cc6f51 (testmode bench, extracted core).*
 
 ![Rollett K and abs(Delta)](needa_stab.png)
 
-*Least K and greatest abs(Delta) over codes 0 to 3 and both VTUNE ends, at each corner, run c607990
+*Least K and greatest abs(Delta) over codes 0 to 3 and both VTUNE ends, at each corner, run 4cc6f51
 (stab bench, extracted core). The rows judge 0.1 to 10 GHz, and the shaded part is printed only.*
 
 `make plots RUN=FOLDER LABEL="..."` redraws these PNGs with doc/plots.py from a signoff run's spec
@@ -405,8 +410,8 @@ Holding code 0 through R_off, R_in and the first R_out keeps the supply current 
 three readings that the least estimate (code 0) is made of, and so the drop in the chip's ground path.
 
 In test mode the detector draws about 0.41 mA at tt (0.27 to 0.45 mA over the corners and
-crossings). In run c607990 the RF-off reading is 857 to 941 mV over the corners, and R_in is 24 to
-47 mV above it. The testmode bench runs this procedure with 0.2 ohm of contact resistance in each
+crossings). In run 4cc6f51 the RF-off reading is 857 to 941 mV over the corners, and R_in is 24 to
+46 mV above it. The testmode bench runs this procedure with 0.2 ohm of contact resistance in each
 supply path. The error it reads is in the table above and in the test-mode plot.
 
 ## Layout
@@ -450,19 +455,24 @@ transistors (S-parameters per code and at the VTUNE ends, the power sweep, the w
 the model (model/fit.py, tested by tests/test_model_fit.py), simulates the compiled model in the same
 fixture and prints `s21_err_db` (the row model_s21), the model's S21, S11 and S22, the errors at each
 code, and every fitted parameter. Its parameter file is needa_model.json and needa_model.inc in its run
-folder. The figures below come from `signoff sim signoff/needa.toml model --corner C --samples 0` at
-commit ae92e6b, 2026-12-23, three corners at a time on one core each.
+folder. The figures below come from the model bench in `.ci/run` of 4cc6f51 (2026-12-23), about 50 s
+a corner on one core.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| abs(S21 model - S21 transistors), 2.45 GHz, code 3 (dB) | 0.0010 | 0.0042 | 0.0065 | 0.0008 |
-| worst of the same over 2.40 to 2.4835 GHz and codes 0 to 3 (dB) | 0.0027 | 0.0069 | 0.0095 | 0.0122 |
-| model S21, code 3 (dB) | 15.05 | 15.81 | 15.51 | 16.33 |
-| model S11, code 3 (dB) | -12.83 | -10.08 | -9.24 | -14.65 |
-| output 1 dB point of the transistors, code 3 (dBm) | 2.81 | 1.03 | -2.01 | 4.40 |
-| wake-up: t_delay, tau_wake (ns) | 38.7, 7.0 | 50.4, 9.9 | 50.4, 16.7 | 33.5, 5.8 |
-| wake-up to 1 dB, transistors and model (ns) | 53.5, 54.1 | 71.6, 72.5 | 83.3, 87.5 | 46.6, 46.4 |
-| bench time (s) | 60 | 59 | 58 | 66 |
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| abs(S21 model - S21 transistors), 2.45 GHz, code 3 (dB) | 0.0010 | 0.0042 | 0.0066 | 0.0008 | at most 1 (model_s21) |
+| worst of the same over 2.40 to 2.4835 GHz and codes 0 to 3 (dB) | 0.0027 | 0.0070 | 0.0096 | 0.0122 | |
+| model S21, code 3 (dB) | 15.05 | 15.80 | 15.51 | 16.32 | |
+| model S11, code 3 (dB) | -12.83 | -10.07 | -9.22 | -14.66 | at most -9 (own row model_s11) |
+| fitted input resistance R_in (ohm) | 63.9 | 79.9 | 87.2 | 46.2 | |
+| output 1 dB point of the transistors, code 3 (dBm) | 2.81 | 1.03 | -2.04 | 4.38 | |
+| wake-up: t_delay, tau_wake (ns) | 36.7, 6.7 | 49.9, 8.5 | 50.1, 16.8 | 33.3, 5.9 | |
+| wake-up to 1 dB, transistors and model (ns) | 50.2, 51.6 | 68.8, 68.8 | 83.1, 87.4 | 46.3, 46.4 | |
+
+The own row model_s11 holds the model that the records use to the specification's S11 limit. Its
+planted fault, tests/faults/lna_feedback_strip_2p85.patch, draws R_F from the 2.85 um strip (298 ohm in
+place of 150): the fitted R_in then reads 164 ohm at tt and the model's S11 -3.9 dB, and signoff's
+fault check sees the row fail (`.ci/run` of 4cc6f51).
 
 `make model-records` makes the records that are too long for CI with the model alone, from one model
 bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
@@ -497,8 +507,8 @@ the slow corner), the clock tree, a hold buffer, and taps and fill, which carry 
 leakage at ff, 1.95 V, 100 C is about 0.26 uA, against about 0.09 uA for the synthesised cells, and the
 power-down current figure does not include the difference.
 
-The flow bench of commit c5e8e96 (`signoff sim signoff/needa.toml flow --corner tt`, 2026-12-23, 71 s
-on 2 cores) read these figures:
+The flow bench in `.ci/run` of 4cc6f51 (2026-12-23; 71 s on 2 cores in `signoff sim` of c5e8e96, the same
+figures) read these:
 
 | figure | slow | fast | worst |
 |---|---|---|---|
