@@ -41,64 +41,73 @@ One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 855e8bd with an empty HOME,
-2026-12-23 (`make test`: pytest, then `signoff run` on each configuration; 26 min 14 s on 8 cores).
-The run of commit c607990 (review mends to docs, signoff/pending and the Makefile's crossings target)
-read the same figures and verdicts in 25 min 55 s.
-The rows that the specification judges on the extracted core (S21, S11, wake-up) ran with needa_core
-extracted (capacitance only; Magic's netlist with each transistor's fingers merged, `make extract`).
-So did every whole-circuit bench except loop, which joins the core's schematic halves through its
-probes. The other blocks are schematics. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C),
-ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds. (signoff
-prints "met on the schematic" for every row, also where the core was extracted.)
+The figures below come from `.ci/run` on a clean clone of commit 4cc6f51 with an empty HOME,
+2026-12-23 (`make test`: pytest, then `signoff run` on each configuration; 29 min 3 s on 8 cores).
+Both configurations end in **SIGNOFF PASS**: signoff/needa.toml (every row of the specification, the
+project's own rows and three planted faults, all caught) and signoff/needa_core.toml (DRC, LVS,
+extraction, its row core_gain and the planted layout fault). The commits after it change only docs and
+the PNGs drawn from that run.
 
-That run ends in SIGNOFF OPEN for signoff/needa.toml: every row that was run is met, and what fails
-is the model and the flow, not built yet and listed in signoff/pending. signoff/needa_core.toml ends
-in SIGNOFF PASS (DRC, LVS, extraction, its row core_gain and the planted layout fault). Both planted
-faults of signoff/needa.toml are caught.
+The source column says where a figure comes from. "Extracted core": the whole circuit with needa_core
+simulated from its extracted layout (capacitance only; Magic's netlist with each transistor's fingers
+merged, `make extract`) and the other blocks as schematics with junction areas and estimated wire loads.
+"Schematic": the loop bench, which joins the core's schematic halves through its probes. "Model": the
+Verilog-A model fitted at that corner, against the extracted circuit. "Routed logic": needa_ctrl routed
+by the stock OpenROAD flow. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V,
+-40 C) and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds. (signoff prints "met on the
+schematic" for every row, also where the core was extracted.) The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives every figure with its conditions, the curves and the
+crossings.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | source |
 |---|---|---|---|---|---|---|---|
 | S21 at 2.45 GHz, code 3 | >= 10 dB | 15.0 | 15.8 | 15.5 | 16.3 | 15.0 | extracted core |
-| S21, 30 mismatch samples | >= 10 dB | 14.1 to 15.5 |  |  |  | 14.1 | extracted core |
+| S21, 30 mismatch samples | >= 10 dB | 14.4 to 15.6 |  |  |  | 14.4 | extracted core |
 | gain step, code 0 to 3 | >= 9 dB | 12.4 | 12.9 | 12.5 | 10.7 | 10.7 | extracted core |
 | least step between codes | >= 0 dB | 1.74 | 1.87 | 1.95 | 1.29 | 1.29 | extracted core |
-| least step, 30 mismatch samples | >= 0 dB | 1.61 to 1.96 |  |  |  | 1.61 | extracted core |
-| worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -12.7 | -9.94 | -9.07 | -14.6 | -9.07 | extracted core |
-| worst S11, 30 mismatch samples | <= -9 dB | -13.9 to -11.6 |  |  |  | -11.6 | extracted core |
-| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 53.5 | 71.6 | 83.3 | 46.6 | 83.3 | extracted core |
-| power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 1.10 | 1.10 | extracted core |
-| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.11 | 0.08 | 0.07 | 0.18 | 0.18 | extracted core |
-| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.08 to 0.14 |  |  |  | 0.14 | extracted core |
-| test-mode error at code 0 (own row) | <= 1.5 dB | 0.11 | 0.02 | 0.07 | 0.13 | 0.13 | extracted core |
-| test-mode error, tone -28 dBm (own row) | <= 1.5 dB | 0.11 | 0.07 | 0.06 | 0.21 | 0.21 | extracted core |
-| test-mode error, tone -22 dBm (own row) | <= 1.5 dB | 0.11 | 0.11 | 0.10 | 0.13 | 0.13 | extracted core |
-| test-mode error, 6 samples at ss_cold (own row) | <= 1.5 dB | | | 0.05 to 0.11 | | 0.11 | extracted core |
+| least step, 30 mismatch samples | >= 0 dB | 1.56 to 2.11 |  |  |  | 1.56 | extracted core |
+| worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -12.7 | -9.92 | -9.06 | -14.6 | -9.06 | extracted core |
+| worst S11, 30 mismatch samples | <= -9 dB | -13.6 to -11.8 |  |  |  | -11.8 | extracted core |
+| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 50.1 | 68.7 | 83.0 | 46.3 | 83.0 | extracted core |
+| power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 0.80 | 0.80 | extracted core |
+| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.10 | 0.08 | 0.06 | 0.17 | 0.17 | extracted core |
+| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.10 to 0.15 |  |  |  | 0.15 | extracted core |
+| test-mode error at code 0 (own row) | <= 1.5 dB | 0.10 | 0.03 | 0.06 | 0.12 | 0.12 | extracted core |
+| test-mode error, tone -28 dBm (own row) | <= 1.5 dB | 0.10 | 0.08 | 0.05 | 0.20 | 0.20 | extracted core |
+| test-mode error, tone -22 dBm (own row) | <= 1.5 dB | 0.11 | 0.11 | 0.09 | 0.13 | 0.13 | extracted core |
+| test-mode error, 6 samples at ss_cold (own row) | <= 1.5 dB | | | 0.06 to 0.18 | | 0.18 | extracted core |
 | supply power, code 3 | <= 75 mW | 45.4 |  |  |  | 45.4 | extracted core |
 | least Rollett K, 0.1 to 10 GHz | >= 1 | 17.2 | 15.6 | 15.3 | 15.1 | 15.1 | extracted core |
 | greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.79 | 0.72 | 0.70 | 0.85 | 0.85 | extracted core |
-| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.093 | 0.33 | 0.42 | 0.015 | 0.42 | extracted core |
+| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.053 | 0.33 | 0.12 | 0.006 | 0.33 | extracted core |
 | input loop phase margin | >= 45 deg | 63.6 | 66.0 | 61.3 | 53.4 | 53.4 | schematic |
 | start-up current ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | extracted core |
-| whole-circuit transient gain, code 3 | >= 10 dB | 14.6 | 14.5 | 13.7 | 17.8 | 13.7 | extracted core |
+| whole-circuit transient gain, code 3 | >= 10 dB | 14.6 | 14.4 | 13.7 | 17.8 | 13.7 | extracted core |
 | packet scenario gain, code 3 | >= 10 dB | 14.6 |  |  |  | 14.6 | extracted core |
-| own row: loop margin at ss_cold, 1.89 V | >= 45 deg |  |  | 47.1 |  | 47.1 | schematic |
+| own row: loop margin at ss_cold, 1.89 V | >= 45 deg |  |  | 47.2 |  | 47.2 | schematic |
 | own row: S11 at ff, 85 C, 1.71 V | <= -9 dB |  |  |  | -12.96 | -12.96 | extracted core |
 | own row: S21 at ff, 85 C, 1.71 V | >= 10 dB |  |  |  | 11.8 | 11.8 | extracted core |
-| model S21 agreement | <= 1 dB | 0.0010 | 0.0042 | 0.0065 | 0.0008 | 0.0065 | model against extracted core (see Model; `signoff sim`, not yet a CI run) |
-| logic setup slack, routed (slow and fast, 5% derate) | >= 0 ns | | | | | 2.52 | routed logic (flow bench, c5e8e96) |
-| logic hold slack, routed (slow and fast, 5% derate) | >= 0 ns | | | | | 0.106 | routed logic (flow bench, c5e8e96) |
-| logic routing and DRC violations | 0 | | | | | 0 | routed logic (flow bench, c5e8e96) |
+| model S21 against the transistors, code 3 | <= 1 dB | 0.0010 | 0.0042 | 0.0066 | 0.0008 | 0.0066 | model against extracted core |
+| own row: model's S11, code 3 | <= -9 dB | -12.8 | -10.1 | -9.22 | -14.7 | -9.22 | model |
+| logic bench and reset test (Icarus) | 0 failures | 0 |  |  |  | 0 | RTL |
+| logic setup slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 2.52 | routed logic |
+| logic hold slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 0.106 | routed logic |
+| logic router, DRC and antenna violations | 0 |  |  |  |  | 0 | routed logic |
 | stretch: output 1 dB compression | >= -3 dBm | 2.76 |  |  |  | 2.76 | extracted core |
 | stretch: VTUNE raises S21 | >= 2 dB | 1.52 |  |  |  | 1.52 | **missed** (stretch, gates nothing) |
 | stretch: VTUNE lowers S21 | >= 2 dB | 0.66 |  |  |  | 0.66 | **missed** (stretch, gates nothing) |
 
 The same run also prints these figures:
-- S22 at code 3 is -10.6 dB at tt and -7.9 dB at ff_cold (design target -8 dB: signoff/pending).
+- S22 at code 3 is -10.6 dB at tt and -7.86 dB at ff_cold (design target -8 dB: signoff/pending).
 - The headroom margins at ss_cold are 0.12 V for VDD - n1 - V_dsat(M3), 0.07 V for AI2's VDD - x - V_dsat, and
   0.05 V for AI2's at VTUNE = VDD.
-- The RF-off readings of both paths agree within 1 mV.
-- The S-parameters of the crossings of the specification's ranges are in doc/crossings.md.
+- The model's wake-up is within 4.4 ns of the transistors' at every corner (87.4 against 83.1 ns at
+  ss_cold), and the transistors' output 1 dB point is -2.0 to 4.4 dBm over the corners (model bench).
+
+What stands open (signoff/pending) is design targets, the stretch rows and the crossings that move the
+passives against the transistors, which run outside CI (`make crossings`, doc/crossings.md). The CI time
+is 29 min 3 s against the 30 min aim, with little margin: testmode's 24 runs are about 55% of the
+simulation (doc/failures.md 46).
 
 ## Model
 
@@ -135,6 +144,8 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
   the commit each bench ran on.
 - `make deps` -- the Python packages that measure/ and the tests import (a prerequisite of the others).
 - `make testmode-contacts` -- the testmode bench at ss_cold with 1 milliohm supply contacts, outside CI.
+- `make plots RUN=FOLDER LABEL="..."` -- the datasheet's PNGs redrawn by doc/plots.py from a signoff run's spec
+  folder (build/signoff/needa/spec after `make sim`).
 - `make model` -- the Verilog-A model compiled by OpenVAF (build/model/needa.osdi).
 - `make model-records` -- the model bench at tt, then the model alone: doc/model_records.md and its plots.
 
@@ -146,33 +157,16 @@ wall time.
 The project needs `signoff`, the sign-off tool on this machine's PATH (`signoff help`). It judges the
 benches against the specification's limits, which signoff/needa.limits.toml holds unchanged. Its last
 line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in signoff/pending, each with its reason; that is where this design stands.
+failed is listed in signoff/pending, each with its reason. Both configurations of this design end in
+`SIGNOFF PASS` (Results); signoff/pending holds design targets, stretch rows and a check that runs
+outside CI, none of them a row that signoff fails.
 
 ## Tester procedure (test mode)
 
-TEST high connects the detector to a capacitive tap of RF_IN (first TEST-high period after PD falls)
-or of RF_OUT (second period, and alternating after that). The tap ratio is k = C_b1/C_a1 = 0.25, a
-ratio of equal MIM units (needa_mux). The procedure uses a -25 dBm tone (within 3 dB) at 2.45 GHz from
-a DC-blocked 50-ohm source, and each reading is the mean of ATEST over 100 ns into a 1 Mohm, 10 pF
-meter. Take a reading at least 600 ns after TEST first rises (the detector's read-out slews the
-meter's capacitance up from 0 V), 250 ns after the tone starts, 400 ns after TEST rises again and
-400 ns after a code change. Keep TEST low for at most 50 ns in step 5: the detector holds its own
-enable for about 150 ns after TEST falls, so a short pulse leaves it biased and only the mux moves.
-After a longer TEST-low time it starts again from cold, and the output readings then need the
-600 ns of step 2. In test mode the detector draws about 0.41 mA (tt).
-
-1. PD high, then low (the pulse resets the read order, R10); G1:G0 = 00, and hold code 0 through steps
-   2 to 5.
-2. TEST high: the detector reads RF_IN.
-3. Tone off: read R_off.
-4. Tone on: read R_in.
-5. TEST low, then high: the detector reads the output tap. Read R_out at code 0,
-6. then set each further code and read R_out for it.
-
-Gain estimate = 10 log10((R_out - R_off)/(R_in - R_off)) - 20 log10(k). Holding code 0 through the
-RF-off, input and first output readings keeps the supply current, and so the drop in the chip's ground
-path, the same for the three readings that the least estimate (code 0) is made of. The testmode bench
-runs this procedure with 0.2 ohm of contact resistance in each supply path, at -25, -28 and -22 dBm.
+A tester reads the gain at each code from DC readings of ATEST with one -25 dBm tone at 2.45 GHz (within
+3 dB) and the tap ratio k = C_b1/C_a1 = 0.25. The procedure, its waits and the estimate's formula are in
+[doc/datasheet.md](doc/datasheet.md#tester-procedure-test-mode); the testmode bench runs it at every
+corner with 0.2 ohm of contact resistance in each supply path.
 
 ## Files
 
@@ -180,5 +174,6 @@ runs this procedure with 0.2 ohm of contact resistance in each supply path, at -
 a transistor netlist and the logic command bench, `flow/` its OpenROAD flow and the flow bench,
 `model/` the Verilog-A model, its fit, its bench and its records, `benches/` the whole-circuit decks (benches/blocks/ the block benches), `measure/` the measurement code
 (numpy, scipy, scikit-rf) with its tests in `tests/`, `signoff/` the configurations, the locked limits
-and the pending list, `layout/` the core's klayout.db script and its picture, `doc/` the failures, the
-review table and the crossings, `Makefile`, `.ci/run`.
+and the pending list, `layout/` the core's klayout.db script and its picture, `doc/` the datasheet and its curves
+(doc/plots.py), the model's records, the failures, the review table and the crossings, `Makefile`,
+`.ci/run`.
