@@ -3,10 +3,10 @@ Design review
 
 You find here every fault found in NEEDA's plan and in reviews of the design, with its failing case,
 its severity, the fix (or the reason for none) and the run that shows it. R1 to R10 are the plan's
-review, S1 the second review of the plan, V1 to V8 the review of the first cut. Figures are from the
+review, S1 the second review of the plan, V1 to V9 the review of the first cut and of the later design. Figures are from the
 schematic unless a row says extracted. Rows R1 to R10 and S1 quote the clean-clone `.ci/run` of
 commit ed808f9 (2026-12-23) and were not rerun since, except where a V row gives newer figures. Rows
-V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make crossings`
+V1 to V9 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make crossings`
 (benches/crossings/crossings.toml, results in doc/crossings.md), 2026-12-23.
 
 .. list-table::
@@ -61,8 +61,8 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
    * - R9
      - CI near 28 minutes of simulation before flow, DRC, LVS and fits
      - medium
-     - codes in one sparam run, codes and VTUNE ends in one stab run, the testmode procedure in one run per corner, 5 ps steps only in quiet; the core simulated with its fingers merged and ngspice's KLU solver; a 3.6 us testmode timeline; the core's configuration run alongside (doc/failures.md 40, 41)
-     - `.ci/run` prints its wall time: 26 min 14 s on 8 cores on a clean clone of 855e8bd with an empty HOME (52 min 21 s for 45c2330 and 32 min 15 s for eb83cd3); the 24 testmode runs take about 4.5 minutes each and the quiet runs about 11 minutes a corner
+     - codes in one sparam run, codes and VTUNE ends in one stab run, the testmode procedure in one run per corner, 5 ps steps only in quiet; the core simulated with its fingers merged and ngspice's KLU solver; a 3.6 us testmode timeline at steps of at most 25 ps; the model bench's compression and wake runs cut to what their figures need; the core's configuration run alongside (doc/failures.md 40, 41, 46)
+     - `.ci/run` prints its wall time: 29 min 3 s on 8 cores on a clean clone of 4cc6f51 with an empty HOME, model bench, flow bench and their fault included (38 min 21 s for 4c730e0 before the testmode step and a shorter model bench, with other runs on the machine; 26 min 14 s for 855e8bd without the model and the flow); the 24 testmode runs take about 4.6 minutes each and the quiet runs about 13.5 minutes a corner
    * - R10
      - read order lost after power-up with PD low or a stray TEST edge
      - high
@@ -113,6 +113,11 @@ V1 to V8 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - low
      - `make deps` (a prerequisite of pytest, sim and bench) installs numpy, scipy, scikit-rf, pytest and matplotlib when one is missing; .ci/run calls only make
      - `make bench` on this machine before the packages were installed failed on skrf; after `make deps` it ran (2026-12-23)
+   * - V9
+     - n1 had no power-down clamp: after PD rose it floated at about 0.5 V, the followers on it drew a sub-threshold tail for 2 to 4 us, and the power-down current at 2 us moved from 1.10 to 1.60 uA when the logic's cells changed (faster en_b edge)
+     - medium
+     - a 1/0.15 NMOS from n1 to VSS gated by en_b in needa_lna_amp (doc/failures.md 45)
+     - pd at ff, 85 C: 0.80 uA with either set of logic cells (copies of the pd run deck, 2026-12-23) and 0.80 uA in `.ci/run` of 4cc6f51; about 0.7 uA settled, 0.63 uA of it the detector's PMOS leakage; wake-up 83.0 ns at ss_cold (83.3 before), S11 at ss_cold -9.06 dB (-9.07 before)
 
 S1 held for the plan: the plan's procedure named no code for the RF-off reading, and its bench had no
 supply or ground resistance.
