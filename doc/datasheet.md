@@ -372,7 +372,7 @@ core, 2026-12-23.
 | gain from AI2 | 1.01 | 1.09 | 1.19 | 0.58 |
 
 The peaking works, but it is weak, and this is why VTUNE moves S21 by less than 2 dB. AI1 also
-helps the input match. Without it, the worst S11 at ss_cold is -6.3 dB instead of -9.07 dB. AI2
+helps the input match. Without it, the worst S11 at ss_cold is -6.3 dB instead of -9.07 dB (both in the runs of f05009c and c607990). AI2
 helps the output match. Without it, S22 at ff_cold is -6.7 dB instead of -7.85 dB.
 
 ## Tester procedure (test mode)
@@ -525,7 +525,7 @@ met; what stands open is a design target, a stretch row, or a check that runs ou
 - The crossings with the passives moved against the transistors run only outside CI
   (`make crossings`). Every limit holds there.
 - Design targets that are missed, though no limit is: S21 is 11.8 dB at fast, 85 C, 1.71 V with the
-  passives low (target 13 dB). S11 is -9.07 dB at ss_cold (target -10 dB). Each AI's headroom is
+  passives low (target 13 dB). S11 is -9.06 dB at ss_cold (target -10 dB). Each AI's headroom is
   0.047 V at ss_cold with VTUNE at VDD and slightly negative at slow, 85 C, 1.71 V with the passives
   low (target 0.1 V). The input loop's margin is 47.1 degrees at slow, -40 C, 1.89 V (target 50).
   The AI's Q is 1.66 to 1.92 at the slow, cold corners (target 2). S22 is -7.85 dB at ff_cold
