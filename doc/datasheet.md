@@ -372,8 +372,9 @@ core, 2026-12-23.
 | gain from AI2 | 1.01 | 1.09 | 1.19 | 0.58 |
 
 The peaking works, but it is weak, and this is why VTUNE moves S21 by less than 2 dB. AI1 also
-helps the input match. Without it, the worst S11 at ss_cold is -6.3 dB instead of -9.07 dB (both in the runs of f05009c and c607990). AI2
-helps the output match. Without it, S22 at ff_cold is -6.7 dB instead of -7.85 dB.
+helps the input match. Without it, the worst S11 at ss_cold is -6.3 dB instead of -9.07 dB (both
+from the runs of f05009c and c607990). AI2 helps the output match. Without it, S22 at ff_cold is
+-6.7 dB instead of -7.85 dB.
 
 ## Tester procedure (test mode)
 
