@@ -487,7 +487,10 @@ runs that step alone (a few seconds) and converts its netlist into the transisto
 whole-circuit benches simulate. The flow bench (`make flow`, or `sh flow/flow.sh`) takes the same
 synthesis through placement, clock tree and routing to a GDS, checks it with the flow's KLayout DRC,
 and times the routed design with its extracted parasitics at the slow corner (ss, 1.60 V, 100 C) and at
-the fast corner (ff, 1.95 V, -40 C), each loaded alone with a 5% derate.
+the fast corner (ff, 1.95 V, -40 C), each loaded alone with a 5% derate. Both corners use the flow's
+one extraction of the wires (no separate minimum and maximum RC); the wire loads are small beside the
+0.5 pF on each output. Input and output budgets count from the TEST pin, as a tester sees them, not
+from the clock's arrival at the flop.
 
 The constraints treat TEST as a 20 ns clock, since it comes from a tester pin and the procedure's
 shortest phase is 50 ns. PD is the flop's asynchronous clear, and its release is timed for recovery
