@@ -61,7 +61,7 @@ V1 to V9 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
    * - R9
      - CI near 28 minutes of simulation before flow, DRC, LVS and fits
      - medium
-     - codes in one sparam run, codes and VTUNE ends in one stab run, the testmode procedure in one run per corner, 5 ps steps only in quiet; the core simulated with its fingers merged and ngspice's KLU solver; a 3.6 us testmode timeline at steps of at most 25 ps; the model bench's compression and wake runs cut to what their figures need; the core's configuration run alongside (doc/failures.md 40, 41, 46)
+     - codes in one sparam run, codes and VTUNE ends in one stab run, the testmode procedure in one run per corner, 5 ps steps only in quiet; the core simulated with its fingers merged and ngspice's KLU solver; a 3.6 us testmode timeline at steps of at most 30 ps; the model bench's compression and wake runs cut to what their figures need; the core's configuration run alongside (doc/failures.md 40, 41, 46, 47)
      - `.ci/run` prints its wall time: 29 min 3 s on 8 cores on a clean clone of 4cc6f51 with an empty HOME, model bench, flow bench and their fault included (38 min 21 s for 4c730e0 before the testmode step and a shorter model bench, with other runs on the machine; 26 min 14 s for 855e8bd without the model and the flow); the 24 testmode runs take about 4.6 minutes each and the quiet runs about 13.5 minutes a corner
    * - R10
      - read order lost after power-up with PD low or a stray TEST edge

@@ -268,4 +268,11 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    in a fifth less time (263 s against about 330 s at tt); 30 ps, run at tt only, took 236 s and moved
    err_code3_db by 0.004 dB. The model bench reads compression over 15 to 30 ns and wake-up from a 240 ns run
    (op1db within 0.03 dB and wake-up within 0.1 ns of the longer runs at every corner).
+47. **`.ci/run` took 31 min 1 s on the same circuit that had taken 29 min 3 s** (clean clones of 3cbfc71
+   and 4cc6f51, 2026-12-23). Cause: the machine ran the same runs 10 to 15% slower (quiet 15.8 against
+   13.6 minutes a corner, testmode 4.8 against 4.6), and the simulation (218 core-minutes) left no
+   margin on 8 cores. Fix: testmode's step is at most 30 ps. Copies of the run decks of 3cbfc71 at
+   tt, ss_cold, ff_cold and ss_cold sample 3 read err_db 0.1006, 0.0628, 0.1712 and 0.0623 dB against
+   0.1012, 0.0638, 0.1743 and 0.0598 dB at 25 ps (at most 0.0031 dB apart), in about 210 s a run with
+   four at a time.
 
