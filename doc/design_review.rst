@@ -62,7 +62,7 @@ V1 to V9 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - CI near 28 minutes of simulation before flow, DRC, LVS and fits
      - medium
      - codes in one sparam run, codes and VTUNE ends in one stab run, the testmode procedure in one run per corner, 5 ps steps only in quiet; the core simulated with its fingers merged and ngspice's KLU solver; a 3.6 us testmode timeline at steps of at most 30 ps; the model bench's compression and wake runs cut to what their figures need; the core's configuration run alongside (doc/failures.md 40, 41, 46, 47)
-     - `.ci/run` prints its wall time: 29 min 3 s on 8 cores on a clean clone of 4cc6f51 with an empty HOME, model bench, flow bench and their fault included (38 min 21 s for 4c730e0 before the testmode step and a shorter model bench, with other runs on the machine; 26 min 14 s for 855e8bd without the model and the flow); the 24 testmode runs take about 4.6 minutes each and the quiet runs about 13.5 minutes a corner
+     - `.ci/run` prints its wall time: 24 min 9 s on 8 cores on a clean clone of d74adfe with an empty HOME, model bench, flow bench and their fault included (29 min 3 s and 31 min 1 s for 4cc6f51 and 3cbfc71 at 25 ps, 38 min 21 s for 4c730e0 at 20 ps with a longer model bench and other runs on the machine; 26 min 14 s for 855e8bd without the model and the flow); the 24 testmode runs took about 4.6 minutes each at 25 ps and the quiet runs 13.6 to 15.8 minutes a corner
    * - R10
      - read order lost after power-up with PD low or a stray TEST edge
      - high
@@ -117,7 +117,7 @@ V1 to V9 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - n1 had no power-down clamp: after PD rose it floated at about 0.5 V, the followers on it drew a sub-threshold tail for 2 to 4 us, and the power-down current at 2 us moved from 1.10 to 1.60 uA when the logic's cells changed (faster en_b edge)
      - medium
      - a 1/0.15 NMOS from n1 to VSS gated by en_b in needa_lna_amp (doc/failures.md 45)
-     - pd at ff, 85 C: 0.80 uA with either set of logic cells (copies of the pd run deck, 2026-12-23) and 0.80 uA in `.ci/run` of 4cc6f51; about 0.7 uA settled, 0.63 uA of it the detector's PMOS leakage; wake-up 83.0 ns at ss_cold (83.3 before), S11 at ss_cold -9.06 dB (-9.07 before)
+     - pd at ff, 85 C: 0.80 uA with either set of logic cells (copies of the pd run deck, 2026-12-23) and 0.80 uA in `.ci/run` of d74adfe; about 0.7 uA settled, 0.63 uA of it the detector's PMOS leakage; wake-up 83.0 ns at ss_cold (83.3 before), S11 at ss_cold -9.06 dB (-9.07 before)
 
 S1 held for the plan: the plan's procedure named no code for the RF-off reading, and its bench had no
 supply or ground resistance.

@@ -41,12 +41,12 @@ One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 4cc6f51 with an empty HOME,
-2026-12-23 (`make test`: pytest, then `signoff run` on each configuration; 29 min 3 s on 8 cores).
+The figures below come from `.ci/run` on a clean clone of commit d74adfe with an empty HOME,
+2026-12-23 (`make test`: pytest, then `signoff run` on each configuration; 24 min 9 s on 8 cores).
 Both configurations end in **SIGNOFF PASS**: signoff/needa.toml (every row of the specification, the
 project's own rows and three planted faults, all caught) and signoff/needa_core.toml (DRC, LVS,
-extraction, its row core_gain and the planted layout fault). The commits after it change only docs and
-the PNGs drawn from that run.
+extraction, its row core_gain and the planted layout fault). The commits after it change only docs, a
+comment and the PNGs drawn from that run.
 
 The source column says where a figure comes from. "Extracted core": the whole circuit with needa_core
 simulated from its extracted layout (capacitance only; Magic's netlist with each transistor's fingers
@@ -105,9 +105,10 @@ The same run also prints these figures:
   ss_cold), and the transistors' output 1 dB point is -2.0 to 4.4 dBm over the corners (model bench).
 
 What stands open (signoff/pending) is design targets, the stretch rows and the crossings that move the
-passives against the transistors, which run outside CI (`make crossings`, doc/crossings.md). The CI time
-is 29 min 3 s against the 30 min aim, with little margin: testmode's 24 runs are about 55% of the
-simulation (doc/failures.md 46).
+passives against the transistors, which run outside CI (`make crossings`, doc/crossings.md). CI took
+24 min 9 s against the 30 min aim; the same circuit took 29 min 3 s and 31 min 1 s before testmode's
+step grew from 25 to 30 ps (doc/failures.md 46, 47). Testmode's 24 runs and quiet's four are most of the
+simulation.
 
 ## Model
 

@@ -240,8 +240,8 @@ with a PD-high pulse.
 
 ## Figures and their runs
 
-Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit 4cc6f51 with an
-empty HOME, 2026-12-23 (29 min 3 s on 8 cores) (`make test`, that is pytest and then `signoff run` on each configuration in
+Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit d74adfe with an
+empty HOME, 2026-12-23 (24 min 9 s on 8 cores) (`make test`, that is pytest and then `signoff run` on each configuration in
 signoff/). The source column of each table says whether a figure comes from the schematic, from the
 extracted core (the drawn core extracted with its capacitance, the other blocks as schematics) or from
 the model. The corners are these.
@@ -304,7 +304,7 @@ thinnest.
 
 ### At the crossings
 
-Three crossings are rows of CI of their own (run 4cc6f51).
+Three crossings are rows of CI of their own (run d74adfe).
 
 | parameter | crossing | figure | limit | source |
 |---|---|---|---|---|
@@ -322,35 +322,35 @@ holds there. S11 is at most -9.53 dB, S21 at least 11.8 dB, the input loop's mar
 
 ![S21 against frequency at each code](needa_s21.png)
 
-*S21 at each code and corner, run 4cc6f51 (sparam bench, extracted core).*
+*S21 at each code and corner, run d74adfe (sparam bench, extracted core).*
 
 ![S11 against frequency at each code](needa_s11.png)
 
-*S11 at each code and corner, run 4cc6f51 (sparam bench, extracted core). The shaded band is 2.40 to
+*S11 at each code and corner, run d74adfe (sparam bench, extracted core). The shaded band is 2.40 to
 2.4835 GHz.*
 
 ![S22 against frequency at each code](needa_s22.png)
 
-*S22 at each code and corner, run 4cc6f51 (sparam bench, extracted core).*
+*S22 at each code and corner, run d74adfe (sparam bench, extracted core).*
 
 ![S21 at 2.45 GHz against the gain code](needa_gain_code.png)
 
-*Gain against code at each corner and over 30 mismatch samples at tt, run 4cc6f51 (sparam bench,
+*Gain against code at each corner and over 30 mismatch samples at tt, run d74adfe (sparam bench,
 extracted core).*
 
 ![Wake-up waveform and envelope](needa_wake.png)
 
 *RF_OUT at tt and the output envelope at each corner after PD falls, with a -25 dBm tone at code 3,
-run 4cc6f51 (wake bench, extracted core, envelope by measure/envelope.py). The legend gives each
+run d74adfe (wake bench, extracted core, envelope by measure/envelope.py). The legend gives each
 corner's wake-up time.*
 
 ![Test-mode gain error](needa_testmode.png)
 
-*Test-mode gain error at each code and corner, run 4cc6f51 (testmode bench, extracted core).*
+*Test-mode gain error at each code and corner, run d74adfe (testmode bench, extracted core).*
 
 ![Rollett K and abs(Delta)](needa_stab.png)
 
-*Least K and greatest abs(Delta) over codes 0 to 3 and both VTUNE ends, at each corner, run 4cc6f51
+*Least K and greatest abs(Delta) over codes 0 to 3 and both VTUNE ends, at each corner, run d74adfe
 (stab bench, extracted core). The rows judge 0.1 to 10 GHz, and the shaded part is printed only.*
 
 `make plots RUN=FOLDER LABEL="..."` redraws these PNGs with doc/plots.py from a signoff run's spec
@@ -411,7 +411,7 @@ Holding code 0 through R_off, R_in and the first R_out keeps the supply current 
 three readings that the least estimate (code 0) is made of, and so the drop in the chip's ground path.
 
 In test mode the detector draws about 0.41 mA at tt (0.27 to 0.45 mA over the corners and
-crossings). In run 4cc6f51 the RF-off reading is 857 to 941 mV over the corners, and R_in is 24 to
+crossings). In run d74adfe the RF-off reading is 857 to 941 mV over the corners, and R_in is 24 to
 46 mV above it. The testmode bench runs this procedure with 0.2 ohm of contact resistance in each
 supply path. The error it reads is in the table above and in the test-mode plot.
 
@@ -456,7 +456,7 @@ transistors (S-parameters per code and at the VTUNE ends, the power sweep, the w
 the model (model/fit.py, tested by tests/test_model_fit.py), simulates the compiled model in the same
 fixture and prints `s21_err_db` (the row model_s21), the model's S21, S11 and S22, the errors at each
 code, and every fitted parameter. Its parameter file is needa_model.json and needa_model.inc in its run
-folder. The figures below come from the model bench in `.ci/run` of 4cc6f51 (2026-12-23), about 50 s
+folder. The figures below come from the model bench in `.ci/run` of d74adfe (2026-12-23), about 50 s
 a corner on one core.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
@@ -473,7 +473,7 @@ a corner on one core.
 The own row model_s11 holds the model that the records use to the specification's S11 limit. Its
 planted fault, tests/faults/lna_feedback_strip_2p85.patch, draws R_F from the 2.85 um strip (298 ohm in
 place of 150): the fitted R_in then reads 164 ohm at tt and the model's S11 -3.9 dB, and signoff's
-fault check sees the row fail (`.ci/run` of 4cc6f51).
+fault check sees the row fail (`.ci/run` of d74adfe).
 
 `make model-records` makes the records that are too long for CI with the model alone, from one model
 bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
@@ -511,7 +511,7 @@ the slow corner), the clock tree, a hold buffer, and taps and fill, which carry 
 leakage at ff, 1.95 V, 100 C is about 0.26 uA, against about 0.09 uA for the synthesised cells, and the
 power-down current figure does not include the difference.
 
-The flow bench in `.ci/run` of 4cc6f51 (2026-12-23; 71 s on 2 cores in `signoff sim` of c5e8e96, the same
+The flow bench in `.ci/run` of d74adfe (2026-12-23; 71 s on 2 cores in `signoff sim` of c5e8e96, the same
 figures) read these:
 
 | figure | slow | fast | worst |

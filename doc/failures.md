@@ -274,5 +274,4 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    margin on 8 cores. Fix: testmode's step is at most 30 ps. Copies of the run decks of 3cbfc71 at
    tt, ss_cold, ff_cold and ss_cold sample 3 read err_db 0.1006, 0.0628, 0.1712 and 0.0623 dB against
    0.1012, 0.0638, 0.1743 and 0.0598 dB at 25 ps (at most 0.0031 dB apart), in about 210 s a run with
-   four at a time.
-
+   four at a time. `.ci/run` of d74adfe then took 24 min 9 s, both configurations SIGNOFF PASS.
