@@ -314,9 +314,10 @@ Three crossings are rows of CI of their own (run d74adfe).
 
 `make crossings` ran every whole-circuit bench that judges S-parameters, stability, the loop,
 wake-up and the test mode, and each block bench, at eight crossings that also move the passives
-against the transistors (doc/crossings.md, commits c74020d and 9811ddd, extracted core). Every limit
-holds there. S11 is at most -9.53 dB, S21 at least 11.8 dB, the input loop's margin at least
-47.1 degrees, wake-up at most 89.4 ns and the test-mode error at most 0.26 dB.
+against the transistors (doc/crossings.md, commit 0df3b0c, extracted core; the runs marked '-dirty'
+there differed from that commit only in doc/crossings.md itself). Every limit holds there. S11 is at
+most -9.51 dB, S21 at least 11.8 dB, the input loop's margin at least 47.2 degrees, wake-up at most
+80.3 ns and the test-mode error at most 0.26 dB.
 
 ### Curves
 
