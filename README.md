@@ -147,7 +147,8 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
 - `make testmode-contacts` -- the testmode bench at ss_cold with 1 milliohm supply contacts, outside CI.
 - `make plots RUN=FOLDER LABEL="..."` -- the datasheet's PNGs redrawn by doc/plots.py from a signoff run's spec
   folder (build/signoff/needa/spec after `make sim`).
-- `make model` -- the Verilog-A model compiled by OpenVAF (build/model/needa.osdi).
+- `make model` -- checks that the Verilog-A model compiles with OpenVAF (build/model/needa.osdi). The model
+  bench, `make model-records` and the model's test each compile their own copy in their run folder.
 - `make model-records` -- the model bench at tt, then the model alone: doc/model_records.md and its plots.
 
 `.ci/run` installs what the project uses and runs `make test`, then prints signoff/pending and its

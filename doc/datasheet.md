@@ -33,6 +33,12 @@ code and the output match.
 
 ## How it works
 
+The figures in this section are design figures: operating points and block benches on the schematic
+that set each size while the blocks were designed (2026-12-23). They are not tied to one named run, and
+they come from the schematic unless a sentence says extracted. doc/failures.md names the runs of the
+sizes that failed, and the tables under Electrical characteristics give the sign-off figures, each with
+its run and source.
+
 ### Active inductor (needa_ai, AI1 and AI2)
 
 The port p looks into AC ground as an inductor. M_c (common source, gate on p) turns v(p) into a
