@@ -49,7 +49,7 @@ extract: layout
 	signoff extract signoff/needa_core.toml needa_core
 	python3 layout/merge_fingers.py build/extracted/needa_core.spice build/extracted/needa_core_nf.spice
 
-build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv flow/config.mk flow/needa_ctrl.sdc logic/yosys2spice.py logic/build.sh
+build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv flow/config.mk flow/needa_ctrl.sdc logic/yosys2spice.py logic/build.sh layout/merge_fingers.py
 	sh logic/build.sh
 
 flow:

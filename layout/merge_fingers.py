@@ -1,15 +1,25 @@
 #!/usr/bin/env python3
-"""Finger merge of Magic's extracted netlist"""
+"""Finger merge of a transistor netlist"""
 
 import re
 import sys
 from collections import OrderedDict
 
 FET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+SUFFIX = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3, "k": 1e3}
 
 
 def params(text):
     return dict(re.findall(r"(\w+)=(\S+)", text))
+
+
+def number(text):
+    """A SPICE number with an optional one-letter scale (650000u is 0.65)."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([a-z]?)", text.lower())
+    if not m or m.group(2) not in SUFFIX and m.group(2):
+        raise SystemExit(f"merge_fingers: {text!r} is not a number")
+    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
 
 
 def join_continuations(lines):
@@ -22,20 +32,44 @@ def join_continuations(lines):
     return out
 
 
-def merge(lines):
+def merge(lines, junctions=True):
     """Returns (new lines, fingers read, devices written).
 
-    Magic writes one instance per finger. Fingers with the same model, gate, bulk, W and L whose drain and
-    source join the same two nets (in either order) are one device: it is written with w = the sum of the
-    fingers' widths and nf = their count, and with the junction area and perimeter that the fingers have on
-    each of the two nets, summed. This is how the schematic writes them, and ngspice evaluates one device in
-    place of nf. Every other line (capacitors, resistors, MIMs, the subcircuit lines) is copied unchanged, so
-    the extracted capacitance is all kept.
+    Magic writes one instance per finger, and the kit's logic cells draw a wide device as several.
+    Fingers in one subcircuit with the same model, gate, bulk, W and L whose drain and source join the
+    same two nets (in either order) are one device: it is written with w = the sum of the fingers' widths
+    and nf = their count, and with the junction area and perimeter that the fingers have on each of the
+    two nets, summed. This is how the schematic writes them, and ngspice evaluates one device in place of
+    nf. With junctions=False the fingers carry no junction sizes (the kit's cells) and none is written.
+    Every other line (capacitors, resistors, MIMs, the subcircuit lines) is copied unchanged, so the
+    extracted capacitance is all kept.
     """
-    groups = OrderedDict()
     body = []
-    fingers = 0
+    fingers = devices = 0
+    groups = OrderedDict()
+
+    def flush():
+        nonlocal devices
+        for i, (key, grp) in enumerate(groups.items()):
+            model, g, b, lo, hi, w, l = key
+            n = grp["n"]
+            line = f"XM{i} {lo} {g} {hi} {b} {model} w={number(w) * n:.6g} l={number(l):.6g} nf={n}"
+            if junctions:
+                if lo == hi:
+                    ad = as_ = grp["area"][lo] / 2
+                    pd = ps = grp["perim"][lo] / 2
+                else:
+                    ad, as_ = grp["area"][lo], grp["area"][hi]
+                    pd, ps = grp["perim"][lo], grp["perim"][hi]
+                line += f" ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}"
+            body[grp["at"]] = line
+        devices += len(groups)
+        groups.clear()
+
     for line in join_continuations(lines):
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            flush()
         m = FET.match(line)
         if not m:
             body.append(line)
@@ -44,9 +78,12 @@ def merge(lines):
         p = params(rest)
         if "nf" in p and p["nf"] != "1" or "m" in p or "mult" in p:
             raise SystemExit(f"merge_fingers: {name} already has nf, m or mult: {line}")
-        for k in ("w", "l", "ad", "as", "pd", "ps"):
+        needed = ("w", "l") + (JUNCTIONS if junctions else ())
+        for k in needed:
             if k not in p:
                 raise SystemExit(f"merge_fingers: {name} has no {k}: {line}")
+        if not junctions and any(k in p for k in JUNCTIONS):
+            raise SystemExit(f"merge_fingers: {name} has junction sizes, which --no-junctions would drop: {line}")
         lo, hi = sorted((d, s))
         key = (model, g, b, lo, hi, p["w"], p["l"])
         if key not in groups:
@@ -56,35 +93,30 @@ def merge(lines):
         grp = groups[key]
         grp["n"] += 1
         fingers += 1
+        if not junctions:
+            continue
         if lo == hi:
-            grp["area"][lo] += float(p["ad"]) + float(p["as"])
-            grp["perim"][lo] += float(p["pd"]) + float(p["ps"])
+            grp["area"][lo] += number(p["ad"]) + number(p["as"])
+            grp["perim"][lo] += number(p["pd"]) + number(p["ps"])
         else:
-            grp["area"][d] += float(p["ad"])
-            grp["area"][s] += float(p["as"])
-            grp["perim"][d] += float(p["pd"])
-            grp["perim"][s] += float(p["ps"])
-    for i, (key, grp) in enumerate(groups.items()):
-        model, g, b, lo, hi, w, l = key
-        n = grp["n"]
-        if lo == hi:
-            ad = as_ = grp["area"][lo] / 2
-            pd = ps = grp["perim"][lo] / 2
-        else:
-            ad, as_ = grp["area"][lo], grp["area"][hi]
-            pd, ps = grp["perim"][lo], grp["perim"][hi]
-        body[grp["at"]] = (f"XM{i} {lo} {g} {hi} {b} {model} w={float(w) * n:.6g} l={l} nf={n} "
-                           f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
-    return body, fingers, len(groups)
+            grp["area"][d] += number(p["ad"])
+            grp["area"][s] += number(p["as"])
+            grp["perim"][d] += number(p["pd"])
+            grp["perim"][s] += number(p["ps"])
+    flush()
+    return body, fingers, devices
 
 
-def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: merge_fingers.py IN.spice OUT.spice")
-    src, dst = sys.argv[1], sys.argv[2]
+def main(argv=None):
+    args = list(sys.argv[1:] if argv is None else argv)
+    junctions = "--no-junctions" not in args
+    args = [a for a in args if a != "--no-junctions"]
+    if len(args) != 2:
+        raise SystemExit("usage: merge_fingers.py [--no-junctions] IN.spice OUT.spice")
+    src, dst = args
     with open(src) as f:
         lines = f.readlines()
-    body, fingers, devices = merge(lines)
+    body, fingers, devices = merge(lines, junctions)
     if fingers == 0:
         raise SystemExit(f"merge_fingers: no transistor found in {src}")
     with open(dst, "w") as f:

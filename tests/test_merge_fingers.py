@@ -41,3 +41,45 @@ def test_other_lines_are_kept_in_order():
 def test_a_device_without_junction_sizes_fails():
     with pytest.raises(SystemExit):
         mf.merge(["X0 a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15\n"])
+
+
+KIT = """.subckt k__nor2_2 A B VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 VPWR A n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+.subckt k__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+""".splitlines(keepends=True)
+
+
+def test_kit_cells_merge_without_junctions_and_per_subcircuit():
+    body, fingers, devices = mf.merge(KIT, junctions=False)
+    assert (fingers, devices) == (5, 4)
+    merged = [line for line in body if " A " in line and "nfet" in line]
+    # the nor's two A fingers are one device of twice the width; the inverter's A finger stays its own
+    assert merged[0].split()[1:5] == ["VGND", "A", "Y", "VNB"]
+    assert mf.params(merged[0])["nf"] == "2"
+    assert mf.number(mf.params(merged[0])["w"]) == pytest.approx(1.3)
+    assert mf.params(merged[1])["nf"] == "1"
+    assert mf.number(mf.params(merged[1])["w"]) == pytest.approx(0.65)
+    assert not any(k in merged[0] for k in ("ad=", "as=", "pd=", "ps="))
+    # each device stays inside its own subcircuit
+    ends = [i for i, line in enumerate(body) if line.startswith(".ends")]
+    inv = [i for i, line in enumerate(body) if line.startswith(".subckt k__inv_1")][0]
+    assert ends[0] < inv < body.index(merged[1]) < ends[1]
+
+
+def test_numbers_with_scale():
+    assert mf.number("650000u") == pytest.approx(0.65)
+    assert mf.number("1e+06u") == pytest.approx(1.0)
+    assert mf.number("0.15") == pytest.approx(0.15)
+    with pytest.raises(SystemExit):
+        mf.number("0.15q")
+
+
+def test_junction_sizes_are_not_dropped_silently():
+    with pytest.raises(SystemExit):
+        mf.merge(NET, junctions=False)
