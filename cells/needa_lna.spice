@@ -1,19 +1,20 @@
 * Input stage
 
-* Two halves joined by needa_lna, with AI1 beside them, so that the loop bench can open the loop at n1
+* Two halves joined by needa_lna, with AI1 beside them. The stage is drawn (layout/needa_lna.py): it
+* carries no wire estimate, and AI1 is needa_ai_drawn
 .subckt needa_lna_amp in g1 n1 pa en en_b ib_lna vdd vss
 * Cin: 9.7 pF, -j6.7 ohm at 2.45 GHz. Ten 22 x 22 um units, since the kit's MIM is at most 30 um a
-* side. Bottom plates and their substrate parasitic on the pin
-XCina g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCinb g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCinc g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCind g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCine g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCinf g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCing g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCinh g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCini g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCinj g1 in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* side. Top plates on the pin, bottom plates on g1, where their substrate parasitic adds to C_g
+XCina in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinb in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinc in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCind in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCine in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinf in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCing in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinh in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCini in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCinj in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * DC return of the RF_IN pin: 5 kohm, so a DC-blocked source leaves no floating node (0.1 dB of S11)
 XRin in vss vss sky130_fd_pr__res_high_po_0p35 l=4.06
 * C_g: 0.58 pF, the loop's first pole with the input open, about 1 GHz, so the loop crosses 0 dB
@@ -44,9 +45,6 @@ XCCd nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * power-down clamp on n1: keeps the followers M4 and needa_buf's M_b off (a floating n1 left a
 * sub-threshold tail, doc/failures.md 45); about 1 fF on n1
 XMNcn1 n1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire loads: 60 um of n1 (8 fF), 40 um of g1 (5 fF)
-Cwn1 n1 vss 8f
-Cwg1 g1 vss 5f
 .ends needa_lna_amp
 
 .subckt needa_lna_fb n1 g1 en en_b ib_lna ib_sf vdd vss
@@ -70,12 +68,19 @@ XMNsd ib_sf ib_sf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8
 XMNsu s4 uk vss vss sky130_fd_pr__nfet_01v8 w=210 l=0.3 nf=21 ad=30.45 as=33.35 pd=215.7 ps=236.3
 XMPk uk ib_lna vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNk uk uk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* estimated wire load: 20 um of s4 (2 fF)
-Cws4 s4 vss 2f
 .ends needa_lna_fb
 
 .subckt needa_lna in n1 en en_b ib_lna ib_sf ib_ai it_ai vdd vss
 Xamp in g1 n1 pa en en_b ib_lna vdd vss needa_lna_amp
-Xai1 pa en en_b ib_ai it_ai vdd vss needa_ai
+Xai1 pa en en_b ib_ai it_ai vdd vss needa_ai_drawn
 Xfb n1 g1 en en_b ib_lna ib_sf vdd vss needa_lna_fb
 .ends needa_lna
+
+* The stage opened for the loop bench: the gates of M4 (n1f) and of AI1's M_f (gff) on their own ports,
+* drawn as needa_lna with those two links left out
+.subckt needa_lna_open in n1 n1f gf gff en en_b ib_lna ib_sf ib_ai it_ai vdd vss
+Xamp in g1 n1 pa en en_b ib_lna vdd vss needa_lna_amp
+Xai1gm pa gf x en en_b ib_ai it_ai vdd vss needa_ai_gm
+Xai1fol gff pa vdd needa_ai_fol
+Xfb n1f g1 en en_b ib_lna ib_sf vdd vss needa_lna_fb
+.ends needa_lna_open
