@@ -10,8 +10,9 @@
 #                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in doc/crossings.md;
 #                      XBENCHES="..." reruns some, XJOBS=N runs N at a time)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
-#   make layout        the drawn core's GDS (build/gds/needa_core.gds, generated) from layout/needa_core.py
-#   make extract       its extracted netlist, fingers merged (build/extracted/needa_core_nf.spice, generated)
+#   make layout        the drawn blocks' GDS (build/gds/, generated): the core from layout/needa_core.py, the
+#                      input stage and its opened copy from layout/needa_lna.py
+#   make extract       their extracted netlists, fingers merged (build/extracted/*_nf.spice, generated)
 #   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
 #   make plots RUN=folder LABEL="..."  the datasheet's PNGs in doc/ from a signoff run's spec folder
 #   make model         the Verilog-A model compiled by OpenVAF (build/model/needa.osdi)
@@ -43,11 +44,14 @@ model-records: deps ctrl extract model
 
 layout:
 	$${PYTHON_EXE:-python3} layout/needa_core.py
+	$${PYTHON_EXE:-python3} layout/needa_lna.py
 
-# Magic's netlist of the drawn core (signoff extract), then each transistor's fingers as one device
+# Magic's netlists of the drawn blocks (signoff extract), then each transistor's fingers as one device
 extract: layout
 	signoff extract signoff/needa_core.toml needa_core
-	python3 layout/merge_fingers.py build/extracted/needa_core.spice build/extracted/needa_core_nf.spice
+	signoff extract signoff/needa_lna.toml needa_lna needa_lna_open
+	for c in needa_core needa_lna needa_lna_open; do \
+	  python3 layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$${c}_nf.spice || exit 1; done
 
 build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv flow/config.mk flow/needa_ctrl.sdc logic/yosys2spice.py logic/build.sh
 	sh logic/build.sh

@@ -4,19 +4,14 @@ NEEDA loop: loop gains by Tian's probe
 Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd 0
 + needa_ctrl
 Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd 0 needa_bias
-* needa_lna: amplifier half, AI1 (two halves), feedback half
-Xamp rf_in g1n n1 pa en en_b ib_lna vdd 0 needa_lna_amp
-Xai1gm pa gf1 x1 en en_b ib_ai1 it_ai1 vdd 0 needa_ai_gm
-* AI1's x-node wire estimate, as needa_ai carries it
-Cwx1 x1 0 3f
+* needa_lna as drawn, opened: the followers' gates (M4 on n1x, AI1's M_f on gf1x) on their own ports
+Xlna rf_in n1 n1x gf1 gf1x en en_b ib_lna ib_sf ib_ai1 it_ai1 vdd 0 needa_lna_open
 * AI1's own loop: x M_f's gate, y the far end of R_g
 Vpai1 gf1x gf1 dc 0 ac 0
 Ipai1 0 gf1x dc 0 ac 0
-Xai1fol gf1x pa vdd needa_ai_fol
 * input loop: x the follower's gate, y n1, which also drives the buffer
 Vprobe n1x n1 dc 0 ac 0
 Iprobe 0 n1x dc 0 ac 0
-Xfb n1x g1n en en_b ib_lna ib_sf vdd 0 needa_lna_fb
 * needa_core: buffer, output stage, AI2 (two halves)
 Xbuf n1 n2 en en_b ib_buf vdd 0 needa_buf
 Xout n2 n3 pk en en_b en_g0 en_g0_b en_g1 en_g1_b ib_out vdd 0 needa_out

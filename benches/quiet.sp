@@ -16,7 +16,7 @@ Rload rf_out 0 50
 set num_threads=1
 set wr_singlescale
 * probed: n1, n2, n3, each AI's port and x, the detector input y, four bias lines
-set qn = ( v(xdut.n1) v(xdut.xcore.n2) v(xdut.n3) v(xdut.xlna.pa) v(xdut.xlna.xai1.x) v(xdut.xcore.pk) v(xdut.xcore.xai2_x) v(xdut.y) v(xdut.ib_lna) v(xdut.ib_sf) v(xdut.ib_out) v(xdut.it_ai2) )
+set qn = ( v(xdut.n1) v(xdut.xcore.n2) v(xdut.n3) v(xdut.xlna.pa) v(xdut.xlna.xai1_x) v(xdut.xcore.pk) v(xdut.xcore.xai2_x) v(xdut.y) v(xdut.ib_lna) v(xdut.ib_sf) v(xdut.ib_out) v(xdut.it_ai2) )
 op
 set vddval = $&v(vdd)
 save $qn

@@ -16,9 +16,9 @@ set num_threads=1
 op
 set vddval = $&v(vdd)
 * headroom at code 3: VDD - n1 - V_dsat of M3
-let hr_m3 = v(vdd) - v(xdut.n1) - @m.xdut.xlna.xamp.xm3.msky130_fd_pr__pfet_01v8[vdsat]
+let hr_m3 = v(vdd) - v(xdut.n1) - @m.xmrm3.msky130_fd_pr__pfet_01v8[vdsat]
 * VDD - x - V_dsat of each AI's PMOS source
-let hr_ai1 = v(vdd) - v(xdut.xlna.xai1.x) - @m.xdut.xlna.xai1.xgm.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
+let hr_ai1 = v(vdd) - v(xdut.xlna.xai1_x) - @m.xmrai1.msky130_fd_pr__pfet_01v8[vdsat]
 let hr_ai2 = v(vdd) - v(xdut.xcore.xai2_x) - @m.xmrai2.msky130_fd_pr__pfet_01v8[vdsat]
 * n3 - V_dsat of the output fingers - 0.224 V, the -3 dBm swing into 50 ohm
 let hr_n3 = v(xdut.n3) - @m.xmrn3.msky130_fd_pr__nfet_01v8[vdsat] - 0.224

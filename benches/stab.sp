@@ -17,7 +17,7 @@ let Rbase = 50
 op
 set vddval = $&v(vdd)
 * AI headroom at VTUNE = VDD, where x sits highest
-let hr_ai1 = v(vdd) - v(xdut.xlna.xai1.x) - @m.xdut.xlna.xai1.xgm.xmpb.msky130_fd_pr__pfet_01v8[vdsat]
+let hr_ai1 = v(vdd) - v(xdut.xlna.xai1_x) - @m.xmrai1.msky130_fd_pr__pfet_01v8[vdsat]
 let hr_ai2 = v(vdd) - v(xdut.xcore.xai2_x) - @m.xmrai2.msky130_fd_pr__pfet_01v8[vdsat]
 echo "hr_ai1_vtmax_v = $&hr_ai1"
 echo "hr_ai2_vtmax_v = $&hr_ai2"

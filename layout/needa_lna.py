@@ -155,8 +155,10 @@ def draw(name, opened):
             v3(xx - 1.4 + 0.4 * i, cinplate[3] - 0.6)
         stub("g1", xx, cinplate[3] - 0.6, 3.2, "m4")
     xb += 1.0
-    # C_g: top plate g1, bottom plate vss
+    # C_g: top plate g1, bottom plate vss, in a slot 17 um wide so that the row stays put as it changes
+    xg = xb
     xb, cg, cgplate = mim_row(xb, [(CAP["Cg"], "g1")])
+    xb = max(xb, xg + 18.0)
     stub("g1", cg[0][0][0] + 2.0, cg[0][0][3] - 0.2, 1.2, "m4")
     for i in range(6):
         v3(cg[0][0][0] + 4.0 + 0.4 * i, cgplate[3] - 0.6)
