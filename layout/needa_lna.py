@@ -41,7 +41,7 @@ CIN_UNITS, CIN_COLS, CC_UNITS = 10, 5, 4
 # channel tracks, top to bottom: (net, width); n1f and gff are the follower gates of the opened cell
 TRACKS = [("vss", 2.0), ("vdd", 2.0), ("ib_lna", 0.5), ("ib_sf", 0.5), ("uk", 0.5), ("en_b", 0.5),
           ("en", 0.5), ("ib_ai", 0.5), ("it_ai", 0.5), ("vcas", 0.5), ("rc", 0.5), ("s4", 1.5),
-          ("n1", 1.5), ("n1f", 1.0), ("x", 1.0), ("gf", 0.6), ("gff", 0.6), ("pa", 1.5), ("nc", 1.5),
+          ("n1", 1.0), ("n1f", 1.0), ("x", 1.0), ("gf", 0.6), ("gff", 0.6), ("pa", 1.5), ("nc", 1.5),
           ("in", 1.5), ("g1", 1.5)]
 PORTS = "in n1 en en_b ib_lna ib_sf ib_ai it_ai vdd vss".split()
 PORTS_OPEN = "in n1 n1f gf gff en en_b ib_lna ib_sf ib_ai it_ai vdd vss".split()
@@ -99,7 +99,7 @@ def stack(x0, nets):
     box("m2", min(sx) - 0.16, sbar - 0.2, rc[2] + 0.185, sbar + 0.2)
     stub(g2, gtop[0], gtop[1])
     stub(g1, gbot[0], gbot[1])
-    stub(dn, (min(dx) + max(dx)) / 2, dbar, 3.0)
+    stub(dn, (min(dx) + max(dx)) / 2, dbar, 0.8)
     stub(s, rc[2], sbar)
     return rx2 + 0.41
 
@@ -120,7 +120,7 @@ def draw(name, opened):
     x = mos("MPk", x + 1.9, ("uk", "ib_lna", "vdd", "vdd")) + 1.5
     x = mos("MPc", x + 1.9, ("vcas", "ib_lna", "vdd", "vdd")) + 1.5
     x = mos("MPd", x + 1.9, ("ib_lna", "ib_lna", "vdd", "vdd")) + 1.5
-    x = mos("M3", x + 1.9, ("n1", "ib_lna", "vdd", "vdd"), stubs={"d": (x + 1.9 + 12.0, 3.0)}) + GAP
+    x = mos("M3", x + 1.9, ("n1", "ib_lna", "vdd", "vdd"), stubs={"d": (x + 1.9 + 12.0, 0.8)}) + GAP
     x = stack(x + 1.7, ("n1", "vcas", "m1d", "g1", "vss")) + GAP
     x = mos("Mrc", x + 1.7, ("vcas", "vcas", "rc", "vss")) + GAP
     x = mos("MNcn1", x + 1.7, ("n1", "en_b", "vss", "vss")) + GAP
