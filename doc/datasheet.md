@@ -433,8 +433,21 @@ The drawn core (needa_buf, needa_out and AI2) is 207.5 x 109.2 um, 22,649 um2, a
 (needa_core.area_um2 of signoff/needa_core.toml). It passes DRC and LVS. Its gain fingers (base 0.5,
 G0 1 and G1 2 units, drawn as seven half units, G1 G0 G1 base G1 G0 G1) are interdigitated in common
 centroid with a dummy finger at each end. The followers (the buffer's M_b and AI2's M_f) sit in
-isolated p-wells over deep n-well with their bodies tied to their sources. The other blocks are not
-drawn yet, so the chip's total area is not given here.
+isolated p-wells over deep n-well with their bodies tied to their sources.
+
+![needa_lna layout](needa_lna_layout.png)
+
+*needa_lna as drawn by layout/needa_lna.py (`make layout`), pictured by layout/plot_needa_lna.py,
+2026-12-24.*
+
+The drawn input stage (needa_lna with AI1) is 240.0 x 101.6 um, 24,372 um2 (needa_lna.area_um2 of
+`signoff run signoff/needa_lna.toml`, 2026-12-24). It passes DRC and LVS, and its extraction holds
+1,817 fF of wiring. M1 and M2 share one diffusion, with M1's gates joined below it, M2's above, and the
+strips between them joined in metal 2. Each mirror's diode sits beside its output device. M4 and
+AI1's M_f sit in isolated p-wells over deep n-well with their bodies tied to their sources. Cin's ten
+units sit at the RF_IN edge with their bottom plates on g1. The script also draws needa_lna_open, the
+same stage with the gates of M4 and AI1's M_f on their own pins, so that the loop bench opens the
+drawn stage's loops. The other blocks are not drawn yet, so the chip's total area is not given here.
 
 ## Behavioural model
 

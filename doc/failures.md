@@ -275,3 +275,26 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    tt, ss_cold, ff_cold and ss_cold sample 3 read err_db 0.1006, 0.0628, 0.1712 and 0.0623 dB against
    0.1012, 0.0638, 0.1743 and 0.0598 dB at 25 ps (at most 0.0031 dB apart), in about 210 s a run with
    four at a time. `.ci/run` of d74adfe then took 24 min 9 s, both configurations SIGNOFF PASS.
+
+## Input stage drawn
+
+48. **needa_lna's first drawing failed LVS** (`signoff extract signoff/needa_lna.toml needa_lna`,
+   2026-12-24). Three causes. The M1/M2 stack's two gate contacts sat at one x, so M2's vcas stub
+   ran through M1's g1 via landing and shorted the two gates. The diffusion between M1's and M2's
+   gates was left uncontacted, which made 20 separate m1d nodes against the schematic's one. C_F's
+   bottom-plate via sat under its top-plate stub. Fix: M1's gate contact at the right end of its
+   lower bar and M2's at the left end of its upper bar, the shared strips contacted and joined in
+   met2 under the drain bar, and C_F's two stubs 2.4 um apart. The script's clash check also named
+   R_cas's rc landing on AI1's pa stub, which moved 2 um to the right.
+49. **The extracted input stage misses S11 and the input loop's margin at the slow corners**
+   (`signoff sim signoff/needa.toml sparam|loop --corner C --samples 0`, branch lna, 2026-12-24,
+   device sizes of 8a0f910). S11 reads -10.08 dB at tt, -5.91 dB at ss_hot and -4.41 dB at ss_cold,
+   against -12.7 and -9.06 dB on the schematic at tt and ss_cold. The input loop's margin reads 51.1 deg at
+   tt and 39.6 deg at slow, -40 C, 1.89 V, against 63.6 and 47.2 deg on the schematic. Cause: the
+   drawn stage's wiring, against estimates of 8 fF on n1, 5 fF on g1 and 2 fF on s4. Magic gives
+   about 130 fF on n1 (53 fF from M3's drain strips beside its source strips, 35 fF from the stack's
+   drain strips beside M2's sources, 17 fF to s4). It gives 180 fF on g1 (140 fF from Cin's bottom
+   plates to the substrate, 36 fF to vdd), 90 fF on pa and 130 fF on s4. Narrower n1 stubs took
+   11 fF off n1. C_g smaller by g1's new load (17 to 14.2 um a side) gave -11.67 dB at tt but 46.4 deg of
+   margin there, so it was not kept. Fix: open. The input match and the loop must be sized with
+   these loads. The fingers' own metal on n1 is most of the load and does not shrink with routing.
