@@ -295,6 +295,8 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    about 130 fF on n1 (53 fF from M3's drain strips beside its source strips, 35 fF from the stack's
    drain strips beside M2's sources, 17 fF to s4). It gives 180 fF on g1 (140 fF from Cin's bottom
    plates to the substrate, 36 fF to vdd), 90 fF on pa and 130 fF on s4. Narrower n1 stubs took
-   11 fF off n1. C_g smaller by g1's new load (17 to 14.2 um a side) gave -11.67 dB at tt but 46.4 deg of
+   11 fF off n1. The schematic with these loads as lumped capacitors to vss reads S11 -5.93 dB at
+   ss_cold (-7.86 dB with g1's alone, -6.83 dB with those of n1, pa and s4 alone, -9.21 dB with
+   none), so most of the loss is the loads and not a drawing fault. C_g smaller by g1's new load (17 to 14.2 um a side) gave -11.67 dB at tt but 46.4 deg of
    margin there, so it was not kept. Fix: open. The input match and the loop must be sized with
    these loads. The fingers' own metal on n1 is most of the load and does not shrink with routing.
