@@ -13,7 +13,8 @@ L = {"nwell": (64, 20), "dnw": (64, 18), "diff": (65, 20), "tap": (65, 44), "pol
      "polyres": (66, 13), "bound": (235, 4), "m2lbl": (69, 5), "m2pin": (69, 16)}
 SD = 0.37           # source/drain strip between gates
 TRACK_GAP = 0.4
-RES_SLOTS = {0.35: [0.0], 1.41: [-0.355, 0.355], 5.73: [-2.485 + 0.71 * k for k in range(8)]}
+RES_SLOTS = {0.35: [0.0], 1.41: [-0.355, 0.355], 2.85: [-1.065 + 0.71 * k for k in range(4)],
+             5.73: [-2.485 + 0.71 * k for k in range(8)]}
 
 # state of the block being drawn, set by start()
 ly = top = LI_ = None
