@@ -7,9 +7,11 @@ each gain stage is shunt-peaked by a gyrator-C active inductor (two transconduct
 resistor, tuned by VTUNE). It wakes from power-down in well under a microsecond, and a tester can read
 its gain from DC readings of the ATEST pin while it applies one tone.
 
-Every block is transistors. The core (needa_buf, needa_out and AI2) is drawn by layout/needa_core.py,
-passes DRC and LVS, and is simulated from its extracted netlist (capacitance only) in every
-whole-circuit bench; the other blocks are schematics with junction areas and estimated wire loads.
+Every block is transistors. The core (needa_buf, needa_out and AI2) is drawn by layout/needa_core.py
+and the input stage (needa_lna with AI1) by layout/needa_lna.py, on drawing primitives that both share
+(layout/drawing.py). Both pass DRC and LVS and are simulated from their extracted netlists
+(capacitance only) in every whole-circuit bench; the other blocks are schematics with junction areas
+and estimated wire loads.
 The design is checked at the four corners of the specification and, outside CI, at eight crossings of
 its ranges ([doc/crossings.md](doc/crossings.md)). What is not met or not built stands in
 [signoff/pending](signoff/pending); the review findings and their runs are in
@@ -133,11 +135,12 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
 - `make ctrl` -- the logic's transistor netlist from the flow's synthesis (build/ctrl/needa_ctrl.spice, generated).
 - `make flow` -- the logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow).
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
-- `make layout` -- the core's GDS from layout/needa_core.py; `klayout -zz -r layout/plot_needa_core.py`
-  redraws doc/needa_core_layout.png.
-- `make extract` -- the core's extracted netlist as the whole-circuit benches simulate it: Magic's
-  (`signoff extract`), with each transistor's fingers merged into one device by layout/merge_fingers.py
-  (build/extracted/needa_core_nf.spice, generated).
+- `make layout` -- the GDS of the core (layout/needa_core.py) and of the input stage and its opened copy
+  for the loop bench (layout/needa_lna.py); `klayout -zz -r layout/plot_needa_core.py` and
+  `klayout -zz -r layout/plot_needa_lna.py` redraw doc/needa_core_layout.png and doc/needa_lna_layout.png.
+- `make extract` -- the drawn blocks' extracted netlists as the whole-circuit benches simulate them:
+  Magic's (`signoff extract`), with each transistor's fingers merged into one device by
+  layout/merge_fingers.py (build/extracted/*_nf.spice, generated).
 - `make blocks` -- the block benches (benches/blocks/blocks.toml) at every corner, outside CI.
 - `make crossings` -- each block's shortest bench and the whole-circuit sparam, stab, loop, wake and
   testmode benches at the eight crossings of benches/crossings/crossings.toml, outside CI, four runs
