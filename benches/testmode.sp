@@ -32,9 +32,9 @@ Rload rf_out 0 50
 .control
 set num_threads=1
 save v(atest) v(rf_in) v(rf_out)
-* step at most 30 ps (13 a period): every err figure within 0.004 dB of 20 and 25 ps at tt, ss_cold,
-* ff_cold and a mismatch sample, about a quarter less time than 20 ps (copies of the run decks, doc/failures.md 46, 47)
-tran 20p 3.6u 0 30p
+* step at most 50 ps (8.2 a period, the tone fit's least): err figures within 0.03 dB of 30 ps at tt and
+* ff_cold, in a quarter less time (copies of the run decks, doc/failures.md 46, 47, 50)
+tran 20p 3.6u 0 50p
 wrdata testmode.txt v(atest) v(rf_in) v(rf_out)
 * path b's RF-off reading at code 3, printed beside path a's r_off_mv
 meas tran r_off_b avg v(atest) from=3.5u to=3.6u
