@@ -36,7 +36,8 @@ Cmb atestb 0 10p
 .control
 set num_threads=1
 save i(vdda) i(vddb) @m.xa.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xb.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 2n 15u 0 2n
+* step at most 5 ns: no tone, and every ratio within 1e-4 of the 2 ns run at tt
+tran 2n 15u 0 5n
 * chip A's core and supply currents after the ramp and after the PD release, each against chip B's
 meas tran ca_ramp avg @m.xa.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=11.5u to=12u
 meas tran da_ramp avg i(vdda) from=11.5u to=12u

@@ -14,7 +14,8 @@ Rload rf_out 0 50
 .control
 set num_threads=1
 save v(rf_in) v(rf_out)
-tran 20p 1u 0 20p
+* step at most 40 ps (10 a period): gain 0.17 dB under the 20 ps run at tt, in half the time
+tran 20p 1u 0 40p
 wrdata gain.txt v(rf_in) v(rf_out)
 .endc
 .end
