@@ -18,7 +18,8 @@ Rload rf_out 0 50
 set num_threads=1
 save v(rf_in) v(rf_out) v(vdd) i(vdd) v(atest)
 * gain and power over 3.5 to 3.7 us, code 3 with TEST low
-tran 20p 4u 0 20p
+* step at most 40 ps (10 a period), as the system bench
+tran 20p 4u 0 40p
 wrdata gain.txt v(rf_in) v(rf_out)
 wrdata power.txt v(vdd) i(vdd)
 meas tran atest_in avg v(atest) from=2.9u to=3.0u
