@@ -6,6 +6,8 @@ Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out 
 Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd 0 needa_bias
 * needa_lna as drawn, opened: the followers' gates (M4 on n1x, AI1's M_f on gf1x) on their own ports
 Xlna rf_in n1 n1x gf1 gf1x en en_b ib_lna ib_sf ib_ai1 it_ai1 vdd 0 needa_lna_open
+* RF_IN's pad and route estimate, as in the top
+Cpad rf_in 0 35f
 * AI1's own loop: x M_f's gate, y the far end of R_g
 Vpai1 gf1x gf1 dc 0 ac 0
 Ipai1 0 gf1x dc 0 ac 0

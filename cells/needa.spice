@@ -6,6 +6,9 @@ Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out 
 + needa_ctrl
 Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd vss needa_bias
 Xlna rf_in n1 en en_b ib_lna ib_sf ib_ai1 it_ai1 vdd vss needa_lna
+* estimated RF_IN pad and route, until the top is drawn: a 50 x 50 um metal5 pad (24 fF) and 100 um
+* of 5 um metal5 to Cin (11 fF), from the kit's metal5 area and fringe capacitance to substrate
+Cpad rf_in vss 35f
 Xcore n1 n3 en en_b en_g0 en_g0_b en_g1 en_g1_b ib_buf ib_out ib_ai2 it_ai2 vdd vss needa_core
 * Cout: 9.7 pF, ten 22 x 22 um MIM units, bottom plates on the pin
 XCouta n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -17,9 +17,15 @@ XCini in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCinj in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * DC return of the RF_IN pin: 5 kohm, so a DC-blocked source leaves no floating node (0.1 dB of S11)
 XRin in vss vss sky130_fd_pr__res_high_po_0p35 l=4.06
-* C_g: 0.58 pF, the loop's first pole with the input open, about 1 GHz, so the loop crosses 0 dB
-* below AI1's resonance with n1 (near 4 GHz). 0.43 pF left 43.5 deg at slow, -40 C, 1.89 V
-XCg g1 vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* lag-lead branch on g1: R_lag in series with C_g to vss. With the input open, the loop divides
+* R_F against R_lag above the zero (about 0.8 GHz) and crosses 0 dB with little lag. At 2.45 GHz the
+* branch reads mostly as a conductance (about 9 + j3 mS at tt) that no loop gain sets, so R_in moves less
+* over corners and mismatch. A plain 0.58 pF C_g left S11 at -4.4 dB at ss_cold, extracted
+* R_lag: 102 ohm with its contacts, a 5.73 um strip 0.52 um long, as R_L in needa_core (DRC)
+XRlag g1 glag vss sky130_fd_pr__res_high_po_5p73 l=0.52
+* C_g: 1.9 pF, two 22 x 22 um units, bottom plates on vss; one unit left the branch too reactive
+XCga glag vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCgb glag vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * M1: 3 mA at 15 uA/um (gm about 35 mS at tt, C_gs about 150 fF), 20 fingers of 10 um
 XM1 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 * M2: cascode, the size of M1; it hides M1's C_gd from the Miller effect (S11, reverse isolation)

@@ -33,16 +33,16 @@ MOS = {
 }
 # res_high_po: (width 0p35/1p41/5p73 in um, length)
 RES = {"Rin": (0.35, 4.06), "Rcas": (0.35, 4.56), "RC": (5.73, 1.0), "RF": (5.73, 1.36),
-       "Rg": (1.41, 1.0)}
+       "Rg": (1.41, 1.0), "Rlag": (5.73, 0.52)}
 # cap_mim_m3_1 units: side in um
-CAP = {"Cin": 22.0, "Cg": 17.0, "Ccas": 22.0, "CF": 3.8, "CC": 22.0}
-CIN_UNITS, CIN_COLS, CC_UNITS = 10, 5, 4
+CAP = {"Cin": 22.0, "Cg": 22.0, "Ccas": 22.0, "CF": 3.8, "CC": 22.0}
+CIN_UNITS, CIN_COLS, CC_UNITS, CG_UNITS = 10, 5, 4, 2
 
 # channel tracks, top to bottom: (net, width); n1f and gff are the follower gates of the opened cell
 TRACKS = [("vss", 2.0), ("vdd", 2.0), ("ib_lna", 0.5), ("ib_sf", 0.5), ("uk", 0.5), ("en_b", 0.5),
           ("en", 0.5), ("ib_ai", 0.5), ("it_ai", 0.5), ("vcas", 0.5), ("rc", 0.5), ("s4", 1.5),
           ("n1", 1.0), ("n1f", 1.0), ("x", 1.0), ("gf", 0.6), ("gff", 0.6), ("pa", 1.5), ("nc", 1.5),
-          ("in", 1.5), ("g1", 1.5)]
+          ("in", 1.5), ("g1", 1.5), ("glag", 0.5)]
 PORTS = "in n1 en en_b ib_lna ib_sf ib_ai it_ai vdd vss".split()
 PORTS_OPEN = "in n1 n1f gf gff en en_b ib_lna ib_sf ib_ai it_ai vdd vss".split()
 
@@ -155,14 +155,17 @@ def draw(name, opened):
             v3(xx - 1.4 + 0.4 * i, cinplate[3] - 0.6)
         stub("g1", xx, cinplate[3] - 0.6, 3.2, "m4")
     xb += 1.0
-    # C_g: top plate g1, bottom plate vss, in a slot 17 um wide so that the row stays put as it changes
-    xg = xb
-    xb, cg, cgplate = mim_row(xb, [(CAP["Cg"], "g1")])
-    xb = max(xb, xg + 18.0)
-    stub("g1", cg[0][0][0] + 2.0, cg[0][0][3] - 0.2, 1.2, "m4")
+    # lag-lead branch on g1: R_lag to glag, then C_g's units in one column to vss (bottom plates on vss)
+    w, l = RES["Rlag"]
+    t = res(xb + 3.1, w, l, "g1", "glag", dx=0.0)
+    lift("g1", xb + 2.0, t[1][1], 1.5); lift("glag", xb + 4.2, t[-1][1], 1.5)
+    xb += 6.2 + 1.0
+    xb, cg, cgplate = mim_row(xb, [(CAP["Cg"], "glag")] * CG_UNITS, cols=1)
+    box("m4", cg[0][0][0] + 0.2, cg[-1][0][1] + 0.2, cg[0][0][2] - 0.2, cg[0][0][3] - 0.2)
+    stub("glag", cg[0][0][0] + 2.0, cg[0][0][3] - 0.2, 1.2, "m4")
     for i in range(6):
-        v3(cg[0][0][0] + 4.0 + 0.4 * i, cgplate[3] - 0.6)
-    stub("vss", cg[0][0][0] + 5.0, cgplate[3] - 0.6, 2.4, "m4")
+        v3(cg[0][0][0] + 11.0 + 0.4 * i, cgplate[3] - 0.6)
+    stub("vss", cg[0][0][0] + 12.0, cgplate[3] - 0.6, 2.4, "m4")
     xb += 1.0
     # R_F and C_F between g1 and s4
     w, l = RES["RF"]
