@@ -18,14 +18,15 @@ XCinj in g1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * DC return of the RF_IN pin: 5 kohm, so a DC-blocked source leaves no floating node (0.1 dB of S11)
 XRin in vss vss sky130_fd_pr__res_high_po_0p35 l=4.06
 * lag-lead branch on g1: R_lag in series with C_g to vss. With the input open, the loop divides
-* R_F against R_lag above the zero (about 0.8 GHz) and crosses 0 dB with little lag. At 2.45 GHz the
-* branch reads mostly as a conductance (about 9 + j3 mS at tt) that no loop gain sets, so R_in moves less
+* R_F against R_lag above the zero (about 0.55 GHz) and crosses 0 dB with little lag. At 2.45 GHz the
+* branch reads mostly as a conductance (about 9.4 + j2 mS at tt) that no loop gain sets, so R_in moves less
 * over corners and mismatch. A plain 0.58 pF C_g left S11 at -4.4 dB at ss_cold, extracted
 * R_lag: 102 ohm with its contacts, a 5.73 um strip 0.52 um long, as R_L in needa_core (DRC)
 XRlag g1 glag vss sky130_fd_pr__res_high_po_5p73 l=0.52
-* C_g: 1.9 pF, two 22 x 22 um units, bottom plates on vss; one unit left the branch too reactive
-XCga glag vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCgb glag vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* C_g: 2.9 pF, two 27 x 27 um units, bottom plates on vss. 1.9 pF left the branch more reactive and
+* S11 0.8 dB worse at ss_cold
+XCga glag vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCgb glag vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * M1: 3 mA at 15 uA/um (gm about 35 mS at tt, C_gs about 150 fF), 20 fingers of 10 um
 XM1 m1d g1 vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 * M2: cascode, the size of M1; it hides M1's C_gd from the Miller effect (S11, reverse isolation)
@@ -41,8 +42,9 @@ XMrc vcas vcas rc vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 ad=0.9657 as=0.9657 
 XRcas rc vss vss sky130_fd_pr__res_high_po_0p35 l=4.56
 XCcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * load: R_C and C_C to AI1 on pa, which sits at 0.7 V against n1's 1.1 V
-* R_C: 130 ohm with its contacts, at least sqrt(L1/C_n1) to damp n1
-XRC n1 nc vss sky130_fd_pr__res_high_po_5p73 l=1.0
+* R_C: 266 ohm with its contacts, well above sqrt(L1/C_n1). With the loop's margin from the lag-lead
+* branch, R_C sets A1 at 2.45 GHz: 130 ohm left S21 at 10.8 dB at fast, 85 C, 1.71 V, passives low
+XRC n1 nc vss sky130_fd_pr__res_high_po_5p73 l=3.4
 * C_C: 3.9 pF, four 22 x 22 um units, -j17 ohm at 2.45 GHz
 XCCa nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCb nc pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22

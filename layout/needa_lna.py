@@ -32,10 +32,10 @@ MOS = {
     "Mf":    ("n", 10.0, 0.15, 6),    # w=60 follower, isolated p-well
 }
 # res_high_po: (width 0p35/1p41/5p73 in um, length)
-RES = {"Rin": (0.35, 4.06), "Rcas": (0.35, 4.56), "RC": (5.73, 1.0), "RF": (5.73, 1.36),
+RES = {"Rin": (0.35, 4.06), "Rcas": (0.35, 4.56), "RC": (5.73, 3.4), "RF": (5.73, 1.36),
        "Rg": (1.41, 1.0), "Rlag": (5.73, 0.52)}
 # cap_mim_m3_1 units: side in um
-CAP = {"Cin": 22.0, "Cg": 22.0, "Ccas": 22.0, "CF": 3.8, "CC": 22.0}
+CAP = {"Cin": 22.0, "Cg": 27.0, "Ccas": 22.0, "CF": 3.8, "CC": 22.0}
 CIN_UNITS, CIN_COLS, CC_UNITS, CG_UNITS = 10, 5, 4, 2
 
 # channel tracks, top to bottom: (net, width); n1f and gff are the follower gates of the opened cell
