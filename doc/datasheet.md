@@ -70,16 +70,29 @@ open its own loop at M_f's gate.
 
 The input stage is a cascode common source (M1, M2) with a PMOS current source M3 on its output n1,
 resistive shunt feedback from n1 through the follower M4 and R_F (150 ohm, with C_F of 30 fF across
-it) to M1's gate, and a load of R_C (130 ohm) in series with C_C (3.9 pF) and AI1. The input
-resistance is R_F / (1 + A1 a_sf), where A1 = gm1 Z1 and a_sf is the follower's gain, so 50 ohm needs
-A1 a_sf of about 2. M1 carries 3 mA at 15 uA/um (gm about 35 mS at tt).
+it) to M1's gate g1, and a load of R_C (266 ohm) in series with C_C (3.9 pF) and AI1. M1 carries
+3 mA at 15 uA/um (gm about 35 mS at tt).
 
-The input capacitance (M1, the level-shift source MPu and C_g, about 0.85 pF) buys the loop's phase
-margin with the input open. With RF_IN open, the loop's first pole is at M1's gate, 1/(2 pi (R_F +
-1/gm4) C_g1), about 1 GHz, so the loop crosses 0 dB before the resonance of AI1 with n1 (near 4 GHz)
-turns its phase. C_g is 0.58 pF, since 0.43 pF left only 43.5 degrees at slow, -40 C, 1.89 V. Cin is 9.7 pF
-(ten 22 x 22 um MIM units, -j6.7 ohm at 2.45 GHz) with its bottom plates on the pin, and a 5 kohm
-res_high_po returns the pin to VSS, so a DC-blocked source leaves no floating node (0.1 dB of S11).
+The input admittance at g1 is (1 + A)/R_F plus g1's own capacitance and a lag-lead branch, where A is
+the forward gain from g1 to the follower's source. At 2.45 GHz A lags by about 90 degrees (1.85 at
+-97 degrees at ss_cold), so the feedback gives a conductance that follows the loop gain and an
+inductive part that cancels most of g1's capacitance (M1, the level-shift source MPu and Cin's
+bottom plates, about 0.6 pF). The lag-lead branch, R_lag (102 ohm) in series with C_g (2.9 pF) from
+g1 to VSS, adds about 9.4 + j2 mS at tt that no loop gain sets, so the input resistance moves less
+over corners, temperature and mismatch. With RF_IN open, the loop divides R_F against R_lag above the
+branch's zero (about 0.55 GHz) and crosses 0 dB with little lag, and the input loop's phase margin is
+at least 68 degrees at every corner and crossing. Cin is 9.7 pF (ten 22 x 22 um MIM units, -j6.7 ohm
+at 2.45 GHz) with its bottom plates on g1, and a 5 kohm res_high_po returns the pin to VSS, so a
+DC-blocked source leaves no floating node (0.1 dB of S11). The top carries an estimate of 35 fF on
+RF_IN for the pad and its route (a 50 x 50 um metal5 pad and 100 um of 5 um metal5), which every
+bench sees until the top is drawn.
+
+With the stage extracted, the worst S11 from 2.40 to 2.4835 GHz reads -29.8 dB at tt, -16.7 dB at
+ss_hot, -14.3 dB at ss_cold and -12.6 dB at ff_cold, and -18.5 to -10.9 dB over 12 fixed-seed
+samples at ss_cold (-20.0 to -13.8 dB at ss_hot). S21 reads 15.0, 15.0, 13.7 and 16.9 dB at the
+same corners (`signoff sim signoff/needa.toml sparam --corner C`, 2026-12-24). A matched input leaves
+half of the source's voltage on g1, so S21 is lower than with the old, unmatched input at the slow
+corners.
 
 MPu pushes 2.4 mA up from M1's gate through R_F into the follower's sink, so M1's gate sits 0.36 V
 above the follower's source. n1 is then V_gs1 + V_gs4 - I_u R_F (1.22 V at tt, 1.43 V at ss_cold)
@@ -440,12 +453,13 @@ isolated p-wells over deep n-well with their bodies tied to their sources.
 *needa_lna as drawn by layout/needa_lna.py (`make layout`), pictured by layout/plot_needa_lna.py,
 2026-12-24.*
 
-The drawn input stage (needa_lna with AI1) is 240.0 x 101.6 um, 24,372 um2 (needa_lna.area_um2 of
+The drawn input stage (needa_lna with AI1) is 257.2 x 112.5 um, 28,922 um2 (needa_lna.area_um2 of
 `signoff run signoff/needa_lna.toml`, 2026-12-24). It passes DRC and LVS, and its extraction holds
-1,817 fF of wiring. M1 and M2 share one diffusion, with M1's gates joined below it, M2's above, and the
+1,956 fF of wiring. M1 and M2 share one diffusion, with M1's gates joined below it, M2's above, and the
 strips between them joined in metal 2. Each mirror's diode sits beside its output device. M4 and
 AI1's M_f sit in isolated p-wells over deep n-well with their bodies tied to their sources. Cin's ten
-units sit at the RF_IN edge with their bottom plates on g1. The script also draws needa_lna_open, the
+units sit at the RF_IN edge with their bottom plates on g1, and C_g's two units beside them, with
+R_lag, have their bottom plates on VSS. The script also draws needa_lna_open, the
 same stage with the gates of M4 and AI1's M_f on their own pins, so that the loop bench opens the
 drawn stage's loops. The other blocks are not drawn yet, so the chip's total area is not given here.
 
@@ -492,8 +506,9 @@ a corner on one core.
 
 The own row model_s11 holds the model that the records use to the specification's S11 limit. Its
 planted fault, tests/faults/lna_feedback_strip_2p85.patch, draws R_F from the 2.85 um strip (298 ohm in
-place of 150): the fitted R_in then reads 164 ohm at tt and the model's S11 -3.9 dB, and signoff's
-fault check sees the row fail (`.ci/run` of d74adfe).
+place of 150): with the stage extracted, the model's S11 then reads -7.30 dB at ss_hot and the
+transistors' -7.27 dB (`signoff sim signoff/needa.toml model --corner ss_hot`, 2026-12-24), so
+signoff's fault check sees the row fail.
 
 `make model-records` makes the records that are too long for CI with the model alone, from one model
 bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
@@ -548,12 +563,15 @@ met; what stands open is a design target, a stretch row, or a check that runs ou
 
 - The crossings with the passives moved against the transistors run only outside CI
   (`make crossings`). Every limit holds there.
-- Design targets that are missed, though no limit is: S21 is 11.8 dB at fast, 85 C, 1.71 V with the
-  passives low (target 13 dB). S11 is -9.06 dB at ss_cold (target -10 dB). Each AI's headroom is
+- Design targets that are missed, though no limit is: S21 is 11.96 dB at fast, 85 C, 1.71 V with the
+  passives low (target 13 dB). Each AI's headroom is
   0.047 V at ss_cold with VTUNE at VDD and slightly negative at slow, 85 C, 1.71 V with the passives
-  low (target 0.1 V). The input loop's margin is 47.1 degrees at slow, -40 C, 1.89 V (target 50).
+  low (target 0.1 V). AI1's own loop reads 48.8 degrees at ff_cold with VTUNE at VDD (target 50).
   The AI's Q is 1.66 to 1.92 at the slow, cold corners (target 2). S22 is -7.85 dB at ff_cold
   (target -8 dB).
+- S21 over 12 mismatch samples at ss_cold reads 9.54 to 15.43 dB. The low sample draws 13.1 mA from
+  the supply against 16.5 mA nominal, so the bias reference's spread sets it. No row holds S21
+  samples away from tt, where 30 samples read 13.67 to 15.65 dB.
 - The VTUNE stretch rows are missed (1.52 and 0.66 dB against 2 dB), because the peaking is weak.
 - The detector's square law is off by up to 3.34 dB at the top of its 3 to 50 mV range at the fast,
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the

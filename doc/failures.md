@@ -298,5 +298,29 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    11 fF off n1. The schematic with these loads as lumped capacitors to vss reads S11 -5.93 dB at
    ss_cold (-7.86 dB with g1's alone, -6.83 dB with those of n1, pa and s4 alone, -9.21 dB with
    none), so most of the loss is the loads and not a drawing fault. C_g smaller by g1's new load (17 to 14.2 um a side) gave -11.67 dB at tt but 46.4 deg of
-   margin there, so it was not kept. Fix: open. The input match and the loop must be sized with
-   these loads. The fingers' own metal on n1 is most of the load and does not shrink with routing.
+   margin there, so it was not kept. The input match and the loop must be sized with these loads.
+   The fingers' own metal on n1 is most of the load and does not shrink with routing. Fix: note 50.
+50. **The input match rested on the phase of the loop gain** (extracted stage, 9ee9d14: S11
+   -4.41 dB at ss_cold, and -6.47 to -2.66 dB over 12 samples there; `signoff sim
+   signoff/needa.toml sparam --corner ss_cold --samples 12`). At 2.45 GHz the forward gain A from
+   M1's gate to the follower's source reads 1.85 at -97 deg at ss_cold, beyond the loop's crossover.
+   The feedback (1 + A)/R_F then gives only about 4.7 mS of conductance and -11 mS of susceptance,
+   while C_g, M1, MPu's drain and Cin's bottom plates put about +21 mS on g1. The conductance follows
+   the loop gain, which falls at the slow corners and with a low bias current. Fix: C_g in series
+   with R_lag (102 ohm) to vss. At 2.45 GHz the branch is a conductance of about 9 mS that no loop
+   gain sets, and with the input open the loop divides R_F against R_lag above the branch's zero, so
+   it crosses 0 dB with little lag. Attempts, extracted: C_g 0.58 pF gave S11 -10.2 dB at ss_cold
+   and 52.3 deg at slow, -40 C, 1.89 V; 0.97 pF gave -12.4 dB and 61.7 deg. R_F 330 ohm (MPu and MNsu
+   halved) with R_lag 51 ohm and 2.9 pF let the branch take over: R_in fell to 28 to 40 ohm, g1's
+   capacitance was no longer tuned out, and S11 read -8.6 dB at ff_cold. R_F stays at 150 ohm, since
+   the quadrature part of its current cancels most of g1's capacitance.
+51. **S21 10.8 dB at fast, 85 C, 1.71 V, passives low, once the input was matched** (12.5 dB with the
+   plain C_g, whose mismatch left more voltage on M1's gate; target 11.8 dB). Fix: R_C 130 to
+   266 ohm, which the loop's new margin allows, raises A1 at 2.45 GHz. S21 reads 12.0 dB there and
+   the input loop's margin at least 68.2 deg. C_g grew from 1.9 to 2.9 pF (two 27 um units) to win
+   back S11 at ss_cold (-13.5 to -14.3 dB), and R_lag is 0.52 um long, as R_L is (note 36).
+52. **The planted fault on M4's body was no longer caught.** With M4's body on vss instead of its
+   source, S11 reads -13.1 dB at ss_cold (limit -9 dB), S21 falls by 1.4 dB and M3's headroom margin
+   by 0.08 V, since the input resistance no longer rests on the loop gain alone. The design keeps its
+   margin. Fix: the planted fault of the input stage is R_lag drawn from the 0.35 um strip
+   (tests/faults/lna_lag_strip_0p35.patch), which reads S11 -6.07 dB at ss_cold.
