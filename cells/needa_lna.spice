@@ -59,7 +59,8 @@ XMNcn1 n1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * M4: follower, 2.5 mA at 17 uA/um, a_sf about 0.85. Body tied to source in an isolated p-well,
 * since body effect would raise n1 and leave M3 no headroom at ss_cold
 XM4 vdd n1 s4 s4 sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=23.2 as=23.2 pd=164.6 ps=164.6
-* R_F: 150 ohm with its contacts: R_in = R_F/(1 + A1 a_sf) needs A1 a_sf of about 2
+* R_F: 150 ohm with its contacts. A1 a_sf lags by about 90 deg at 2.45 GHz, so the current through R_F
+* also cancels most of g1's capacitance; R_lag sets the rest of R_in
 XRF g1 s4 vss sky130_fd_pr__res_high_po_5p73 l=1.36
 * C_F: 30 fF across R_F, the most that S11 allows
 XCF g1 s4 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8

@@ -74,14 +74,15 @@ it) to M1's gate g1, and a load of R_C (266 ohm) in series with C_C (3.9 pF) and
 3 mA at 15 uA/um (gm about 35 mS at tt).
 
 The input admittance at g1 is (1 + A)/R_F plus g1's own capacitance and a lag-lead branch, where A is
-the forward gain from g1 to the follower's source. At 2.45 GHz A lags by about 90 degrees (1.85 at
--97 degrees at ss_cold), so the feedback gives a conductance that follows the loop gain and an
+the forward gain from g1 to the follower's source. At 2.45 GHz A lags by about 90 degrees (2.27 at
+-84 degrees at tt, 1.78 at -103 degrees at ss_cold), so the feedback gives a conductance that follows the loop gain and an
 inductive part that cancels most of g1's capacitance (M1, the level-shift source MPu and Cin's
 bottom plates, about 0.6 pF). The lag-lead branch, R_lag (102 ohm) in series with C_g (2.9 pF) from
 g1 to VSS, adds about 9.4 + j2 mS at tt that no loop gain sets, so the input resistance moves less
 over corners, temperature and mismatch. With RF_IN open, the loop divides R_F against R_lag above the
-branch's zero (about 0.55 GHz) and crosses 0 dB with little lag, and the input loop's phase margin is
-at least 68 degrees at every corner and crossing. Cin is 9.7 pF (ten 22 x 22 um MIM units, -j6.7 ohm
+branch's zero (about 0.55 GHz) and crosses 0 dB with little lag. The input loop's phase margin reads
+79.0, 75.3, 79.3 and 74.9 degrees at tt, ss_hot, ss_cold and ff_cold, and at least 68.2 degrees at
+the crossings (at slow, -40 C, 1.89 V; `signoff sim ... loop`, stage extracted, 2026-12-24). Cin is 9.7 pF (ten 22 x 22 um MIM units, -j6.7 ohm
 at 2.45 GHz) with its bottom plates on g1, and a 5 kohm res_high_po returns the pin to VSS, so a
 DC-blocked source leaves no floating node (0.1 dB of S11). The top carries an estimate of 35 fF on
 RF_IN for the pad and its route (a 50 x 50 um metal5 pad and 100 um of 5 um metal5), which every
@@ -570,7 +571,7 @@ met; what stands open is a design target, a stretch row, or a check that runs ou
   The AI's Q is 1.66 to 1.92 at the slow, cold corners (target 2). S22 is -7.85 dB at ff_cold
   (target -8 dB).
 - S21 over 12 mismatch samples at ss_cold reads 9.54 to 15.43 dB. The low sample draws 13.1 mA from
-  the supply against 16.5 mA nominal, so the bias reference's spread sets it. No row holds S21
+  the supply against 16.7 mA nominal, so the bias reference's spread sets it. No row holds S21
   samples away from tt, where 30 samples read 13.67 to 15.65 dB.
 - The VTUNE stretch rows are missed (1.52 and 0.66 dB against 2 dB), because the peaking is weak.
 - The detector's square law is off by up to 3.34 dB at the top of its 3 to 50 mV range at the fast,
