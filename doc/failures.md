@@ -322,5 +322,7 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
 52. **The planted fault on M4's body was no longer caught.** With M4's body on vss instead of its
    source, S11 reads -13.1 dB at ss_cold (limit -9 dB), S21 falls by 1.4 dB and M3's headroom margin
    by 0.08 V, since the input resistance no longer rests on the loop gain alone. The design keeps its
-   margin. Fix: the planted fault of the input stage is R_lag drawn from the 0.35 um strip
-   (tests/faults/lna_lag_strip_0p35.patch), which reads S11 -6.07 dB at ss_cold.
+   margin. Fix: the fault stays, aimed at M3's headroom, which review R1 names and which it still
+   breaks (own row m3_headroom, at least 0.1 V: 0.045 V at ss_cold against 0.124 V without it), and a
+   second fault of the input stage, R_lag drawn from the 0.35 um strip
+   (tests/faults/lna_lag_strip_0p35.patch), fails s11 (-6.07 dB at ss_cold).
