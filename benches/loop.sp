@@ -1,9 +1,10 @@
 NEEDA loop: loop gains by Tian's probe
 .include cells/needa.spice
 * the top, block by block, with three loops joined through probes (x the load side, y the driving side)
-Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd 0
-+ needa_ctrl
-Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd 0 needa_bias
+Xctrl pd test g1 g0 hold en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b run_b
++ vdd 0 needa_ctrl
+Xbias vtune en en_b run_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det hold vdd 0
++ needa_bias
 * needa_lna: amplifier half, AI1 (two halves), feedback half
 Xamp rf_in g1n n1 pa en en_b ib_lna vdd 0 needa_lna_amp
 Xai1gm pa gf1 x1 en en_b ib_ai1 it_ai1 vdd 0 needa_ai_gm

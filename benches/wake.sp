@@ -1,9 +1,9 @@
-NEEDA wake: wake-up time
+NEEDA wake: wake-up time and the output at both PD edges
 .include benches/needa_fixture.inc
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* powered down until PD falls at 100 ns; code 3
-Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+* powered down until PD falls at 100 ns; PD rises again at 1 us, once the envelope has settled; code 3
+Vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 1u 0 1.0002u {vdd})
 Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}

@@ -2,9 +2,10 @@
 
 * The benches include this file, since it is not a listed cell. needa_ctrl comes from `make ctrl`.
 .subckt needa rf_in rf_out pd g1 g0 test vtune atest vdd vss
-Xctrl pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd vss
-+ needa_ctrl
-Xbias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd vss needa_bias
+Xctrl pd test g1 g0 hold en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b run_b
++ vdd vss needa_ctrl
+Xbias vtune en en_b run_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det hold vdd vss
++ needa_bias
 Xlna rf_in n1 en en_b ib_lna ib_sf ib_ai1 it_ai1 vdd vss needa_lna
 Xcore n1 n3 en en_b en_g0 en_g0_b en_g1 en_g1_b ib_buf ib_out ib_ai2 it_ai2 vdd vss needa_core
 * Cout: 9.7 pF, ten 22 x 22 um MIM units, bottom plates on the pin

@@ -1,7 +1,8 @@
 * Constant-gm bias and VTUNE V-to-I
 
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um.
-.subckt needa_bias vtune en en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det vdd vss
+.subckt needa_bias vtune en en_b run_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det hold
++ vdd vss
 
 * beta multiplier core
 * MN1: 2/1, Vov about 0.2 V at 10 uA, strong inversion for gm = 1/R_B
@@ -37,12 +38,10 @@ XMNCG vgn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * PMOS 20/1 = 5 x MP2 -> 50 uA, Vsd at least 0.8 V into a 0.9 V diode
 XMPO1 ib_sf  vgp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMPO2 ib_buf vgp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPO3 ib_out vgp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMPO4 ib_det vgp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * clamps to vss in power-down
 XMNL1 ib_sf  en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNL2 ib_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNL3 ib_out en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNL4 ib_det en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNL5 it_ai1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNL6 it_ai2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -86,5 +85,44 @@ XMPT2 it_ai2 s vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40
 XMPCS s en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPCY y en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNCX x en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output ramp
+* ib_out is steered in from a dump as the ramp node passes 0.6 VDD, so the output stage's current
+* rises and falls over about 50 ns with no step at n3. The ramp rises while PD is low and falls
+* while it is high; hold keeps en and the gain groups on until it is down
+* C_R: 1 pF, 10 uA each way, 10 V/us
+XCR   ramp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* up: MP2's copy through a switch on run_b
+XMPRU ru vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPRS ramp run_b ru vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* down: MN1's copy through a switch on run_b
+XMNRS ramp run_b rd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNRD rd vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* held at vss in power-down
+XMNRC ramp en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* V_ref: 0.6 VDD from five equal 40 kohm strips, 9 uA, cut in power-down
+XRV1  vdd va1 vss sky130_fd_pr__res_high_po_0p35 l=43.4
+XRV2  va1 va vss sky130_fd_pr__res_high_po_0p35 l=43.4
+XRV3  va va3 vss sky130_fd_pr__res_high_po_0p35 l=43.4
+XRV4  va3 va4 vss sky130_fd_pr__res_high_po_0p35 l=43.4
+XRV5  va4 vb vss sky130_fd_pr__res_high_po_0p35 l=43.4
+XMNVS vb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* steering pair: 6/1, all 50 uA on one side 0.25 V from balance. Bodies on the tail, since body
+* effect would take the tail out of saturation at ss_cold
+XMRA  rp ramp tl tl sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMRB  vdd va tl tl sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* tail: 10/1 = 5 x MN1 -> 50 uA
+XMRT  tl vgn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PMOS 1:1 mirror into ib_out, 20/1 as the other sourced lines
+XMPRD rp rp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPO3 ib_out rp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* hold: ramp above about 0.6 V. A narrow long PMOS sets the first inverter's threshold low, below
+* the ramp's level at which ib_out is zero
+XMPH1 hold_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNH1 hold_b ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPH2 hold hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNH2 hold hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ib_out clamped to vss until the ramp is up
+XMNL3 ib_out hold_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends needa_bias

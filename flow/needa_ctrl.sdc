@@ -16,7 +16,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
 # PD is the flop's asynchronous clear. The tester drives it on the same timing set as TEST,
 # so its release is timed (recovery and removal) within the inputs' budget.
-set inputs [get_ports {pd g1 g0}]
+set inputs [get_ports {pd g1 g0 hold}]
 set_input_delay -max $budget -clock test $inputs
 set_input_delay -min 0.0 -clock test $inputs
 

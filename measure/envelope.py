@@ -67,7 +67,8 @@ def body(argv):
     A final envelope below --floor (default 1 mV; the -25 dBm tone gives about 18 mV at a
     matched input) means no tone: it fails. An envelope still outside the band in the last
     period gives the time of that period (the run ends unsettled: a '#' line says so), so a
-    run too short to settle never reads small.
+    run too short to settle never reads small. With --end, only the run up to that time counts,
+    the final value too.
     """
     p = cli.parser("measure.envelope", "wake-up time of the output envelope")
     p.add_argument("--file", default="wake.txt",
@@ -83,11 +84,20 @@ def body(argv):
                    help="least final envelope, V (default 1e-3)")
     p.add_argument("--name", default="t_ns",
                    help="figure name (default t_ns)")
+    p.add_argument("--end", type=float, default=None,
+                   help="end of the measured span, seconds, such as a later PD rising edge "
+                        "(default: the end of the run)")
     args = p.parse_args(argv)
     d = cli.run_dir(args)
     t, v, _ = read_wrdata(os.path.join(d, args.file), 1)
     if not (t[0] <= args.edge <= t[-1]):
         raise MeasureError(f"edge {args.edge:.6g} s is outside the run ({t[0]:.6g} to {t[-1]:.6g} s)")
+    if args.end is not None:
+        if not (args.edge < args.end <= t[-1]):
+            raise MeasureError(f"--end {args.end:.6g} s is not between the edge and the run's end "
+                               f"({t[-1]:.6g} s)")
+        keep = t <= args.end
+        t, v = t[keep], v[keep]
     centres, amp = envelope(t, v[:, 0], args.f)
     ts, final, note = settle(centres, amp, args.last, args.band, args.floor)
     rep = cli.Report()

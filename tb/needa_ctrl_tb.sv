@@ -1,11 +1,13 @@
 // Self-checking bench of needa_ctrl (Icarus: iverilog -g2012).
 //
 // Parts, each counted in one failure total printed as "failures = N":
-//   reset  - power-up with every input unknown, then PD high: every output must be known
-//            (no x or z) and at its power-down level, and stay so while TEST, G1, G0 move.
-//   comb   - every one of the 16 PD/TEST/G1/G0 combinations, visited from several
+//   reset  - power-up with every pin unknown, then PD high with the output ramp down (hold
+//            low, as needa_bias holds it in power-down): every output must be known (no x
+//            or z) and at its power-down level, and stay so while TEST, G1, G0 move.
+//   comb   - every one of the 32 PD/TEST/G1/G0/hold combinations, visited from several
 //            predecessors, each output against its equation and sel_out against a
 //            reference model of the toggle flop.
+//   ramp   - PD high with the ramp still up: en and the gain groups stay on.
 //   seq    - sel_out over ten TEST periods after a PD pulse, and a PD pulse in the middle.
 //   r10    - design review R10: power-up with PD low (sel_out unknown) and stray TEST
 //            edges, then the tester procedure: PD 1 then 0; TEST 1 reads the input
@@ -18,16 +20,17 @@ module needa_ctrl_tb;
 
   // Two copies: unit 0 powers up with every input unknown (reset, comb, seq); unit 1 powers
   // up with PD low, so its flop starts unknown as on silicon (r10).
-  logic [1:0] pd_u, test_u, g1_u, g0_u;
+  logic [1:0] pd_u, test_u, g1_u, g0_u, hold_u;
   wire  [1:0] en_u, en_b_u, en_g0_u, en_g0_b_u, en_g1_u, en_g1_b_u;
-  wire  [1:0] det_en_u, det_en_b_u, sel_out_u, sel_out_b_u;
+  wire  [1:0] det_en_u, det_en_b_u, sel_out_u, sel_out_b_u, run_b_u;
 
   for (genvar u = 0; u < 2; u++) begin : unit
     needa_ctrl dut (
-        .pd(pd_u[u]), .test(test_u[u]), .g1(g1_u[u]), .g0(g0_u[u]),
+        .pd(pd_u[u]), .test(test_u[u]), .g1(g1_u[u]), .g0(g0_u[u]), .hold(hold_u[u]),
         .en(en_u[u]), .en_b(en_b_u[u]), .en_g0(en_g0_u[u]), .en_g0_b(en_g0_b_u[u]),
         .en_g1(en_g1_u[u]), .en_g1_b(en_g1_b_u[u]), .det_en(det_en_u[u]),
-        .det_en_b(det_en_b_u[u]), .sel_out(sel_out_u[u]), .sel_out_b(sel_out_b_u[u])
+        .det_en_b(det_en_b_u[u]), .sel_out(sel_out_u[u]), .sel_out_b(sel_out_b_u[u]),
+        .run_b(run_b_u[u])
     );
   end
 
@@ -36,12 +39,16 @@ module needa_ctrl_tb;
   int   failures = 0;
   logic sel_ref;  // reference model of the toggle flop; x until the first PD pulse
   logic r10_powered = 1'b0;  // unit 1 has been through its power-up with PD low
+  // hold as needa_bias gives it: settled (high with PD low, low with PD high), or fixed
+  logic hold_follows = 1'b1;
+  logic hold_fixed = 1'b0;
 
   // The selected unit's pins, by the names of the equations.
-  wire pd = pd_u[u], test = test_u[u], g1 = g1_u[u], g0 = g0_u[u];
+  wire pd = pd_u[u], test = test_u[u], g1 = g1_u[u], g0 = g0_u[u], hold = hold_u[u];
   wire en = en_u[u], en_b = en_b_u[u], en_g0 = en_g0_u[u], en_g0_b = en_g0_b_u[u];
   wire en_g1 = en_g1_u[u], en_g1_b = en_g1_b_u[u], det_en = det_en_u[u];
   wire det_en_b = det_en_b_u[u], sel_out = sel_out_u[u], sel_out_b = sel_out_b_u[u];
+  wire run_b = run_b_u[u];
 
   // One output against its expected level; an x or z output always fails.
   task automatic expect_bit(input string part, input string name, input logic got,
@@ -49,23 +56,24 @@ module needa_ctrl_tb;
     checks++;
     if ($isunknown(got) || got !== want) begin
       failures++;
-      $display("FAIL %s t=%0t %s = %b, expected %b (pd=%b test=%b g1=%b g0=%b)", part, $time,
-               name, got, want, pd, test, g1, g0);
+      $display("FAIL %s t=%0t %s = %b, expected %b (pd=%b test=%b g1=%b g0=%b hold=%b)", part,
+               $time, name, got, want, pd, test, g1, g0, hold);
     end
   endtask
 
   // Every output against its equation; sel_out against the reference model.
   task automatic check_all(input string part);
     logic e;
-    e = ~pd;
+    e = ~pd | hold;
     expect_bit(part, "en", en, e);
     expect_bit(part, "en_b", en_b, ~e);
-    expect_bit(part, "en_g0", en_g0, g0 & e);
-    expect_bit(part, "en_g0_b", en_g0_b, ~(g0 & e));
-    expect_bit(part, "en_g1", en_g1, g1 & e);
-    expect_bit(part, "en_g1_b", en_g1_b, ~(g1 & e));
-    expect_bit(part, "det_en", det_en, test & e);
-    expect_bit(part, "det_en_b", det_en_b, ~(test & e));
+    expect_bit(part, "en_g0", en_g0, g0 & hold);
+    expect_bit(part, "en_g0_b", en_g0_b, ~(g0 & hold));
+    expect_bit(part, "en_g1", en_g1, g1 & hold);
+    expect_bit(part, "en_g1_b", en_g1_b, ~(g1 & hold));
+    expect_bit(part, "det_en", det_en, test & ~pd);
+    expect_bit(part, "det_en_b", det_en_b, ~(test & ~pd));
+    expect_bit(part, "run_b", run_b, pd);
     expect_bit(part, "sel_out", sel_out, sel_ref);
     expect_bit(part, "sel_out_b", sel_out_b, ~sel_ref);
   endtask
@@ -78,6 +86,7 @@ module needa_ctrl_tb;
     logic t_old, p_old;
     t_old = test_u[u];
     p_old = pd_u[u];
+    hold_u[u] = hold_follows ? ~p : hold_fixed;
     if (p === 1'b0 && p_old !== 1'b0) begin
       test_u[u] = t; g1_u[u] = h1; g0_u[u] = h0;
       #1;
@@ -103,6 +112,7 @@ module needa_ctrl_tb;
     sel_ref = 1'bx;
     #10;
     pd_u[0] = 1'b1;  // PD rises; TEST, G1, G0 still unknown
+    hold_u[0] = 1'b0;  // the output ramp at rest
     sel_ref = 1'b0;
     #5;
     // In power-down every output is known whatever the other inputs are.
@@ -116,26 +126,50 @@ module needa_ctrl_tb;
     expect_bit("reset", "det_en_b", det_en_b, 1'b1);
     expect_bit("reset", "sel_out", sel_out, 1'b0);
     expect_bit("reset", "sel_out_b", sel_out_b, 1'b1);
+    expect_bit("reset", "run_b", run_b, 1'b1);
     // Inputs take known levels and TEST toggles while PD stays high: still all known, still reset.
     for (int i = 0; i < 8; i++) begin
       apply(1'b1, i[0], i[1], i[2]);
       check_all("reset");
     end
 
-    // ---- comb: all 16 combinations, from several predecessors ------------------------------
-    // Counting up, counting down, and a stride that changes several inputs at once.
-    for (int i = 0; i < 16; i++) begin
-      apply_code(i[3:0]);
-      check_all("comb");
+    // ---- comb: all 32 combinations, from several predecessors ------------------------------
+    // Counting up, counting down, and a stride that changes several inputs at once, each with
+    // hold fixed low and then high.
+    hold_follows = 1'b0;
+    for (int h = 0; h < 2; h++) begin
+      hold_fixed = h[0];
+      for (int i = 0; i < 16; i++) begin
+        apply_code(i[3:0]);
+        check_all("comb");
+      end
+      for (int i = 15; i >= 0; i--) begin
+        apply_code(i[3:0]);
+        check_all("comb");
+      end
+      for (int i = 0; i < 16; i++) begin
+        apply_code(4'((i * 7 + 3) % 16));
+        check_all("comb");
+      end
     end
-    for (int i = 15; i >= 0; i--) begin
-      apply_code(i[3:0]);
-      check_all("comb");
-    end
-    for (int i = 0; i < 16; i++) begin
-      apply_code(4'((i * 7 + 3) % 16));
-      check_all("comb");
-    end
+    hold_follows = 1'b1;
+
+    // ---- ramp: PD rises at code 2 while the output ramp is still up -------------------------
+    apply(1'b0, 1'b0, 1'b1, 1'b0);
+    hold_follows = 1'b0;
+    hold_fixed = 1'b1;
+    apply(1'b1, 1'b0, 1'b1, 1'b0);
+    check_all("ramp");
+    expect_bit("ramp", "en while the ramp falls", en, 1'b1);
+    expect_bit("ramp", "en_g1 while the ramp falls", en_g1, 1'b1);
+    expect_bit("ramp", "det_en_b at once", det_en_b, 1'b1);
+    expect_bit("ramp", "run_b at once", run_b, 1'b1);
+    hold_fixed = 1'b0;
+    apply(1'b1, 1'b0, 1'b1, 1'b0);
+    check_all("ramp");
+    expect_bit("ramp", "en once the ramp is down", en, 1'b0);
+    expect_bit("ramp", "en_g1 once the ramp is down", en_g1, 1'b0);
+    hold_follows = 1'b1;
     // Gray code with PD held low, so TEST edges toggle sel_out under every gain code.
     for (int i = 0; i < 16; i++) begin
       logic [2:0] gray;
@@ -225,7 +259,7 @@ module needa_ctrl_tb;
   // R10 power-up of unit 1: PD low from the start, stray TEST edges. sel_out is not checked
   // (its level is not defined), the combinational outputs are.
   initial begin : r10_powerup
-    pd_u[1] = 1'b0; test_u[1] = 1'b0; g1_u[1] = 1'b1; g0_u[1] = 1'b0;
+    pd_u[1] = 1'b0; test_u[1] = 1'b0; g1_u[1] = 1'b1; g0_u[1] = 1'b0; hold_u[1] = 1'b1;
     #3;
     for (int k = 0; k < 3; k++) begin
       test_u[1] = 1'b1; #2;

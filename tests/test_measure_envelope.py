@@ -20,11 +20,11 @@ def rising(t, delay=50e-9, tau=100e-9, a=0.05):
     return a * (1 - np.exp(-x))
 
 
-def expected_ns(amp_fn, last=20):
+def expected_ns(amp_fn, last=20, t_end=T_END):
     """Closed-form answer on a fine grid: the final value is the mean over the last periods."""
-    t = np.linspace(EDGE, T_END, 2_000_001)
+    t = np.linspace(EDGE, t_end, 2_000_001)
     a = amp_fn(t)
-    final = np.mean(amp_fn(T_END - (np.arange(last * 64) + 0.5) / (64 * F0)))
+    final = np.mean(amp_fn(t_end - (np.arange(last * 64) + 0.5) / (64 * F0)))
     out = np.flatnonzero(np.abs(20 * np.log10(np.maximum(a, 1e-30) / final)) > 1.0)
     return (t[out[-1]] - EDGE) / 1e-9
 
@@ -85,3 +85,20 @@ def test_failures(tmp_path):
     t = nonuniform_time(T_END, 10e-12)
     write_wrdata(tmp_path / "wake.txt", t, [waveform(t, rising(t))])
     assert_fails(run_cli("envelope", "--dir", tmp_path, "--edge", 2e-6))   # edge after the run
+
+
+def test_end_cuts_the_run(tmp_path):
+    # the tone stops at 600 ns: measured to the end it never settles, with --end 550 ns it does
+    def amp(t):
+        return rising(t) * (t < 600e-9)
+    t = nonuniform_time(T_END, 10e-12, seed=5)
+    write_wrdata(tmp_path / "wake.txt", t, [waveform(t, amp(t))])
+    whole = run_cli("envelope", "--dir", tmp_path, "--edge", EDGE)
+    assert_fails(whole)
+    cut = run_cli("envelope", "--dir", tmp_path, "--edge", EDGE, "--end", 550e-9)
+    assert cut.returncode == 0, cut.stderr
+    expect = expected_ns(amp, t_end=550e-9)
+    assert abs(expect - 257.4) < 0.5
+    assert abs(figures(cut.stdout)["t_ns"] - expect) < 0.5
+    assert_fails(run_cli("envelope", "--dir", tmp_path, "--edge", EDGE, "--end", 50e-9))
+    assert_fails(run_cli("envelope", "--dir", tmp_path, "--edge", EDGE, "--end", 2e-6))

@@ -1,8 +1,8 @@
 needa_ctrl: mapped cells against the equations
 
 Vdd vdd 0 {vdd}
-Xdut pd test g1 g0 en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b vdd 0
-+ needa_ctrl
+Xdut pd test g1 g0 hold en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b run_b
++ vdd 0 needa_ctrl
 
 * Twelve 20 ns slots, then 60 ns held for the static current. Each output is sampled 1 ns before
 * its slot ends and counted wrong unless it lies within 10% of the rail that the equations give.
@@ -19,6 +19,9 @@ Vtst tst_s 0  pwl(0 0 40n 0 40.2n {vdd} 60n {vdd} 60.2n 0 80n 0 80.2n {vdd} 100n
 + 120n 0 120.2n {vdd} 160n {vdd} 160.2n 0 200n 0 200.2n {vdd} 220n {vdd} 220.2n 0)
 Vg1  g1_s 0   pwl(0 0 60n 0 60.2n {vdd})
 Vg0  g0_s 0   pwl(0 0 40n 0 40.2n {vdd} 60n {vdd} 60.2n 0 80n 0 80.2n {vdd})
+* hold settled, as needa_bias gives it: the complement of PD
+Vhld hld_s 0  pwl(0 0 20n 0 20.2n {vdd} 140n {vdd} 140.2n 0 180n 0 180.2n {vdd})
+Rhld hld_s hold 100
 Rpd  pd_s pd 100
 Rtst tst_s test 100
 Rg1  g1_s g1 100
@@ -35,6 +38,7 @@ Cdet     det_en    0 0.5p
 Cdetb    det_en_b  0 0.5p
 Csel     sel_out   0 0.5p
 Cselb    sel_out_b 0 0.5p
+Crunb    run_b     0 0.5p
 
 .control
 set num_threads=1
