@@ -92,8 +92,10 @@ XMNCX x en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * while it is high; hold keeps en and the gain groups on until it is down
 * C_R: 1 pF, 10 uA each way, 10 V/us
 XCR   ramp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* up: MP2's copy through a switch on run_b
+* up: MP2's copy through a switch on run_b, and a quarter of the dump current below the steering window,
+* so that the ramp reaches the window about 40 ns after the bias starts and then slows to 10 V/us
 XMPRU ru vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPRF ru dd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPRS ramp run_b ru vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * down: MN1's copy through a switch on run_b
 XMNRS ramp run_b rd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -110,7 +112,9 @@ XMNVS vb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * steering pair: 6/1, all 50 uA on one side 0.25 V from balance. Bodies on the tail, since body
 * effect would take the tail out of saturation at ss_cold
 XMRA  rp ramp tl tl sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMRB  vdd va tl tl sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMRB  dd va tl tl sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* dump diode, 20/1 as MPRD
+XMPDD dd dd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * tail: 10/1 = 5 x MN1 -> 50 uA
 XMRT  tl vgn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * PMOS 1:1 mirror into ib_out, 20/1 as the other sourced lines

@@ -24,11 +24,11 @@ from model import fit
 F_SWEEP = (2.3e9, 2.6e9, 31)
 BAND = (2.40e9, 2.4835e9)
 LEVELS_DBM = (-30, -24, -21, -18, -15, -12, -9, -6, -3)
-# 15 to 30 ns and 240 ns read op1db within 0.03 dB and wake-up within 0.1 ns of 20 to 40 ns and 320 ns
-# (the model runs of .ci/run at 4c730e0, every corner)
+# 15 to 30 ns read op1db within 0.03 dB of 20 to 40 ns (the model runs of .ci/run at 4c730e0, every
+# corner). The wake run holds the output ramp (wake-up up to about 190 ns at ss_cold) and 20 settled periods
 COMPRESS_WINDOW = (15e-9, 30e-9)
 WAKE_EDGE = 20.1e-9
-WAKE_STOP = 240e-9
+WAKE_STOP = 340e-9
 TONE_DBM = -25
 MODEL_NODES = ("rf_in", "rf_out", "pd", "g1", "g0", "vtune", "vdd", "vss")
 

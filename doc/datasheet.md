@@ -159,6 +159,33 @@ at VSS. The start-up does not tie the two gate lines together, because at ss_col
 about VDD and such a short has no start state. In power-down every gate line and every bias line is
 clamped to its rail, so every branch of the chip is off.
 
+### Output ramp at the PD edges (needa_bias, needa_ctrl)
+
+In power-down n3 sits at VDD, and at code 3 it runs about 0.9 V lower. If the output current switched
+at once, n3 would step by that much through Cout into the power amplifier's 50-ohm input. The input
+stage also overshoots as it starts: n1 reaches VDD for a few nanoseconds, and the buffer and the
+coupling capacitors carry that to the output groups' gates. Without the ramp, RF_OUT read -0.74 V
+about 25 ns after PD fell at tt, 17 dB above the settled -25 dBm envelope, and +0.23 V as PD rose.
+
+The output stage's current therefore starts only after the input stage and buffer have settled, and
+then rises along a ramp. After PD rises, it falls along the same ramp before anything else turns off.
+The ramp is a 1 pF MIM capacitor in needa_bias. While PD is low, a 10 uA copy of the core current
+charges it at about 10 V/us at tt. A quarter of the steering pair's dump current helps below the
+steering window, so that the ramp reaches the window about 40 ns after the bias starts. While PD is
+high, a 10 uA sink discharges it. A differential pair of 6/1 um with a 50 uA tail compares the ramp
+with 0.6 VDD from a resistor divider. It steers its tail from the dump into a PMOS mirror that sources
+ib_out, and all 50 uA reach ib_out 0.25 V above balance. The base group follows ib_out, and G0 and G1
+follow it through their replica mirrors, whose lines charge at 50 and 100 uA. n3 thus moves over
+about 50 ns at tt and 100 ns at ss_cold, and Cout passes only a few millivolts.
+
+A skewed inverter on the ramp gives hold, high above about 0.6 V. That is below the level at which the
+pair's on side carries any current. needa_bias clamps ib_out while hold is low. The logic keeps en
+(bias, input stage, buffer and the active inductors) high while PD is low or hold is high, and enables
+the gain groups only while hold is high. So no enable switches while the output stage conducts. After
+PD rises, the chip powers down when the ramp has come down, about 110 ns later at tt and 210 ns at
+ss_cold. The logic's sel_out is cleared at once, since PD itself resets its flop. A PD-high pulse
+shorter than that lets the output current dip and recover, and the chip stays on.
+
 ### Test taps (needa_mux)
 
 Two capacitive dividers of equal total capacitance tap the pins. Path a reads RF_IN through
@@ -203,8 +230,10 @@ node is clamped, the detector draws no current and ATEST is undriven.
 ### Logic (needa_ctrl)
 
 The logic is rtl/needa_ctrl.sv, mapped by Yosys to sky130_fd_sc_hd cells and simulated from the kit's
-SPICE. It gives en = !PD, en_g0 = G0 and en, en_g1 = G1 and en, det_en = TEST and en, and sel_out,
-which toggles on each falling edge of TEST and is cleared while PD is high. It draws only leakage.
+SPICE. It gives en = !PD or hold, en_g0 = G0 and hold, en_g1 = G1 and hold, det_en = TEST and !PD,
+run_b = PD (the direction of the output ramp), and sel_out, which toggles on each falling edge of TEST
+and is cleared while PD is high. hold comes from needa_bias (see the output ramp above). It draws only
+leakage.
 
 ## Pins
 
@@ -237,7 +266,7 @@ The SPICE order of the subcircuit's ports is `rf_in rf_out pd g1 g0 test vtune a
 
 | PD | TEST | mode |
 |---|---|---|
-| 1 | x | power-down. Every bias branch and the start-up are off, the gate lines are clamped to a rail, ATEST is undriven and sel_out is cleared |
+| 1 | x | power-down. The output current ramps down first (about 110 ns at tt). Then every bias branch and the start-up are off, the gate lines are clamped to a rail and ATEST is undriven. sel_out is cleared at once |
 | 0 | 0 | amplify at the code G1:G0. The output groups' gate lines settle within about 130 ns of a change |
 | 0 | 1 | amplify and detect. The mux reads RF_IN in the first TEST-high period after PD falls, the output tap in the second, and alternates after that |
 
