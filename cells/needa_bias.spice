@@ -94,7 +94,11 @@ XMNCX x en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XCR   ramp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * up: MP2's copy through a switch on run_b, and a quarter of the dump current below the steering window,
 * so that the ramp reaches the window about 40 ns after the bias starts and then slows to 10 V/us
-XMPRU ru vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPRU ru vgr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MPRU's gate from a local diode fed by MN1's copy, not from vgp: as the ramp nears VDD, MPRU enters
+* triode, and its gate charge then moved vgp by about 0.1 mV, which the core took 40 ns to restore
+XMNRL vgr vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPRL vgr vgr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPRF ru dd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPRS ramp run_b ru vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * down: MN1's copy through a switch on run_b

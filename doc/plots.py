@@ -11,6 +11,7 @@ sys.path.insert(0, ROOT)
 
 import numpy as np  # noqa: E402
 
+from measure.edges import fall_peak, rise_excess  # noqa: E402
 from measure.envelope import envelope, settle  # noqa: E402
 from measure.readers import MeasureError, read_s2p, read_wrdata  # noqa: E402
 from measure.sparam import BAND, CODES, F0, at, db  # noqa: E402
@@ -21,6 +22,7 @@ STYLE = {"tt": "-", "ss_hot": "--", "ss_cold": ":", "ff_cold": "-."}
 COLOUR = {0: "tab:blue", 1: "tab:orange", 2: "tab:green", 3: "tab:red"}
 CORNER_COLOUR = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
 PD_EDGE = 100.1e-9
+PD_RISE = 1000.1e-9
 SIZE = (6.4, 4.2)
 DPI = 100
 GENERATOR = "doc/plots.py"
@@ -136,25 +138,38 @@ class Plotter:
         self.save(fig, "needa_gain_code.png", "Gain at 2.45 GHz against code")
 
     def wake(self):
-        fig, (ax,) = self.figure()
+        fig, axes = self.plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]), dpi=DPI, sharey=True)
+        ax_fall, ax_rise = axes
         for corner in CORNERS:
             print(f"reading wake at {corner}", flush=True)
             t, v, _ = read_wrdata(self.path("wake", corner, "wake.txt"), 1)
-            centres, amp = envelope(t, v[:, 0])
+            v = v[:, 0]
+            before = t <= PD_RISE
+            centres, amp = envelope(t[before], v[before])
             t_settle, final, _ = settle(centres, amp)
+            fall_db, _, _ = fall_peak(t, v, PD_EDGE, PD_RISE)
+            excess, _, _ = rise_excess(t, v, PD_RISE)
+            centres_all, amp_all = envelope(t, v)
             if corner == "tt":
-                ax.plot(t * 1e9, v[:, 0] * 1e3, color="0.75", linewidth=0.3, label="v(rf_out), tt")
-                ax.axhspan(final * 10 ** (-1 / 20) * 1e3, final * 10 ** (1 / 20) * 1e3,
-                           color="tab:orange", alpha=0.2, label="final envelope +-1 dB, tt")
-            ax.plot(centres * 1e9, amp * 1e3, STYLE[corner], color=CORNER_COLOUR[corner],
-                    label=f"envelope {corner}: {(t_settle - PD_EDGE) * 1e9:.0f} ns")
-        ax.axvline(PD_EDGE * 1e9, color="black", linewidth=0.6)
-        ax.set_xlim(0, 400)
-        ax.set_xlabel("time (ns); PD falls at 100 ns")
-        ax.set_ylabel("RF_OUT (mV)")
-        ax.grid(True, color="0.85")
-        ax.legend(loc="lower right")
-        self.save(fig, "needa_wake.png", "Wake-up from PD, -25 dBm tone, code 3")
+                for ax in axes:
+                    ax.plot(t * 1e9, v * 1e3, color="0.75", linewidth=0.3, label="v(rf_out), tt")
+                    ax.axhspan(final * 10 ** (-1 / 20) * 1e3, final * 10 ** (1 / 20) * 1e3,
+                               color="tab:orange", alpha=0.2, label="settled envelope +-1 dB, tt")
+            ax_fall.plot(centres * 1e9, amp * 1e3, STYLE[corner], color=CORNER_COLOUR[corner],
+                         label=f"{corner}: {(t_settle - PD_EDGE) * 1e9:.0f} ns, peak +{fall_db:.2f} dB")
+            ax_rise.plot(centres_all * 1e9, amp_all * 1e3, STYLE[corner], color=CORNER_COLOUR[corner],
+                         label=f"{corner}: peak {excess * 1e3:+.1f} mV")
+        ax_fall.axvline(PD_EDGE * 1e9, color="black", linewidth=0.6)
+        ax_rise.axvline(PD_RISE * 1e9, color="black", linewidth=0.6)
+        ax_fall.set_xlim(0, 500)
+        ax_rise.set_xlim(950, 1350)
+        ax_fall.set_xlabel("time (ns); PD falls at 100 ns")
+        ax_rise.set_xlabel("time (ns); PD rises at 1000 ns")
+        ax_fall.set_ylabel("RF_OUT and its envelope (mV)")
+        for ax in axes:
+            ax.grid(True, color="0.85")
+            ax.legend(loc="lower right", fontsize=7)
+        self.save(fig, "needa_wake.png", "RF_OUT at both PD edges, -25 dBm tone, code 3")
 
     def testmode(self):
         print("reading testmode at each corner", flush=True)

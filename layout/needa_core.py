@@ -36,7 +36,7 @@ MOS = {
 GAIN_WF, GAIN_L, GAIN_HALF = 13.0, 0.15, 5
 GAIN_ORDER = ["g2", "g1", "g2", "g0", "g2", "g1", "g2"]
 # res_high_po: (width 0p35/1p41/5p73 in um, length)
-RES = {"R0": (0.35, 4.06), "R1": (0.35, 4.06), "R2": (0.35, 4.06), "RD": (5.73, 7.2),
+RES = {"R0": (0.35, 1.55), "R1": (0.35, 1.55), "R2": (0.35, 1.55), "RD": (5.73, 7.2),
        "RL": (5.73, 0.52), "Rg": (1.41, 1.0)}
 RD_STRIPS = 6
 # cap_mim_m3_1 units: side in um

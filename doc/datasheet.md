@@ -114,11 +114,12 @@ the chip is on, G0 adds 1 unit and G1 adds 2 units. A unit is 130 um at 25 uA/um
 Output conductance, the code-dependent V_ds on n3 and the smaller gate capacitance of the off groups
 take some of it. A 0.7-unit base left only 8.4 dB at ff_cold, so the base is 0.5 unit.
 
-Each group has its own MIM coupling capacitor from the buffer and its own 5 kohm gate-bias resistor to
-a replica diode line. The line carries the replica current when the group is enabled and sits at VSS
-when it is not. With the diode's 1.3 kohm, R C is at most 14 ns, so a gate line settles within about
-130 ns of a wake or a code change. The 5 kohm costs under 0.1 dB against the gate's 650 ohm at
-2.45 GHz. G1 drives twice G0's gate load, so its replica gets 100 uA, twice G0's at the same density,
+Each group has its own MIM coupling capacitor from the buffer and its own 2.5 kohm gate-bias resistor
+to a replica diode line. The line carries the replica current when the group is enabled and sits at
+VSS when it is not. Because the output ramp (see below) starts the gate lines about 80 ns after PD
+falls, each gate must settle fast. With 5 kohm, G1's gate was still 0.4 mV from final 300 ns after PD
+fell at ss_cold, which moved n3 by 2 mV. At 2.5 kohm the gate settles to within 0.1 mV by then, and
+costs about 0.1 dB of gain more than 5 kohm against the gate's 650 ohm at 2.45 GHz. G1 drives twice G0's gate load, so its replica gets 100 uA, twice G0's at the same density,
 and its line charges as fast as G0's after a wake. Each replica is fed by a PMOS mirror through a PMOS
 switch near VDD. A pass switch at the diode's 0.9 V had under 0.8 V of V_gs at ss_cold and left the
 gate lines settling for microseconds.

@@ -275,3 +275,25 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    tt, ss_cold, ff_cold and ss_cold sample 3 read err_db 0.1006, 0.0628, 0.1712 and 0.0623 dB against
    0.1012, 0.0638, 0.1743 and 0.0598 dB at 25 ps (at most 0.0031 dB apart), in about 210 s a run with
    four at a time. `.ci/run` of d74adfe then took 24 min 9 s, both configurations SIGNOFF PASS.
+
+## PD edges (review W2)
+
+48. **RF_OUT swung -0.74 V as PD fell and +0.23 V as it rose** (wake bench at tt, 17 dB above the
+   settled -25 dBm envelope of 0.104 V, near 125 ns with PD falling at 100 ns; a copy of the wake deck
+   with PD rising again at 700 ns, signoff sim at 8a0f910). Cause: at PD falling, the input stage's n1
+   overshot to VDD for about 10 ns as its PMOS source started before M1, the buffer carried that to
+   n2 (0.9 V), and the coupling capacitors lifted the output groups' gates to 1.0 to 1.4 V, so n3 fell
+   from VDD to 0.13 V in a few nanoseconds. At PD rising, every enable and clamp switched at once and n3
+   rose 0.9 V in about 2 ns. Cout passes such steps into the 50-ohm load. A ramp only on the bias line
+   would not have slowed the turn-off, since the gain groups' lines were clamped by the logic's
+   en_g0 and en_g1 at once. Fix: needa_bias ramps the output stage's reference ib_out by steering it
+   from a dump along a 1 pF ramp, starting after the input stage has settled, and gives hold while the
+   ramp is up; the logic keeps en and the gain groups on while hold is high, so the output current
+   ramps down before anything else turns off (datasheet, "Output ramp at the PD edges").
+49. **The first ramp missed the quiet row at ss_cold** (quiet bench, n3 34 mV peak-to-peak at code 3 and
+   1.3 mV at code 0 in the window 300 to 500 ns after PD fell; signoff sim at 9959404). Cause: the ramp
+   charged from 0 V at 10 uA (5.8 V/us at ss_cold), so it reached its steering window 125 ns after
+   the bias started and the gain groups' lines were still charging 290 ns after the edge. Fix: a
+   quarter of the steering pair's dump current also charges the ramp below the window, which it then
+   reaches about 40 ns after the bias starts, and then slows to 10 V/us; the wake-up at ss_cold fell
+   from 260 to 181 ns.
