@@ -127,7 +127,7 @@ gate lines settling for microseconds.
 R_D (six parallel res_high_po strips, 80 ohm) feeds n3 from VDD. The shunt-peaking branch R_L
 (100 ohm) and C_C (3.9 pF) runs from n3 to pk, where AI2 sits. It resonates n3's capacitance near
 2.45 GHz and, with R_D, sets the output match. Cout (9.7 pF, ten MIM units) couples n3 to RF_OUT, and
-a 5 kohm res_high_po returns RF_OUT to VSS.
+a 2.5 kohm res_high_po returns RF_OUT to VSS.
 
 ### Drawn core (needa_core)
 
@@ -241,7 +241,7 @@ leakage.
 | pin | direction | type | range and notes |
 |---|---|---|---|
 | RF_IN | input | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 5 kohm DC return to VSS. Input 1 dB compression at -11.4 dBm (tt) |
-| RF_OUT | output | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 5 kohm DC return to VSS. Drives a 50-ohm load |
+| RF_OUT | output | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 2.5 kohm DC return to VSS. Drives a 50-ohm load |
 | PD | input | CMOS, VDD domain | high for power-down, low to amplify |
 | G1, G0 | input | CMOS, VDD domain | gain code G1:G0, 0 to 3 |
 | TEST | input | CMOS, VDD domain | high to let the detector read a tap (see Modes) |

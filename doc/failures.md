@@ -291,9 +291,20 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    ramp is up; the logic keeps en and the gain groups on while hold is high, so the output current
    ramps down before anything else turns off (datasheet, "Output ramp at the PD edges").
 49. **The first ramp missed the quiet row at ss_cold** (quiet bench, n3 34 mV peak-to-peak at code 3 and
-   1.3 mV at code 0 in the window 300 to 500 ns after PD fell; signoff sim at 9959404). Cause: the ramp
-   charged from 0 V at 10 uA (5.8 V/us at ss_cold), so it reached its steering window 125 ns after
-   the bias started and the gain groups' lines were still charging 290 ns after the edge. Fix: a
-   quarter of the steering pair's dump current also charges the ramp below the window, which it then
-   reaches about 40 ns after the bias starts, and then slows to 10 V/us; the wake-up at ss_cold fell
-   from 260 to 181 ns.
+   1.3 mV at code 0 in the window 300 to 500 ns after PD fell; signoff sim at 9959404). Three causes,
+   each found on a copy of the bench with the code-3 case alone and the gate lines probed. First, the
+   ramp charged from 0 V at 10 uA (5.8 V/us at ss_cold) and reached its steering window 125 ns after
+   the bias started. A quarter of the pair's dump current now charges it as well below the window,
+   which it then reaches about 40 ns after the bias starts (wake-up at ss_cold 260 to 181 ns; n3
+   1.96 mV). Second, the ramp's charging PMOS took its gate from vgp: as the ramp neared VDD it entered
+   triode, and its gate charge moved vgp by about 0.1 mV, which the beta multiplier took about 40 ns
+   to restore, so every line drifted through the window. It now takes its gate from a local diode fed
+   by a copy of MN1. Third, the gain groups now start about 80 ns after PD falls instead of 15 ns, and
+   G1's gate, behind 5 kohm and 2.4 pF, was still 0.4 mV from final at 300 ns. The gate resistors are
+   now 2.5 kohm (drawn core redrawn): n3 0.13 mV peak-to-peak in that case, and 2.09 mV with the
+   local diode but 5 kohm.
+50. **With RF_OUT open, n3 still moved 1.29 mV 300 ns after PD fell at ss_cold** (quiet bench, case
+   RF_OUT open; 0.91 mV at ss_hot; every other case at most 0.53 mV; signoff sim at 282eea5). Cause:
+   with the pin open, Cout and the pin's 5 kohm DC return (49 ns) settle the step that n3 takes as the
+   output current ramps up, and that step now ends about 180 ns after the edge at ss_cold instead of
+   about 60 ns. Fix: the DC return is 2.5 kohm (25 ns), which costs about 0.05 dB of S21 into 50 ohm.
