@@ -3,8 +3,8 @@
 NEEDA is a 2.45 GHz transmit pre-driver and 4-step variable-gain amplifier for the low-power radio
 of a microcontroller. It drives the 50-ohm input of a power amplifier with 15 dB of gain at the
 typical corner and at least 10 dB at every corner, without a spiral inductor. Each gain stage is
-shunt-peaked by a gyrator-C active inductor instead. It wakes from power-down in under 100 ns, and a
-tester can read its gain from DC readings of the ATEST pin while it applies one tone.
+shunt-peaked by a gyrator-C active inductor instead. It wakes from power-down in under 200 ns with no
+pulse at its output, and a tester can read its gain from DC readings of the ATEST pin while it applies one tone.
 
 NEEDA is built on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, for 1.71 to 1.89 V
 and -40 to 85 C. You instantiate the subcircuit `needa` of cells/needa.spice. Its core (interstage
@@ -177,13 +177,15 @@ high, a 10 uA sink discharges it. A differential pair of 6/1 um with a 50 uA tai
 with 0.6 VDD from a resistor divider. It steers its tail from the dump into a PMOS mirror that sources
 ib_out, and all 50 uA reach ib_out 0.25 V above balance. The base group follows ib_out, and G0 and G1
 follow it through their replica mirrors, whose lines charge at 50 and 100 uA. n3 thus moves over
-about 50 ns at tt and 100 ns at ss_cold, and Cout passes only a few millivolts.
+about 50 ns at tt and 80 ns at ss_cold, and Cout passes only a few millivolts. The charging source
+takes its gate from a local diode rather than from the core's vgp, so that its entry into triode at the
+top of the ramp does not disturb the other lines.
 
 A skewed inverter on the ramp gives hold, high above about 0.6 V. That is below the level at which the
 pair's on side carries any current. needa_bias clamps ib_out while hold is low. The logic keeps en
 (bias, input stage, buffer and the active inductors) high while PD is low or hold is high, and enables
 the gain groups only while hold is high. So no enable switches while the output stage conducts. After
-PD rises, the chip powers down when the ramp has come down, about 110 ns later at tt and 210 ns at
+PD rises, the chip powers down when the ramp has come down, about 130 ns later at tt and 210 ns at
 ss_cold. The logic's sel_out is cleared at once, since PD itself resets its flop. A PD-high pulse
 shorter than that lets the output current dip and recover, and the chip stays on.
 
@@ -267,7 +269,7 @@ The SPICE order of the subcircuit's ports is `rf_in rf_out pd g1 g0 test vtune a
 
 | PD | TEST | mode |
 |---|---|---|
-| 1 | x | power-down. The output current ramps down first (about 110 ns at tt). Then every bias branch and the start-up are off, the gate lines are clamped to a rail and ATEST is undriven. sel_out is cleared at once |
+| 1 | x | power-down. The output current ramps down first (about 130 ns at tt, 210 ns at ss_cold). Then every bias branch and the start-up are off, the gate lines are clamped to a rail and ATEST is undriven. sel_out is cleared at once |
 | 0 | 0 | amplify at the code G1:G0. The output groups' gate lines settle within about 130 ns of a change |
 | 0 | 1 | amplify and detect. The mux reads RF_IN in the first TEST-high period after PD falls, the output tap in the second, and alternates after that |
 
@@ -309,9 +311,11 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | worst S11, 30 mismatch samples (dB) | tt | -13.6 to -11.8 | | | | at most -9 | extracted |
 | S22 (dB) | 2.45 GHz | -10.6 | -10.5 | -10.2 | -7.85 | -8 (design target) | extracted |
 | output 1 dB compression (dBm) | 2.45 GHz | 2.76 | | | | at least -3 (stretch) | extracted |
-| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 50.1 | 68.7 | 83.0 | 46.3 | at most 1000 | extracted |
+| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 110 | 144 | 189 | 81.1 | at most 1000 | extracted (1) |
+| output peak after PD falls (dB) | greatest abs(v(RF_OUT)) until settled, over the settled envelope, -25 dBm | 0.22 | 0.13 | 0.05 | 0.90 | at most 1 (own row) | extracted (1) |
+| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 2.8 | 2.2 | 1.8 | 8.0 | at most 20 (own row) | extracted (1) |
 | supply power (mW) | -25 dBm tone, whole circuit with its logic | 45.4 | | | | at most 75 | extracted |
-| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 0.80 | at most 2 | extracted |
+| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 0.88 | at most 2 | extracted (1) |
 | least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 17.2 | 15.6 | 15.3 | 15.1 | at least 1 | extracted |
 | greatest abs(Delta) | as K | 0.79 | 0.72 | 0.70 | 0.85 | at most 1 | extracted |
 | greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.053 | 0.33 | 0.12 | 0.006 | at most 1 | extracted |
@@ -327,6 +331,12 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.06 to 0.18 | | at most 1.5 | extracted |
 | S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 1.52 | | | | at least 2 (stretch, missed) | extracted |
 | S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
+
+(1) From `signoff sim signoff/needa.toml wake --corner C --samples 0` at commit d60c0be, 2026-12-24,
+with the output ramp, the 2.5 kohm gate resistors and the 2.5 kohm RF_OUT return. The power-down
+current row is from the pd bench at ff_cold, 85 C, at the same commit. Every other row is from the
+run named above, before these changes; the gate resistors and RF_OUT's return cost about 0.2 dB of
+S21 at tt (the wake bench's settled envelope, 101.9 against 104.2 mV).
 
 The same run prints these margins. You need not check them, but they show where the design is
 thinnest.
@@ -377,9 +387,12 @@ extracted core).*
 
 ![Wake-up waveform and envelope](needa_wake.png)
 
-*RF_OUT at tt and the output envelope at each corner after PD falls, with a -25 dBm tone at code 3,
-run d74adfe (wake bench, extracted core, envelope by measure/envelope.py). The legend gives each
-corner's wake-up time.*
+*RF_OUT at tt and the output envelope at each corner after PD falls at 100 ns (left) and rises again
+at 1000 ns (right), with a -25 dBm tone at code 3. Run: `signoff sim signoff/needa.toml wake --corner C
+--samples 0` at each corner, commit d60c0be, 2026-12-24 (extracted core; envelope by
+measure/envelope.py, peaks by measure/edges.py). The legend gives each corner's wake-up time and the
+figures of the rows pd_fall_pulse and pd_rise_pulse. At ff_cold the settled waveform's own crest, from
+its harmonics, reads 0.37 dB and 5.5 mV of those figures.*
 
 ![Test-mode gain error](needa_testmode.png)
 
@@ -485,7 +498,10 @@ ddt() states:
 | wake-up | a delay t_delay, then one lag tau_wake, after PD falls; PD high mutes the output | envelope of the output after PD falls, -25 dBm tone |
 | supply | current per code, and in power-down | operating points, and the wake run before PD falls |
 
-Power-down mutes the output current only. The port admittances keep their active values.
+Power-down mutes the output current only. The port admittances keep their active values. The model
+does not follow the output ramp after PD rises: it mutes with the same lag as at the wake-up. Its
+wake-up fits the ramp as a longer delay: t_delay 85.2 ns and tau_wake 13.6 ns at tt, 115 ns to 1 dB
+against the transistors' 110 ns (model bench at tt, commit d60c0be, 2026-12-24).
 
 The model bench (`python3 -m model.bench`, the command bench `model` in signoff/needa.toml) runs at each
 corner from the same cells as the other benches, with needa_core extracted. It simulates the
