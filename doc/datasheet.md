@@ -592,3 +592,8 @@ met; what stands open is a design target, a stretch row, or a check that runs ou
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
   range, and the test-mode error stays at most 0.26 dB.
 - The detector draws 0.41 mA in test mode at tt against a first-cut figure of 0.2 mA.
+- The output peak after PD falls reads 0.90 dB at ff_cold against the own row's 1 dB. Of that, 0.37 dB
+  is the settled waveform's crest from its harmonics, and the rest is n3's fall through Cout while the
+  gain groups' lines charge, which is fastest at ff_cold. A slower ramp would cost the quiet row's
+  margin at ss_cold (0.59 mV against 1 mV with RF_OUT open), since the ramp's speed follows the bias
+  current at every corner.

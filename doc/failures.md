@@ -307,4 +307,5 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    RF_OUT open; 0.91 mV at ss_hot; every other case at most 0.53 mV; signoff sim at 282eea5). Cause:
    with the pin open, Cout and the pin's 5 kohm DC return (49 ns) settle the step that n3 takes as the
    output current ramps up, and that step now ends about 180 ns after the edge at ss_cold instead of
-   about 60 ns. Fix: the DC return is 2.5 kohm (25 ns), which costs about 0.05 dB of S21 into 50 ohm.
+   about 60 ns. Fix: the DC return is 2.5 kohm (25 ns), which costs about 0.05 dB of S21 into 50 ohm. The quiet
+   bench at ss_cold then read at most 0.59 mV (RF_OUT open; signoff sim at d60c0be).
