@@ -3,8 +3,8 @@
 NEEDA is a 2.45 GHz transmit pre-driver and 4-step variable-gain amplifier for the low-power radio
 of a microcontroller. It drives the 50-ohm input of a power amplifier with 15 dB of gain at the
 typical corner and at least 10 dB at every corner, without a spiral inductor. Each gain stage is
-shunt-peaked by a gyrator-C active inductor instead. It wakes from power-down in under 100 ns, and a
-tester can read its gain from DC readings of the ATEST pin while it applies one tone.
+shunt-peaked by a gyrator-C active inductor instead. It wakes from power-down in under 200 ns with no
+pulse at its output, and a tester can read its gain from DC readings of the ATEST pin while it applies one tone.
 
 NEEDA is built on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, for 1.71 to 1.89 V
 and -40 to 85 C. You instantiate the subcircuit `needa` of cells/needa.spice. Its core (interstage
@@ -128,11 +128,12 @@ the chip is on, G0 adds 1 unit and G1 adds 2 units. A unit is 130 um at 25 uA/um
 Output conductance, the code-dependent V_ds on n3 and the smaller gate capacitance of the off groups
 take some of it. A 0.7-unit base left only 8.4 dB at ff_cold, so the base is 0.5 unit.
 
-Each group has its own MIM coupling capacitor from the buffer and its own 5 kohm gate-bias resistor to
-a replica diode line. The line carries the replica current when the group is enabled and sits at VSS
-when it is not. With the diode's 1.3 kohm, R C is at most 14 ns, so a gate line settles within about
-130 ns of a wake or a code change. The 5 kohm costs under 0.1 dB against the gate's 650 ohm at
-2.45 GHz. G1 drives twice G0's gate load, so its replica gets 100 uA, twice G0's at the same density,
+Each group has its own MIM coupling capacitor from the buffer and its own 2.5 kohm gate-bias resistor
+to a replica diode line. The line carries the replica current when the group is enabled and sits at
+VSS when it is not. Because the output ramp (see below) starts the gate lines about 80 ns after PD
+falls, each gate must settle fast. With 5 kohm, G1's gate was still 0.4 mV from final 300 ns after PD
+fell at ss_cold, which moved n3 by 2 mV. At 2.5 kohm the gate settles to within 0.1 mV by then, and
+costs about 0.1 dB of gain more than 5 kohm against the gate's 650 ohm at 2.45 GHz. G1 drives twice G0's gate load, so its replica gets 100 uA, twice G0's at the same density,
 and its line charges as fast as G0's after a wake. Each replica is fed by a PMOS mirror through a PMOS
 switch near VDD. A pass switch at the diode's 0.9 V had under 0.8 V of V_gs at ss_cold and left the
 gate lines settling for microseconds.
@@ -140,7 +141,7 @@ gate lines settling for microseconds.
 R_D (six parallel res_high_po strips, 80 ohm) feeds n3 from VDD. The shunt-peaking branch R_L
 (100 ohm) and C_C (3.9 pF) runs from n3 to pk, where AI2 sits. It resonates n3's capacitance near
 2.45 GHz and, with R_D, sets the output match. Cout (9.7 pF, ten MIM units) couples n3 to RF_OUT, and
-a 5 kohm res_high_po returns RF_OUT to VSS.
+a 2.5 kohm res_high_po returns RF_OUT to VSS.
 
 ### Drawn core (needa_core)
 
@@ -172,6 +173,35 @@ node that pulls the PMOS gate line low until the core conducts, and a copy of MN
 at VSS. The start-up does not tie the two gate lines together, because at ss_cold V_tn + |V_tp| is
 about VDD and such a short has no start state. In power-down every gate line and every bias line is
 clamped to its rail, so every branch of the chip is off.
+
+### Output ramp at the PD edges (needa_bias, needa_ctrl)
+
+In power-down n3 sits at VDD, and at code 3 it runs about 0.9 V lower. If the output current switched
+at once, n3 would step by that much through Cout into the power amplifier's 50-ohm input. The input
+stage also overshoots as it starts: n1 reaches VDD for a few nanoseconds, and the buffer and the
+coupling capacitors carry that to the output groups' gates. Without the ramp, RF_OUT read -0.74 V
+about 25 ns after PD fell at tt, 17 dB above the settled -25 dBm envelope, and +0.23 V as PD rose.
+
+The output stage's current therefore starts only after the input stage and buffer have settled, and
+then rises along a ramp. After PD rises, it falls along the same ramp before anything else turns off.
+The ramp is a 1 pF MIM capacitor in needa_bias. While PD is low, a 10 uA copy of the core current
+charges it at about 10 V/us at tt. A quarter of the steering pair's dump current helps below the
+steering window, so that the ramp reaches the window about 40 ns after the bias starts. While PD is
+high, a 10 uA sink discharges it. A differential pair of 6/1 um with a 50 uA tail compares the ramp
+with 0.6 VDD from a resistor divider. It steers its tail from the dump into a PMOS mirror that sources
+ib_out, and all 50 uA reach ib_out 0.25 V above balance. The base group follows ib_out, and G0 and G1
+follow it through their replica mirrors, whose lines charge at 50 and 100 uA. n3 thus moves over
+about 50 ns at tt and 80 ns at ss_cold, and Cout passes only a few millivolts. The charging source
+takes its gate from a local diode rather than from the core's vgp, so that its entry into triode at the
+top of the ramp does not disturb the other lines.
+
+A skewed inverter on the ramp gives hold, high above about 0.6 V. That is below the level at which the
+pair's on side carries any current. needa_bias clamps ib_out while hold is low. The logic keeps en
+(bias, input stage, buffer and the active inductors) high while PD is low or hold is high, and enables
+the gain groups only while hold is high. So no enable switches while the output stage conducts. After
+PD rises, the chip powers down when the ramp has come down, about 130 ns later at tt and 210 ns at
+ss_cold. The logic's sel_out is cleared at once, since PD itself resets its flop. A PD-high pulse
+shorter than that lets the output current dip and recover, and the chip stays on.
 
 ### Test taps (needa_mux)
 
@@ -217,15 +247,17 @@ node is clamped, the detector draws no current and ATEST is undriven.
 ### Logic (needa_ctrl)
 
 The logic is rtl/needa_ctrl.sv, mapped by Yosys to sky130_fd_sc_hd cells and simulated from the kit's
-SPICE. It gives en = !PD, en_g0 = G0 and en, en_g1 = G1 and en, det_en = TEST and en, and sel_out,
-which toggles on each falling edge of TEST and is cleared while PD is high. It draws only leakage.
+SPICE. It gives en = !PD or hold, en_g0 = G0 and hold, en_g1 = G1 and hold, det_en = TEST and !PD,
+run_b = PD (the direction of the output ramp), and sel_out, which toggles on each falling edge of TEST
+and is cleared while PD is high. hold comes from needa_bias (see the output ramp above). It draws only
+leakage.
 
 ## Pins
 
 | pin | direction | type | range and notes |
 |---|---|---|---|
 | RF_IN | input | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 5 kohm DC return to VSS. Input 1 dB compression at -11.4 dBm (tt) |
-| RF_OUT | output | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 5 kohm DC return to VSS. Drives a 50-ohm load |
+| RF_OUT | output | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 2.5 kohm DC return to VSS. Drives a 50-ohm load |
 | PD | input | CMOS, VDD domain | high for power-down, low to amplify |
 | G1, G0 | input | CMOS, VDD domain | gain code G1:G0, 0 to 3 |
 | TEST | input | CMOS, VDD domain | high to let the detector read a tap (see Modes) |
@@ -251,7 +283,7 @@ The SPICE order of the subcircuit's ports is `rf_in rf_out pd g1 g0 test vtune a
 
 | PD | TEST | mode |
 |---|---|---|
-| 1 | x | power-down. Every bias branch and the start-up are off, the gate lines are clamped to a rail, ATEST is undriven and sel_out is cleared |
+| 1 | x | power-down. The output current ramps down first (about 130 ns at tt, 210 ns at ss_cold). Then every bias branch and the start-up are off, the gate lines are clamped to a rail and ATEST is undriven. sel_out is cleared at once |
 | 0 | 0 | amplify at the code G1:G0. The output groups' gate lines settle within about 130 ns of a change |
 | 0 | 1 | amplify and detect. The mux reads RF_IN in the first TEST-high period after PD falls, the output tap in the second, and alternates after that |
 
@@ -293,9 +325,11 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | worst S11, 30 mismatch samples (dB) | tt | -13.6 to -11.8 | | | | at most -9 | extracted |
 | S22 (dB) | 2.45 GHz | -10.6 | -10.5 | -10.2 | -7.85 | -8 (design target) | extracted |
 | output 1 dB compression (dBm) | 2.45 GHz | 2.76 | | | | at least -3 (stretch) | extracted |
-| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 50.1 | 68.7 | 83.0 | 46.3 | at most 1000 | extracted |
+| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 110 | 144 | 189 | 81.1 | at most 1000 | extracted (1) |
+| output peak after PD falls (dB) | greatest abs(v(RF_OUT)) until settled, over the settled envelope, -25 dBm | 0.22 | 0.13 | 0.05 | 0.90 | at most 1 (own row) | extracted (1) |
+| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 2.8 | 2.2 | 1.8 | 8.0 | at most 20 (own row) | extracted (1) |
 | supply power (mW) | -25 dBm tone, whole circuit with its logic | 45.4 | | | | at most 75 | extracted |
-| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 0.80 | at most 2 | extracted |
+| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 0.88 | at most 2 | extracted (1) |
 | least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 17.2 | 15.6 | 15.3 | 15.1 | at least 1 | extracted |
 | greatest abs(Delta) | as K | 0.79 | 0.72 | 0.70 | 0.85 | at most 1 | extracted |
 | greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.053 | 0.33 | 0.12 | 0.006 | at most 1 | extracted |
@@ -311,6 +345,12 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.06 to 0.18 | | at most 1.5 | extracted |
 | S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 1.52 | | | | at least 2 (stretch, missed) | extracted |
 | S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
+
+(1) From `signoff sim signoff/needa.toml wake --corner C --samples 0` at commit d60c0be, 2026-12-24,
+with the output ramp, the 2.5 kohm gate resistors and the 2.5 kohm RF_OUT return. The power-down
+current row is from the pd bench at ff_cold, 85 C, at the same commit. Every other row is from the
+run named above, before these changes; the gate resistors and RF_OUT's return cost about 0.2 dB of
+S21 at tt (the wake bench's settled envelope, 101.9 against 104.2 mV).
 
 The same run prints these margins. You need not check them, but they show where the design is
 thinnest.
@@ -361,9 +401,12 @@ extracted core).*
 
 ![Wake-up waveform and envelope](needa_wake.png)
 
-*RF_OUT at tt and the output envelope at each corner after PD falls, with a -25 dBm tone at code 3,
-run d74adfe (wake bench, extracted core, envelope by measure/envelope.py). The legend gives each
-corner's wake-up time.*
+*RF_OUT at tt and the output envelope at each corner after PD falls at 100 ns (left) and rises again
+at 1000 ns (right), with a -25 dBm tone at code 3. Run: `signoff sim signoff/needa.toml wake --corner C
+--samples 0` at each corner, commit d60c0be, 2026-12-24 (extracted core; envelope by
+measure/envelope.py, peaks by measure/edges.py). The legend gives each corner's wake-up time and the
+figures of the rows pd_fall_pulse and pd_rise_pulse. At ff_cold the settled waveform's own crest, from
+its harmonics, reads 0.37 dB and 5.5 mV of those figures.*
 
 ![Test-mode gain error](needa_testmode.png)
 
@@ -483,7 +526,10 @@ ddt() states:
 | wake-up | a delay t_delay, then one lag tau_wake, after PD falls; PD high mutes the output | envelope of the output after PD falls, -25 dBm tone |
 | supply | current per code, and in power-down | operating points, and the wake run before PD falls |
 
-Power-down mutes the output current only. The port admittances keep their active values.
+Power-down mutes the output current only. The port admittances keep their active values. The model
+does not follow the output ramp after PD rises: it mutes with the same lag as at the wake-up. Its
+wake-up fits the ramp as a longer delay: t_delay 85.2 ns and tau_wake 13.6 ns at tt, 115 ns to 1 dB
+against the transistors' 110 ns (model bench at tt, commit d60c0be, 2026-12-24).
 
 The model bench (`python3 -m model.bench`, the command bench `model` in signoff/needa.toml) runs at each
 corner from the same cells as the other benches, with needa_core extracted. It simulates the
@@ -578,3 +624,8 @@ met; what stands open is a design target, a stretch row, or a check that runs ou
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
   range, and the test-mode error stays at most 0.26 dB.
 - The detector draws 0.41 mA in test mode at tt against a first-cut figure of 0.2 mA.
+- The output peak after PD falls reads 0.90 dB at ff_cold against the own row's 1 dB. Of that, 0.37 dB
+  is the settled waveform's crest from its harmonics, and the rest is n3's fall through Cout while the
+  gain groups' lines charge, which is fastest at ff_cold. A slower ramp would cost the quiet row's
+  margin at ss_cold (0.59 mV against 1 mV with RF_OUT open), since the ramp's speed follows the bias
+  current at every corner.

@@ -326,3 +326,37 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    breaks (own row m3_headroom, at least 0.1 V: 0.045 V at ss_cold against 0.124 V without it), and a
    second fault of the input stage, R_lag drawn from the 0.35 um strip
    (tests/faults/lna_lag_strip_0p35.patch), fails s11 (-6.07 dB at ss_cold).
+
+## PD edges (review W2)
+
+53. **RF_OUT swung -0.74 V as PD fell and +0.23 V as it rose** (wake bench at tt, 17 dB above the
+   settled -25 dBm envelope of 0.104 V, near 125 ns with PD falling at 100 ns; a copy of the wake deck
+   with PD rising again at 700 ns, signoff sim at 8a0f910). Cause: at PD falling, the input stage's n1
+   overshot to VDD for about 10 ns as its PMOS source started before M1, the buffer carried that to
+   n2 (0.9 V), and the coupling capacitors lifted the output groups' gates to 1.0 to 1.4 V, so n3 fell
+   from VDD to 0.13 V in a few nanoseconds. At PD rising, every enable and clamp switched at once and n3
+   rose 0.9 V in about 2 ns. Cout passes such steps into the 50-ohm load. A ramp only on the bias line
+   would not have slowed the turn-off, since the gain groups' lines were clamped by the logic's
+   en_g0 and en_g1 at once. Fix: needa_bias ramps the output stage's reference ib_out by steering it
+   from a dump along a 1 pF ramp, starting after the input stage has settled, and gives hold while the
+   ramp is up; the logic keeps en and the gain groups on while hold is high, so the output current
+   ramps down before anything else turns off (datasheet, "Output ramp at the PD edges").
+54. **The first ramp missed the quiet row at ss_cold** (quiet bench, n3 34 mV peak-to-peak at code 3 and
+   1.3 mV at code 0 in the window 300 to 500 ns after PD fell; signoff sim at 9959404). Three causes,
+   each found on a copy of the bench with the code-3 case alone and the gate lines probed. First, the
+   ramp charged from 0 V at 10 uA (5.8 V/us at ss_cold) and reached its steering window 125 ns after
+   the bias started. A quarter of the pair's dump current now charges it as well below the window,
+   which it then reaches about 40 ns after the bias starts (wake-up at ss_cold 260 to 181 ns; n3
+   1.96 mV). Second, the ramp's charging PMOS took its gate from vgp: as the ramp neared VDD it entered
+   triode, and its gate charge moved vgp by about 0.1 mV, which the beta multiplier took about 40 ns
+   to restore, so every line drifted through the window. It now takes its gate from a local diode fed
+   by a copy of MN1. Third, the gain groups now start about 80 ns after PD falls instead of 15 ns, and
+   G1's gate, behind 5 kohm and 2.4 pF, was still 0.4 mV from final at 300 ns. The gate resistors are
+   now 2.5 kohm (drawn core redrawn): n3 0.13 mV peak-to-peak in that case, and 2.09 mV with the
+   local diode but 5 kohm.
+55. **With RF_OUT open, n3 still moved 1.29 mV 300 ns after PD fell at ss_cold** (quiet bench, case
+   RF_OUT open; 0.91 mV at ss_hot; every other case at most 0.53 mV; signoff sim at 282eea5). Cause:
+   with the pin open, Cout and the pin's 5 kohm DC return (49 ns) settle the step that n3 takes as the
+   output current ramps up, and that step now ends about 180 ns after the edge at ss_cold instead of
+   about 60 ns. Fix: the DC return is 2.5 kohm (25 ns), which costs about 0.05 dB of S21 into 50 ohm. The quiet
+   bench at ss_cold then read at most 0.59 mV (RF_OUT open; signoff sim at d60c0be).
