@@ -3,11 +3,13 @@ Design review
 
 You find here every fault found in NEEDA's plan and in reviews of the design, with its failing case,
 its severity, the fix (or the reason for none) and the run that shows it. R1 to R10 are the plan's
-review, S1 the second review of the plan, V1 to V9 the review of the first cut and of the later design. Figures are from the
-schematic unless a row says extracted. Rows R1 to R10 and S1 quote the clean-clone `.ci/run` of
+review, S1 the second review of the plan, V1 to V9 the review of the first cut and of the later design,
+L1 to L5 the review of the plan for the level mode and the drawn RF path, and W1 to W4 the review of
+the signed-off design of commit 8a0f910. Figures are from the schematic unless a row says extracted. Rows R1 to R10 and S1 quote the clean-clone `.ci/run` of
 commit ed808f9 (2026-12-23) and were not rerun since, except where a V row gives newer figures. Rows
 V1 to V9 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make crossings`
-(benches/crossings/crossings.toml, results in doc/crossings.md), 2026-12-23.
+(benches/crossings/crossings.toml, results in doc/crossings.md), 2026-12-23. Rows L1 to L5 and W1
+to W4 quote the clean-clone `.ci/run` named in each, or `signoff sim` runs of 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +120,51 @@ V1 to V9 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make cr
      - medium
      - a 1/0.15 NMOS from n1 to VSS gated by en_b in needa_lna_amp (doc/failures.md 45)
      - pd at ff, 85 C: 0.80 uA with either set of logic cells (copies of the pd run deck, 2026-12-23) and 0.80 uA in `.ci/run` of d74adfe; about 0.7 uA settled, 0.63 uA of it the detector's PMOS leakage; wake-up 83.0 ns at ss_cold (83.3 before), S11 at ss_cold -9.06 dB (-9.07 before)
+   * - L1
+     - level mode: a cleared search flop still spends about 0.041 pJ a clock edge, so eight flops on the radio's 16 MHz clock would add about 3.2 uA to the power-down current (limit 2 uA)
+     - high
+     - planned: one gate at the CLK pin, enabled by ALC, ahead of every flop. The level mode is not built yet, so there is no CLK pin and no clock in power-down today
+     - not run: the pd bench with CLK toggling comes with the level mode. Today's pd bench (no CLK pin): RUN_PD
+   * - L2
+     - Cin's bottom plates (metal3, about 4840 um2) on RF_IN: the kit's MIM model has no plate-to-substrate term, so no S11 figure carried about 60 fF on the pin
+     - high
+     - Cin turned over: top plates on RF_IN, bottom plates on g1, where their capacitance adds to g1's load. The drawn stage carries them in its extraction (Magic: about 140 fF to the substrate on g1, more than the 60 fF estimate), and the top carries a 35 fF estimate of RF_IN's pad and route (doc/failures.md 49, 50)
+     - sparam with the input stage extracted, every corner: RUN_S11
+   * - L3
+     - level mode: LVL as an absolute voltage; each part's RF-off read-out is its own, and 17 mV of shift picks the wrong code at ff_cold
+     - high
+     - planned: an auto-zero phase with both mux paths open, LVL as the wanted rise over the RF-off read-out, rows with LVL from the datasheet. The level mode is not built yet
+     - not run: level_code comes with the level mode
+   * - L4
+     - level mode: a target above the read-out's rail or inside the comparator's offset, and a search with no carrier, return a wrong code
+     - medium
+     - planned: searches on ALC's rising edge only, a no-carrier floor that ends at code 0, the range stated in the datasheet. The level mode is not built yet
+     - not run: level_code at the range's ends and the no-carrier case come with the level mode
+   * - L5
+     - CI time with the input stage extracted and the level mode's runs
+     - medium
+     - the input stage simulated with its fingers merged, as the core; the CI cost cut of W3
+     - `.ci/run` of the input stage drawn (the level mode not built): RUN_CI
+   * - W1
+     - S11 over mismatch at the slow corners: 12 samples read -10.47 to -6.01 dB at ss_cold (5 over -9 dB) and -10.35 to -8.77 dB at ss_hot; 62.6 - j39.1 ohm at ss_cold. With the input stage drawn, S11 read -4.41 dB at ss_cold on the old sizes
+     - high
+     - the conductance at M1's gate came from the loop, (1 + A)/R_F, with A beyond the loop's crossover at 2.45 GHz (1.85 at -97 deg at ss_cold), so it fell with the loop gain at the slow corners and in low-current samples. C_g now has R_lag (102 ohm) in series: at 2.45 GHz the branch is a conductance of about 9 mS that no loop gain sets, and with the input open the loop crosses 0 dB with little lag; C_g 2.9 pF, R_C 266 ohm (doc/failures.md 50, 51). Own rows s11_mismatch_ss_cold and s11_mismatch_ss_hot (12 samples each) and m3_headroom
+     - sparam at every corner and over the samples, input stage extracted: RUN_W1
+   * - W2
+     - a pulse into the PA at every PD edge: RF_OUT reached -0.74 V at tt about 25 ns after PD fell (17 dB above the settled envelope) and +0.23 V as PD rose
+     - high
+     - the output stage's current ramps at both PD edges: needa_bias steers ib_out along a 1 pF ramp that starts once the input stage has settled, and gives hold while the ramp is up; the logic keeps en and the gain groups on while hold is high, so the output current ramps down before anything else turns off. Gate-bias resistors 2.5 kohm, RF_OUT's DC return 2.5 kohm (doc/failures.md 53 to 55). Own rows pd_fall_pulse and pd_rise_pulse, every corner; the datasheet shows both edges
+     - wake (PD falls at 100 ns and rises at 1 us, -25 dBm tone): RUN_W2
+   * - W3
+     - CI cost: about 550 core-minutes of simulation on a slower machine (testmode 287, quiet 176); a 2-core machine would pass the 120-minute limit
+     - medium
+     - the logic's kit cells simulated with their parallel fingers merged (a quarter less time a step, RF_OUT within 0.2 mV); testmode's step at most 50 ps (the tone fit's least), system and scenario at 40 ps, startup at 5 ns, each shown to catch a failing copy (doc/failures.md 56). quiet keeps its 5 ps steps and its window: its runs still settle until about 250 ns after PD falls at ss_hot, so its six cases were not cut. .ci/run prints the CPU minutes of make test
+     - RUN_W3
+   * - W4
+     - the review table lacked L1 to L5 and W1 to W4
+     - low
+     - this table
+     - the file
 
 S1 held for the plan: the plan's procedure named no code for the RF-off reading, and its bench had no
 supply or ground resistance.

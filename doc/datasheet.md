@@ -256,7 +256,7 @@ leakage.
 
 | pin | direction | type | range and notes |
 |---|---|---|---|
-| RF_IN | input | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 5 kohm DC return to VSS. Input 1 dB compression at -11.4 dBm (tt) |
+| RF_IN | input | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 5 kohm DC return to VSS. Input 1 dB compression at -14.7 dBm (tt, run 0a5b5c0) |
 | RF_OUT | output | RF, 50 ohm | AC-coupled inside (9.7 pF), with a 2.5 kohm DC return to VSS. Drives a 50-ohm load |
 | PD | input | CMOS, VDD domain | high for power-down, low to amplify |
 | G1, G0 | input | CMOS, VDD domain | gain code G1:G0, 0 to 3 |
@@ -292,11 +292,12 @@ with a PD-high pulse.
 
 ## Figures and their runs
 
-Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit d74adfe with an
-empty HOME, 2026-12-23 (24 min 9 s on 8 cores) (`make test`, that is pytest and then `signoff run` on each configuration in
-signoff/). The source column of each table says whether a figure comes from the schematic, from the
-extracted core (the drawn core extracted with its capacitance, the other blocks as schematics) or from
-the model. The corners are these.
+Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit 0a5b5c0 with an
+empty HOME, 2026-12-24 (16 min 21 s on 8 cores, 111.4 CPU core-minutes) (`make test`, that is pytest
+and then `signoff run` on each configuration in signoff/). The source column of each table says
+whether a figure comes from the schematic, from the extracted circuit (the drawn core and the drawn
+input stage extracted with their capacitance, the other blocks as schematics) or from the model. The
+corners are these.
 
 | corner | process | VDD | temperature | res_high_po and MIM |
 |---|---|---|---|---|
@@ -305,9 +306,9 @@ the model. The corners are these.
 | ss_cold | slow | 1.71 V | -40 C | high |
 | ff_cold | fast | 1.89 V | -40 C | low |
 
-Mismatch samples use fixed seeds at tt. The crossings of the operating ranges (for example fast,
-85 C, 1.71 V with the passives low) ran outside CI with `make crossings`, and doc/crossings.md holds
-their tables with the commit of each bench.
+Mismatch samples use fixed seeds, at tt unless a row names another corner. The crossings of the
+operating ranges (for example fast, 85 C, 1.71 V with the passives low) run outside CI with `make
+crossings`, and doc/crossings.md holds their tables with the commit of each bench.
 
 ## Electrical characteristics
 
@@ -315,88 +316,87 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 
 | parameter | conditions | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|---|
-| S21 (dB) | 2.45 GHz | 15.0 | 15.8 | 15.5 | 16.3 | at least 10 | extracted |
-| S21 over 30 mismatch samples (dB) | tt | 14.4 to 15.6 | | | | at least 10 | extracted |
-| S21 at code 0, 1, 2 (dB) | 2.45 GHz | 2.7, 10.3, 13.3 | | | | | extracted |
-| gain step, code 0 to 3 (dB) | 2.45 GHz | 12.4 | 12.9 | 12.5 | 10.7 | at least 9 | extracted |
-| least step between codes (dB) | 2.45 GHz | 1.74 | 1.87 | 1.95 | 1.29 | above 0 | extracted |
-| least step, 30 mismatch samples (dB) | tt | 1.56 to 2.11 | | | | above 0 | extracted |
-| worst S11 (dB) | 2.40 to 2.4835 GHz | -12.7 | -9.92 | -9.06 | -14.6 | at most -9 | extracted |
-| worst S11, 30 mismatch samples (dB) | tt | -13.6 to -11.8 | | | | at most -9 | extracted |
-| S22 (dB) | 2.45 GHz | -10.6 | -10.5 | -10.2 | -7.85 | -8 (design target) | extracted |
-| output 1 dB compression (dBm) | 2.45 GHz | 2.76 | | | | at least -3 (stretch) | extracted |
-| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 110 | 144 | 189 | 81.1 | at most 1000 | extracted (1) |
-| output peak after PD falls (dB) | greatest abs(v(RF_OUT)) until settled, over the settled envelope, -25 dBm | 0.22 | 0.13 | 0.05 | 0.90 | at most 1 (own row) | extracted (1) |
-| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 2.8 | 2.2 | 1.8 | 8.0 | at most 20 (own row) | extracted (1) |
-| supply power (mW) | -25 dBm tone, whole circuit with its logic | 45.4 | | | | at most 75 | extracted |
-| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 0.88 | at most 2 | extracted (1) |
-| least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 17.2 | 15.6 | 15.3 | 15.1 | at least 1 | extracted |
-| greatest abs(Delta) | as K | 0.79 | 0.72 | 0.70 | 0.85 | at most 1 | extracted |
-| greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.053 | 0.33 | 0.12 | 0.006 | at most 1 | extracted |
-| input loop phase margin (deg) | 50-ohm and open input, VTUNE 0 and VDD | 63.6 | 66.0 | 61.3 | 53.4 | at least 45 | schematic |
+| S21 (dB) | 2.45 GHz | 14.8 | 14.8 | 13.5 | 16.8 | at least 10 | extracted |
+| S21 over 30 mismatch samples (dB) | tt | 13.8 to 15.3 | | | | at least 10 | extracted |
+| S21 at code 0, 1, 2 (dB) | 2.45 GHz | 2.38, 9.99, 13.1 | | | | | extracted |
+| gain step, code 0 to 3 (dB) | 2.45 GHz | 12.4 | 12.9 | 12.4 | 10.9 | at least 9 | extracted |
+| least step between codes (dB) | 2.45 GHz | 1.75 | 1.87 | 1.93 | 1.32 | above 0 | extracted |
+| least step, 30 mismatch samples (dB) | tt | 1.55 to 2.05 | | | | above 0 | extracted |
+| worst S11 (dB) | 2.40 to 2.4835 GHz | -29.7 | -16.7 | -14.3 | -12.6 | at most -9 | extracted |
+| worst S11, mismatch samples (dB) | 30 at tt, 12 at ss_hot and ss_cold | -32.5 to -23.9 | -18.8 to -16.4 | -17.4 to -14.0 | | at most -9 | extracted |
+| S22 (dB) | 2.45 GHz | -10.5 | -10.5 | -10.3 | -7.88 | -8 (design target) | extracted |
+| output 1 dB compression (dBm) | 2.45 GHz | -0.89 | | | | at least -3 (stretch) | extracted |
+| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 109 | 143 | 188 | 81.1 | at most 1000 | extracted |
+| output peak after PD falls (dB) | greatest abs(v(RF_OUT)) until settled, over the settled envelope, -25 dBm | 0.51 | 0.50 | 0.44 | 0.73 | at most 1 (own row) | extracted |
+| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 5.61 | 5.76 | 6.30 | 5.74 | at most 20 (own row) | extracted |
+| supply power (mW) | -25 dBm tone, whole circuit with its logic | 44.9 | | | | at most 75 | extracted |
+| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 0.88 | at most 2 | extracted |
+| least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 64.3 | 59.8 | 64.9 | 54.3 | at least 1 | extracted |
+| greatest abs(Delta) | as K | 0.76 | 0.69 | 0.67 | 0.82 | at most 1 | extracted |
+| greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.14 | 0.44 | 0.60 | 0.020 | at most 1 | extracted |
+| input loop phase margin (deg) | 50-ohm and open input, VTUNE 0 and VDD | 79.1 | 75.4 | 79.4 | 74.9 | at least 45 | extracted stage |
 | start-up current ratio | supply ramp and PD release against a forced start | 1.00 | 1.00 | 1.00 | 1.00 | 0.95 to 1.05 | extracted |
-| transient gain (dB) | whole circuit with its logic, PD release, -25 dBm | 14.6 | 14.4 | 13.7 | 17.8 | at least 10 | extracted |
-| packet scenario gain (dB) | wake, codes 0 to 3, test mode, power-down | 14.6 | | | | at least 10 | extracted |
-| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.10 | 0.08 | 0.06 | 0.17 | at most 1.5 | extracted |
-| test-mode gain error at code 0 (dB) | as above | 0.10 | 0.03 | 0.06 | 0.12 | at most 1.5 | extracted |
-| test-mode gain error (dB) | tone at -28 dBm | 0.10 | 0.08 | 0.05 | 0.20 | at most 1.5 | extracted |
-| test-mode gain error (dB) | tone at -22 dBm | 0.11 | 0.11 | 0.09 | 0.13 | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | tt | 0.10 to 0.15 | | | | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.06 to 0.18 | | at most 1.5 | extracted |
-| S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 1.52 | | | | at least 2 (stretch, missed) | extracted |
-| S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
+| transient gain (dB) | pin to pin, whole circuit with its logic, PD release, -25 dBm | 14.6 | 13.3 | 11.5 | 19.3 | at least 10 | extracted (1) |
+| packet scenario gain (dB) | wake, codes 0 to 3, test mode, power-down | 14.5 | | | | at least 10 | extracted |
+| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.12 | 0.11 | 0.10 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error at code 0 (dB) | as above | 0.12 | 0.01 | 0.10 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error (dB) | tone at -28 or -22 dBm, worst over the corners | 0.14 (-28 dBm) | | | 0.15 (-22 dBm) | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | tt | 0.10 to 0.17 | | | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.08 to 0.18 | | at most 1.5 | extracted |
+| S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
+| S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.49 | | | | at least 2 (stretch, missed) | extracted |
 
-(1) From `signoff sim signoff/needa.toml wake --corner C --samples 0` at commit d60c0be, 2026-12-24,
-with the output ramp, the 2.5 kohm gate resistors and the 2.5 kohm RF_OUT return. The power-down
-current row is from the pd bench at ff_cold, 85 C, at the same commit. Every other row is from the
-run named above, before these changes; the gate resistors and RF_OUT's return cost about 0.2 dB of
-S21 at tt (the wake bench's settled envelope, 101.9 against 104.2 mV).
+(1) The transient gain is the ratio of the voltages at the two pins, so it moves from S21 by the
+input's residual mismatch: 20 log abs(1 + S11) is up to about 1.9 dB at S11 -12.6 dB. The bench steps
+at most 40 ps, which reads 0.17 dB (tt) and 0.31 dB (ss_cold) under a 20 ps run (doc/failures.md 56).
 
 The same run prints these margins. You need not check them, but they show where the design is
-thinnest.
+thinnest. M3's margin is also an own row (m3_headroom, at least 0.1 V).
 
 | printed figure (V) | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|
 | VDD - n1 - V_dsat of M3 | 0.36 | 0.25 | 0.12 | 0.51 | extracted |
 | VDD - x - V_dsat of each AI's PMOS source | 0.22 | 0.10 | 0.07 | 0.35 | extracted |
 | the same at VTUNE = VDD (stab bench) | 0.20 | 0.07 | 0.05 | 0.33 | extracted |
-| n3 - V_dsat of the output fingers - 0.224 V (the -3 dBm swing) | 0.53 | 0.34 | 0.72 | 0.61 | extracted |
+| n3 - V_dsat of the output fingers - 0.224 V (the -3 dBm swing) | 0.56 | 0.38 | 0.75 | 0.63 | extracted |
 
 ### At the crossings
 
-Three crossings are rows of CI of their own (run d74adfe).
+Three crossings are rows of CI of their own (run 0a5b5c0).
 
 | parameter | crossing | figure | limit | source |
 |---|---|---|---|---|
-| worst S11 (dB) | fast, 85 C, 1.71 V | -12.96 | at most -9 | extracted |
+| worst S11 (dB) | fast, 85 C, 1.71 V | -15.8 | at most -9 | extracted |
 | S21 (dB) | fast, 85 C, 1.71 V | 11.8 | at least 10 | extracted |
-| input loop phase margin (deg) | slow, -40 C, 1.89 V | 47.2 | at least 45 | schematic |
+| input loop phase margin (deg) | slow, -40 C, 1.89 V | 68.3 | at least 45 | extracted stage |
 
-`make crossings` ran every whole-circuit bench that judges S-parameters, stability, the loop,
+`make crossings` last ran every whole-circuit bench that judges S-parameters, stability, the loop,
 wake-up and the test mode, and each block bench, at eight crossings that also move the passives
-against the transistors (doc/crossings.md, commit 0df3b0c, extracted core; the runs marked '-dirty'
-there differed from that commit only in doc/crossings.md itself). Every limit holds there. S11 is at
-most -9.51 dB, S21 at least 11.8 dB, the input loop's margin at least 47.2 degrees, wake-up at most
-80.3 ns and the test-mode error at most 0.26 dB.
+against the transistors, on commit 0df3b0c (doc/crossings.md), before the input stage was drawn and
+before the output ramp. Every limit held there. On the drawn input stage with its lag-lead branch,
+the sparam and loop benches were rerun at the eight crossings (`signoff sim
+benches/crossings/crossings.toml sparam|loop --samples 0`, 2026-12-24, before the output ramp): S11 at
+most -15.8 dB, S21 at least 11.96 dB and the input loop's margin at least 68.2 degrees. The wake, stab,
+testmode and block benches were not rerun at the crossings on the final design (signoff/pending).
 
 ### Curves
 
 ![S21 against frequency at each code](needa_s21.png)
 
-*S21 at each code and corner, run d74adfe (sparam bench, extracted core).*
+*S21 at each code and corner, run 0a5b5c0 (sparam bench, extracted core).*
 
 ![S11 against frequency at each code](needa_s11.png)
 
-*S11 at each code and corner, run d74adfe (sparam bench, extracted core). The shaded band is 2.40 to
+*S11 at each code and corner, run 0a5b5c0 (sparam bench, extracted core). The shaded band is 2.40 to
 2.4835 GHz.*
 
 ![S22 against frequency at each code](needa_s22.png)
 
-*S22 at each code and corner, run d74adfe (sparam bench, extracted core).*
+*S22 at each code and corner, run 0a5b5c0 (sparam bench, extracted core).*
 
 ![S21 at 2.45 GHz against the gain code](needa_gain_code.png)
 
-*Gain against code at each corner and over 30 mismatch samples at tt, run d74adfe (sparam bench,
+*Gain against code at each corner and over 30 mismatch samples at tt, run 0a5b5c0 (sparam bench,
 extracted core).*
 
 ![Wake-up waveform and envelope](needa_wake.png)
@@ -410,11 +410,11 @@ its harmonics, reads 0.37 dB and 5.5 mV of those figures.*
 
 ![Test-mode gain error](needa_testmode.png)
 
-*Test-mode gain error at each code and corner, run d74adfe (testmode bench, extracted core).*
+*Test-mode gain error at each code and corner, run 0a5b5c0 (testmode bench, extracted core).*
 
 ![Rollett K and abs(Delta)](needa_stab.png)
 
-*Least K and greatest abs(Delta) over codes 0 to 3 and both VTUNE ends, at each corner, run d74adfe
+*Least K and greatest abs(Delta) over codes 0 to 3 and both VTUNE ends, at each corner, run 0a5b5c0
 (stab bench, extracted core). The rows judge 0.1 to 10 GHz, and the shaded part is printed only.*
 
 `make plots RUN=FOLDER LABEL="..."` redraws these PNGs with doc/plots.py from a signoff run's spec
@@ -475,8 +475,8 @@ Holding code 0 through R_off, R_in and the first R_out keeps the supply current 
 three readings that the least estimate (code 0) is made of, and so the drop in the chip's ground path.
 
 In test mode the detector draws about 0.41 mA at tt (0.27 to 0.45 mA over the corners and
-crossings). In run d74adfe the RF-off reading is 857 to 941 mV over the corners, and R_in is 24 to
-46 mV above it. The testmode bench runs this procedure with 0.2 ohm of contact resistance in each
+crossings). In run 0a5b5c0 the RF-off reading is 857 to 941 mV over the corners, and R_in is 20 to
+32 mV above it. The testmode bench runs this procedure with 0.2 ohm of contact resistance in each
 supply path. The error it reads is in the table above and in the test-mode plot.
 
 ## Layout
@@ -537,19 +537,22 @@ transistors (S-parameters per code and at the VTUNE ends, the power sweep, the w
 the model (model/fit.py, tested by tests/test_model_fit.py), simulates the compiled model in the same
 fixture and prints `s21_err_db` (the row model_s21), the model's S21, S11 and S22, the errors at each
 code, and every fitted parameter. Its parameter file is needa_model.json and needa_model.inc in its run
-folder. The figures below come from the model bench in `.ci/run` of d74adfe (2026-12-23), about 50 s
+folder. The figures below come from the model bench in `.ci/run` of 0a5b5c0 (2026-12-24), about 90 s
 a corner on one core.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| abs(S21 model - S21 transistors), 2.45 GHz, code 3 (dB) | 0.0010 | 0.0042 | 0.0066 | 0.0008 | at most 1 (model_s21) |
-| worst of the same over 2.40 to 2.4835 GHz and codes 0 to 3 (dB) | 0.0027 | 0.0070 | 0.0096 | 0.0122 | |
-| model S21, code 3 (dB) | 15.05 | 15.80 | 15.51 | 16.32 | |
-| model S11, code 3 (dB) | -12.83 | -10.07 | -9.22 | -14.66 | at most -9 (own row model_s11) |
-| fitted input resistance R_in (ohm) | 63.9 | 79.9 | 87.2 | 46.2 | |
-| output 1 dB point of the transistors, code 3 (dBm) | 2.81 | 1.03 | -2.04 | 4.38 | |
-| wake-up: t_delay, tau_wake (ns) | 36.7, 6.7 | 49.9, 8.5 | 50.1, 16.8 | 33.3, 5.9 | |
-| wake-up to 1 dB, transistors and model (ns) | 50.2, 51.6 | 68.8, 68.8 | 83.1, 87.4 | 46.3, 46.4 | |
+| abs(S21 model - S21 transistors), 2.45 GHz, code 3 (dB) | 0.0068 | 0.0120 | 0.0149 | 0.0001 | at most 1 (model_s21) |
+| worst of the same over 2.40 to 2.4835 GHz (dB) | 0.011 | 0.018 | 0.022 | 0.004 | |
+| model S21, code 3 (dB) | 14.79 | 14.77 | 13.45 | 16.84 | |
+| model S11, code 3 (dB) | -29.9 | -17.2 | -14.6 | -12.9 | at most -9 (own row model_s11) |
+| fitted input resistance R_in (ohm) | 49.1 | 64.5 | 69.1 | 31.7 | |
+| output 1 dB point of the transistors, code 3 (dBm) | -0.77 | -2.81 | -6.52 | 2.05 | |
+| wake-up: t_delay, tau_wake (ns) | 84.8, 13.7 | 112.7, 17.7 | 150.4, 21.1 | 61.5, 11.7 | |
+| wake-up to 1 dB, transistors and model (ns) | 109.3, 115.1 | 143.5, 152.1 | 188.3, 197.2 | 81.1, 87.4 | |
+
+The wake-up delay now holds the output ramp's start (about 40 to 90 ns after PD falls), and the model
+mutes its output with a lag at PD rising rather than following the ramp down.
 
 The own row model_s11 holds the model that the records use to the specification's S11 limit. Its
 planted fault, tests/faults/lna_feedback_strip_2p85.patch, draws R_F from the 2.85 um strip (298 ohm in
@@ -609,23 +612,24 @@ These are listed in signoff/pending, where their runs are named. Every row of th
 met; what stands open is a design target, a stretch row, or a check that runs outside CI.
 
 - The crossings with the passives moved against the transistors run only outside CI
-  (`make crossings`). Every limit holds there.
+  (`make crossings`). Every limit held there on commit 0df3b0c. On the drawn input stage, the sparam
+  and loop benches were rerun there and hold; the wake, stab, testmode and block benches have not
+  been rerun there on the final design, with its output ramp.
 - Design targets that are missed, though no limit is: S21 is 11.96 dB at fast, 85 C, 1.71 V with the
-  passives low (target 13 dB). Each AI's headroom is
-  0.047 V at ss_cold with VTUNE at VDD and slightly negative at slow, 85 C, 1.71 V with the passives
-  low (target 0.1 V). AI1's own loop reads 48.8 degrees at ff_cold with VTUNE at VDD (target 50).
-  The AI's Q is 1.66 to 1.92 at the slow, cold corners (target 2). S22 is -7.85 dB at ff_cold
-  (target -8 dB).
-- S21 over 12 mismatch samples at ss_cold reads 9.54 to 15.43 dB. The low sample draws 13.1 mA from
-  the supply against 16.7 mA nominal, so the bias reference's spread sets it. No row holds S21
-  samples away from tt, where 30 samples read 13.67 to 15.65 dB.
-- The VTUNE stretch rows are missed (1.52 and 0.66 dB against 2 dB), because the peaking is weak.
+  passives low (target 13 dB). Each AI's headroom is 0.047 V at ss_cold with VTUNE at VDD and
+  slightly negative at slow, 85 C, 1.71 V with the passives low (target 0.1 V). AI1's own loop reads
+  48.8 degrees at ff_cold with VTUNE at VDD (target 50). The AI's Q is 1.66 to 1.92 at the slow, cold
+  corners (target 2). S22 is -7.88 dB at ff_cold (target -8 dB).
+- S21 over 12 mismatch samples at ss_cold read 9.54 to 15.43 dB before the output ramp was merged.
+  The low sample draws 13.1 mA from the supply against 16.7 mA nominal, so the bias reference's spread
+  sets it. No row holds S21 samples away from tt, where 30 samples read 13.8 to 15.3 dB.
+- The VTUNE stretch rows are missed (0.66 and 0.49 dB against 2 dB), because the peaking is weak.
 - The detector's square law is off by up to 3.34 dB at the top of its 3 to 50 mV range at the fast,
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
   range, and the test-mode error stays at most 0.26 dB.
 - The detector draws 0.41 mA in test mode at tt against a first-cut figure of 0.2 mA.
-- The output peak after PD falls reads 0.90 dB at ff_cold against the own row's 1 dB. Of that, 0.37 dB
-  is the settled waveform's crest from its harmonics, and the rest is n3's fall through Cout while the
+- The output peak after PD falls reads 0.73 dB at ff_cold against the own row's 1 dB. Part of it is
+  the settled waveform's crest from its harmonics, and the rest is n3's fall through Cout while the
   gain groups' lines charge, which is fastest at ff_cold. A slower ramp would cost the quiet row's
-  margin at ss_cold (0.59 mV against 1 mV with RF_OUT open), since the ramp's speed follows the bias
-  current at every corner.
+  margin at ss_cold (0.60 mV against 1 mV), since the ramp's speed follows the bias current at every
+  corner.

@@ -360,3 +360,26 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    output current ramps up, and that step now ends about 180 ns after the edge at ss_cold instead of
    about 60 ns. Fix: the DC return is 2.5 kohm (25 ns), which costs about 0.05 dB of S21 into 50 ohm. The quiet
    bench at ss_cold then read at most 0.59 mV (RF_OUT open; signoff sim at d60c0be).
+
+## CI time (review W3)
+
+56. **The simulations took about 550 core-minutes on a slower machine of this kind** (`.ci/run` of
+   8a0f910; on the machine of this note the same clean-clone run read 225.7 core-minutes of ngspice
+   over 132 runs, 230.3 for all of make test: testmode 111.3 over 24 runs, quiet 71.8 over 4, wake 9.5,
+   model 9.0, scenario 8.8, system 8.7, startup 2.9, the rest under 2 each). A 2-core machine would
+   pass the 120-minute limit. Causes: about 45% of the transistors in every whole-circuit run were the
+   logic's kit cells, whose wide devices the kit's SPICE writes as one transistor a finger, and the
+   transients stepped at 20 to 30 ps where the tone fit needs at most 51 ps. Fix:
+   - make ctrl merges each kit cell's parallel fingers into one device (layout/merge_fingers.py
+     --no-junctions, per subcircuit): 76 fingers into 42 devices, a quarter less time a step, and RF_OUT
+     within 0.14 mV of the unmerged cells over the first 400 ns of the wake deck at tt;
+   - testmode steps at most 50 ps: err_db 0.184 against 0.171 dB at 30 ps at ff_cold and 0.097
+     against 0.101 dB at tt (copies of the run decks); a copy of the circuit with the output tap's
+     C_b2 one unit short reads err_db 1.842 dB at 50 ps and 1.826 dB at 30 ps at tt, so the bench
+     still fails it (`signoff sim signoff/needa.toml testmode --corner tt --at tone_dbm=-25`);
+   - system and scenario step at most 40 ps: system gain 14.76 against 14.93 dB at 20 ps at tt, and
+     at code 0 (a case that must fail) 2.58 against 2.73 dB;
+   - startup steps at most 5 ns: every ratio within 1e-4 of the 2 ns run at tt.
+   quiet keeps its six cases of 500 ns at 5 ps: over the runs of 8a0f910 its nodes still moved up to
+   1.9 mV in a 200 ns window that starts at 250 ns at ss_hot, so a shorter run would have failed a
+   quiet circuit, and its window was not moved. Result: RUN_W3.
