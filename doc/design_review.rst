@@ -124,12 +124,12 @@ to W4 quote the clean-clone `.ci/run` named in each, or `signoff sim` runs of 20
      - level mode: a cleared search flop still spends about 0.041 pJ a clock edge, so eight flops on the radio's 16 MHz clock would add about 3.2 uA to the power-down current (limit 2 uA)
      - high
      - planned: one gate at the CLK pin, enabled by ALC, ahead of every flop. The level mode is not built yet, so there is no CLK pin and no clock in power-down today
-     - not run: the pd bench with CLK toggling comes with the level mode. Today's pd bench (no CLK pin): RUN_PD
+     - not run: the pd bench with CLK toggling comes with the level mode. Today's pd bench (no CLK pin): 0.88 uA at ff, 1.89 V, 85 C (`.ci/run` of 0a5b5c0)
    * - L2
      - Cin's bottom plates (metal3, about 4840 um2) on RF_IN: the kit's MIM model has no plate-to-substrate term, so no S11 figure carried about 60 fF on the pin
      - high
      - Cin turned over: top plates on RF_IN, bottom plates on g1, where their capacitance adds to g1's load. The drawn stage carries them in its extraction (Magic: about 140 fF to the substrate on g1, more than the 60 fF estimate), and the top carries a 35 fF estimate of RF_IN's pad and route (doc/failures.md 49, 50)
-     - sparam with the input stage extracted, every corner: RUN_S11
+     - sparam with the input stage extracted, every corner: S11 -29.7 dB (tt), -16.7 (ss_hot), -14.3 (ss_cold), -12.6 (ff_cold); model_s11 met and both input-stage faults caught (`.ci/run` of 0a5b5c0)
    * - L3
      - level mode: LVL as an absolute voltage; each part's RF-off read-out is its own, and 17 mV of shift picks the wrong code at ff_cold
      - high
@@ -144,22 +144,22 @@ to W4 quote the clean-clone `.ci/run` named in each, or `signoff sim` runs of 20
      - CI time with the input stage extracted and the level mode's runs
      - medium
      - the input stage simulated with its fingers merged, as the core; the CI cost cut of W3
-     - `.ci/run` of the input stage drawn (the level mode not built): RUN_CI
+     - `.ci/run` of the input stage drawn (the level mode not built): 16 min 21 s on 8 cores; 111.4 CPU core-minutes for make test, 106.3 of them ngspice over 164 runs (`.ci/run` of 0a5b5c0, clean clone, empty HOME; ngspice's share timed by a wrapper on PATH outside the project)
    * - W1
      - S11 over mismatch at the slow corners: 12 samples read -10.47 to -6.01 dB at ss_cold (5 over -9 dB) and -10.35 to -8.77 dB at ss_hot; 62.6 - j39.1 ohm at ss_cold. With the input stage drawn, S11 read -4.41 dB at ss_cold on the old sizes
      - high
      - the conductance at M1's gate came from the loop, (1 + A)/R_F, with A beyond the loop's crossover at 2.45 GHz (1.85 at -97 deg at ss_cold), so it fell with the loop gain at the slow corners and in low-current samples. C_g now has R_lag (102 ohm) in series: at 2.45 GHz the branch is a conductance of about 9 mS that no loop gain sets, and with the input open the loop crosses 0 dB with little lag; C_g 2.9 pF, R_C 266 ohm (doc/failures.md 50, 51). Own rows s11_mismatch_ss_cold and s11_mismatch_ss_hot (12 samples each) and m3_headroom
-     - sparam at every corner and over the samples, input stage extracted: RUN_W1
+     - sparam at every corner and over the samples, input stage extracted: S11 -14.3 dB at ss_cold and -12.6 dB at ff_cold; 12 samples -17.4 to -14.0 dB at ss_cold and -18.8 to -16.4 dB at ss_hot; 30 at tt -32.5 to -23.9 dB; input loop margin at least 74.9 deg at the corners and 68.3 deg at ss_cold, 1.89 V; m3_headroom 0.124 V at ss_cold (`.ci/run` of 0a5b5c0). At the eight crossings (`signoff sim`, 2026-12-24, before the output ramp): S11 at most -15.8 dB, loop margin at least 68.2 deg
    * - W2
      - a pulse into the PA at every PD edge: RF_OUT reached -0.74 V at tt about 25 ns after PD fell (17 dB above the settled envelope) and +0.23 V as PD rose
      - high
      - the output stage's current ramps at both PD edges: needa_bias steers ib_out along a 1 pF ramp that starts once the input stage has settled, and gives hold while the ramp is up; the logic keeps en and the gain groups on while hold is high, so the output current ramps down before anything else turns off. Gate-bias resistors 2.5 kohm, RF_OUT's DC return 2.5 kohm (doc/failures.md 53 to 55). Own rows pd_fall_pulse and pd_rise_pulse, every corner; the datasheet shows both edges
-     - wake (PD falls at 100 ns and rises at 1 us, -25 dBm tone): RUN_W2
+     - wake (PD falls at 100 ns and rises at 1 us, -25 dBm tone): over the settled envelope after PD falls 0.51, 0.50, 0.44 and 0.73 dB (tt, ss_hot, ss_cold, ff_cold; limit 1 dB), after PD rises 5.6 to 6.3 mV (limit 20 mV); 17.06 dB and 128 mV at tt before the fix (a copy of the bench at 8a0f910). Wake-up 81 to 188 ns, power-down current 0.88 uA, quiet at most 0.60 mV (`.ci/run` of 0a5b5c0)
    * - W3
-     - CI cost: about 550 core-minutes of simulation on a slower machine (testmode 287, quiet 176); a 2-core machine would pass the 120-minute limit
+     - CI cost: about 550 core-minutes of simulation on a slower machine (testmode 287, quiet 176); a 2-core machine would exceed the 120-minute limit
      - medium
      - the logic's kit cells simulated with their parallel fingers merged (a quarter less time a step, RF_OUT within 0.2 mV); testmode's step at most 50 ps (the tone fit's least), system and scenario at 40 ps, startup at 5 ns, each shown to catch a failing copy (doc/failures.md 56). quiet keeps its 5 ps steps and its window: its runs still settle until about 250 ns after PD falls at ss_hot, so its six cases were not cut. .ci/run prints the CPU minutes of make test
-     - RUN_W3
+     - clean-clone `.ci/run` on one 8-core machine, ngspice timed by a wrapper on PATH outside the project: 8a0f910 read 225.7 core-minutes over 132 runs (230.3 for make test, 55 min 25 s), 0a5b5c0 reads 106.3 over 164 runs (111.4 for make test, 16 min 21 s), 47% and 48%; testmode 111.3 to 44.8, quiet 71.8 to 40.9. The run of 8a0f910 shared the machine with other simulations, which made the same deck take up to a fifth more CPU time (doc/failures.md 56), so the cut against an idle run of 8a0f910 may be nearer 55 to 60%; that rerun was not made (signoff/pending)
    * - W4
      - the review table lacked L1 to L5 and W1 to W4
      - low

@@ -367,7 +367,7 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    8a0f910; on the machine of this note the same clean-clone run read 225.7 core-minutes of ngspice
    over 132 runs, 230.3 for all of make test: testmode 111.3 over 24 runs, quiet 71.8 over 4, wake 9.5,
    model 9.0, scenario 8.8, system 8.7, startup 2.9, the rest under 2 each). A 2-core machine would
-   pass the 120-minute limit. Causes: about 45% of the transistors in every whole-circuit run were the
+   exceed the 120-minute limit. Causes: about 45% of the transistors in every whole-circuit run were the
    logic's kit cells, whose wide devices the kit's SPICE writes as one transistor a finger, and the
    transients stepped at 20 to 30 ps where the tone fit needs at most 51 ps. Fix:
    - make ctrl merges each kit cell's parallel fingers into one device (layout/merge_fingers.py
@@ -382,4 +382,8 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    - startup steps at most 5 ns: every ratio within 1e-4 of the 2 ns run at tt.
    quiet keeps its six cases of 500 ns at 5 ps: over the runs of 8a0f910 its nodes still moved up to
    1.9 mV in a 200 ns window that starts at 250 ns at ss_hot, so a shorter run would have failed a
-   quiet circuit, and its window was not moved. Result: RUN_W3.
+   quiet circuit, and its window was not moved. The 40 ps step reads the transient gain 0.31 dB under a
+   20 ps run at ss_cold; a copy without the bias start-up (MN_ST removed) reads startup's ratio 9e-10
+   at both 5 and 2 ns. The same deck took 40.1 s of CPU with other simulations on the machine and
+   36.9 s alone (29.2 and 23.9 s with the merged cells), so CPU time read under load runs up to a
+   fifth high. Result: clean-clone `.ci/run` on one 8-core machine, ngspice timed by a wrapper on PATH outside the project: 8a0f910 read 225.7 core-minutes over 132 runs (230.3 for make test, 55 min 25 s), 0a5b5c0 reads 106.3 over 164 runs (111.4 for make test, 16 min 21 s), 47% and 48%; testmode 111.3 to 44.8, quiet 71.8 to 40.9. The run of 8a0f910 shared the machine with other simulations, which made the same deck take up to a fifth more CPU time, so the cut against an idle run of 8a0f910 may be nearer 55 to 60%; that rerun was not made (signoff/pending).
