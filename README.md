@@ -23,6 +23,14 @@ The drawn core is 207.5 x 109.2 um (22,649 um2, signoff's needa_core.area_um2), 
 (2026-12-23). Its gain fingers (base 0.5, G0 1, G1 2 units as seven half units, dummies at both ends)
 are interdigitated in common centroid, and its followers sit in isolated p-wells over deep n-well.
 
+![needa_lna layout](doc/needa_lna_layout.png)
+
+The drawn input stage is 257.2 x 112.5 um (28,922 um2, needa_lna.area_um2), made by `make layout`
+(2026-12-24). M1 and M2 share one diffusion stack, M4 and AI1's follower sit in isolated p-wells over
+deep n-well, and Cin's units lie at the RF_IN edge with their bottom plates on M1's gate. The script
+also draws needa_lna_open, the same stage with the followers' gates on ports of their own, which the
+loop bench opens.
+
 ## Block diagram
 
 ```
@@ -43,74 +51,76 @@ One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit d74adfe with an empty HOME,
-2026-12-23 (`make test`: pytest, then `signoff run` on each configuration; 24 min 9 s on 8 cores).
-Both configurations end in **SIGNOFF PASS**: signoff/needa.toml (every row of the specification, the
-project's own rows and three planted faults, all caught) and signoff/needa_core.toml (DRC, LVS,
-extraction, its row core_gain and the planted layout fault). The commits after it change only docs, a
-comment and the PNGs drawn from that run.
+The figures below come from `.ci/run` on a clean clone of commit 0a5b5c0 with an empty HOME,
+2026-12-24 (`make test`: pytest, then `signoff run` on each configuration; 16 min 21 s on 8 cores,
+111.4 CPU core-minutes). All three configurations end in **SIGNOFF PASS**: signoff/needa.toml (every
+row of the specification, the project's own rows and four planted faults, all caught),
+signoff/needa_core.toml and signoff/needa_lna.toml (each block's DRC, LVS, extraction and its own
+row; the core's planted layout fault).
 
-The source column says where a figure comes from. "Extracted core": the whole circuit with needa_core
-simulated from its extracted layout (capacitance only; Magic's netlist with each transistor's fingers
-merged, `make extract`) and the other blocks as schematics with junction areas and estimated wire loads.
-"Schematic": the loop bench, which joins the core's schematic halves through its probes. "Model": the
-Verilog-A model fitted at that corner, against the extracted circuit. "Routed logic": needa_ctrl routed
-by the stock OpenROAD flow. Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V,
--40 C) and ff_cold (1.89 V, -40 C). Mismatch samples use fixed seeds. (signoff prints "met on the
-schematic" for every row, also where the core was extracted.) The datasheet,
-[doc/datasheet.md](doc/datasheet.md), gives every figure with its conditions, the curves and the
-crossings.
+The source column says where a figure comes from. "Extracted": the whole circuit with needa_core and
+needa_lna simulated from their extracted layouts (capacitance only; Magic's netlists with each
+transistor's fingers merged, `make extract`) and the other blocks as schematics with junction areas
+and estimated wire loads. The loop bench opens the drawn input stage's own extraction. "Model": the
+Verilog-A model fitted at that corner. "Routed logic": needa_ctrl routed by the stock OpenROAD flow.
+Corners are tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_cold (1.89 V,
+-40 C). Mismatch samples use fixed seeds. (signoff prints "met on the schematic" for every row, also
+where a block was extracted.) The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every
+figure with its conditions, the curves and the crossings.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | source |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.45 GHz, code 3 | >= 10 dB | 15.0 | 15.8 | 15.5 | 16.3 | 15.0 | extracted core |
-| S21, 30 mismatch samples | >= 10 dB | 14.4 to 15.6 |  |  |  | 14.4 | extracted core |
-| gain step, code 0 to 3 | >= 9 dB | 12.4 | 12.9 | 12.5 | 10.7 | 10.7 | extracted core |
-| least step between codes | >= 0 dB | 1.74 | 1.87 | 1.95 | 1.29 | 1.29 | extracted core |
-| least step, 30 mismatch samples | >= 0 dB | 1.56 to 2.11 |  |  |  | 1.56 | extracted core |
-| worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -12.7 | -9.92 | -9.06 | -14.6 | -9.06 | extracted core |
-| worst S11, 30 mismatch samples | <= -9 dB | -13.6 to -11.8 |  |  |  | -11.8 | extracted core |
-| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 50.1 | 68.7 | 83.0 | 46.3 | 83.0 | extracted core |
-| power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 0.80 | 0.80 | extracted core |
-| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.10 | 0.08 | 0.06 | 0.17 | 0.17 | extracted core |
-| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.10 to 0.15 |  |  |  | 0.15 | extracted core |
-| test-mode error at code 0 (own row) | <= 1.5 dB | 0.10 | 0.03 | 0.06 | 0.12 | 0.12 | extracted core |
-| test-mode error, tone -28 dBm (own row) | <= 1.5 dB | 0.10 | 0.08 | 0.05 | 0.20 | 0.20 | extracted core |
-| test-mode error, tone -22 dBm (own row) | <= 1.5 dB | 0.11 | 0.11 | 0.09 | 0.13 | 0.13 | extracted core |
-| test-mode error, 6 samples at ss_cold (own row) | <= 1.5 dB | | | 0.06 to 0.18 | | 0.18 | extracted core |
-| supply power, code 3 | <= 75 mW | 45.4 |  |  |  | 45.4 | extracted core |
-| least Rollett K, 0.1 to 10 GHz | >= 1 | 17.2 | 15.6 | 15.3 | 15.1 | 15.1 | extracted core |
-| greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.79 | 0.72 | 0.70 | 0.85 | 0.85 | extracted core |
-| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.053 | 0.33 | 0.12 | 0.006 | 0.33 | extracted core |
-| input loop phase margin | >= 45 deg | 63.6 | 66.0 | 61.3 | 53.4 | 53.4 | schematic |
-| start-up current ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | extracted core |
-| whole-circuit transient gain, code 3 | >= 10 dB | 14.6 | 14.4 | 13.7 | 17.8 | 13.7 | extracted core |
-| packet scenario gain, code 3 | >= 10 dB | 14.6 |  |  |  | 14.6 | extracted core |
-| own row: loop margin at ss_cold, 1.89 V | >= 45 deg |  |  | 47.2 |  | 47.2 | schematic |
-| own row: S11 at ff, 85 C, 1.71 V | <= -9 dB |  |  |  | -12.96 | -12.96 | extracted core |
-| own row: S21 at ff, 85 C, 1.71 V | >= 10 dB |  |  |  | 11.8 | 11.8 | extracted core |
-| model S21 against the transistors, code 3 | <= 1 dB | 0.0010 | 0.0042 | 0.0066 | 0.0008 | 0.0066 | model against extracted core |
-| own row: model's S11, code 3 | <= -9 dB | -12.8 | -10.1 | -9.22 | -14.7 | -9.22 | model |
+| S21 at 2.45 GHz, code 3 | >= 10 dB | 14.8 | 14.8 | 13.5 | 16.8 | 13.5 | extracted |
+| S21, 30 mismatch samples | >= 10 dB | 13.8 to 15.3 |  |  |  | 13.8 | extracted |
+| gain step, code 0 to 3 | >= 9 dB | 12.4 | 12.9 | 12.4 | 10.9 | 10.9 | extracted |
+| least step between codes | >= 0 dB | 1.75 | 1.87 | 1.93 | 1.32 | 1.32 | extracted |
+| least step, 30 mismatch samples | >= 0 dB | 1.55 to 2.05 |  |  |  | 1.55 | extracted |
+| worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -29.7 | -16.7 | -14.3 | -12.6 | -12.6 | extracted |
+| worst S11, 30 mismatch samples | <= -9 dB | -32.5 to -23.9 |  |  |  | -23.9 | extracted |
+| own row: worst S11, 12 samples | <= -9 dB |  | -18.8 to -16.4 | -17.4 to -14.0 |  | -14.0 | extracted |
+| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 109 | 143 | 188 | 81.1 | 188 | extracted |
+| own row: output peak after PD falls, over the settled envelope | <= 1 dB | 0.51 | 0.50 | 0.44 | 0.73 | 0.73 | extracted |
+| own row: output peak after PD rises, over the envelope before | <= 20 mV | 5.61 | 5.76 | 6.30 | 5.74 | 6.30 | extracted |
+| power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 0.88 | 0.88 | extracted |
+| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.12 | 0.11 | 0.10 | 0.14 | 0.14 | extracted |
+| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.10 to 0.17 |  |  |  | 0.17 | extracted |
+| own rows: test-mode error at code 0, tones -28 and -22 dBm | <= 1.5 dB |  |  |  |  | 0.15 | extracted |
+| own row: test-mode error, 6 samples at ss_cold | <= 1.5 dB | | | 0.08 to 0.18 | | 0.18 | extracted |
+| supply power, code 3 | <= 75 mW | 44.9 |  |  |  | 44.9 | extracted |
+| least Rollett K, 0.1 to 10 GHz | >= 1 | 64.3 | 59.8 | 64.9 | 54.3 | 54.3 | extracted |
+| greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.76 | 0.69 | 0.67 | 0.82 | 0.82 | extracted |
+| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.14 | 0.44 | 0.60 | 0.020 | 0.60 | extracted |
+| input loop phase margin | >= 45 deg | 79.1 | 75.4 | 79.4 | 74.9 | 74.9 | extracted stage |
+| start-up current ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | extracted |
+| whole-circuit transient gain, pin to pin, code 3 | >= 10 dB | 14.6 | 13.3 | 11.5 | 19.3 | 11.5 | extracted |
+| packet scenario gain, code 3 | >= 10 dB | 14.5 |  |  |  | 14.5 | extracted |
+| own row: M3's headroom | >= 0.1 V | 0.36 | 0.25 | 0.12 | 0.51 | 0.12 | extracted |
+| own row: loop margin at ss_cold, 1.89 V | >= 45 deg |  |  | 68.3 |  | 68.3 | extracted stage |
+| own row: S11 at ff, 85 C, 1.71 V | <= -9 dB |  |  |  | -15.8 | -15.8 | extracted |
+| own row: S21 at ff, 85 C, 1.71 V | >= 10 dB |  |  |  | 11.8 | 11.8 | extracted |
+| model S21 against the transistors, code 3 | <= 1 dB | 0.0068 | 0.0120 | 0.0149 | 0.0001 | 0.0149 | model against extracted |
+| own row: model's S11, code 3 | <= -9 dB | -29.9 | -17.2 | -14.6 | -12.9 | -12.9 | model |
 | logic bench and reset test (Icarus) | 0 failures | 0 |  |  |  | 0 | RTL |
-| logic setup slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 2.52 | routed logic |
-| logic hold slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 0.106 | routed logic |
+| logic setup slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 2.53 | routed logic |
+| logic hold slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 0.103 | routed logic |
 | logic router, DRC and antenna violations | 0 |  |  |  |  | 0 | routed logic |
-| stretch: output 1 dB compression | >= -3 dBm | 2.76 |  |  |  | 2.76 | extracted core |
-| stretch: VTUNE raises S21 | >= 2 dB | 1.52 |  |  |  | 1.52 | **missed** (stretch, gates nothing) |
-| stretch: VTUNE lowers S21 | >= 2 dB | 0.66 |  |  |  | 0.66 | **missed** (stretch, gates nothing) |
+| stretch: output 1 dB compression | >= -3 dBm | -0.89 |  |  |  | -0.89 | extracted |
+| stretch: VTUNE raises S21 | >= 2 dB | 0.66 |  |  |  | 0.66 | **missed** (stretch, gates nothing) |
+| stretch: VTUNE lowers S21 | >= 2 dB | 0.49 |  |  |  | 0.49 | **missed** (stretch, gates nothing) |
+
+The transient gain is the ratio of the two pins' voltages, so it differs from S21 by the input's
+residual mismatch (up to about 2 dB at ff_cold and ss_cold).
 
 The same run also prints these figures:
-- S22 at code 3 is -10.6 dB at tt and -7.86 dB at ff_cold (design target -8 dB: signoff/pending).
-- The headroom margins at ss_cold are 0.12 V for VDD - n1 - V_dsat(M3), 0.07 V for AI2's VDD - x - V_dsat, and
-  0.05 V for AI2's at VTUNE = VDD.
-- The model's wake-up is within 4.4 ns of the transistors' at every corner (87.4 against 83.1 ns at
-  ss_cold), and the transistors' output 1 dB point is -2.0 to 4.4 dBm over the corners (model bench).
+- S22 at code 3 is -10.5 dB at tt and -7.88 dB at ff_cold (design target -8 dB: signoff/pending).
+- The headroom margins at ss_cold are 0.07 V for each AI's VDD - x - V_dsat and 0.05 V at VTUNE = VDD.
+- The model's wake-up is within 9 ns of the transistors' at every corner (197 against 188 ns at
+  ss_cold).
 
-What stands open (signoff/pending) is design targets, the stretch rows and the crossings that move the
-passives against the transistors, which run outside CI (`make crossings`, doc/crossings.md). CI took
-24 min 9 s against the 30 min aim; the same circuit took 29 min 3 s and 31 min 1 s before testmode's
-step grew from 25 to 30 ps (doc/failures.md 46, 47). Testmode's 24 runs and quiet's four are most of the
-simulation.
+What stands open (signoff/pending) is design targets, the stretch rows, the crossings that move the
+passives against the transistors and run outside CI, and CI's CPU time against 8a0f910's on an idle
+machine. The same machine read 106.3 core-minutes of ngspice for this run against 225.7 for a clean
+clone of 8a0f910 that shared the machine with other simulations (doc/failures.md 56).
 
 ## Model
 
@@ -154,16 +164,16 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
   bench, `make model-records` and the model's test each compile their own copy in their run folder.
 - `make model-records` -- the model bench at tt, then the model alone: doc/model_records.md and its plots.
 
-`.ci/run` installs what the project uses and runs `make test`, then prints signoff/pending and its
-wall time.
+`.ci/run` installs what the project uses and runs `make test`, then prints signoff/pending, its wall
+time and the CPU minutes of everything make test ran (the ngspice runs are nearly all of it).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool on this machine's PATH (`signoff help`). It judges the
 benches against the specification's limits, which signoff/needa.limits.toml holds unchanged. Its last
 line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in signoff/pending, each with its reason. Both configurations of this design end in
-`SIGNOFF PASS` (Results); signoff/pending holds design targets, stretch rows and a check that runs
+failed is listed in signoff/pending, each with its reason. All three configurations of this design
+end in `SIGNOFF PASS` (Results); signoff/pending holds design targets, stretch rows and checks that run
 outside CI, none of them a row that signoff fails.
 
 ## Tester procedure (test mode)
