@@ -146,8 +146,8 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
 - `make flow` -- the logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow).
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
 - `make layout` -- the GDS of the core (layout/needa_core.py) and of the input stage and its opened copy
-  for the loop bench (layout/needa_lna.py); `klayout -zz -r layout/plot_needa_core.py` and
-  `klayout -zz -r layout/plot_needa_lna.py` redraw doc/needa_core_layout.png and doc/needa_lna_layout.png.
+  for the loop bench (layout/needa_lna.py); `klayout -zz -rd cell=needa_core -r layout/plot_layout.py`
+  (or cell=needa_lna) redraws doc/needa_core_layout.png (or doc/needa_lna_layout.png).
 - `make extract` -- the drawn blocks' extracted netlists as the whole-circuit benches simulate them:
   Magic's (`signoff extract`), with each transistor's fingers merged into one device by
   layout/merge_fingers.py (build/extracted/*_nf.spice, generated).

@@ -483,7 +483,7 @@ supply path. The error it reads is in the table above and in the test-mode plot.
 
 ![needa_core layout](needa_core_layout.png)
 
-*needa_core as drawn by layout/needa_core.py (`make layout`), pictured by layout/plot_needa_core.py,
+*needa_core as drawn by layout/needa_core.py (`make layout`), pictured by layout/plot_layout.py,
 2026-12-23.*
 
 The drawn core (needa_buf, needa_out and AI2) is 207.5 x 109.2 um, 22,649 um2, as signoff reports it
@@ -494,7 +494,7 @@ isolated p-wells over deep n-well with their bodies tied to their sources.
 
 ![needa_lna layout](needa_lna_layout.png)
 
-*needa_lna as drawn by layout/needa_lna.py (`make layout`), pictured by layout/plot_needa_lna.py,
+*needa_lna as drawn by layout/needa_lna.py (`make layout`), pictured by layout/plot_layout.py,
 2026-12-24.*
 
 The drawn input stage (needa_lna with AI1) is 257.2 x 112.5 um, 28,922 um2 (needa_lna.area_um2 of
