@@ -386,4 +386,4 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    20 ps run at ss_cold; a copy without the bias start-up (MN_ST removed) reads startup's ratio 9e-10
    at both 5 and 2 ns. The same deck took 40.1 s of CPU with other simulations on the machine and
    36.9 s alone (29.2 and 23.9 s with the merged cells), so CPU time read under load runs up to a
-   fifth high. Result: clean-clone `.ci/run` on one 8-core machine, ngspice timed by a wrapper on PATH outside the project: 8a0f910 read 225.7 core-minutes over 132 runs (230.3 for make test, 55 min 25 s), 0a5b5c0 reads 106.3 over 164 runs (111.4 for make test, 16 min 21 s), 47% and 48%; testmode 111.3 to 44.8, quiet 71.8 to 40.9. The run of 8a0f910 shared the machine with other simulations, which made the same deck take up to a fifth more CPU time, so the cut against an idle run of 8a0f910 may be nearer 55 to 60%; that rerun was not made (signoff/pending).
+   fifth high. Result: clean-clone `.ci/run` on one 8-core machine, ngspice timed by a wrapper on PATH outside the project: 8a0f910 read 225.7 core-minutes over 132 runs (230.3 for make test, 55 min 25 s), 0a5b5c0 reads 106.3 over 164 runs (111.4 for make test, 16 min 21 s), 47% and 48%, and a second clean-clone run of the same circuit at 24d9070 read 116.9 (122.9, 18 min 4 s), 52%; testmode 111.3 to 44.8, quiet 71.8 to 40.9. The run of 8a0f910 shared the machine with other simulations, which made the same deck take up to a fifth more CPU time, so the cut against an idle run of 8a0f910 may be nearer 55 to 60%; that rerun was not made (signoff/pending).
