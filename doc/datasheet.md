@@ -88,10 +88,10 @@ DC-blocked source leaves no floating node (0.1 dB of S11). The top carries an es
 RF_IN for the pad and its route (a 50 x 50 um metal5 pad and 100 um of 5 um metal5), which every
 bench sees until the top is drawn.
 
-With the stage extracted, the worst S11 from 2.40 to 2.4835 GHz reads -29.8 dB at tt, -16.7 dB at
-ss_hot, -14.3 dB at ss_cold and -12.6 dB at ff_cold, and -18.5 to -10.9 dB over 12 fixed-seed
-samples at ss_cold (-20.0 to -13.8 dB at ss_hot). S21 reads 15.0, 15.0, 13.7 and 16.9 dB at the
-same corners (`signoff sim signoff/needa.toml sparam --corner C`, 2026-12-24). A matched input leaves
+With the stage extracted, the worst S11 from 2.40 to 2.4835 GHz reads -29.7 dB at tt, -16.7 dB at
+ss_hot, -14.3 dB at ss_cold and -12.6 dB at ff_cold, and -17.4 to -14.0 dB over 12 fixed-seed
+samples at ss_cold (-18.8 to -16.4 dB at ss_hot). S21 reads 14.8, 14.8, 13.5 and 16.8 dB at the
+same corners (`.ci/run` of 0a5b5c0, 2026-12-24). A matched input leaves
 half of the source's voltage on g1, so S21 is lower than with the old, unmatched input at the slow
 corners.
 
