@@ -453,8 +453,8 @@ Use these conditions:
 - the tap ratio k = C_b1/C_a1 = 0.25.
 
 Wait before each reading. Take it at least 600 ns after TEST first rises, because the read-out
-slews the meter's capacitance up from 0 V. Take it 250 ns after the tone starts, 400 ns after TEST
-rises again and 400 ns after a code change. Keep TEST low for at most 50 ns in step 5. The detector
+slews the meter's capacitance up from 0 V. Take it 250 ns after the tone starts, 300 ns after TEST
+rises again and 300 ns after a code change. Keep TEST low for at most 50 ns in step 5. The detector
 holds its own enable for about 150 ns after TEST falls, so a short pulse leaves it biased and only
 the mux moves. After a longer TEST-low time it starts again from cold, and the output readings then
 need the 600 ns of step 2.
