@@ -158,8 +158,8 @@ to W4 quote the clean-clone `.ci/run` named in each, or `signoff sim` runs of 20
    * - W3
      - CI cost: about 550 core-minutes of simulation on a slower machine (testmode 287, quiet 176); a 2-core machine would exceed the 120-minute limit
      - medium
-     - the logic's kit cells simulated with their parallel fingers merged (a quarter less time a step, RF_OUT within 0.2 mV); testmode's step at most 50 ps (the tone fit's least), system and scenario at 40 ps, startup at 5 ns, each shown to catch a failing copy (doc/failures.md 56). quiet keeps its 5 ps steps and its window: its runs still settle until about 250 ns after PD falls at ss_hot, so its six cases were not cut. .ci/run prints the CPU minutes of make test
-     - clean-clone `.ci/run` on one 8-core machine, ngspice timed by a wrapper on PATH outside the project: 8a0f910 read 225.7 core-minutes over 132 runs (230.3 for make test, 55 min 25 s), 0a5b5c0 reads 106.3 over 164 runs (111.4 for make test, 16 min 21 s), 47% and 48%, and 24d9070, the same circuit, 116.9 (122.9, 18 min 4 s), 52%; testmode 111.3 to 44.8, quiet 71.8 to 40.9. The run of 8a0f910 shared the machine with other simulations, which made the same deck take up to a fifth more CPU time (doc/failures.md 56), so the cut against an idle run of 8a0f910 may be nearer 55 to 60%; that rerun was not made (signoff/pending)
+     - the logic's kit cells simulated with their parallel fingers merged (a quarter less time a step, RF_OUT within 0.2 mV); testmode's step at most 50 ps (the tone fit's least), system and scenario at 40 ps, startup at 5 ns, each shown to catch a failing copy (doc/failures.md 56). quiet keeps its 5 ps steps and its window: its runs still settle until about 250 ns after PD falls at ss_hot, so its six cases were not cut. testmode's procedure shortened to 2.86 us: it ends at R_out3, and TEST's return and each code step wait 300 ns (doc/failures.md 57). .ci/run prints the CPU minutes of make test
+     - clean-clone `.ci/run` on one 8-core machine, ngspice timed by a wrapper on PATH outside the project: 8a0f910 read 225.7 core-minutes over 132 runs (230.3 for make test, 55 min 25 s), 0a5b5c0 reads 106.3 over 164 runs (111.4 for make test, 16 min 21 s), 47% and 48%, and 24d9070, the same circuit, 116.9 (122.9, 18 min 4 s), 52%; testmode 111.3 to 44.8, quiet 71.8 to 40.9. The run of 8a0f910 shared the machine with other simulations, which made the same deck take up to a fifth more CPU time (doc/failures.md 56), so the cut against an idle run of 8a0f910 may be nearer 55 to 60%. Idle reruns on one machine, 2026-12-24: 8a0f910 197.1 core-minutes (201.7 for make test, 28 min 28 s), 0a10ccd 125.3 (131.3, 19 min 38 s), 64%: the half is missed and stays open (signoff/pending ci_cpu_half); quiet's 500 ns at 5 ps can't be cut without easing its row (doc/failures.md 57)
    * - W4
      - the review table lacked L1 to L5 and W1 to W4
      - low

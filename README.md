@@ -51,9 +51,9 @@ One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 0a5b5c0 with an empty HOME,
-2026-12-24 (`make test`: pytest, then `signoff run` on each configuration; 16 min 21 s on 8 cores,
-111.4 CPU core-minutes). All three configurations end in **SIGNOFF PASS**: signoff/needa.toml (every
+The figures below come from `.ci/run` on a clean clone of commit 0a10ccd with an empty HOME,
+2026-12-24 (`make test`: pytest, then `signoff run` on each configuration; 19 min 38 s on 8 cores,
+131.3 CPU core-minutes). All three configurations end in **SIGNOFF PASS**: signoff/needa.toml (every
 row of the specification, the project's own rows and four planted faults, all caught),
 signoff/needa_core.toml and signoff/needa_lna.toml (each block's DRC, LVS, extraction and its own
 row; the core's planted layout fault).
@@ -82,10 +82,10 @@ figure with its conditions, the curves and the crossings.
 | own row: output peak after PD falls, over the settled envelope | <= 1 dB | 0.51 | 0.50 | 0.44 | 0.73 | 0.73 | extracted |
 | own row: output peak after PD rises, over the envelope before | <= 20 mV | 5.61 | 5.76 | 6.30 | 5.74 | 6.30 | extracted |
 | power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 0.88 | 0.88 | extracted |
-| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.12 | 0.11 | 0.10 | 0.14 | 0.14 | extracted |
-| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.10 to 0.17 |  |  |  | 0.17 | extracted |
-| own rows: test-mode error at code 0, tones -28 and -22 dBm | <= 1.5 dB |  |  |  |  | 0.15 | extracted |
-| own row: test-mode error, 6 samples at ss_cold | <= 1.5 dB | | | 0.08 to 0.18 | | 0.18 | extracted |
+| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.10 | 0.09 | 0.11 | 0.14 | 0.14 | extracted |
+| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.07 to 0.15 |  |  |  | 0.15 | extracted |
+| own rows: test-mode error at code 0, tones -28 and -22 dBm | <= 1.5 dB |  |  |  |  | 0.17 | extracted |
+| own row: test-mode error, 6 samples at ss_cold | <= 1.5 dB | | | 0.05 to 0.22 | | 0.22 | extracted |
 | supply power, code 3 | <= 75 mW | 44.9 |  |  |  | 44.9 | extracted |
 | least Rollett K, 0.1 to 10 GHz | >= 1 | 64.3 | 59.8 | 64.9 | 54.3 | 54.3 | extracted |
 | greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.76 | 0.69 | 0.67 | 0.82 | 0.82 | extracted |
@@ -118,9 +118,11 @@ The same run also prints these figures:
   ss_cold).
 
 What stands open (signoff/pending) is design targets, the stretch rows, the crossings that move the
-passives against the transistors and run outside CI, and CI's CPU time against 8a0f910's on an idle
-machine. The same machine read 106.3 core-minutes of ngspice for this run against 225.7 for a clean
-clone of 8a0f910 that shared the machine with other simulations (doc/failures.md 56).
+passives against the transistors and run outside CI, and CI's CPU time, which is not yet half of
+8a0f910's: on this machine a clean clone of 8a0f910 read 197.1 core-minutes of ngspice (201.7 for
+make test) and this run 125.3 (131.3), 64%. Its quiet bench (50.0) and testmode (48.4) are most of
+it; quiet's six PD-release runs a corner at the locked 5 ps step cannot be shortened without easing
+that row (doc/failures.md 56 and 57).
 
 ## Model
 

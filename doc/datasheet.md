@@ -294,7 +294,10 @@ with a PD-high pulse.
 
 Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit 0a5b5c0 with an
 empty HOME, 2026-12-24 (16 min 21 s on 8 cores, 111.4 CPU core-minutes) (`make test`, that is pytest
-and then `signoff run` on each configuration in signoff/). The source column of each table says
+and then `signoff run` on each configuration in signoff/). The test-mode figures come from `.ci/run`
+of 0a10ccd (2026-12-24, 19 min 38 s, 131.3 CPU core-minutes), which differs from 0a5b5c0 only in the
+tester procedure's waits (300 ns after TEST's return and after each code change, 400 ns before); every
+other figure of that run equals 0a5b5c0's. The source column of each table says
 whether a figure comes from the schematic, from the extracted circuit (the drawn core and the drawn
 input stage extracted with their capacitance, the other blocks as schematics) or from the model. The
 corners are these.
@@ -338,11 +341,11 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | start-up current ratio | supply ramp and PD release against a forced start | 1.00 | 1.00 | 1.00 | 1.00 | 0.95 to 1.05 | extracted |
 | transient gain (dB) | pin to pin, whole circuit with its logic, PD release, -25 dBm | 14.6 | 13.3 | 11.5 | 19.3 | at least 10 | extracted (1) |
 | packet scenario gain (dB) | wake, codes 0 to 3, test mode, power-down | 14.5 | | | | at least 10 | extracted |
-| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.12 | 0.11 | 0.10 | 0.14 | at most 1.5 | extracted |
-| test-mode gain error at code 0 (dB) | as above | 0.12 | 0.01 | 0.10 | 0.14 | at most 1.5 | extracted |
-| test-mode gain error (dB) | tone at -28 or -22 dBm, worst over the corners | 0.14 (-28 dBm) | | | 0.15 (-22 dBm) | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | tt | 0.10 to 0.17 | | | | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.08 to 0.18 | | at most 1.5 | extracted |
+| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.10 | 0.09 | 0.11 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error at code 0 (dB) | as above | 0.10 | 0.05 | 0.06 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error (dB) | tone at -28 or -22 dBm, worst over the corners | | | 0.17 (-28 dBm) | 0.15 (-22 dBm) | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | tt | 0.07 to 0.15 | | | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.05 to 0.22 | | at most 1.5 | extracted |
 | S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
 | S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.49 | | | | at least 2 (stretch, missed) | extracted |
 
@@ -410,7 +413,7 @@ its harmonics, reads 0.37 dB and 5.5 mV of those figures.*
 
 ![Test-mode gain error](needa_testmode.png)
 
-*Test-mode gain error at each code and corner, run 0a5b5c0 (testmode bench, extracted core).*
+*Test-mode gain error at each code and corner, run 0a10ccd (testmode bench, extracted core).*
 
 ![Rollett K and abs(Delta)](needa_stab.png)
 

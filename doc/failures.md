@@ -387,3 +387,30 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    at both 5 and 2 ns. The same deck took 40.1 s of CPU with other simulations on the machine and
    36.9 s alone (29.2 and 23.9 s with the merged cells), so CPU time read under load runs up to a
    fifth high. Result: clean-clone `.ci/run` on one 8-core machine, ngspice timed by a wrapper on PATH outside the project: 8a0f910 read 225.7 core-minutes over 132 runs (230.3 for make test, 55 min 25 s), 0a5b5c0 reads 106.3 over 164 runs (111.4 for make test, 16 min 21 s), 47% and 48%, and a second clean-clone run of the same circuit at 24d9070 read 116.9 (122.9, 18 min 4 s), 52%; testmode 111.3 to 44.8, quiet 71.8 to 40.9. The run of 8a0f910 shared the machine with other simulations, which made the same deck take up to a fifth more CPU time, so the cut against an idle run of 8a0f910 may be nearer 55 to 60%; that rerun was not made (signoff/pending).
+57. **CI's CPU time is 64% of 8a0f910's, not half** (clean-clone `.ci/run` on one 8-core machine, the
+   machine otherwise idle, ngspice timed by a wrapper on PATH outside the project, 2026-12-24:
+   8a0f910 read 197.1 core-minutes of ngspice over 132 runs, 201.7 for make test, 28 min 28 s;
+   0a10ccd read 125.3 over 164 runs, 131.3 for make test, 19 min 38 s). By bench, 0a10ccd: quiet
+   50.0 (4 runs), testmode 48.4 (24), wake 7.9, model 7.5, scenario 3.5, system 3.4, the rest under
+   1.5 each. The same benches read 106.3 core-minutes at 0a5b5c0 with a longer testmode, so CPU time
+   on this machine also moves by about a fifth from run to run. Causes and attempts:
+   - testmode: the run ends at R_out3 (3.26 us; path b's RF-off reading, which no row read, dropped),
+     and TEST's return and each code step wait 300 ns instead of 400 (gate lines now settle through
+     2.5 kohm): 2.86 us in place of 3.6. The error reads 0.05 to 0.22 dB over the 6 ss_cold samples
+     (0.08 to 0.18 at 400 ns) and the copy with C_b2 one unit short still fails, 1.838 dB at tt
+     (`signoff sim signoff/needa.toml testmode --corner tt --samples 0` on a copy). A larger step
+     ceiling costs more: 100 and 200 ps took 124 and 125 s against 106 s at 50 ps at tt (fewer points,
+     more Newton iterations each), and the tone fit refuses steps over 51 ps.
+   - quiet, a shorter run: over the last 200 ns from 250 ns, code 3 at ss_cold moves 5.5 mV with RF_OUT open (3.5 mV
+     with 50-ohm ports), from 300 ns 0.60 mV (quiet bench at ss_hot and ss_cold, 0a10ccd's circuit):
+     the output ramp of review W2 settles until about 300 ns after PD falls, so the run stays 500 ns.
+   - quiet, the 5 ps step only in the window: ngspice 45 keeps one step ceiling for a whole transient
+     (tmax; no option sets it, and resume keeps it). Breakpoints every 5 ps would force a backward-Euler
+     step after each, which damps a 10 GHz mode by about e^-20 over the window, against the row's
+     trapezoidal integration. Stitching two runs with .ic and uic fails too: the kit's BSIM4 instances
+     have 715 internal body nodes (#body, #dbody, #sbody) that .ic can't set, so they would restart
+     at 0 V.
+   What stands: quiet (six PD-release runs of 500 ns a corner at the locked 5 ps step) and testmode
+   (24 runs, every row, corner, sample and case kept) take about four fifths of the time. Halving the
+   total needs a faster settling after PD falls (a shorter quiet run) or fewer devices a step; it
+   stays open in signoff/pending.
