@@ -4,7 +4,7 @@
 .subckt needa rf_in rf_out pd g1 g0 test vtune atest vdd vss
 Xctrl pd test g1 g0 hold en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b run_b
 + vdd vss needa_ctrl
-Xbias vtune en en_b run_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det hold vdd vss
+Xbias vtune en en_b run_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det ib_cmp hold vdd vss
 + needa_bias
 Xlna rf_in n1 en en_b ib_lna ib_sf ib_ai1 it_ai1 vdd vss needa_lna
 * estimated RF_IN pad and route, until the top is drawn: a 50 x 50 um metal5 pad (24 fF) and 100 um
@@ -26,8 +26,9 @@ XCoutj n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * it and Cout settle n3's wake-up step; at 5 kohm (49 ns) n3 still moved 1.3 mV 300 ns after PD fell at
 * ss_cold
 XRout rf_out vss vss sky130_fd_pr__res_high_po_0p35 l=1.55
-Xmux rf_in rf_out y sel_out sel_out_b det_en det_en_b vdd vss needa_mux
-Xdet y atest det_en det_en_b ib_det vdd vss needa_det
+* path a while path b is open, as in test mode; the read-out ro and ib_cmp serve no comparator here
+Xmux rf_in rf_out y sel_out_b sel_out sel_out sel_out_b det_en det_en_b vdd vss needa_mux
+Xdet y atest ro det_en det_en_b ib_det vdd vss needa_det
 * estimated wire loads: 300 um a bias line (30 fF), 50 um of n1 (5 fF), 40 um of y (4 fF)
 Cwl1 ib_lna vss 30f
 Cwl2 ib_sf vss 30f

@@ -1,8 +1,8 @@
 * Constant-gm bias and VTUNE V-to-I
 
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um.
-.subckt needa_bias vtune en en_b run_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det hold
-+ vdd vss
+.subckt needa_bias vtune en en_b run_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det ib_cmp
++ hold vdd vss
 
 * beta multiplier core
 * MN1: 2/1, Vov about 0.2 V at 10 uA, strong inversion for gm = 1/R_B
@@ -39,10 +39,13 @@ XMNCG vgn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMPO1 ib_sf  vgp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMPO2 ib_buf vgp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMPO4 ib_det vgp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ib_cmp: 4/1 = 1 x MP2 -> 10 uA, for the comparator's pre-amplifier
+XMPO5 ib_cmp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * clamps to vss in power-down
 XMNL1 ib_sf  en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNL2 ib_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNL4 ib_det en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL7 ib_cmp en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNL5 it_ai1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNL6 it_ai2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -2,7 +2,7 @@
 
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um (W the total width).
 
-.subckt needa_det in out det_en det_en_b ib vdd vss
+.subckt needa_det in out ro det_en det_en_b ib vdd vss
 
 * local enable den
 * den follows det_en up at once and falls about 150 ns after it, so the tester's 50 ns TEST-low pulse
@@ -70,28 +70,28 @@ XRVC  ve vcas vss sky130_fd_pr__res_high_po_0p35 l=140
 XMVC  vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * op-amp
-* It holds o1 at vref, so v(oa) = vref (1 + R_F/R_S) + R_F (I_D - I_X). Tail about 9 uA, o1 (-), vref (+)
+* It holds o1 at vref, so v(ro) = vref (1 + R_F/R_S) + R_F (I_D - I_X). Tail about 9 uA, o1 (-), vref (+)
 XMPT  ts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMA1  xa o1 ts ts sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2  x  vref ts ts sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN3  xa xa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4  x  xa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN6  oa x  vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN6  ro x  vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * MPL 25 x MPB, about 230 uA: slews the tester's 10 pF at 12 V/us at ss_cold, so the first reading
 * settles within 0.5 us of TEST
-XMPL  oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=50 ad=72.5 as=72.5 pd=500.58 ps=500.58
+XMPL  ro vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=50 ad=72.5 as=72.5 pd=500.58 ps=500.58
 * Miller: C_M about 0.5 pF (16 x 16 um MIM) with R_Z about 5 kohm (0p35, 4.3 um)
-XCM   xz oa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM   xz ro sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRZ   x xz vss sky130_fd_pr__res_high_po_0p35 l=4.3
 
 * transimpedance
 * R_F about 360 kohm sets the slope, whatever the RF-off level. C_F 83 fF, tau about 30 ns
-XRF   oa o1 vss sky130_fd_pr__res_high_po_0p35 l=360
-XCF   oa o1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+XRF   ro o1 vss sky130_fd_pr__res_high_po_0p35 l=360
+XCF   ro o1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 * R_S: about 720 kohm (0p35, 720 um) from o1: lifts the RF-off reading to 1.5 vref = VDD/2, mid-range
 XRS   o1 vss vss sky130_fd_pr__res_high_po_0p35 l=720
 * R_O: about 3 kohm (0p35, 2.1 um) to the pin
-XRO   oa out vss sky130_fd_pr__res_high_po_0p35 l=2.1
+XRO   ro out vss sky130_fd_pr__res_high_po_0p35 l=2.1
 
 * clamps with den low
 XMNC2 vb2 den_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -11,7 +11,7 @@ Rtun vt_s vtune 10k
 * consumers: sourced lines into nfet 4/0.5 diodes, sunk lines from pfet 8/0.5 diodes, each
 * through a 0 V ammeter
 * run_b with en_b: the block alone, en standing for PD
-Xb vtune en en_b en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det hold vdd 0
+Xb vtune en en_b en_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det ib_cmp hold vdd 0
 + needa_bias
 * sourced lines -> NMOS diodes
 Vm_sf  ib_sf  d_sf  0

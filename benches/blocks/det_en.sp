@@ -12,7 +12,7 @@ Rdeb deb_s det_en_b 100
 * no tone: the RF-off reading's settling to 0.5 and 0.1 mV after each rise
 Vin in_s 0 0
 Rin in_s y 1k
-Xd y out det_en det_en_b ib vdd 0 needa_det
+Xd y out ro det_en det_en_b ib vdd 0 needa_det
 Rm out 0 1meg
 Cm out 0 10p
 .control

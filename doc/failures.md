@@ -387,3 +387,42 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    at both 5 and 2 ns. The same deck took 40.1 s of CPU with other simulations on the machine and
    36.9 s alone (29.2 and 23.9 s with the merged cells), so CPU time read under load runs up to a
    fifth high. Result: clean-clone `.ci/run` on one 8-core machine, ngspice timed by a wrapper on PATH outside the project: 8a0f910 read 225.7 core-minutes over 132 runs (230.3 for make test, 55 min 25 s), 0a5b5c0 reads 106.3 over 164 runs (111.4 for make test, 16 min 21 s), 47% and 48%, and a second clean-clone run of the same circuit at 24d9070 read 116.9 (122.9, 18 min 4 s), 52%; testmode 111.3 to 44.8, quiet 71.8 to 40.9. The run of 8a0f910 shared the machine with other simulations, which made the same deck take up to a fifth more CPU time, so the cut against an idle run of 8a0f910 may be nearer 55 to 60%; that rerun was not made (signoff/pending).
+
+## Level comparator
+
+The figures of these notes come from `signoff sim signoff/needa.toml cmp --corner tt --samples 0`
+(benches/cmp.sp), 2026-12-24, with the circuit as it stood at each step.
+
+57. **The comparator drew 121 uA with en low and 57 uA while it ran.** Cause: the SR stage's first NOR
+   had its upper PMOS gate on its own output q instead of on qb, so q sat at 0.37 V against its NMOS
+   whenever it was low. Fix: the gate on qb; the comparator now draws 24 uA while it runs (10 uA of it
+   the bias line) and 8 nA with en low.
+58. **Strobe kickback of 5.3 mV on the read-out.** Cause: each latch edge moved the pre-amplifier's
+   outputs by about half a volt, and the pair's C_gd passed it to p, which moves ro through C_1. Fix:
+   cascodes with their gates on vdd above the pair: 0.6 mV, then 0.26 mV with note 59's C_O.
+59. **2.5 mV of hysteresis between the upward and downward sweeps.** Cause: at each latch reset om and op
+   overshot VDD by up to 0.34 V, so the auto-zero switches' PMOS halves conducted from them into n and p
+   with the sign of the last decision, and the stored offset drifted with the input's history. Fix:
+   about 50 fF (5 x 5 um MIM) on each output: the overshoot is gone and the trip points of the two
+   sweeps agree within one 0.25 mV step at tt.
+60. **A residual offset of 2.5 mV after the auto-zero.** Cause: the reference plate's reset switch opened
+   with az, while n was still held by its slow-edged auto-zero switch; its charge moved the plate by
+   24 mV and n took a share of it. Fix: that switch opens on azs, after p and n are held: 0.12 mV.
+61. **The auto-zero's end kicked the read-out by 3 mV.** Cause: az's 200 ps edge on the auto-zero
+   switches' gates; two slow inverters (0.42/2) in its place still kicked 2 mV, through the channel
+   charge of the first one's NMOS, which pulled az_b to -0.37 V. Fix: az and its complement from minimum
+   inverters through 100 kohm into about 40 fF (edges of about 5 ns): 0.26 mV.
+62. **The residual offset reached 2 to 3 mV over 10 samples at ss_cold** (two samples past the sweep's
+   ends). Cause: the latch's own offset, with a 4/0.5 input pair and 2/0.15 cross-coupled pairs, over the
+   pre-amplifier's gain of about 10. Fix: an 8/1 input pair and 4/0.5 cross-coupled pairs: 0.37 to
+   1.38 mV over the same samples, and decisions in 1.0 to 1.3 ns there (0.13 to 1.13 mV once the mux
+   lost the two clamps of note 63, which changed the samples' draws). The larger input pair loaded
+   om and op, so with strobes 50 ns apart the pre-amplifier had not settled from the bench's far value
+   when the next strobe came (1.25 mV between the two sweeps' trip points). The bench now strobes at
+   16 MHz, the radio's clock, and sets each value 12 ns after a strobe, 50 ns before the next: one
+   0.25 mV step between the sweeps.
+63. **Mid-node clamps on the mux's open path cost the test-mode estimate 0.05 dB.** A first cut of the
+   two-path mux grounded each open path's middle node (sel_a_b, sel_out_b), so that an open path would
+   leave y quieter during the auto-zero. The testmode bench at tt then read 0.158 dB against 0.104 dB
+   without them (-25 dBm tone; the output readings fell by about 1.2 mV). Fix: no clamps; both open
+   paths still isolate y by two off switches each.
