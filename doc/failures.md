@@ -426,7 +426,7 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    the bias line) and 8 nA with en low.
 59. **Strobe kickback of 5.3 mV on the read-out.** Cause: each latch edge moved the pre-amplifier's
    outputs by about half a volt, and the pair's C_gd passed it to p, which moves ro through C_1. Fix:
-   cascodes with their gates on vdd above the pair: 0.6 mV, then 0.26 mV with note 59's C_O.
+   cascodes with their gates on vdd above the pair: 0.6 mV, then 0.26 mV with note 60's C_O.
 60. **2.5 mV of hysteresis between the upward and downward sweeps.** Cause: at each latch reset om and op
    overshot VDD by up to 0.34 V, so the auto-zero switches' PMOS halves conducted from them into n and p
    with the sign of the last decision, and the stored offset drifted with the input's history. Fix:
@@ -443,7 +443,7 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    ends). Cause: the latch's own offset, with a 4/0.5 input pair and 2/0.15 cross-coupled pairs, over the
    pre-amplifier's gain of about 10. Fix: an 8/1 input pair and 4/0.5 cross-coupled pairs: 0.37 to
    1.38 mV over the same samples, and decisions in 1.0 to 1.3 ns there (0.13 to 1.13 mV once the mux
-   lost the two clamps of note 63, which changed the samples' draws). The larger input pair loaded
+   lost the two clamps of note 64, which changed the samples' draws). The larger input pair loaded
    om and op, so with strobes 50 ns apart the pre-amplifier had not settled from the bench's far value
    when the next strobe came (1.25 mV between the two sweeps' trip points). The bench now strobes at
    16 MHz, the radio's clock, and sets each value 12 ns after a strobe, 50 ns before the next: one
