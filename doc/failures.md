@@ -453,3 +453,18 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    leave y quieter during the auto-zero. The testmode bench at tt then read 0.158 dB against 0.104 dB
    without them (-25 dBm tone; the output readings fell by about 1.2 mV). Fix: no clamps; both open
    paths still isolate y by two off switches each.
+
+## Level-mode logic (not joined yet)
+
+65. **The first cut of the search logic slowed a whole-circuit transient many times over.** The logic
+   of the level mode as synthesized by the stock flow (25 flops, 114 kit cells with a clock gate at
+   CLK, an arming latch and a tie cell; 0 failures in the logic bench on the RTL and on the gates;
+   routed at 16 MHz with 2.45 ns setup and 0.106 ns hold slack) was put in place of today's logic in a
+   copy of the wake deck at tt, with ALC, CLK and dec held low: the run had taken over 17 minutes when
+   it was stopped, against 128 s of CPU for the same deck with today's logic (13 kit cells). Its block
+   bench, benches/blocks/ctrl_tran.sp, stops with "Timestep too small" at 120 ns once CLK runs (KLU,
+   Gear and a PWL clock stop there too). Every whole-circuit bench carries the logic, so the level
+   mode was not joined to the top: the comparator, the detector's read-out port and the mux's
+   separate path-a select are in, with the comparator's inputs waiting (signoff/pending level_mode).
+   Next: find what makes the kit cells' netlist stiff (the clock gate, the latches or the tie cell's
+   resistor), and a logic of fewer flops.
