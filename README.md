@@ -47,7 +47,9 @@ loop bench opens.
 ```
 
 Pins of the top subcircuit `needa` (cells/needa.spice): `rf_in rf_out pd g1 g0 test vtune atest vdd vss`.
-One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`.
+One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`. The level mode's comparator,
+cells/needa_cmp.spice, is built and checked on its own bench (`cmp`) ahead of the level mode, which is
+not built yet (signoff/pending level_mode).
 
 ## Results
 

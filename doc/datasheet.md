@@ -215,8 +215,10 @@ detector load C_y, so the parasitics at y cancel in the tap ratio
 
 Path a has no shunt unit, so the detector gets the most of RF_IN's tone (k_a about 0.6 with its load).
 ya and yb return to VSS through about 43 kohm of res_high_po each, so the taps sit at 0 V whatever a
-pin's DC. Each path passes through two series NMOS switches of 1/0.15 um (gates det_en and sel_out_b
-for a, det_en and sel_out for b). The off-state load on each pin is at most 15 fF (12.7 fF at worst
+pin's DC. Each path passes through two series NMOS switches of 1/0.15 um (gates det_en and sel_a
+for a, det_en and sel_out for b). In the top, sel_a is sel_out's complement, so one path is closed
+while det_en is high; with both selects low, y sees neither tap, which the level comparator's
+auto-zero will use. The off-state load on each pin is at most 15 fF (12.7 fF at worst
 over the crossings, block bench mux_tap).
 
 ### Detector (needa_det)
@@ -243,6 +245,31 @@ The detector keeps its own enable, den. It follows det_en up at once and falls a
 (an RC of about 400 kohm and 0.5 pF and two inverters), so the tester's 50 ns TEST-low pulse between
 the input and output readings leaves the detector biased and only the mux moves. With den low every
 node is clamped, the detector draws no current and ATEST is undriven.
+
+### Level comparator (needa_cmp), ahead of the level mode
+
+needa_cmp is the clocked comparator of the level mode (architecture, "Level mode"). It is built and
+checked on its own bench; it joins the top with the level mode's logic, which is not joined yet (see
+Open items), so in the top today its inputs wait and needa_bias's ib_cmp line carries no load.
+
+Two 200 fF MIM capacitors sample the detector's read-out ro and a reference plate. During the
+auto-zero (az high, both mux paths open) each pre-amplifier input is tied to the output that it
+inverts, so the capacitors store the RF-off read-out and the pre-amplifier's offset; the plate then
+moves from VSS to LVL, or to a built-in floor of about 5 mV with flr high, so the pre-amplifier sees
+the read-out's rise less the reference. The pre-amplifier is an 8/0.5 um NMOS pair with cascodes and
+100 kohm loads; a StrongARM latch on strobe's rising edge and a NOR SR stage hold dec until the next
+strobe. The auto-zero switches' gates move through 100 kohm into 40 fF (edges of about 5 ns), which
+keeps the kick on the read-out under 1 mV. It draws about 19 to 27 uA while a search runs, and
+nanoamperes with en low.
+
+The cmp bench (needa_bias, needa_mux with both paths open, needa_det and the comparator, strobe at
+16 MHz) sweeps LVL after one auto-zero in both directions and reads the trip point, the decision
+time at 1 mV overdrive and the kick on ro. The residual offset reads 0.12 to 0.37 mV at the corners
+and at most 1.13 mV over 10 samples at ss_cold (own row, at most 2 mV), the decision 0.70 to 1.37 ns
+(at most 10 ns) and the kick at most 0.67 mV at ff_cold (at most 1 mV) (`signoff sim
+signoff/needa.toml cmp`, 2026-12-24). Its trip point holds within 0.35 mV for read-out rises up to
+0.5 V at ss_cold, but drifts by 1.5 mV at 0.4 V and 2.5 mV at 0.5 V at ff_cold, so the level range
+should stop near 0.3 V of rise.
 
 ### Logic (needa_ctrl)
 
@@ -631,6 +658,12 @@ met; what stands open is a design target, a stretch row, or a check that runs ou
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
   range, and the test-mode error stays at most 0.26 dB.
 - The detector draws 0.41 mA in test mode at tt against a first-cut figure of 0.2 mA.
+- The level mode is not built: only its comparator is (above). A first cut of its search logic
+  slowed a whole-circuit transient many times over and was not joined, and the detector's
+  conversion gain spreads from 3.03 to 10.05 /V over the corners, so one LVL would hold the output
+  only within about 5.2 dB (doc/failures.md 65 and 66).
+- CI's CPU time is 64% of the plan's reference run (8a0f910) on one machine, against a target of
+  half (doc/failures.md 57).
 - The output peak after PD falls reads 0.73 dB at ff_cold against the own row's 1 dB. Part of it is
   the settled waveform's crest from its harmonics, and the rest is n3's fall through Cout while the
   gain groups' lines charge, which is fastest at ff_cold. A slower ramp would cost the quiet row's
