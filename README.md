@@ -53,9 +53,10 @@ not built yet (signoff/pending level_mode).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 0a10ccd with an empty HOME,
-2026-12-24 (`make test`: pytest, then `signoff run` on each configuration; 19 min 38 s on 8 cores,
-131.3 CPU core-minutes). All three configurations end in **SIGNOFF PASS**: signoff/needa.toml (every
+The figures below come from `.ci/run` on a clean clone of commit 07725cf with an empty HOME,
+2026-12-24 (`make test`: pytest, then `signoff run` on each configuration; 24 min 41 s on 8 cores,
+148.1 CPU core-minutes, with up to two other simulations on the machine). The commits after it change
+only docs. All three configurations end in **SIGNOFF PASS**: signoff/needa.toml (every
 row of the specification, the project's own rows and four planted faults, all caught),
 signoff/needa_core.toml and signoff/needa_lna.toml (each block's DRC, LVS, extraction and its own
 row; the core's planted layout fault).
@@ -73,25 +74,25 @@ figure with its conditions, the curves and the crossings.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | source |
 |---|---|---|---|---|---|---|---|
 | S21 at 2.45 GHz, code 3 | >= 10 dB | 14.8 | 14.8 | 13.5 | 16.8 | 13.5 | extracted |
-| S21, 30 mismatch samples | >= 10 dB | 13.8 to 15.3 |  |  |  | 13.8 | extracted |
+| S21, 30 mismatch samples | >= 10 dB | 13.3 to 15.6 |  |  |  | 13.3 | extracted |
 | gain step, code 0 to 3 | >= 9 dB | 12.4 | 12.9 | 12.4 | 10.9 | 10.9 | extracted |
 | least step between codes | >= 0 dB | 1.75 | 1.87 | 1.93 | 1.32 | 1.32 | extracted |
-| least step, 30 mismatch samples | >= 0 dB | 1.55 to 2.05 |  |  |  | 1.55 | extracted |
+| least step, 30 mismatch samples | >= 0 dB | 1.56 to 1.97 |  |  |  | 1.56 | extracted |
 | worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -29.7 | -16.7 | -14.3 | -12.6 | -12.6 | extracted |
-| worst S11, 30 mismatch samples | <= -9 dB | -32.5 to -23.9 |  |  |  | -23.9 | extracted |
-| own row: worst S11, 12 samples | <= -9 dB |  | -18.8 to -16.4 | -17.4 to -14.0 |  | -14.0 | extracted |
-| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 109 | 143 | 188 | 81.1 | 188 | extracted |
-| own row: output peak after PD falls, over the settled envelope | <= 1 dB | 0.51 | 0.50 | 0.44 | 0.73 | 0.73 | extracted |
-| own row: output peak after PD rises, over the envelope before | <= 20 mV | 5.61 | 5.76 | 6.30 | 5.74 | 6.30 | extracted |
+| worst S11, 30 mismatch samples | <= -9 dB | -29.5 to -20.9 |  |  |  | -20.9 | extracted |
+| own row: worst S11, 12 samples | <= -9 dB |  | -20.0 to -15.3 | -19.2 to -12.7 |  | -12.7 | extracted |
+| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 108 | 142 | 187 | 79.6 | 187 | extracted |
+| own row: output peak after PD falls, over the settled envelope | <= 1 dB | 0.54 | 0.52 | 0.44 | 0.76 | 0.76 | extracted |
+| own row: output peak after PD rises, over the envelope before | <= 20 mV | 5.62 | 5.77 | 6.29 | 5.75 | 6.29 | extracted |
 | power-down current (ff, 1.89 V, 85 C) | <= 2 uA |  |  |  | 0.88 | 0.88 | extracted |
 | test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.10 | 0.09 | 0.11 | 0.14 | 0.14 | extracted |
-| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.07 to 0.15 |  |  |  | 0.15 | extracted |
+| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.07 to 0.12 |  |  |  | 0.12 | extracted |
 | own rows: test-mode error at code 0, tones -28 and -22 dBm | <= 1.5 dB |  |  |  |  | 0.17 | extracted |
-| own row: test-mode error, 6 samples at ss_cold | <= 1.5 dB | | | 0.05 to 0.22 | | 0.22 | extracted |
+| own row: test-mode error, 6 samples at ss_cold | <= 1.5 dB | | | 0.07 to 0.35 | | 0.35 | extracted |
 | supply power, code 3 | <= 75 mW | 44.9 |  |  |  | 44.9 | extracted |
 | least Rollett K, 0.1 to 10 GHz | >= 1 | 64.3 | 59.8 | 64.9 | 54.3 | 54.3 | extracted |
 | greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.76 | 0.69 | 0.67 | 0.82 | 0.82 | extracted |
-| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.14 | 0.44 | 0.60 | 0.020 | 0.60 | extracted |
+| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.13 | 0.44 | 0.57 | 0.020 | 0.57 | extracted |
 | input loop phase margin | >= 45 deg | 79.1 | 75.4 | 79.4 | 74.9 | 74.9 | extracted stage |
 | start-up current ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | extracted |
 | whole-circuit transient gain, pin to pin, code 3 | >= 10 dB | 14.6 | 13.3 | 11.5 | 19.3 | 11.5 | extracted |
@@ -102,6 +103,9 @@ figure with its conditions, the curves and the crossings.
 | own row: S21 at ff, 85 C, 1.71 V | >= 10 dB |  |  |  | 11.8 | 11.8 | extracted |
 | model S21 against the transistors, code 3 | <= 1 dB | 0.0068 | 0.0120 | 0.0149 | 0.0001 | 0.0149 | model against extracted |
 | own row: model's S11, code 3 | <= -9 dB | -29.9 | -17.2 | -14.6 | -12.9 | -12.9 | model |
+| own row: level comparator's residual offset, 10 samples | <= 2 mV | | | 0.13 to 1.13 | | 1.13 | schematic |
+| own row: level comparator's decision at 1 mV overdrive | <= 10 ns | 0.96 | 1.22 | 1.13 | 0.70 | 1.22 | schematic |
+| own row: level comparator's kick on the read-out | <= 1 mV | 0.30 | 0.18 | 0.24 | 0.67 | 0.67 | schematic |
 | logic bench and reset test (Icarus) | 0 failures | 0 |  |  |  | 0 | RTL |
 | logic setup slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 2.53 | routed logic |
 | logic hold slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 0.103 | routed logic |
@@ -121,9 +125,9 @@ The same run also prints these figures:
 
 What stands open (signoff/pending) is design targets, the stretch rows, the crossings that move the
 passives against the transistors and run outside CI, and CI's CPU time, which is not yet half of
-8a0f910's: on this machine a clean clone of 8a0f910 read 197.1 core-minutes of ngspice (201.7 for
-make test) and this run 125.3 (131.3), 64%. Its quiet bench (50.0) and testmode (48.4) are most of
-it; quiet's six PD-release runs a corner at the locked 5 ps step cannot be shortened without easing
+8a0f910's: on this machine, otherwise idle, a clean clone of 8a0f910 read 197.1 core-minutes of
+ngspice (201.7 for make test) and one of 0a10ccd 125.3 (131.3), 64%; this run read 140.7, with the
+level comparator's bench (13.5) added. Its quiet bench (52.9) and testmode (47.1) are most of it; quiet's six PD-release runs a corner at the locked 5 ps step cannot be shortened without easing
 that row (doc/failures.md 56 and 57).
 
 ## Model

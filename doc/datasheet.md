@@ -90,7 +90,8 @@ bench sees until the top is drawn.
 
 With the stage extracted, the worst S11 from 2.40 to 2.4835 GHz reads -29.7 dB at tt, -16.7 dB at
 ss_hot, -14.3 dB at ss_cold and -12.6 dB at ff_cold, and -17.4 to -14.0 dB over 12 fixed-seed
-samples at ss_cold (-18.8 to -16.4 dB at ss_hot). S21 reads 14.8, 14.8, 13.5 and 16.8 dB at the
+samples at ss_cold (-18.8 to -16.4 dB at ss_hot; -19.2 to -12.7 and -20.0 to -15.3 dB in `.ci/run` of
+07725cf, whose mux and bias gained devices, so the samples' draws moved). S21 reads 14.8, 14.8, 13.5 and 16.8 dB at the
 same corners (`.ci/run` of 0a5b5c0, 2026-12-24). A matched input leaves
 half of the source's voltage on g1, so S21 is lower than with the old, unmatched input at the slow
 corners.
@@ -324,7 +325,10 @@ empty HOME, 2026-12-24 (16 min 21 s on 8 cores, 111.4 CPU core-minutes) (`make t
 and then `signoff run` on each configuration in signoff/). The test-mode figures come from `.ci/run`
 of 0a10ccd (2026-12-24, 19 min 38 s, 131.3 CPU core-minutes), which differs from 0a5b5c0 only in the
 tester procedure's waits (300 ns after TEST's return and after each code change, 400 ns before); every
-other figure of that run equals 0a5b5c0's. The source column of each table says
+other figure of that run equals 0a5b5c0's. The tables' mismatch samples, wake-up times and PD-edge
+peaks come from `.ci/run` of 07725cf (2026-12-24, 24 min 41 s, with up to two other simulations on
+the machine), in which the mux and needa_bias gained the level comparator's selects and bias line:
+the samples' draws moved, and the nominal figures moved by at most 0.03 dB and 1.7 ns. The source column of each table says
 whether a figure comes from the schematic, from the extracted circuit (the drawn core and the drawn
 input stage extracted with their capacitance, the other blocks as schematics) or from the model. The
 corners are these.
@@ -347,18 +351,18 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | parameter | conditions | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|---|
 | S21 (dB) | 2.45 GHz | 14.8 | 14.8 | 13.5 | 16.8 | at least 10 | extracted |
-| S21 over 30 mismatch samples (dB) | tt | 13.8 to 15.3 | | | | at least 10 | extracted |
+| S21 over 30 mismatch samples (dB) | tt | 13.3 to 15.6 | | | | at least 10 | extracted |
 | S21 at code 0, 1, 2 (dB) | 2.45 GHz | 2.38, 9.99, 13.1 | | | | | extracted |
 | gain step, code 0 to 3 (dB) | 2.45 GHz | 12.4 | 12.9 | 12.4 | 10.9 | at least 9 | extracted |
 | least step between codes (dB) | 2.45 GHz | 1.75 | 1.87 | 1.93 | 1.32 | above 0 | extracted |
-| least step, 30 mismatch samples (dB) | tt | 1.55 to 2.05 | | | | above 0 | extracted |
+| least step, 30 mismatch samples (dB) | tt | 1.56 to 1.97 | | | | above 0 | extracted |
 | worst S11 (dB) | 2.40 to 2.4835 GHz | -29.7 | -16.7 | -14.3 | -12.6 | at most -9 | extracted |
-| worst S11, mismatch samples (dB) | 30 at tt, 12 at ss_hot and ss_cold | -32.5 to -23.9 | -18.8 to -16.4 | -17.4 to -14.0 | | at most -9 | extracted |
+| worst S11, mismatch samples (dB) | 30 at tt, 12 at ss_hot and ss_cold | -29.5 to -20.9 | -20.0 to -15.3 | -19.2 to -12.7 | | at most -9 | extracted |
 | S22 (dB) | 2.45 GHz | -10.5 | -10.5 | -10.3 | -7.88 | -8 (design target) | extracted |
 | output 1 dB compression (dBm) | 2.45 GHz | -0.89 | | | | at least -3 (stretch) | extracted |
-| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 109 | 143 | 188 | 81.1 | at most 1000 | extracted |
-| output peak after PD falls (dB) | greatest abs(v(RF_OUT)) until settled, over the settled envelope, -25 dBm | 0.51 | 0.50 | 0.44 | 0.73 | at most 1 (own row) | extracted |
-| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 5.61 | 5.76 | 6.30 | 5.74 | at most 20 (own row) | extracted |
+| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 108 | 142 | 187 | 79.6 | at most 1000 | extracted |
+| output peak after PD falls (dB) | greatest abs(v(RF_OUT)) until settled, over the settled envelope, -25 dBm | 0.54 | 0.52 | 0.44 | 0.76 | at most 1 (own row) | extracted |
+| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 5.62 | 5.77 | 6.29 | 5.75 | at most 20 (own row) | extracted |
 | supply power (mW) | -25 dBm tone, whole circuit with its logic | 44.9 | | | | at most 75 | extracted |
 | power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 0.88 | at most 2 | extracted |
 | least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 64.3 | 59.8 | 64.9 | 54.3 | at least 1 | extracted |
@@ -371,8 +375,8 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.10 | 0.09 | 0.11 | 0.14 | at most 1.5 | extracted |
 | test-mode gain error at code 0 (dB) | as above | 0.10 | 0.05 | 0.06 | 0.14 | at most 1.5 | extracted |
 | test-mode gain error (dB) | tone at -28 or -22 dBm, worst over the corners | | | 0.17 (-28 dBm) | 0.15 (-22 dBm) | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | tt | 0.07 to 0.15 | | | | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.05 to 0.22 | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | tt | 0.07 to 0.12 | | | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.07 to 0.35 | | at most 1.5 | extracted |
 | S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
 | S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.49 | | | | at least 2 (stretch, missed) | extracted |
 
@@ -652,7 +656,7 @@ met; what stands open is a design target, a stretch row, or a check that runs ou
   corners (target 2). S22 is -7.88 dB at ff_cold (target -8 dB).
 - S21 over 12 mismatch samples at ss_cold read 9.54 to 15.43 dB before the output ramp was merged.
   The low sample draws 13.1 mA from the supply against 16.7 mA nominal, so the bias reference's spread
-  sets it. No row holds S21 samples away from tt, where 30 samples read 13.8 to 15.3 dB.
+  sets it. No row holds S21 samples away from tt, where 30 samples read 13.3 to 15.6 dB.
 - The VTUNE stretch rows are missed (0.66 and 0.49 dB against 2 dB), because the peaking is weak.
 - The detector's square law is off by up to 3.34 dB at the top of its 3 to 50 mV range at the fast,
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
@@ -664,7 +668,7 @@ met; what stands open is a design target, a stretch row, or a check that runs ou
   only within about 5.2 dB (doc/failures.md 65 and 66).
 - CI's CPU time is 64% of the plan's reference run (8a0f910) on one machine, against a target of
   half (doc/failures.md 57).
-- The output peak after PD falls reads 0.73 dB at ff_cold against the own row's 1 dB. Part of it is
+- The output peak after PD falls reads 0.76 dB at ff_cold against the own row's 1 dB. Part of it is
   the settled waveform's crest from its harmonics, and the rest is n3's fall through Cout while the
   gain groups' lines charge, which is fastest at ff_cold. A slower ramp would cost the quiet row's
   margin at ss_cold (0.60 mV against 1 mV), since the ramp's speed follows the bias current at every
