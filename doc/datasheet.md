@@ -328,7 +328,7 @@ tester procedure's waits (300 ns after TEST's return and after each code change,
 other figure of that run equals 0a5b5c0's. The tables' mismatch samples, wake-up times and PD-edge
 peaks come from `.ci/run` of 07725cf (2026-12-24, 24 min 41 s, with up to two other simulations on
 the machine), in which the mux and needa_bias gained the level comparator's selects and bias line:
-the samples' draws moved, and the nominal figures moved by at most 0.03 dB and 1.7 ns. The source column of each table says
+the samples' draws moved, and the nominal figures moved by at most 0.03 dB and 1.8 ns. The source column of each table says
 whether a figure comes from the schematic, from the extracted circuit (the drawn core and the drawn
 input stage extracted with their capacitance, the other blocks as schematics) or from the model. The
 corners are these.

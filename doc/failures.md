@@ -466,8 +466,19 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    Gear and a PWL clock stop there too). Every whole-circuit bench carries the logic, so the level
    mode was not joined to the top: the comparator, the detector's read-out port and the mux's
    separate path-a select are in, with the comparator's inputs waiting (signoff/pending level_mode).
-   Next: find what makes the kit cells' netlist stiff (the clock gate, the latches or the tie cell's
-   resistor), and a logic of fewer flops.
+   Two causes, found on copies of the decks. The cost is the transistor count: the 114 cells expand
+   to 1348 transistors (732 in the 26 flops) against 82 in today's logic and 147 in the rest of the
+   circuit, and every kit transistor carries its body network (rbodymod = 1), switching or not. Run
+   to 200 ns, both wake copies take 10014 time points and about 30,100 iterations with none
+   rejected, at 4.4 ms an iteration against 0.40 ms (190.7 s against 17.7 s of CPU), so about 11
+   times the whole run; within 1.5 times needs a logic of about 200 transistors, some 8 flops. A
+   binary phase register in place of the synthesis's one-hot (19 flops, 1210 transistors) takes a
+   tenth off, far from enough. ctrl_tran's stop is ngspice's: with CLK's edges at an odd 10 ps
+   against the 20 ps print step (high time 31.05 ns), a time point lands one rounding unit short of
+   a breakpoint and the next step is under the least allowed; the kit clock gate alone stops the
+   same way, and edges on the step grid (high time 31.1 ns) run ctrl_tran to its end with no wrong
+   level. Next: a search logic of a few flops, or a partition that keeps it out of the RF runs
+   without simulating a circuit other than the chip.
 66. **One LVL does not hold the output level over the corners.** A fit of the detector's read-out rise
    against the output tone's peak, rise = k_d A^2, to the testmode bench's output readings at -25,
    -10 and -4 dBm at each corner (`signoff sim signoff/needa.toml testmode --corner C --samples 0 --at
