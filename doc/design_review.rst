@@ -134,7 +134,7 @@ to W4 quote the clean-clone `.ci/run` named in each, or `signoff sim` runs of 20
      - level mode: LVL as an absolute voltage; each part's RF-off read-out is its own, and 17 mV of shift picks the wrong code at ff_cold
      - high
      - planned: an auto-zero phase with both mux paths open, LVL as the wanted rise over the RF-off read-out, rows with LVL from the datasheet. Built: the auto-zeroed comparator needa_cmp, the detector's read-out port and the mux's separate path-a select; the search logic and the level bench are not joined yet (doc/failures.md 65). Open: the auto-zero removes the read-out's offset but not the spread of the detector's gain, 3.03 to 10.05 /V over the corners, so one LVL holds the output only within about 5.2 dB (doc/failures.md 66)
-     - cmp bench: residual offset 0.12 to 0.37 mV at the corners and at most 1.13 mV over 10 samples at ss_cold (own row cmp_offset, at most 2 mV); decision 0.70 to 1.37 ns at 1 mV overdrive; kickback on the read-out at most 0.67 mV (ff_cold) (`signoff sim signoff/needa.toml cmp`, 2026-12-24). level_code comes with the level mode
+     - cmp bench: residual offset 0.12 to 0.37 mV at the corners and at most 1.13 mV over 10 samples at ss_cold (own row cmp_offset, at most 2 mV); decision 0.70 to 1.37 ns at 1 mV overdrive; kickback on the read-out at most 0.67 mV (ff_cold) (`signoff sim signoff/needa.toml cmp`, 2026-12-24), and 0.60 to 0.73 mV over 10 samples at ff_cold (`--corner ff_cold --samples 10`). level_code comes with the level mode
    * - L4
      - level mode: a target above the read-out's rail or inside the comparator's offset, and a search with no carrier, return a wrong code
      - medium
