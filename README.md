@@ -181,8 +181,9 @@ The project needs `signoff`, the sign-off tool on this machine's PATH (`signoff 
 benches against the specification's limits, which signoff/needa.limits.toml holds unchanged. Its last
 line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, each with its reason. All three configurations of this design
-end in `SIGNOFF PASS` (Results); signoff/pending holds design targets, stretch rows and checks that run
-outside CI, none of them a row that signoff fails.
+end in `SIGNOFF PASS` (Results); signoff/pending holds design targets, stretch rows, checks that run
+outside CI, CI's CPU time against its target and the level mode, which is not built yet; none of
+them is a row that signoff fails.
 
 ## Tester procedure (test mode)
 
