@@ -645,7 +645,8 @@ figures) read these:
 ## Open items
 
 These are listed in signoff/pending, where their runs are named. Every row of the specification is
-met; what stands open is a design target, a stretch row, or a check that runs outside CI.
+met; what stands open is a design target, a stretch row, a check that runs outside CI, CI's CPU
+time, or the level mode, which is not built yet.
 
 - The crossings with the passives moved against the transistors run only outside CI
   (`make crossings`). Every limit held there on commit 0df3b0c. On the drawn input stage, the sparam
