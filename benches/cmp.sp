@@ -23,14 +23,11 @@ Vdeb deb_s 0 PWL(0 {vdd} 10n {vdd} 10.2n 0)
 Rde  de_s  det_en   100
 Rdeb deb_s det_en_b 100
 Vsa  sa_s  0 0
-Vsab sab_s 0 {vdd}
 Rsa  sa_s  sel_a    100
-Rsab sab_s sel_a_b  100
 Rso  sa_s  sel_out   100
-Rsob sab_s sel_out_b 100
 Rrfa a 0 50
 Rrfb b 0 50
-Xm a b y sel_a sel_a_b sel_out sel_out_b det_en det_en_b vdd 0 needa_mux
+Xm a b y sel_a sel_out det_en det_en_b vdd 0 needa_mux
 Xd y out ro det_en det_en_b ib_det vdd 0 needa_det
 * ATEST into the tester's meter
 Rm out 0 1meg
@@ -44,8 +41,9 @@ Rce  ce_s  cen   100
 Rceb ceb_s cen_b 100
 Vaz  az_s  0 PWL(0 0 10n 0 10.2n {vdd} 1u {vdd} 1.0002u 0)
 Raz  az_s  az    100
-* strobe: 102 pulses at 16 MHz (the radio's clock, 62.5 ns) from 1.05 us
-Vstb stb_s 0 PULSE(0 {vdd} 1.05u 0.2n 0.2n 31.05n 62.5n 102)
+* strobe: 102 pulses at 16 MHz (the radio's clock, 62.5 ns) from 1.05 us; every edge on the 0.1 ns
+* print step (edges between two print points can stop ngspice with 'Timestep too small')
+Vstb stb_s 0 PULSE(0 {vdd} 1.05u 0.2n 0.2n 31.1n 62.5n 102)
 Rstb stb_s strobe 100
 * flr for the last strobe only (7.3625 us): the rise, about 0, is under the floor
 Vflr flr_s 0 PWL(0 0 7.312u 0 7.3122u {vdd} 7.4u {vdd} 7.4002u 0)

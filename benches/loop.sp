@@ -35,7 +35,7 @@ XCouti n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCoutj n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * DC return of the RF_OUT pin: 2.5 kohm, as in the top
 XRout rf_out 0 0 sky130_fd_pr__res_high_po_0p35 l=1.55
-Xmux rf_in rf_out y sel_out_b sel_out sel_out sel_out_b det_en det_en_b vdd 0 needa_mux
+Xmux rf_in rf_out y sel_out_b sel_out det_en det_en_b vdd 0 needa_mux
 Xdet y atest ro det_en det_en_b ib_det vdd 0 needa_det
 * the tester: digital pins through 100 ohm, VTUNE through 10 kohm, 50 ohm on both RF pins
 Vdd vdd 0 {vdd}

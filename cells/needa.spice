@@ -28,7 +28,7 @@ XCoutj n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRout rf_out vss vss sky130_fd_pr__res_high_po_0p35 l=1.55
 * path a while path b is open, as in test mode. ro and ib_cmp wait for the level comparator, which
 * joins the top with the level mode's logic (signoff/pending level_mode)
-Xmux rf_in rf_out y sel_out_b sel_out sel_out sel_out_b det_en det_en_b vdd vss needa_mux
+Xmux rf_in rf_out y sel_out_b sel_out det_en det_en_b vdd vss needa_mux
 Xdet y atest ro det_en det_en_b ib_det vdd vss needa_det
 * estimated wire loads: 300 um a bias line (30 fF), 50 um of n1 (5 fF), 40 um of y (4 fF)
 Cwl1 ib_lna vss 30f

@@ -2,7 +2,7 @@
 
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29) um.
 
-.subckt needa_mux a b y sel_a sel_a_b sel_out sel_out_b det_en det_en_b vdd vss
+.subckt needa_mux a b y sel_a sel_out det_en det_en_b vdd vss
 
 * path a: C_a1 = 4 units, no shunt unit, so the detector gets the most of RF_IN's tone
 * Unit 2.5 x 2.5 um, about 14 fF: the off-state load on each pin stays under 15 fF at cap high.
@@ -28,7 +28,7 @@ XRYB  yb vss vss sky130_fd_pr__res_high_po_0p35 l=40
 * nfets alone pass the taps at 0 V with Vgs = VDD. 1/0.15 each, equal on both paths; their channel
 * charge, about 0.4 fC an edge, decays through R_Y in about 4 ns. Path a closes with det_en and sel_a,
 * path b with det_en and sel_out; with both low (the comparator's auto-zero) y sees neither tap.
-* sel_a_b and sel_out_b drive nothing: clamps on ma and mb cost the test-mode estimate 0.05 dB at tt
+* No clamps on ma and mb: they cost the test-mode estimate 0.05 dB at tt
 XMA1  ya det_en ma vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA2  ma sel_a  y  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1  yb det_en mb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -16,7 +16,7 @@ Rdeb deb_s det_en_b 100
 Rso  so_s sel_out 100
 Rsob sob_s sel_out_b 100
 Ib vdd ib 50u
-Xm a b y sel_out_b sel_out sel_out sel_out_b det_en det_en_b vdd 0 needa_mux
+Xm a b y sel_out_b sel_out det_en det_en_b vdd 0 needa_mux
 Xd y out ro det_en det_en_b ib vdd 0 needa_det
 Rm out 0 1meg
 Cm out 0 10p

@@ -267,7 +267,8 @@ The cmp bench (needa_bias, needa_mux with both paths open, needa_det and the com
 16 MHz) sweeps LVL after one auto-zero in both directions and reads the trip point, the decision
 time at 1 mV overdrive and the kick on ro. The residual offset reads 0.12 to 0.37 mV at the corners
 and at most 1.13 mV over 10 samples at ss_cold (own row, at most 2 mV), the decision 0.70 to 1.37 ns
-(at most 10 ns) and the kick at most 0.67 mV at ff_cold (at most 1 mV) (`.ci/run` of 07725cf). At
+(at most 10 ns) and the kick at most 0.67 mV at ff_cold (at most 1 mV) (`.ci/run` of 07725cf;
+schematic, as none of these blocks is drawn). At
 ff_cold, where the kick has least margin, 10 fixed-seed samples read a kick of 0.60 to 0.73 mV and an
 offset of 0.11 to 0.64 mV (`signoff sim signoff/needa.toml cmp --corner ff_cold --samples 10`,
 2026-12-24). Its trip point holds within 0.35 mV for read-out rises up to

@@ -482,7 +482,7 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
 66. **One LVL does not hold the output level over the corners.** A fit of the detector's read-out rise
    against the output tone's peak, rise = k_d A^2, to the testmode bench's output readings at -25,
    -10 and -4 dBm at each corner (`signoff sim signoff/needa.toml testmode --corner C --samples 0 --at
-   tone_dbm=-25,-10,-4`, worst fit error 4.3%, 2026-12-24) gives k_d = 5.92, 3.03, 3.82 and 10.05 /V
+   tone_dbm=-25,-10,-4`, core and input stage extracted, worst fit error 4.3%, 2026-12-24) gives k_d = 5.92, 3.03, 3.82 and 10.05 /V
    at tt, ss_hot, ss_cold and ff_cold. An LVL compared with the absolute rise then holds RF_OUT only
    within about 5.2 dB over the corners (LVL for -12 dBm out: 37, 19, 24 and 63 mV), more than the
    4.5 dB gain spread the level mode is meant to remove. Cause: the detector's gain rests on M_D's
