@@ -53,9 +53,9 @@ not built yet (signoff/pending level_mode).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 07725cf with an empty HOME,
-2026-12-24 (`make test`: pytest, then `signoff run` on each configuration; 24 min 41 s on 8 cores,
-148.1 CPU core-minutes, with up to two other simulations on the machine). The commits after it change
+The figures below come from `.ci/run` on a clean clone of commit 9e83854 with an empty HOME,
+2026-12-24 (`make test`: pytest, then `signoff run` on each configuration; 20 min 40 s on 8 cores,
+140.3 CPU core-minutes). The commits after it change
 only docs. All three configurations end in **SIGNOFF PASS**: signoff/needa.toml (every
 row of the specification, the project's own rows and four planted faults, all caught),
 signoff/needa_core.toml and signoff/needa_lna.toml (each block's DRC, LVS, extraction and its own
@@ -126,8 +126,8 @@ The same run also prints these figures:
 What stands open (signoff/pending) is design targets, the stretch rows, the crossings that move the
 passives against the transistors and run outside CI, and CI's CPU time, which is not yet half of
 8a0f910's: on this machine, otherwise idle, a clean clone of 8a0f910 read 197.1 core-minutes of
-ngspice (201.7 for make test) and one of 0a10ccd 125.3 (131.3), 64%; this run read 140.7, with the
-level comparator's bench (13.5) added. Its quiet bench (52.9) and testmode (47.1) are most of it; quiet's six PD-release runs a corner at the locked 5 ps step cannot be shortened without easing
+ngspice (201.7 for make test) and one of 0a10ccd 125.3 (131.3), 64%; this run read 133.1, with the
+level comparator's bench (13.1) added. Its quiet bench (48.2) and testmode (43.5) are most of it; quiet's six PD-release runs a corner at the locked 5 ps step cannot be shortened without easing
 that row (doc/failures.md 56 and 57).
 
 ## Model

@@ -91,7 +91,7 @@ bench sees until the top is drawn.
 With the stage extracted, the worst S11 from 2.40 to 2.4835 GHz reads -29.7 dB at tt, -16.7 dB at
 ss_hot, -14.3 dB at ss_cold and -12.6 dB at ff_cold, and -17.4 to -14.0 dB over 12 fixed-seed
 samples at ss_cold (-18.8 to -16.4 dB at ss_hot; -19.2 to -12.7 and -20.0 to -15.3 dB in `.ci/run` of
-07725cf, whose mux and bias gained devices, so the samples' draws moved). S21 reads 14.8, 14.8, 13.5 and 16.8 dB at the
+9e83854, whose mux and bias gained devices, so the samples' draws moved). S21 reads 14.8, 14.8, 13.5 and 16.8 dB at the
 same corners (`.ci/run` of 0a5b5c0, 2026-12-24). A matched input leaves
 half of the source's voltage on g1, so S21 is lower than with the old, unmatched input at the slow
 corners.
@@ -267,7 +267,7 @@ The cmp bench (needa_bias, needa_mux with both paths open, needa_det and the com
 16 MHz) sweeps LVL after one auto-zero in both directions and reads the trip point, the decision
 time at 1 mV overdrive and the kick on ro. The residual offset reads 0.12 to 0.37 mV at the corners
 and at most 1.13 mV over 10 samples at ss_cold (own row, at most 2 mV), the decision 0.70 to 1.37 ns
-(at most 10 ns) and the kick at most 0.67 mV at ff_cold (at most 1 mV) (`.ci/run` of 07725cf;
+(at most 10 ns) and the kick at most 0.67 mV at ff_cold (at most 1 mV) (`.ci/run` of 9e83854;
 schematic, as none of these blocks is drawn). At
 ff_cold, where the kick has least margin, 10 fixed-seed samples read a kick of 0.60 to 0.73 mV and an
 offset of 0.11 to 0.64 mV (`signoff sim signoff/needa.toml cmp --corner ff_cold --samples 10`,
@@ -329,8 +329,7 @@ and then `signoff run` on each configuration in signoff/). The test-mode figures
 of 0a10ccd (2026-12-24, 19 min 38 s, 131.3 CPU core-minutes), which differs from 0a5b5c0 only in the
 tester procedure's waits (300 ns after TEST's return and after each code change, 400 ns before); every
 other figure of that run equals 0a5b5c0's. The tables' mismatch samples, wake-up times and PD-edge
-peaks come from `.ci/run` of 07725cf (2026-12-24, 24 min 41 s, with up to two other simulations on
-the machine), in which the mux and needa_bias gained the level comparator's selects and bias line:
+peaks come from `.ci/run` of 9e83854 (2026-12-24, 20 min 40 s, 140.3 CPU core-minutes), in which the mux and needa_bias gained the level comparator's selects and bias line:
 the samples' draws moved, and the nominal figures moved by at most 0.03 dB and 1.8 ns. The source column of each table says
 whether a figure comes from the schematic, from the extracted circuit (the drawn core and the drawn
 input stage extracted with their capacitance, the other blocks as schematics) or from the model. The
