@@ -2,7 +2,10 @@ needa_cmp: residual offset, decision time and kickback
 * needa_bias feeds the detector and the comparator; the detector's read-out ro drives inp. Both mux
 * paths stay open and no tone is applied, so the read-out holds its RF-off level and inn sweeps the
 * comparator's trip point. Control pins through 100 ohm with 200 ps edges, LVL through 10 kohm
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+* reltol 1e-4: the figures of reltol 1e-5 (offsets within 0.002 mV over the 10 samples at ss_cold,
+* decision time within 0.008 ns) in 31% less CPU; ngspice's defaults moved an offset by 0.22 mV and
+* the decision time by 0.11 ns (signoff sim signoff/needa.toml cmp --corner ss_cold, 2026-12-24)
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
 Vdd  vdd  0 {vdd}
 * the comparator on its own supply, and its bias line through an ammeter, for its current
 Vddc vddc 0 {vdd}
