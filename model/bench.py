@@ -30,7 +30,10 @@ COMPRESS_WINDOW = (15e-9, 30e-9)
 WAKE_EDGE = 20.1e-9
 WAKE_STOP = 340e-9
 TONE_DBM = -25
-MODEL_NODES = ("rf_in", "rf_out", "pd", "g1", "g0", "vtune", "vdd", "vss")
+MODEL_NODES = ("rf_in", "rf_out", "pd", "g1", "g0", "test", "vtune", "atest", "alc", "clk", "lvl",
+               "vdd", "vss")
+# the level mode's pins where it is not used: ALC low, CLK still, LVL 0
+LEVEL_OFF = ["Vtest test_s 0 0", "Valc alc_s 0 0", "Vclk clk_s 0 0", "Vlvl lvl_s 0 0"]
 
 
 class BenchError(Exception):
@@ -146,6 +149,7 @@ def model_deck(osdi, params, vdd, temp):
         "Vg1 g1_s 0 {vdd}",
         "Vg0 g0_s 0 {vdd}",
         "Vvt vtune_s 0 {vdd/2}",
+        *LEVEL_OFF,
         SP_PORTS,
         ".control",
         f"pre_osdi {osdi}",

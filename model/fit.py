@@ -266,6 +266,46 @@ def wake_1db_time(t_delay, tau_wake):
     return t_delay + tau_wake * np.log(1 / (1 - ONE_DB))
 
 
+# ---- detector (level mode) -----------------------------------------------------------------
+
+KNEE = 4
+
+
+def rise_of(a_out, k_d, rail, knee=KNEE):
+    """Read-out's rise for output tones of peak a_out: k_d A^2, limited softly at rail."""
+    y = k_d * np.asarray(a_out, dtype=float) ** 2
+    return y / (1 + (y / rail) ** knee) ** (1 / knee)
+
+
+def fit_detector(a_out, rise, knee=KNEE, reach=0.5):
+    """(k_d, rail, worst relative error) of rise = k_d A^2 limited at rail, in least squares of log(rise).
+
+    The rail is only pinned by a reading near it: the fit fails unless the loudest reading's
+    k_d A^2 is at least `reach` times the rail.
+    """
+    a = np.asarray(a_out, dtype=float)
+    r = np.asarray(rise, dtype=float)
+    if a.ndim != 1 or a.shape != r.shape or len(a) < 3:
+        raise FitError(f"need at least three read-outs of equal length, got {a.shape} and {r.shape}")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(r))):
+        raise FitError("NaN or infinity in the read-outs")
+    if np.any(a <= 0) or np.any(r <= 0):
+        raise FitError("a read-out with no tone or no rise")
+
+    def residual(p):
+        return np.log(rise_of(a, np.exp(p[0]), np.exp(p[1]), knee)) - np.log(r)
+
+    quiet = np.argsort(a)[:2]
+    k0 = float(np.mean(r[quiet] / a[quiet] ** 2))
+    sol = least_squares(residual, np.log([k0, 1.2 * np.max(r)]), xtol=1e-14, ftol=1e-14, gtol=1e-14,
+                        bounds=(np.log([k0 / 100, np.max(r) / 10]), np.log([k0 * 100, np.max(r) * 1e3])))
+    k_d, rail = (float(v) for v in np.exp(sol.x))
+    if k_d * np.max(a) ** 2 < reach * rail:
+        raise FitError(f"no read-out near the rail: the loudest is {k_d * np.max(a) ** 2 / rail:.2f} of it")
+    worst = float(np.max(np.abs(rise_of(a, k_d, rail, knee) / r - 1)))
+    return k_d, rail, worst
+
+
 # ---- one corner ----------------------------------------------------------------------------
 
 def fit_corner(f, s_by_code, s21_vtune, op1db_dbm, wake, idd_by_code, idd_pd, z0=Z0, f0=F0):

@@ -3,11 +3,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// The RF path as a unilateral two-port. TEST and ATEST (mux and detector) are left out.
-module needa(rf_in, rf_out, pd, g1, g0, vtune, vdd, vss);
-    inout rf_in, rf_out, pd, g1, g0, vtune, vdd, vss;
-    electrical rf_in, rf_out, pd, g1, g0, vtune, vdd, vss;
+// smooth step of a count, through 1/2 half a count ahead of it
+`define STEP(x) (0.5 * (1 + tanh(((x) + 0.5) / 0.05)))
+
+// The RF path as a unilateral two-port, and the level mode's search. TEST's readings on ATEST are
+// left out: ATEST is undriven, and TEST high only keeps the search off.
+module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, vss);
+    inout rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, vss;
+    electrical rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, vss;
     electrical x_ap, x_lp, x_bp, x_timer, x_wake;
+    electrical x_sq, x_count, x_next, x_floor, x_cmp1, x_cmp0;
 
     // port admittances (output per code)
     (*type="instance"*) parameter real r_in = 50 from (0:inf);
@@ -53,31 +58,91 @@ module needa(rf_in, rf_out, pd, g1, g0, vtune, vdd, vss);
     (*type="instance"*) parameter real idd3 = 0 from [0:inf);
     (*type="instance"*) parameter real idd_pd = 0 from [0:inf);
 
+    // detector: read-out's rise k_d A^2 for an output tone of peak A, limited at rail, 30 ns low-pass
+    (*type="instance"*) parameter real k_d = 1 from (0:inf);
+    (*type="instance"*) parameter real rail = 1 from (0:inf);
+    (*type="instance"*) parameter real knee = 4 from [1:inf);
+    (*type="instance"*) parameter real tau_det = 30e-9 from (0:inf);
+
+    // comparator: floor for the no-carrier check, residual offset, width of its decision
+    (*type="instance"*) parameter real v_floor = 3e-3 from [0:inf);
+    (*type="instance"*) parameter real v_os = 0;
+    (*type="instance"*) parameter real v_dec = 0.1e-3 from (0:inf);
+
+    // search: CLK counts of the synchroniser, the auto-zero, the first settle and the G0 step
+    (*type="instance"*) parameter integer n_sync = 2 from [0:inf);
+    (*type="instance"*) parameter integer n_az = 9 from [1:inf);
+    (*type="instance"*) parameter integer n_first = 3 from [1:inf);
+    (*type="instance"*) parameter integer n_step = 5 from [1:inf);
+
     // logic inputs: threshold at V(vdd)/2, width of the smooth step
     (*type="instance"*) parameter real v_logic = 0.05 from (0:inf);
 
     // state scale: each state equation is a current of g_state per volt
     localparam real g_state = 1e-3;
 
+    // counter and sample states: tracking time, and a leak that holds them for about 0.3 s
+    localparam real tau_track = 0.3e-9;
+    localparam real leak = 1e-9;
+
     real v_in, v_out, v_dd, b1, b0, w0, w1, w2, w3, en;
     real omega0, tau_res, x, bp_mag, bp_ph, h_ph;
     real c_re0, c_re1, c_re2, c_re3, c_im0, c_im1, c_im2, c_im3;
     real u, m_mag, m_ph, s_re, s_im, a, b;
     real r_out, c_out, idd, i_lin, gate;
+    real b1_pin, b0_pin, clk_on, go, n, k_tap, k_floor, k_g1, k_set, k_g0, k_end;
+    real u_tap, u_floor, u_set, u_end, carrier, d1, d0, ok, tap, y, rise;
 
     analog begin
         v_in = V(rf_in, vss);
         v_out = V(rf_out, vss);
         v_dd = V(vdd, vss);
 
-        // code weights from G1 and G0
-        b1 = 0.5 * (1 + tanh((V(g1, vss) - 0.5 * v_dd) / v_logic));
-        b0 = 0.5 * (1 + tanh((V(g0, vss) - 0.5 * v_dd) / v_logic));
+        // logic inputs
+        b1_pin = 0.5 * (1 + tanh((V(g1, vss) - 0.5 * v_dd) / v_logic));
+        b0_pin = 0.5 * (1 + tanh((V(g0, vss) - 0.5 * v_dd) / v_logic));
+        en = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * v_dd) / v_logic));
+        clk_on = 0.5 * (1 + tanh((V(clk, vss) - 0.5 * v_dd) / v_logic));
+
+        // search runs while ALC is high with PD and TEST low, from each rise of that
+        go = en * 0.5 * (1 - tanh((V(test, vss) - 0.5 * v_dd) / v_logic))
+             * 0.5 * (1 + tanh((V(alc, vss) - 0.5 * v_dd) / v_logic));
+
+        // CLK count n since the search began: the next count takes n + 1 while CLK is low, n
+        // takes it while CLK is high, so n steps at each rising edge and stops at k_end
+        n = V(x_count);
+        k_tap = n_sync + n_az;
+        k_floor = k_tap + n_first;
+        k_g1 = k_floor + 1;
+        k_set = k_g1 + 1;
+        k_g0 = k_set + n_step;
+        k_end = k_g0 + 1;
+        I(x_next) <+ g_state * (tau_track * ddt(V(x_next))
+                     - go * (1 - clk_on) * (n + 1 - `STEP(n - k_end) - V(x_next))
+                     + (1 - go) * V(x_next) + leak * V(x_next));
+        I(x_count) <+ g_state * (tau_track * ddt(V(x_count))
+                      - go * clk_on * (V(x_next) - n) + (1 - go) * n + leak * n);
+
+        // phases: tap at code 2 from k_tap, G1 decided at k_set, G0 decided and detector off at k_end
+        u_tap = go * `STEP(n - k_tap);
+        u_floor = `STEP(n - k_g1);
+        u_set = `STEP(n - k_set);
+        u_end = `STEP(n - k_end);
+
+        // comparator: each sample tracks until its strobe edge and holds the decision after it
+        carrier = `STEP(V(x_floor) / v_dec);
+        d1 = `STEP(V(x_cmp1) / v_dec);
+        d0 = `STEP(V(x_cmp0) / v_dec);
+
+        // code: pins outside a search; code 2, then G1 kept if its rise is at most LVL, then G0
+        // likewise; no carrier at code 2 ends at code 0
+        ok = 1 - u_floor * (1 - carrier);
+        b1 = (1 - u_tap) * b1_pin + u_tap * ok * (1 - u_set * d1);
+        b0 = (1 - u_tap) * b0_pin + u_tap * ok * u_set * (1 - u_end * d0);
         w0 = (1 - b1) * (1 - b0);
         w1 = (1 - b1) * b0;
         w2 = b1 * (1 - b0);
         w3 = b1 * b0;
-        en = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * v_dd) / v_logic));
 
         // response of the band shape at f0
         omega0 = 2 * `M_PI * f0;
@@ -133,6 +198,24 @@ module needa(rf_in, rf_out, pd, g1, g0, vtune, vdd, vss);
 
         // input admittance; power-down leaves both port admittances as they are active
         I(rf_in, vss) <+ v_in / r_in + c_in * ddt(v_in);
+
+        // detector on the output tap: mean square of RF_OUT through a 30 ns low-pass
+        tap = u_tap * ok * (1 - u_end);
+        I(x_sq) <+ g_state * (tau_det * ddt(V(x_sq)) - (tap * 2 * v_out * v_out - V(x_sq)));
+
+        // read-out's rise over its auto-zeroed value: k_d A^2, limited softly at rail
+        y = max(k_d * V(x_sq), 0);
+        rise = y / pow(1 + pow(y / rail, knee), 1 / knee);
+
+        // samples of the rise against the floor, and against LVL for G1 and for G0
+        I(x_floor) <+ g_state * (tau_track * ddt(V(x_floor))
+                      - (1 - go * `STEP(n - k_floor)) * (rise - v_floor - V(x_floor)) + leak * V(x_floor));
+        I(x_cmp1) <+ g_state * (tau_track * ddt(V(x_cmp1))
+                     - (1 - go * `STEP(n - k_g1)) * (rise - V(lvl, vss) - v_os - V(x_cmp1))
+                     + leak * V(x_cmp1));
+        I(x_cmp0) <+ g_state * (tau_track * ddt(V(x_cmp0))
+                     - (1 - go * `STEP(n - k_g0)) * (rise - V(lvl, vss) - v_os - V(x_cmp0))
+                     + leak * V(x_cmp0));
 
         // supply current
         idd = w0 * idd0 + w1 * idd1 + w2 * idd2 + w3 * idd3;

@@ -12,7 +12,7 @@ if ROOT not in sys.path:  # so that "import model" works under a bare "pytest" t
     sys.path.insert(0, ROOT)
 
 from measure import compress  # noqa: E402
-from model import bench, fit  # noqa: E402
+from model import bench, fit, readouts  # noqa: E402
 
 F_NARROW = np.linspace(2.3e9, 2.6e9, 31)
 F_WIDE = np.linspace(0.5e9, 8e9, 151)
@@ -183,7 +183,8 @@ def test_verilog_a_matches_the_fit_equations(tmp_path):
         "model equations", ".param vdd=1.8", ".model needa_model needa",
         fit.instance_line("N1", bench.MODEL_NODES, "needa_model", params).rstrip(),
         "Vdd vdd 0 1.8", "Vss vss 0 0", "Vpd pd 0 0", "Vg1 g1 0 1.8", "Vg0 g0 0 1.8",
-        "Vvt vtune 0 0.9",
+        "Vvt vtune 0 0.9", "Vtest test 0 0", "Valc alc 0 0", "Vclk clk 0 0", "Vlvl lvl 0 0",
+        "Ratest atest 0 1meg",
         "V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "V2 rf_out 0 dc 0 ac 0 portnum 2 z0 50",
         ".control", f"pre_osdi {osdi}", "set num_threads=1",
         "sp lin 31 2.3e9 2.6e9", "let Rbase = 50", "wrs2p code3.s2p",
@@ -197,3 +198,142 @@ def test_verilog_a_matches_the_fit_equations(tmp_path):
         want = synthetic(net.f)[k]
         for i, j in ((0, 0), (1, 0), (1, 1)):
             assert np.max(np.abs(net.s[:, i, j] - want[:, i, j])) < 1e-6, (k, i, j)
+
+
+# ---- level mode: detector fit, read-out files, the search in the compiled model ----
+
+K_D, RAIL = 6.0, 0.8
+A_LOUD = np.array([0.02, 0.05, 0.08, 0.1, 0.15, 0.2, 0.3, 0.4])
+
+
+def test_detector_fit_gives_back_k_d_and_rail_in_any_order():
+    rise = fit.rise_of(A_LOUD, K_D, RAIL)
+    for order in (np.arange(len(A_LOUD)), np.arange(len(A_LOUD))[::-1]):
+        k_d, rail, worst = fit.fit_detector(A_LOUD[order], rise[order])
+        assert k_d == pytest.approx(K_D, rel=1e-6) and rail == pytest.approx(RAIL, rel=1e-6)
+        assert worst < 1e-6
+    # a factor of 2 in the rise is a factor of 2 in k_d, not in the rail
+    assert fit.fit_detector(A_LOUD, 2 * rise)[0] == pytest.approx(2 * K_D, rel=1e-6)
+    assert fit.rise_of(np.array([0.01]), K_D, RAIL)[0] == pytest.approx(K_D * 1e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "length", "no_rise", "quiet"])
+def test_garbled_readouts_fail(case):
+    a, r = A_LOUD.copy(), fit.rise_of(A_LOUD, K_D, RAIL)
+    if case == "nan":
+        r[2] = np.nan
+    elif case == "short":
+        a, r = a[:2], r[:2]
+    elif case == "length":
+        r = r[:-1]
+    elif case == "no_rise":
+        r[0] = 0
+    else:  # every reading far below the rail: the rail is not pinned
+        a = a[:3]
+        r = fit.rise_of(a, K_D, RAIL)
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(a, r)
+
+
+def test_readout_file_round_trip_and_bad_files(tmp_path):
+    rows = [(3, 0.1, 0.06), (0, 0.02, 0.0024)]
+    good = tmp_path / "good.csv"
+    readouts.write(str(good), rows, "known rows")
+    assert readouts.read(str(good)) == rows
+    for name, text in (("header", "a_out_v,rise_v\n0.1,0.06\n"), ("empty", ""),
+                       ("row", "code,a_out_v,rise_v\n3,0.1\n"), ("code", "code,a_out_v,rise_v\n5,0.1,0.06\n"),
+                       ("nan", "code,a_out_v,rise_v\n3,nan,0.06\n")):
+        bad = tmp_path / f"{name}.csv"
+        bad.write_text(text)
+        with pytest.raises(readouts.MeasureError):
+            readouts.read(str(bad))
+    with pytest.raises(readouts.MeasureError):
+        readouts.read(str(tmp_path / "missing.csv"))
+
+
+def test_testmode_rows_from_a_known_run(tmp_path):
+    # ATEST steps 10, 20, 30, 40 mV over its RF-off value while RF_OUT's peak steps 0.1 to 0.4 V
+    off, outs = readouts.testmode_windows()
+    t = np.arange(0, 2.86e-6, 20e-12)
+    atest = np.full_like(t, 0.9)
+    rf_out = np.zeros_like(t)
+    for code, (t0, t1) in outs.items():
+        inside = (t >= t0 - 50e-9) & (t <= t1)
+        atest[inside] += 0.01 * (code + 1)
+        rf_out[inside] = 0.1 * (code + 1) * np.sin(2 * np.pi * 2.45e9 * t[inside])
+    data = np.column_stack([t, atest, t, rf_out, t, rf_out])
+    np.savetxt(tmp_path / "testmode.txt", data)
+    rows = readouts.from_testmode(str(tmp_path), (off, outs))
+    for code, a_out, rise in rows:
+        assert a_out == pytest.approx(0.1 * (code + 1), rel=1e-3)
+        assert rise == pytest.approx(0.01 * (code + 1), abs=1e-6)
+    (tmp_path / "testmode.txt").write_text("0 1 2\n")
+    with pytest.raises(readouts.MeasureError):
+        readouts.from_testmode(str(tmp_path), (off, outs))
+
+
+def level_deck(osdi, params, lvl, extra=(), alc_high=True, tone=True):
+    alc = "pwl(0 0 100n 0 100.2n 1.8)" if alc_high else "0"
+    sources = {"vpd": "Vpd pd 0 0", "vg1": "Vg1 g1 0 0", "vg0": "Vg0 g0 0 0", "vtest": "Vtest test 0 0"}
+    for line in extra:
+        sources[line.split()[0].lower()] = line
+    return "\n".join([
+        "level mode", ".model needa_model needa",
+        fit.instance_line("N1", bench.MODEL_NODES, "needa_model", params).rstrip(),
+        "Vdd vdd 0 1.8", "Vss vss 0 0", "Vvt vtune 0 0.9", f"Valc alc 0 {alc}",
+        "Vclk clk 0 pulse(0 1.8 10n 200p 200p 31.05n 62.5n)", f"Vlvl lvl 0 {lvl}",
+        "Ratest atest 0 1meg", *sources.values(),
+        f"Vrf src 0 dc 0 sin(0 {0.4 if tone else 0} 2.45e9)", "Rsrc src rf_in 50", "Rload rf_out 0 50",
+        ".control", f"pre_osdi {osdi}", "set num_threads=1", "tran 20p 1.8u 0 20p",
+        "wrdata out.txt v(rf_out)", ".endc", ".end", ""])
+
+
+def held_peak(tmp_path, deck):
+    (tmp_path / "lv.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "lv.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    d = np.loadtxt(tmp_path / "out.txt")
+    keep = d[:, 0] > 1.6e-6
+    return float(np.max(np.abs(d[keep, 1])))
+
+
+def test_search_in_the_compiled_model(tmp_path):
+    """A search against the model's own equations, no carrier, TEST's priority, PD, ALC low."""
+    osdi = tmp_path / "needa.osdi"
+    proc = subprocess.run(["openvaf", os.path.join(ROOT, "model", "needa.va"), "-o", str(osdi)],
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    params = {"r_in": 50.0, "f0": fit.F0, "f_res": fit.F0, "q_res": 1.0, "i_sat": 1.0,
+              "tau_wake": 1e-9, "t_delay": 1e-9, "k_d": K_D, "rail": RAIL}
+    # Y21 of -10, -20, -30, -40 mS into 25 ohm from 0.2 V: peaks of 50 to 200 mV at RF_OUT
+    for k in fit.CODES:
+        params[f"r_out{k}"] = 50.0
+        params[f"y21_mag{k}"] = 0.01 * (k + 1)
+        params[f"y21_ph{k}"] = 180.0
+    peak = {k: 0.05 * (k + 1) for k in fit.CODES}
+    rise = {k: float(fit.rise_of(peak[k], K_D, RAIL)) for k in fit.CODES}
+    cases = [
+        # LVL between the rises of codes 2 and 3: code 2; above code 3's: code 3
+        ((rise[2] + rise[3]) / 2, {}, 2),
+        (rise[3] * 1.2, {}, 3),
+        # below code 2's and above code 1's: code 1; below code 1's: code 0
+        ((rise[1] + rise[2]) / 2, {}, 1),
+        (rise[1] / 2, {}, 0),
+    ]
+    for lvl, kw, want in cases:
+        got = held_peak(tmp_path, level_deck(str(osdi), params, lvl, **kw))
+        assert got == pytest.approx(peak[want], rel=0.02), (lvl, want, got)
+    # no carrier at code 2 ends at code 0 (a tone after the search shows the code)
+    no_carrier = level_deck(str(osdi), params, rise[3] * 1.2, tone=False).replace(
+        "Vrf src 0 dc 0 sin(0 0 2.45e9)",
+        "Vgate gate 0 pwl(0 0 1.55u 0 1.551u 1)\nBrf src 0 v = v(gate)*0.4*sin(2*pi*2.45e9*time)")
+    assert held_peak(tmp_path, no_carrier) == pytest.approx(peak[0], rel=0.02)
+    # TEST high, ALC low: the pins' code 3 whatever LVL
+    for extra, alc_high in ((["Vtest test 0 1.8", "Vg1 g1 0 1.8", "Vg0 g0 0 1.8"], True),
+                            (["Vg1 g1 0 1.8", "Vg0 g0 0 1.8"], False)):
+        got = held_peak(tmp_path, level_deck(str(osdi), params, 0.0, extra=extra, alc_high=alc_high))
+        assert got == pytest.approx(peak[3], rel=0.02)
+    # PD high after the search clears it: PD low again at the pins' code 3 with ALC still high
+    extra = ["Vpd pd 0 pwl(0 0 1.45u 0 1.4502u 1.8 1.5u 1.8 1.5002u 0)", "Vg1 g1 0 1.8", "Vg0 g0 0 1.8"]
+    got = held_peak(tmp_path, level_deck(str(osdi), params, rise[1] / 2, extra=extra))
+    assert got != pytest.approx(peak[0], rel=0.2)
