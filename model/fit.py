@@ -268,7 +268,7 @@ def wake_1db_time(t_delay, tau_wake):
 
 # ---- detector (level mode) -----------------------------------------------------------------
 
-KNEE = 4
+KNEE = 20
 
 
 def rise_of(a_out, k_d, rail, knee=KNEE):
@@ -277,7 +277,7 @@ def rise_of(a_out, k_d, rail, knee=KNEE):
     return y / (1 + (y / rail) ** knee) ** (1 / knee)
 
 
-def fit_detector(a_out, rise, knee=KNEE, reach=0.5):
+def fit_detector(a_out, rise, knee=KNEE, reach=0.9):
     """(k_d, rail, worst relative error) of rise = k_d A^2 limited at rail, in least squares of log(rise).
 
     The rail is only pinned by a reading near it: the fit fails unless the loudest reading's

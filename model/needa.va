@@ -61,7 +61,7 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
     // detector: read-out's rise k_d A^2 for an output tone of peak A, limited at rail, 30 ns low-pass
     (*type="instance"*) parameter real k_d = 1 from (0:inf);
     (*type="instance"*) parameter real rail = 1 from (0:inf);
-    (*type="instance"*) parameter real knee = 4 from [1:inf);
+    (*type="instance"*) parameter real knee = 20 from [1:inf);
     (*type="instance"*) parameter real tau_det = 30e-9 from (0:inf);
 
     // comparator: floor for the no-carrier check, residual offset, width of its decision

@@ -186,14 +186,19 @@ def plots(pin, pout, vt_volts, vt_gain, tr_vt, centres, amp, tag):
 # ---- level mode ----------------------------------------------------------------------------
 
 def signoff_sim(bench_name, corner, out, at=None):
-    """One signoff sim of a bench at a corner; its spec folder."""
+    """One signoff sim of a bench at a corner; its spec folder.
+
+    Its exit status is not read: the louder testmode tones miss the test-mode rows by design. The
+    callers require each run's output file instead.
+    """
     command = (f"signoff sim signoff/needa.toml {bench_name} --corner {corner} --samples 0 "
                f"--out {out} -j 2" + (f" --at {at}" if at else ""))
+    os.makedirs(os.path.dirname(out.rstrip("/")) or ".", exist_ok=True)
     progress(command)
     proc = subprocess.run(command.split(), capture_output=True, text=True)
-    if proc.returncode != 0:
-        raise MeasureError(f"{command} failed (exit {proc.returncode}): "
-                           f"{(proc.stdout + proc.stderr).strip()[-400:]}")
+    with open(os.path.join(os.path.dirname(out.rstrip("/")) or ".",
+                           f"{os.path.basename(out.rstrip('/'))}.log"), "w") as fh:
+        fh.write(proc.stdout + proc.stderr)
     return os.path.join(out, "spec", bench_name), command
 
 
@@ -202,7 +207,7 @@ def fit_model(out, corner):
     folder, command = signoff_sim("model", corner, os.path.join(out, "sim"))
     run = os.path.join(folder, corner)
     if not os.path.isfile(os.path.join(run, "needa_model.json")):
-        raise MeasureError(f"the model bench at {corner} wrote no needa_model.json")
+        raise MeasureError(f"the model bench at {corner} wrote no needa_model.json (see {folder})")
     with open(os.path.join(run, "command.log")) as fh:
         figures = dict(re.findall(r"^(\w+) = (\S+)$", fh.read(), re.MULTILINE))
     with open(os.path.join(run, "needa_model.json")) as fh:
@@ -307,7 +312,7 @@ def level_records(out, tt_fit):
             fitted, _, _, command = fit_model(os.path.join(out, corner), corner)
         k_d, rail, worst, rows = fit_detector_at(os.path.join(out, corner), corner)
         commands.append(command)
-        params = dict(fitted["params"], k_d=k_d, rail=rail, v_floor=V_FLOOR)
+        params = dict(fitted["params"], k_d=k_d, rail=rail, knee=fit.KNEE, v_floor=V_FLOOR)
         head = model_head(f"level mode at {corner}", f"pre_osdi {osdi}", params, fitted["vdd"],
                           fitted["temp"])
         corner_result = {"k_d": k_d, "rail": rail, "worst": worst, "rows": len(rows), "tones": {}}
