@@ -17,7 +17,8 @@
 #   make plots RUN=folder LABEL="..."  the datasheet's PNGs in doc/ from a signoff run's spec folder
 #   make model         the Verilog-A model compiled by OpenVAF (build/model/needa.osdi)
 #   make model-records the model bench at tt, then the model alone: output power to saturation per code,
-#                      gain against VTUNE and a packet's envelope (doc/model_records.md and its PNGs)
+#                      gain against VTUNE and a packet's envelope; then at every corner the model bench and
+#                      testmode runs, and the level mode's output against LVL (doc/model_records.md and its PNGs)
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -38,7 +39,8 @@ build/model/needa.osdi: model/needa.va
 	@mkdir -p build/model
 	openvaf model/needa.va -o build/model/needa.osdi
 
-# One model bench run at tt (its fit is the parameter file), then the records of the model alone
+# One model bench run at tt (its fit is the parameter file), then the records of the model alone; the
+# level mode's records fit each corner from a model bench run and three testmode runs (about 25 min)
 model-records: deps ctrl extract model
 	python3 -m model.records --out build/model_records
 

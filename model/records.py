@@ -3,8 +3,10 @@
 Records too long for CI, made with the Verilog-A model: one model bench run at a corner (the fit,
 from the transistors), then the model alone in ngspice for the output power against the input
 power to saturation at every code, the gain against VTUNE and a packet's envelope through the
-wake-up and a code change. Writes doc/model_records.md and its three PNGs (this script generates
-them; rerun it with `make model-records`). A failed step is recorded there too, and exits 1.
+wake-up and a code change. Then, at every corner, a model bench run and testmode runs of the
+transistors fit the RF path and the detector (model/readouts.py), and the model alone runs the
+level mode's search for each LVL. Writes doc/model_records.md and its four PNGs (this script
+generates them; rerun it with `make model-records`). A failed step is recorded there too, and exits 1.
 """
 
 import argparse

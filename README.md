@@ -127,7 +127,7 @@ clone of 8a0f910 that shared the machine with other simulations (doc/failures.md
 model/needa.va is a behavioural model of the RF path in Verilog-A (OpenVAF), fitted at each corner from
 block runs of the transistors by the model bench; its structure, its fit and its figures are in
 [doc/datasheet.md](doc/datasheet.md#behavioural-model), and the records made with it (output power to
-saturation, gain against VTUNE, a packet's envelope) in [doc/model_records.md](doc/model_records.md).
+saturation, gain against VTUNE, a packet's envelope, the level mode's output against LVL) in [doc/model_records.md](doc/model_records.md).
 
 ## Logic
 
@@ -163,6 +163,8 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
 - `make model` -- checks that the Verilog-A model compiles with OpenVAF (build/model/needa.osdi). The model
   bench, `make model-records` and the model's test each compile their own copy in their run folder.
 - `make model-records` -- the model bench at tt, then the model alone: doc/model_records.md and its plots.
+  It also fits the level mode at every corner (model bench and testmode runs) and records the model's
+  output level against LVL.
 
 `.ci/run` installs what the project uses and runs `make test`, then prints signoff/pending, its wall
 time and the CPU minutes of everything make test ran (the ngspice runs are nearly all of it).

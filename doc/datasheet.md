@@ -511,9 +511,11 @@ drawn stage's loops. The other blocks are not drawn yet, so the chip's total are
 
 model/needa.va is a behavioural model of the RF path in Verilog-A, compiled by OpenVAF (`make model`
 writes build/model/needa.osdi; ngspice loads it with `pre_osdi` and instantiates it as an N device).
-Its ports are those of the top without TEST and ATEST: `rf_in rf_out pd g1 g0 vtune vdd vss`. The test
-path (mux and detector) is not modelled. The model is a unilateral two-port made only of continuous
-ddt() states:
+Its ports are those of the top with the level mode's pins:
+`rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss`. The test mode's readings are not
+modelled. ATEST is undriven, and TEST high only keeps a search from running. The RF path is a
+unilateral two-port, and the level mode is a detector, a comparator and the search that the CLK count
+steps. Every state is a continuous ddt() node, because OpenVAF keeps no state between time steps:
 
 | part | model | fitted from |
 |---|---|---|
@@ -525,6 +527,18 @@ ddt() states:
 | compression | I_sat tanh(i/I_sat) on the output current | output 1 dB point, code 3 (nine levels, -30 to -3 dBm) |
 | wake-up | a delay t_delay, then one lag tau_wake, after PD falls; PD high mutes the output | envelope of the output after PD falls, -25 dBm tone |
 | supply | current per code, and in power-down | operating points, and the wake run before PD falls |
+| detector | the read-out's rise over its auto-zeroed value, k_d A^2 for an output tone of peak A, clipped at a rail (y / (1 + (y/rail)^20)^(1/20)), through a 30 ns low-pass | R_outK - R_off of the testmode bench at -25, -10 and -4 dBm against the output tone's peak |
+| comparator | the rise sampled at a strobe against LVL (plus an offset v_os), or against the floor v_floor (3 mV) | not fitted: v_os = 0 |
+| search | CLK count after ALC rises with PD and TEST low: n_sync, then the auto-zero n_az, code 2 for n_first, the floor strobe, the G1 strobe, G0 set for n_step, the G0 strobe, then the held code | the counts are parameters (2, 9, 3, 5) |
+
+The search runs in counts n of CLK's rising edges after ALC rises (with PD and TEST low). The
+detector reads no tap up to n = n_sync + n_az, which stands for the auto-zero. From there the code is 2
+and the output tap is read. The floor strobe samples the rise at n_sync + n_az + n_first, and the G1
+strobe one count later. G1 is kept if the rise is at most LVL. At the next count G0 is set, the G0
+strobe follows n_step counts later, and G0's decision holds from one count after that, with the
+detector off. A rise at or under the floor ends the search at code 0 from the G1 strobe on. ALC low,
+PD high or TEST high returns the code to G1:G0 and clears the count, so a search starts again when
+all three allow it. The code changes at once in the model, while the transistors take about 300 ns.
 
 Power-down mutes the output current only. The port admittances keep their active values. The model
 does not follow the output ramp after PD rises: it mutes with the same lag as at the wake-up. Its
@@ -562,7 +576,8 @@ signoff's fault check sees the row fail.
 
 `make model-records` makes the records that are too long for CI with the model alone, from one model
 bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
-a packet's envelope through the wake-up and a code change ([model_records.md](model_records.md)).
+a packet's envelope through the wake-up and a code change ([model_records.md](model_records.md)). It
+also fits the detector at every corner and records the level mode's output against LVL there.
 
 ## Logic and its flow
 

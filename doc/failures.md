@@ -387,3 +387,31 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
    at both 5 and 2 ns. The same deck took 40.1 s of CPU with other simulations on the machine and
    36.9 s alone (29.2 and 23.9 s with the merged cells), so CPU time read under load runs up to a
    fifth high. Result: clean-clone `.ci/run` on one 8-core machine, ngspice timed by a wrapper on PATH outside the project: 8a0f910 read 225.7 core-minutes over 132 runs (230.3 for make test, 55 min 25 s), 0a5b5c0 reads 106.3 over 164 runs (111.4 for make test, 16 min 21 s), 47% and 48%, and a second clean-clone run of the same circuit at 24d9070 read 116.9 (122.9, 18 min 4 s), 52%; testmode 111.3 to 44.8, quiet 71.8 to 40.9. The run of 8a0f910 shared the machine with other simulations, which made the same deck take up to a fifth more CPU time, so the cut against an idle run of 8a0f910 may be nearer 55 to 60%; that rerun was not made (signoff/pending).
+
+## Level mode in the model
+
+57. **The model's first search kept no state.** A counter and latches written with `@(cross(...))`
+    compile under OpenVAF, but in ngspice a probe model whose event was to switch a conductance on at a
+    crossing had it on from time 0, before the crossing (a probe deck with a 2 us ramp, 2026-12-24).
+    Cause: the compiled model runs the event's body at every evaluation, and keeps no variable from one
+    time step to the next. Fix: every state of the search is a `ddt()` node. The CLK count is a master
+    that takes n + 1 while CLK is low and a count that takes the master while CLK is high, and each
+    strobe is a sample that tracks its input until its count and holds after it, with a leak of about
+    0.3 s.
+58. **The detector's rail fitted 11.5% off at ff_cold.** With a soft knee (p = 4 in
+    y / (1 + (y/rail)^p)^(1/p)), the ff_cold read-outs at -28 to -10 dBm fitted k_d 10.14 /V and a
+    1.01 V rail with a worst error of 11.5% (`python3 -m model.readouts --fit`). Cause: the read-out
+    clips hard at 0.935 V of rise (1.876 V, 14 mV under VDD) and is square-law right up to it. At
+    -16 dBm, code 2 reads 0.889 V where the soft knee gives 0.77 V. Fix: p = 20, a near-hard clip, which
+    gives 10.06 /V, 0.939 V and a worst error of 2.8%.
+59. **At tt no read-out reached the rail at -10 dBm.** The loudest, code 3 at 0.368 V peak, rose 0.795 V
+    to 1.698 V, 2% under k_d A^2 (testmode at tt, `--at tone_dbm=-16,-10`). Cause: the output
+    stage compresses before the read-out clips at tt. A rail fitted to these points depends on the
+    knee alone (0.81 to 1.42 V for p = 40 to 4). Fix: the fit requires its loudest reading to reach 0.9
+    of the rail, and the records read the detector at -25, -10 and -4 dBm. At -10 dBm every code reads
+    2 to 3% under the square law of the quieter tones, code 0 too (0.097 V peak). This was not traced
+    and stays in the fit's error.
+60. **The first search test saw no carrier.** It read code 0 for every LVL, with output peaks of 5 mV
+    where 10 mV had been meant. Cause: the test's arithmetic. Y21 drives 50 ohm in parallel with the
+    model's 50 ohm (25 ohm) from half the source's EMF, so the rise at code 2 came to 0.9 mV, under
+    the 3 mV floor. Fix: a 0.4 V EMF, so that the peaks are 50 to 200 mV.
