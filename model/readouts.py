@@ -43,8 +43,8 @@ def testmode_windows(config=CONFIG):
             {c: parse_window(found[f"out{c}"]) for c in fit.CODES})
 
 
-def from_testmode(run_dir, windows):
-    """Rows (code, a_out, rise) of one testmode run folder (its testmode.txt).
+def from_testmode(run_dir, windows, codes=fit.CODES):
+    """Rows (code, a_out, rise) of one testmode run folder (its testmode.txt), for the given codes.
 
     The rise is taken at ATEST, which the meter's 1 Mohm divides from the read-out by about 0.3%.
     """
@@ -53,7 +53,7 @@ def from_testmode(run_dir, windows):
     atest, rf_out = v[:, 0], v[:, 2]
     r_off = float(tone.mean(t, atest, *off))
     rows = []
-    for code in fit.CODES:
+    for code in codes:
         a_out = float(tone.fit(t, rf_out, *outs[code])[0])
         if not a_out > 0:
             raise MeasureError(f"{run_dir}: no output tone at code {code}")

@@ -187,14 +187,19 @@ def plots(pin, pout, vt_volts, vt_gain, tr_vt, centres, amp, tag):
 
 # ---- level mode ----------------------------------------------------------------------------
 
-def signoff_sim(bench_name, corner, out, at=None):
-    """One signoff sim of a bench at a corner; its spec folder.
+def signoff_sim(bench_name, corner, out, at=None, reuse=False):
+    """One signoff sim of a bench at a corner; its spec folder. With reuse, a folder already there is
+    taken as it is.
 
     Its exit status is not read: the louder testmode tones miss the test-mode rows by design. The
     callers require each run's output file instead.
     """
     command = (f"signoff sim signoff/needa.toml {bench_name} --corner {corner} --samples 0 "
                f"--out {out} -j 2" + (f" --at {at}" if at else ""))
+    folder = os.path.join(out, "spec", bench_name)
+    if reuse and os.path.isdir(folder):
+        progress(f"reused: {command}")
+        return folder, command
     os.makedirs(os.path.dirname(out.rstrip("/")) or ".", exist_ok=True)
     progress(command)
     proc = subprocess.run(command.split(), capture_output=True, text=True)
@@ -204,9 +209,9 @@ def signoff_sim(bench_name, corner, out, at=None):
     return os.path.join(out, "spec", bench_name), command
 
 
-def fit_model(out, corner):
+def fit_model(out, corner, reuse=False):
     """Parameters of the model at a corner (model bench run) and the bench's printed figures."""
-    folder, command = signoff_sim("model", corner, os.path.join(out, "sim"))
+    folder, command = signoff_sim("model", corner, os.path.join(out, "sim"), reuse=reuse)
     run = os.path.join(folder, corner)
     if not os.path.isfile(os.path.join(run, "needa_model.json")):
         raise MeasureError(f"the model bench at {corner} wrote no needa_model.json (see {folder})")
@@ -217,15 +222,20 @@ def fit_model(out, corner):
     return fitted, figures, run, command
 
 
-def fit_detector_at(out, corner):
-    """(k_d, rail, worst error, rows) from testmode runs of the transistors at the corner."""
+def fit_detector_at(out, corner, reuse=False):
+    """(k_d, rail, worst error, rows) from testmode runs of the transistors at the corner.
+
+    Code 0's reading is taken at the quietest tone only. It follows the input's reading, and at the
+    louder tones the read-out has not come back from it after the 300 ns wait at ss_cold.
+    """
     at = "tone_dbm=" + ",".join(f"{p:g}" for p in DETECTOR_TONES_DBM)
-    folder, command = signoff_sim("testmode", corner, os.path.join(out, "sim_testmode"), at)
-    runs = sorted(os.path.join(folder, d) for d in os.listdir(folder) if d.startswith(corner + "_tone"))
-    if len(runs) != len(DETECTOR_TONES_DBM):
-        raise MeasureError(f"testmode at {corner}: {len(runs)} runs, expected {len(DETECTOR_TONES_DBM)}")
+    folder, command = signoff_sim("testmode", corner, os.path.join(out, "sim_testmode"), at, reuse)
     windows = readouts.testmode_windows()
-    rows = [r for d in runs for r in readouts.from_testmode(d, windows)]
+    rows = []
+    for tone_dbm in DETECTOR_TONES_DBM:
+        run = os.path.join(folder, f"{corner}_tone_dbm_{float(tone_dbm):.1f}")
+        codes = fit.CODES if tone_dbm == min(DETECTOR_TONES_DBM) else fit.CODES[1:]
+        rows += readouts.from_testmode(run, windows, codes)
     readouts.write(os.path.join(out, f"readouts_{corner}.csv"), rows, f"from {command}")
     k_d, rail, worst = fit.fit_detector([r[1] for r in rows], [r[2] for r in rows])
     return k_d, rail, worst, rows
@@ -299,7 +309,7 @@ def dbm(amp):
     return 10 * np.log10(amp * amp / (2 * 50) / 1e-3)
 
 
-def level_records(out, tt_fit):
+def level_records(out, tt_fit, reuse=False):
     """Fit and searches at every corner; the page's section, its table rows and the plot's data."""
     d = os.path.join(out, "level")
     os.makedirs(d, exist_ok=True)
@@ -311,13 +321,15 @@ def level_records(out, tt_fit):
         if corner == "tt" and tt_fit is not None:
             fitted, command = tt_fit
         else:
-            fitted, _, _, command = fit_model(os.path.join(out, corner), corner)
-        k_d, rail, worst, rows = fit_detector_at(os.path.join(out, corner), corner)
+            fitted, _, _, command = fit_model(os.path.join(out, corner), corner, reuse)
+        k_d, rail, worst, rows = fit_detector_at(os.path.join(out, corner), corner, reuse)
         commands.append(command)
         params = dict(fitted["params"], k_d=k_d, rail=rail, knee=fit.KNEE, v_floor=V_FLOOR)
         head = model_head(f"level mode at {corner}", f"pre_osdi {osdi}", params, fitted["vdd"],
                           fitted["temp"])
-        corner_result = {"k_d": k_d, "rail": rail, "worst": worst, "rows": len(rows), "tones": {}}
+        loudest = max(rows, key=lambda r: r[1])
+        corner_result = {"k_d": k_d, "rail": rail, "worst": worst, "rows": len(rows), "tones": {},
+                         "loudest": loudest[2], "short": 1 - loudest[2] / (k_d * loudest[1] ** 2)}
         for tone_dbm in SEARCH_DBM:
             tag = f"{corner}_{bench.level_name(tone_dbm)}"
             amps = code_amplitudes(d, head, tone_dbm, tag)
@@ -367,9 +379,14 @@ def level_section(results, commands):
              "give for the same LVL.", "",
              "The fits came from these runs:", ""]
     lines += [f"- `{c}`" for c in commands]
-    lines += ["", table(["corner", "k_d (1/V)", "rail (V)", "read-outs", "worst fit error (%)"],
-                        [[c, f"{r['k_d']:.4g}", f"{r['rail']:.3g}", str(r["rows"]),
-                          f"{r['worst'] * 100:.2g}"] for c, r in results.items()]), ""]
+    lines += ["", "The loudest reading's shortfall from k_d A^2 shows whether the read-out clipped. "
+              "Where it is a few percent, the output stage compressed first, and the rail is the knee "
+              "that fits that reading rather than a clip.", "",
+              table(["corner", "k_d (1/V)", "rail (V)", "read-outs", "worst fit error (%)",
+                     "loudest rise (V)", "its shortfall from k_d A^2 (%)"],
+                    [[c, f"{r['k_d']:.4g}", f"{r['rail']:.3g}", str(r["rows"]),
+                      f"{r['worst'] * 100:.2g}", f"{r['loudest']:.3g}", f"{r['short'] * 100:.2g}"]
+                     for c, r in results.items()]), ""]
     for tone_dbm in SEARCH_DBM:
         header = ["LVL (mV)"] + [f"{c}: code, dBm" for c in results]
         rows = []
@@ -404,6 +421,8 @@ def main(argv=None):
     p.add_argument("--out", default="build/model_records", help="work folder (default build/model_records)")
     p.add_argument("--corner", default="tt", help="corner of the fit (default tt)")
     p.add_argument("--skip-level", action="store_true", help="leave the level mode's records out")
+    p.add_argument("--reuse", action="store_true",
+                   help="take the transistor runs already in --out rather than running them again")
     args = p.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
@@ -418,11 +437,13 @@ def main(argv=None):
              "with the core extracted, and for the level mode from a model bench run and testmode "
              "runs at each corner. Everything after those runs simulates the Verilog-A model "
              "alone in ngspice, in the tester's fixture (50-ohm source and load, digital pins "
-             "through 100 ohm, VTUNE and LVL through 10 kohm).", ""]
+             "through 100 ohm, VTUNE and LVL through 10 kohm)."
+             + (" The transistor runs were taken from an earlier run of the same commands in the "
+                "same folder (`--reuse`)." if args.reuse else ""), ""]
     try:
         # fit at the corner: one model bench run
         start = time.time()
-        fitted, figures, run, command = fit_model(args.out, args.corner)
+        fitted, figures, run, command = fit_model(args.out, args.corner, args.reuse)
         for name in ("s21_err_db", "op1db_dbm", "wake_tr_ns"):
             if name not in figures:
                 raise MeasureError(f"the model bench printed no {name}")
@@ -492,7 +513,8 @@ def main(argv=None):
 
         # level mode over the corners
         if not args.skip_level:
-            results, commands = level_records(args.out, (fitted, command) if args.corner == "tt" else None)
+            results, commands = level_records(args.out, (fitted, command) if args.corner == "tt" else None,
+                                              args.reuse)
             level_plot(results, commit)
             lines += level_section(results, commands)
         with open(DOC, "w") as fh:

@@ -217,7 +217,7 @@ def test_detector_fit_gives_back_k_d_and_rail_in_any_order():
     assert fit.rise_of(np.array([0.01]), K_D, RAIL)[0] == pytest.approx(K_D * 1e-4, rel=1e-6)
 
 
-@pytest.mark.parametrize("case", ["nan", "short", "length", "no_rise", "quiet"])
+@pytest.mark.parametrize("case", ["nan", "short", "length", "no_rise", "quiet", "outlier"])
 def test_garbled_readouts_fail(case):
     a, r = A_LOUD.copy(), fit.rise_of(A_LOUD, K_D, RAIL)
     if case == "nan":
@@ -228,6 +228,8 @@ def test_garbled_readouts_fail(case):
         r = r[:-1]
     elif case == "no_rise":
         r[0] = 0
+    elif case == "outlier":  # one reading three times the law, as a read-out that has not settled
+        r[1] *= 3
     else:  # every reading far below the rail: the rail is not pinned
         a = a[:3]
         r = fit.rise_of(a, K_D, RAIL)
@@ -267,6 +269,7 @@ def test_testmode_rows_from_a_known_run(tmp_path):
     for code, a_out, rise in rows:
         assert a_out == pytest.approx(0.1 * (code + 1), rel=1e-3)
         assert rise == pytest.approx(0.01 * (code + 1), abs=1e-6)
+    assert [r[0] for r in readouts.from_testmode(str(tmp_path), (off, outs), (1, 3))] == [1, 3]
     (tmp_path / "testmode.txt").write_text("0 1 2\n")
     with pytest.raises(readouts.MeasureError):
         readouts.from_testmode(str(tmp_path), (off, outs))

@@ -415,3 +415,9 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
     where 10 mV had been meant. Cause: the test's arithmetic. Y21 drives 50 ohm in parallel with the
     model's 50 ohm (25 ohm) from half the source's EMF, so the rise at code 2 came to 0.9 mV, under
     the 3 mV floor. Fix: a 0.4 V EMF, so that the peaks are 50 to 200 mV.
+61. **The detector's fit at ss_cold came out at k_d 10.06 /V and a 0.162 V rail, 164% off its
+    read-outs**, and the first records took it. Cause: at -10 and -4 dBm, code 0's reading sat 271
+    and 413 mV over R_off, above code 1's. Code 0 is read 300 ns after the input's reading, which at
+    those tones drives the read-out far up, and at ss_cold it had not come back. The -25 dBm
+    readings alone give 3.9 /V. Fix: the records take code 0 at -25 dBm only, and the fit fails when
+    a reading is more than 10% off its law.
