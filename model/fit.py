@@ -277,12 +277,13 @@ def rise_of(a_out, k_d, rail, knee=KNEE):
     return y / (1 + (y / rail) ** knee) ** (1 / knee)
 
 
-def fit_detector(a_out, rise, knee=KNEE, reach=0.9, tolerance=0.1):
+def fit_detector(a_out, rise, knee=KNEE, reach=0.9, tolerance=0.1, need_rail=True):
     """(k_d, rail, worst relative error) of rise = k_d A^2 limited at rail, in least squares of log(rise).
 
-    The rail is only pinned by a reading near it: the fit fails unless the loudest reading's
-    k_d A^2 is at least `reach` times the rail. It also fails when a reading is further than
-    `tolerance` (relative) from the fitted law.
+    The rail is only pinned by a reading near it: unless the loudest reading's k_d A^2 is at least
+    `reach` times the rail, the fit fails, or with need_rail=False fits k_d alone and returns an
+    infinite rail (the read-out does not clip within the readings). It also fails when a reading is
+    further than `tolerance` (relative) from the fitted law.
     """
     a = np.asarray(a_out, dtype=float)
     r = np.asarray(rise, dtype=float)
@@ -302,7 +303,9 @@ def fit_detector(a_out, rise, knee=KNEE, reach=0.9, tolerance=0.1):
                         bounds=(np.log([k0 / 100, np.max(r) / 10]), np.log([k0 * 100, np.max(r) * 1e3])))
     k_d, rail = (float(v) for v in np.exp(sol.x))
     if k_d * np.max(a) ** 2 < reach * rail:
-        raise FitError(f"no read-out near the rail: the loudest is {k_d * np.max(a) ** 2 / rail:.2f} of it")
+        if need_rail:
+            raise FitError(f"no read-out near the rail: the loudest is {k_d * np.max(a) ** 2 / rail:.2f} of it")
+        k_d, rail = float(np.exp(np.mean(np.log(r / a ** 2)))), float("inf")
     worst = float(np.max(np.abs(rise_of(a, k_d, rail, knee) / r - 1)))
     if worst > tolerance:
         raise FitError(f"a read-out is {worst * 100:.3g}% off the fitted law (at most {tolerance * 100:g}%)")

@@ -12,7 +12,7 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
     inout rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, vss;
     electrical rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, vss;
     electrical x_ap, x_lp, x_bp, x_timer, x_wake;
-    electrical x_sq, x_count, x_next, x_floor, x_cmp1, x_cmp0;
+    electrical x_sq, x_slope, x_count, x_next, x_floor, x_cmp1, x_cmp0;
 
     // port admittances (output per code)
     (*type="instance"*) parameter real r_in = 50 from (0:inf);
@@ -130,9 +130,9 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
         u_end = `STEP(n - k_end);
 
         // comparator: each sample tracks until its strobe edge and holds the decision after it
-        carrier = `STEP(V(x_floor) / v_dec);
-        d1 = `STEP(V(x_cmp1) / v_dec);
-        d0 = `STEP(V(x_cmp0) / v_dec);
+        carrier = 0.5 * (1 + tanh(V(x_floor) / v_dec));
+        d1 = 0.5 * (1 + tanh(V(x_cmp1) / v_dec));
+        d0 = 0.5 * (1 + tanh(V(x_cmp0) / v_dec));
 
         // code: pins outside a search; code 2, then G1 kept if its rise is at most LVL, then G0
         // likewise; no carrier at code 2 ends at code 0
@@ -199,9 +199,12 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
         // input admittance; power-down leaves both port admittances as they are active
         I(rf_in, vss) <+ v_in / r_in + c_in * ddt(v_in);
 
-        // detector on the output tap: mean square of RF_OUT through a 30 ns low-pass
+        // detector on the output tap: A^2 = v^2 + (dv/dt / w0)^2 of RF_OUT's tone, through a 30 ns
+        // low-pass. The square's own ripple at 2 f0 would be averaged 8% low at 20 ps steps
+        I(x_slope) <+ g_state * (V(x_slope) - ddt(v_out) / omega0);
         tap = u_tap * ok * (1 - u_end);
-        I(x_sq) <+ g_state * (tau_det * ddt(V(x_sq)) - (tap * 2 * v_out * v_out - V(x_sq)));
+        I(x_sq) <+ g_state * (tau_det * ddt(V(x_sq))
+                   - (tap * (v_out * v_out + V(x_slope) * V(x_slope)) - V(x_sq)));
 
         // read-out's rise over its auto-zeroed value: k_d A^2, limited softly at rail
         y = max(k_d * V(x_sq), 0);

@@ -215,6 +215,10 @@ def test_detector_fit_gives_back_k_d_and_rail_in_any_order():
     # a factor of 2 in the rise is a factor of 2 in k_d, not in the rail
     assert fit.fit_detector(A_LOUD, 2 * rise)[0] == pytest.approx(2 * K_D, rel=1e-6)
     assert fit.rise_of(np.array([0.01]), K_D, RAIL)[0] == pytest.approx(K_D * 1e-4, rel=1e-6)
+    # readings far below the rail: k_d alone, and no rail, when none is needed
+    quiet = A_LOUD[:3]
+    k_d, rail, _ = fit.fit_detector(quiet, K_D * quiet ** 2, need_rail=False)
+    assert k_d == pytest.approx(K_D, rel=1e-9) and rail == float("inf")
 
 
 @pytest.mark.parametrize("case", ["nan", "short", "length", "no_rise", "quiet", "outlier"])

@@ -574,6 +574,27 @@ place of 150): with the stage extracted, the model's S11 then reads -7.30 dB at 
 transistors' -7.27 dB (`signoff sim signoff/needa.toml model --corner ss_hot`, 2026-12-24), so
 signoff's fault check sees the row fail.
 
+The detector's k_d and rail are fitted at each corner to the testmode bench's read-outs of the
+transistors (`signoff sim signoff/needa.toml testmode --corner C --samples 0 --at tone_dbm=-25,-10,-4`,
+run by `make model-records`, 2026-12-24). `python3 -m model.readouts` turns testmode run folders into
+a read-out file (CSV, `code,a_out_v,rise_v`: the code, the output tone's peak and the read-out's rise
+over its RF-off value), and `--fit` fits any such files together, a level run's strobe read-outs
+too. Code 0 is read at -25 dBm only, because at louder tones its reading has not recovered from the
+input's.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| k_d (1/V) | 5.92 | 3.03 | 3.82 | 10.05 |
+| rail of the rise (V) | 0.884 | not reached | 0.328, a knee | 0.937 |
+| loudest rise read (V) | 0.885 | 0.413 | 0.303 | 0.935 |
+| worst fit error (%) | 3.0 | 2.4 | 4.3 | 1.1 |
+| LVL for -12 dBm at RF_OUT, k_d A^2 (mV) | 37 | 19 | 24 | 63 |
+
+The read-out clips at tt and ff_cold. At the slow corners the output stage compresses before it does,
+and at ss_cold the rail is the knee that fits the loudest reading's 1.1% shortfall. k_d spreads by a
+factor of 3.3 over the corners, so one LVL holds RF_OUT within 5.2 dB over them. That is more than the
+spread of the gain that the level mode is meant to remove.
+
 `make model-records` makes the records that are too long for CI with the model alone, from one model
 bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
 a packet's envelope through the wake-up and a code change ([model_records.md](model_records.md)). It

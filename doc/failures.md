@@ -421,3 +421,8 @@ Figures from `signoff sim benches/crossings/crossings.toml BENCH --corner C` on 
     those tones drives the read-out far up, and at ss_cold it had not come back. The -25 dBm
     readings alone give 3.9 /V. Fix: the records take code 0 at -25 dBm only, and the fit fails when
     a reading is more than 10% off its law.
+62. **Two searches of the model at ff_cold kept G0 where its own equations dropped it** (model
+    records, -25 dBm, LVL 60 and 150 mV). Cause: the model's rise read 7.6% under k_d A^2. Its
+    detector low-passed 2 v^2, whose ripple at 2 f0 the 20 ps steps averaged low (0.6% low at 5 ps).
+    Fix: the detector takes A^2 = v^2 + (dv/dt / w0)^2, which holds no ripple for a tone at f0, and
+    reads 1.2% low at 20 ps.
