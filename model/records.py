@@ -273,13 +273,16 @@ def code_amplitudes(d, head, tone_dbm, tag):
 
 
 def expected_code(amps, lvl, k_d, rail, v_floor):
-    """The search by the model's equations: code 2, G1 kept if its rise is at most LVL, then G0."""
-    rise = {c: float(fit.rise_of(amps[c], k_d, rail)) for c in fit.CODES}
+    """The search by the model's equations: code 2, G1 kept if its rise is at most LVL, then G0.
+
+    Returns the code and the least relative distance of a decision's rise from its threshold.
+    """
+    rise = {c: float(fit.rise_of(amps[c], k_d, min(rail, RAIL_NONE))) for c in fit.CODES}
     if rise[2] <= v_floor:
-        return 0
+        return 0, abs(rise[2] / v_floor - 1)
     g1 = int(rise[2] <= lvl)
     g0 = int(rise[2 * g1 + 1] <= lvl)
-    return 2 * g1 + g0
+    return 2 * g1 + g0, min(abs(rise[2] / lvl - 1), abs(rise[2 * g1 + 1] / lvl - 1))
 
 
 def held_code(amp, amps):
