@@ -489,3 +489,42 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    square-law curvature and R_F, which move with the corner; the auto-zero removes the offset only.
    The plan needs a ratio (the output tap's reading against the input tap's at the same code, as
    the test mode's estimate is) or a detector gain held by a replica; not yet designed.
+
+## Level mode in the model
+
+76. **The model's first search kept no state.** A counter and latches written with `@(cross(...))`
+    compile under OpenVAF, but in ngspice a probe model whose event was to switch a conductance on at a
+    crossing had it on from time 0, before the crossing (a probe deck with a 2 us ramp, 2026-12-24).
+    Cause: the compiled model runs the event's body at every evaluation, and keeps no variable from one
+    time step to the next. Fix: every state of the search is a `ddt()` node. The CLK count is a master
+    that takes n + 1 while CLK is low and a count that takes the master while CLK is high, and each
+    strobe is a sample that tracks its input until its count and holds after it, with a leak of about
+    0.3 s.
+77. **The detector's rail fitted 11.5% off at ff_cold.** With a soft knee (p = 4 in
+    y / (1 + (y/rail)^p)^(1/p)), the ff_cold read-outs at -28 to -10 dBm fitted k_d 10.14 /V and a
+    1.01 V rail with a worst error of 11.5% (`python3 -m model.readouts --fit`). Cause: the read-out
+    clips hard at 0.935 V of rise (1.876 V, 14 mV under VDD) and is square-law right up to it. At
+    -16 dBm, code 2 reads 0.889 V where the soft knee gives 0.77 V. Fix: p = 20, a near-hard clip, which
+    gives 10.06 /V, 0.939 V and a worst error of 2.8%.
+78. **At tt no read-out reached the rail at -10 dBm.** The loudest, code 3 at 0.368 V peak, rose 0.795 V
+    to 1.698 V, 2% under k_d A^2 (testmode at tt, `--at tone_dbm=-16,-10`). Cause: the output
+    stage compresses before the read-out clips at tt. A rail fitted to these points depends on the
+    knee alone (0.81 to 1.42 V for p = 40 to 4). Fix: the fit requires its loudest reading to reach 0.9
+    of the rail, and the records read the detector at -25, -10 and -4 dBm. At -10 dBm every code reads
+    2 to 3% under the square law of the quieter tones, code 0 too (0.097 V peak). This was not traced
+    and stays in the fit's error.
+79. **The first search test saw no carrier.** It read code 0 for every LVL, with output peaks of 5 mV
+    where 10 mV had been meant. Cause: the test's arithmetic. Y21 drives 50 ohm in parallel with the
+    model's 50 ohm (25 ohm) from half the source's EMF, so the rise at code 2 came to 0.9 mV, under
+    the 3 mV floor. Fix: a 0.4 V EMF, so that the peaks are 50 to 200 mV.
+80. **The detector's fit at ss_cold came out at k_d 10.06 /V and a 0.162 V rail, 164% off its
+    read-outs**, and the first records took it. Cause: at -10 and -4 dBm, code 0's reading sat 271
+    and 413 mV over R_off, above code 1's. Code 0 is read 300 ns after the input's reading, which at
+    those tones drives the read-out far up, and at ss_cold it had not come back. The -25 dBm
+    readings alone give 3.9 /V. Fix: the records take code 0 at -25 dBm only, and the fit fails when
+    a reading is more than 10% off its law.
+81. **Two searches of the model at ff_cold kept G0 where its own equations dropped it** (model
+    records, -25 dBm, LVL 60 and 150 mV). Cause: the model's rise read 7.6% under k_d A^2. Its
+    detector low-passed 2 v^2, whose ripple at 2 f0 the 20 ps steps averaged low (0.6% low at 5 ps).
+    Fix: the detector takes A^2 = v^2 + (dv/dt / w0)^2, which holds no ripple for a tone at f0, and
+    reads 1.2% low at 20 ps.
