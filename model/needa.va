@@ -12,7 +12,7 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
     inout rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, vss;
     electrical rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, vss;
     electrical x_ap, x_lp, x_bp, x_timer, x_wake;
-    electrical x_sq, x_slope, x_count, x_next, x_floor, x_cmp1, x_cmp0;
+    electrical x_sq, x_slope, x_arm, x_count, x_next, x_floor, x_cmp1, x_cmp0;
 
     // port admittances (output per code)
     (*type="instance"*) parameter real r_in = 50 from (0:inf);
@@ -90,7 +90,8 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
     real c_re0, c_re1, c_re2, c_re3, c_im0, c_im1, c_im2, c_im3;
     real u, m_mag, m_ph, s_re, s_im, a, b;
     real r_out, c_out, idd, i_lin, gate;
-    real b1_pin, b0_pin, clk_on, go, n, k_tap, k_floor, k_g1, k_set, k_g0, k_end;
+    real b1_pin, b0_pin, clk_on, alc_on, level, armed, go, idle, n, half;
+    real k_tap, k_floor, k_g1, k_set, k_g0, k_end;
     real u_tap, u_floor, u_set, u_end, carrier, d1, d0, ok, tap, y, rise;
 
     analog begin
@@ -104,13 +105,24 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
         en = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * v_dd) / v_logic));
         clk_on = 0.5 * (1 + tanh((V(clk, vss) - 0.5 * v_dd) / v_logic));
 
-        // search runs while ALC is high with PD and TEST low, from each rise of that
-        go = en * 0.5 * (1 - tanh((V(test, vss) - 0.5 * v_dd) / v_logic))
-             * 0.5 * (1 + tanh((V(alc, vss) - 0.5 * v_dd) / v_logic));
+        // level mode: ALC high with PD and TEST low
+        alc_on = 0.5 * (1 + tanh((V(alc, vss) - 0.5 * v_dd) / v_logic));
+        level = en * 0.5 * (1 - tanh((V(test, vss) - 0.5 * v_dd) / v_logic)) * alc_on;
+
+        // arming: set while ALC is low, cleared by PD or TEST while ALC is high, held otherwise.
+        // A search runs only after an ALC rise seen with PD and TEST low; a PD or TEST release
+        // with ALC already high leaves the level mode at code 0 until ALC falls
+        I(x_arm) <+ g_state * (tau_track * ddt(V(x_arm)) - (1 - alc_on) * (1 - V(x_arm))
+                    + (alc_on - level) * V(x_arm) + leak * V(x_arm));
+        armed = 0.5 * (1 + tanh((V(x_arm) - 0.5) / 0.05));
+        go = level * armed;
+        idle = level * (1 - armed);
 
         // CLK count n since the search began: the next count takes n + 1 while CLK is low, n
-        // takes it while CLK is high, so n steps at each rising edge and stops at k_end
+        // takes it while CLK is high, so n steps at each rising edge and stops at k_end. The
+        // half count n + next is 2n in CLK's high half and 2n + 1 in its low half
         n = V(x_count);
+        half = n + V(x_next);
         k_tap = n_sync + n_az;
         k_floor = k_tap + n_first;
         k_g1 = k_floor + 1;
@@ -129,16 +141,17 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
         u_set = `STEP(n - k_set);
         u_end = `STEP(n - k_end);
 
-        // comparator: each sample tracks until its strobe edge and holds the decision after it
+        // comparator: each sample tracks until its strobe, CLK's falling edge in its count, and
+        // holds after it; the code takes the decision at the next rising edge, half a clock later
         carrier = 0.5 * (1 + tanh(V(x_floor) / v_dec));
         d1 = 0.5 * (1 + tanh(V(x_cmp1) / v_dec));
         d0 = 0.5 * (1 + tanh(V(x_cmp0) / v_dec));
 
-        // code: pins outside a search; code 2, then G1 kept if its rise is at most LVL, then G0
-        // likewise; no carrier at code 2 ends at code 0
+        // code: pins outside the level mode; code 2, then G1 kept if its rise is at most LVL, then
+        // G0 likewise; no carrier at code 2, or no search since ALC rose, gives code 0
         ok = 1 - u_floor * (1 - carrier);
-        b1 = (1 - u_tap) * b1_pin + u_tap * ok * (1 - u_set * d1);
-        b0 = (1 - u_tap) * b0_pin + u_tap * ok * u_set * (1 - u_end * d0);
+        b1 = (1 - idle) * ((1 - u_tap) * b1_pin + u_tap * ok * (1 - u_set * d1));
+        b0 = (1 - idle) * ((1 - u_tap) * b0_pin + u_tap * ok * u_set * (1 - u_end * d0));
         w0 = (1 - b1) * (1 - b0);
         w1 = (1 - b1) * b0;
         w2 = b1 * (1 - b0);
@@ -212,12 +225,12 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
 
         // samples of the rise against the floor, and against LVL for G1 and for G0
         I(x_floor) <+ g_state * (tau_track * ddt(V(x_floor))
-                      - (1 - go * `STEP(n - k_floor)) * (rise - v_floor - V(x_floor)) + leak * V(x_floor));
+                      - (1 - go * `STEP(half - 2 * k_floor - 1)) * (rise - v_floor - V(x_floor)) + leak * V(x_floor));
         I(x_cmp1) <+ g_state * (tau_track * ddt(V(x_cmp1))
-                     - (1 - go * `STEP(n - k_g1)) * (rise - V(lvl, vss) - v_os - V(x_cmp1))
+                     - (1 - go * `STEP(half - 2 * k_g1 - 1)) * (rise - V(lvl, vss) - v_os - V(x_cmp1))
                      + leak * V(x_cmp1));
         I(x_cmp0) <+ g_state * (tau_track * ddt(V(x_cmp0))
-                     - (1 - go * `STEP(n - k_g0)) * (rise - V(lvl, vss) - v_os - V(x_cmp0))
+                     - (1 - go * `STEP(half - 2 * k_g0 - 1)) * (rise - V(lvl, vss) - v_os - V(x_cmp0))
                      + leak * V(x_cmp0));
 
         // supply current

@@ -295,17 +295,18 @@ def level_deck(osdi, params, lvl, extra=(), alc_high=True, tone=True):
         "wrdata out.txt v(rf_out)", ".endc", ".end", ""])
 
 
-def held_peak(tmp_path, deck):
+def held_peak(tmp_path, deck, window=(1.6e-6, 1.8e-6)):
     (tmp_path / "lv.sp").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", "lv.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     d = np.loadtxt(tmp_path / "out.txt")
-    keep = d[:, 0] > 1.6e-6
+    keep = (d[:, 0] > window[0]) & (d[:, 0] < window[1])
     return float(np.max(np.abs(d[keep, 1])))
 
 
 def test_search_in_the_compiled_model(tmp_path):
-    """A search against the model's own equations, no carrier, TEST's priority, PD, ALC low."""
+    """A search against the model's own equations, its timing, no carrier, TEST's priority, PD, ALC."""
+    print("model: search in the compiled model", flush=True)
     osdi = tmp_path / "needa.osdi"
     proc = subprocess.run(["openvaf", os.path.join(ROOT, "model", "needa.va"), "-o", str(osdi)],
                           capture_output=True, text=True)
@@ -330,17 +331,49 @@ def test_search_in_the_compiled_model(tmp_path):
     for lvl, kw, want in cases:
         got = held_peak(tmp_path, level_deck(str(osdi), params, lvl, **kw))
         assert got == pytest.approx(peak[want], rel=0.02), (lvl, want, got)
+
+    # counts: ALC rises at 100 ns, CLK's n-th rising edge after it at 135 + 62.5 (n - 1) ns. G1 is
+    # taken at n = 16 (1072.5 ns) with G0 on for the trial, G0's strobe is CLK's fall in n = 21
+    # (1416.25 ns), and the code holds from n = 22 (1447.5 ns)
+    lvl = (rise[2] + rise[3]) / 2
+    deck = level_deck(str(osdi), params, lvl)
+    assert held_peak(tmp_path, deck, (1.09e-6, 1.44e-6)) == pytest.approx(peak[3], rel=0.02)
+    assert held_peak(tmp_path, deck, (0.77e-6, 1.07e-6)) == pytest.approx(peak[2], rel=0.02)
+    assert held_peak(tmp_path, deck, (1.455e-6, 1.8e-6)) == pytest.approx(peak[2], rel=0.02)
+    assert held_peak(tmp_path, deck, (0.11e-6, 0.75e-6)) == pytest.approx(peak[0], rel=0.02)
+
+    # G0's strobe at CLK's fall: LVL moved between the rising edge and the fall counts, after the
+    # fall it does not
+    high, low = rise[3] * 1.2, (rise[2] + rise[3]) / 2
+    for step, want in ((1.400e-6, 2), (1.430e-6, 3)):
+        moved = f"pwl(0 {high:.6g} {step:g} {high:.6g} {step + 0.2e-9:g} {low:.6g})"
+        got = held_peak(tmp_path, level_deck(str(osdi), params, moved))
+        assert got == pytest.approx(peak[want], rel=0.02), (step, want, got)
+
     # no carrier at code 2 ends at code 0 (a tone after the search shows the code)
     no_carrier = level_deck(str(osdi), params, rise[3] * 1.2, tone=False).replace(
         "Vrf src 0 dc 0 sin(0 0 2.45e9)",
         "Vgate gate 0 pwl(0 0 1.55u 0 1.551u 1)\nBrf src 0 v = v(gate)*0.4*sin(2*pi*2.45e9*time)")
     assert held_peak(tmp_path, no_carrier) == pytest.approx(peak[0], rel=0.02)
+
     # TEST high, ALC low: the pins' code 3 whatever LVL
     for extra, alc_high in ((["Vtest test 0 1.8", "Vg1 g1 0 1.8", "Vg0 g0 0 1.8"], True),
                             (["Vg1 g1 0 1.8", "Vg0 g0 0 1.8"], False)):
         got = held_peak(tmp_path, level_deck(str(osdi), params, 0.0, extra=extra, alc_high=alc_high))
         assert got == pytest.approx(peak[3], rel=0.02)
-    # PD high after the search clears it: PD low again at the pins' code 3 with ALC still high
-    extra = ["Vpd pd 0 pwl(0 0 1.45u 0 1.4502u 1.8 1.5u 1.8 1.5002u 0)", "Vg1 g1 0 1.8", "Vg0 g0 0 1.8"]
-    got = held_peak(tmp_path, level_deck(str(osdi), params, rise[1] / 2, extra=extra))
-    assert got != pytest.approx(peak[0], rel=0.2)
+
+    # after a search to code 3 with the pins at code 1: a PD or TEST pulse with ALC still high
+    # leaves code 0 (no ALC rise, no search); ALC falling gives the pins' code 1
+    pulse = "pwl(0 0 1.45u 0 1.4502u 1.8 1.5u 1.8 1.5002u 0)"
+    for extra, want in (([f"Vpd pd 0 {pulse}"], 0), ([f"Vtest test 0 {pulse}"], 0), ([], 3)):
+        got = held_peak(tmp_path, level_deck(str(osdi), params, rise[3] * 1.2,
+                                             extra=extra + ["Vg0 g0 0 1.8"]))
+        assert got == pytest.approx(peak[want], rel=0.02), (extra, want, got)
+    falls = level_deck(str(osdi), params, rise[3] * 1.2, extra=["Vg0 g0 0 1.8"]).replace(
+        "pwl(0 0 100n 0 100.2n 1.8)", "pwl(0 0 100n 0 100.2n 1.8 1.5u 1.8 1.5002u 0)")
+    assert held_peak(tmp_path, falls) == pytest.approx(peak[1], rel=0.02)
+
+    # ALC rising while PD is high starts no search: code 0 once PD falls
+    late_pd = level_deck(str(osdi), params, rise[3] * 1.2,
+                         extra=["Vpd pd 0 pwl(0 1.8 200n 1.8 200.2n 0)", "Vg0 g0 0 1.8"])
+    assert held_peak(tmp_path, late_pd) == pytest.approx(peak[0], rel=0.02)
