@@ -19,6 +19,7 @@
 #   make model-records the model bench at tt, then the model alone: output power to saturation per code,
 #                      gain against VTUNE and a packet's envelope; then at every corner the model bench and
 #                      testmode runs, and the level mode's output against LVL (doc/model_records.md and its PNGs)
+#                      REUSE=1 takes the transistor runs already in build/model_records
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -42,7 +43,7 @@ build/model/needa.osdi: model/needa.va
 # One model bench run at tt (its fit is the parameter file), then the records of the model alone; the
 # level mode's records fit each corner from a model bench run and three testmode runs (about 25 min)
 model-records: deps ctrl extract model
-	python3 -m model.records --out build/model_records
+	python3 -m model.records --out build/model_records $(if $(REUSE),--reuse)
 
 layout:
 	$${PYTHON_EXE:-python3} layout/needa_core.py

@@ -47,6 +47,8 @@ V_FLOOR = 3e-3
 RAIL_NONE = 10.0
 # the model's read-out against k_d A^2 at 20 ps steps (1.2% low), with some room
 ACCURACY = 0.02
+# transistor runs taken from an earlier run (--reuse): folder and the time its results were written
+REUSED = []
 
 
 def progress(text):
@@ -202,7 +204,11 @@ def signoff_sim(bench_name, corner, out, at=None, reuse=False):
                f"--out {out} -j 2" + (f" --at {at}" if at else ""))
     folder = os.path.join(out, "spec", bench_name)
     if reuse and os.path.isdir(folder):
-        progress(f"reused: {command}")
+        stamp = max(os.path.getmtime(os.path.join(root, name))
+                    for root, _, names in os.walk(folder) for name in names)
+        made = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        REUSED.append((folder, made))
+        progress(f"reused ({made}): {command}")
         return folder, command
     os.makedirs(os.path.dirname(out.rstrip("/")) or ".", exist_ok=True)
     progress(command)
@@ -242,7 +248,7 @@ def fit_detector_at(out, corner, reuse=False):
         rows += readouts.from_testmode(run, windows, codes)
     readouts.write(os.path.join(out, f"readouts_{corner}.csv"), rows, f"from {command}")
     k_d, rail, worst = fit.fit_detector([r[1] for r in rows], [r[2] for r in rows], need_rail=False)
-    return k_d, rail, worst, rows
+    return k_d, rail, worst, rows, command
 
 
 def search_sources(tone_dbm, carrier=True):
@@ -329,8 +335,8 @@ def level_records(out, tt_fit, reuse=False):
             fitted, command = tt_fit
         else:
             fitted, _, _, command = fit_model(os.path.join(out, corner), corner, reuse)
-        k_d, rail, worst, rows = fit_detector_at(os.path.join(out, corner), corner, reuse)
-        commands.append(command)
+        k_d, rail, worst, rows, detector_command = fit_detector_at(os.path.join(out, corner), corner, reuse)
+        commands += [command, detector_command]
         params = dict(fitted["params"], k_d=k_d, rail=min(rail, RAIL_NONE), knee=fit.KNEE, v_floor=V_FLOOR)
         head = model_head(f"level mode at {corner}", f"pre_osdi {osdi}", params, fitted["vdd"],
                           fitted["temp"])
@@ -388,6 +394,10 @@ def level_section(results, commands):
              "1.2% low at the 20 ps steps of these runs.", "",
              "The fits came from these runs:", ""]
     lines += [f"- `{c}`" for c in commands]
+    if REUSED:
+        lines += ["", "These runs were taken as they were from an earlier run (`--reuse`); each folder "
+                  "with the time its last result was written:", ""]
+        lines += [f"- {folder}: {made}" for folder, made in REUSED]
     lines += ["", "The loudest reading's shortfall from k_d A^2 shows whether the read-out clipped. "
               "Where it is a few percent, the output stage compressed first, and the rail is the knee "
               "that fits that reading rather than a clip. Where no reading comes near a rail, the "
