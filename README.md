@@ -172,7 +172,8 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
   bench, `make model-records` and the model's test each compile their own copy in their run folder.
 - `make model-records` -- the model bench at tt, then the model alone: doc/model_records.md and its plots.
   It also fits the level mode at every corner (model bench and testmode runs) and records the model's
-  output level against LVL.
+  output level against LVL. With `REUSE=1` it takes the transistor runs already in build/model_records
+  and lists each with the time it was written.
 
 `.ci/run` installs what the project uses and runs `make test`, then prints signoff/pending, its wall
 time and the CPU minutes of everything make test ran (the ngspice runs are nearly all of it).

@@ -565,16 +565,28 @@ steps. Every state is a continuous ddt() node, because OpenVAF keeps no state be
 | supply | current per code, and in power-down | operating points, and the wake run before PD falls |
 | detector | the read-out's rise over its auto-zeroed value, k_d A^2 for an output tone of peak A, clipped at a rail (y / (1 + (y/rail)^20)^(1/20)), through a 30 ns low-pass | R_outK - R_off of the testmode bench at -25, -10 and -4 dBm against the output tone's peak |
 | comparator | the rise sampled at a strobe against LVL (plus an offset v_os), or against the floor v_floor (3 mV) | not fitted: v_os = 0 |
-| search | CLK count after ALC rises with PD and TEST low: n_sync, then the auto-zero n_az, code 2 for n_first, the floor strobe, the G1 strobe, G0 set for n_step, the G0 strobe, then the held code | the counts are parameters (2, 9, 3, 5) |
+| search | CLK count after ALC rises with PD and TEST low: n_sync, then the auto-zero n_az, code 2 for n_first, the floor strobe, the G1 strobe, G0 set for n_step, the G0 strobe, then the held code. Each strobe samples at CLK's falling edge, and the code takes its decision at the next rising edge | not fitted: the counts are parameters (n_sync 2, n_az 9, n_first 3, n_step 5) |
 
-The search runs in counts n of CLK's rising edges after ALC rises (with PD and TEST low). The
-detector reads no tap up to n = n_sync + n_az, which stands for the auto-zero. From there the code is 2
-and the output tap is read. The floor strobe samples the rise at n_sync + n_az + n_first, and the G1
-strobe one count later. G1 is kept if the rise is at most LVL. At the next count G0 is set, the G0
-strobe follows n_step counts later, and G0's decision holds from one count after that, with the
-detector off. A rise at or under the floor ends the search at code 0 from the G1 strobe on. ALC low,
-PD high or TEST high returns the code to G1:G0 and clears the count, so a search starts again when
-all three allow it. The code changes at once in the model, while the transistors take about 300 ns.
+The search runs in counts n of CLK's rising edges after ALC rises with PD and TEST low. Counts 0
+to n_sync - 1 stand for ALC's synchroniser, and the next n_az counts for the auto-zero, in which the
+detector reads no tap. From n = 11 the code is 2 and the output tap is read. Each strobe samples the rise at
+CLK's falling edge within its count, and the code takes the decision at the next rising edge, half a
+clock later:
+
+| count n (default counts) | strobe at CLK's fall | code from the rising edge |
+|---|---|---|
+| 0 to 1 | | G1:G0 (synchroniser) |
+| 2 to 10 | | G1:G0 (auto-zero, no tap) |
+| 11 to 14 | floor, in n = 14 | 2 |
+| 15 | G1, in n = 15 | 2, or 0 when the rise at n = 14 was at or under the floor |
+| 16 to 21 | G0, in n = 21 | G1 as decided, G0 set |
+| 22 on | | G1 and G0 as decided, detector off |
+
+G1 stays set if the rise is at most LVL, and G0 likewise. The held code comes 21 CLK periods after
+the first rising edge that follows ALC's rise, 1.31 to 1.38 us after it at 16 MHz. PD high, TEST high
+or ALC low clears the count. With ALC low the code is G1:G0. A search starts only at an ALC rise seen
+with PD and TEST low: after PD or TEST falls with ALC already high, the model holds code 0 until ALC
+falls. The code changes at once in the model, while the transistors take about 300 ns.
 
 Power-down mutes the output current only. The port admittances keep their active values. The model
 does not follow the output ramp after PD rises: it mutes with the same lag as at the wake-up. Its
@@ -612,19 +624,25 @@ signoff's fault check sees the row fail.
 
 The detector's k_d and rail are fitted at each corner to the testmode bench's read-outs of the
 transistors (`signoff sim signoff/needa.toml testmode --corner C --samples 0 --at tone_dbm=-25,-10,-4`,
-run by `make model-records`, 2026-12-24). `python3 -m model.readouts` turns testmode run folders into
+needa_core and needa_lna extracted, the other blocks as schematics). The fits in the table below and
+in the model records come from the runs of these commands and of the model bench that were made on
+2026-12-24 between 16:15 and 16:43 UTC on the circuit of commit 0a10ccd, and that
+`make model-records REUSE=1` took again at commit 244d24d. The circuit here differs from 0a10ccd
+only in the bias's ib_cmp branch and in the names of the detector's and mux's ports. A testmode run
+of this circuit at tt, -25 dBm (2026-12-24) read the same read-outs within 0.01 mV (R_out3 954.84 mV
+against 954.83 mV). `python3 -m model.readouts` turns testmode run folders into
 a read-out file (CSV, `code,a_out_v,rise_v`: the code, the output tone's peak and the read-out's rise
 over its RF-off value), and `--fit` fits any such files together, a level run's strobe read-outs
 too. Code 0 is read at -25 dBm only, because at louder tones its reading has not recovered from the
 input's.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
+| figure (fits to the transistors' read-outs, and the model's law) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | k_d (1/V) | 5.92 | 3.03 | 3.82 | 10.05 |
 | rail of the rise (V) | 0.884 | not reached | 0.328, a knee | 0.937 |
 | loudest rise read (V) | 0.885 | 0.413 | 0.303 | 0.935 |
 | worst fit error (%) | 3.0 | 2.4 | 4.3 | 1.1 |
-| LVL for -12 dBm at RF_OUT, k_d A^2 (mV) | 37 | 19 | 24 | 63 |
+| LVL for -12 dBm at RF_OUT, the model's k_d A^2 (mV) | 37 | 19 | 24 | 63 |
 
 The read-out clips at tt and ff_cold. At the slow corners the output stage compresses before it does,
 and at ss_cold the rail is the knee that fits the loudest reading's 1.1% shortfall. k_d spreads by a
@@ -634,7 +652,12 @@ spread of the gain that the level mode is meant to remove.
 `make model-records` makes the records that are too long for CI with the model alone, from one model
 bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
 a packet's envelope through the wake-up and a code change ([model_records.md](model_records.md)). It
-also fits the detector at every corner and records the level mode's output against LVL there.
+also fits the detector at every corner and records the level mode's output against LVL there. Those
+held codes and output levels are the model's alone, searches of the compiled model with the fits
+above; no transistor run of the level mode exists yet. In the records at 244d24d, every search at
+-25 and -15 dBm holds the code that the model's equations give, or lies within the model's 2%
+accuracy of a threshold (one case, ff_cold at 150 mV), and every search without a carrier ends at
+code 0.
 
 ## Logic and its flow
 
