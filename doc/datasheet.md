@@ -567,27 +567,6 @@ steps. Every state is a continuous ddt() node, because OpenVAF keeps no state be
 | comparator | the rise sampled at a strobe against LVL (plus an offset v_os), or against the floor v_floor (3 mV) | not fitted: v_os = 0 |
 | search | CLK count after ALC rises with PD and TEST low: n_sync, then the auto-zero n_az, code 2 for n_first, the floor strobe, the G1 strobe, G0 set for n_step, the G0 strobe, then the held code. Each strobe samples at CLK's falling edge, and the code takes its decision at the next rising edge | not fitted: the counts are parameters (n_sync 2, n_az 9, n_first 3, n_step 5) |
 
-The search runs in counts n of CLK's rising edges after ALC rises with PD and TEST low. Counts 0
-to n_sync - 1 stand for ALC's synchroniser, and the next n_az counts for the auto-zero, in which the
-detector reads no tap. From n = 11 the code is 2 and the output tap is read. Each strobe samples the rise at
-CLK's falling edge within its count, and the code takes the decision at the next rising edge, half a
-clock later:
-
-| count n (default counts) | strobe at CLK's fall | code from the rising edge |
-|---|---|---|
-| 0 to 1 | | G1:G0 (synchroniser) |
-| 2 to 10 | | G1:G0 (auto-zero, no tap) |
-| 11 to 14 | floor, in n = 14 | 2 |
-| 15 | G1, in n = 15 | 2, or 0 when the rise at n = 14 was at or under the floor |
-| 16 to 21 | G0, in n = 21 | G1 as decided, G0 set |
-| 22 on | | G1 and G0 as decided, detector off |
-
-G1 stays set if the rise is at most LVL, and G0 likewise. The held code comes 21 CLK periods after
-the first rising edge that follows ALC's rise, 1.31 to 1.38 us after it at 16 MHz. PD high, TEST high
-or ALC low clears the count. With ALC low the code is G1:G0. A search starts only at an ALC rise seen
-with PD and TEST low: after PD or TEST falls with ALC already high, the model holds code 0 until ALC
-falls. The code changes at once in the model, while the transistors take about 300 ns.
-
 Power-down mutes the output current only. The port admittances keep their active values. The model
 does not follow the output ramp after PD rises: it mutes with the same lag as at the wake-up. Its
 wake-up fits the ramp as a longer delay: t_delay 85.2 ns and tau_wake 13.6 ns at tt, 115 ns to 1 dB
@@ -622,6 +601,33 @@ place of 150): with the stage extracted, the model's S11 then reads -7.30 dB at 
 transistors' -7.27 dB (`signoff sim signoff/needa.toml model --corner ss_hot`, 2026-12-24), so
 signoff's fault check sees the row fail.
 
+`make model-records` makes the records that are too long for CI with the model alone, from one model
+bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
+a packet's envelope through the wake-up and a code change ([model_records.md](model_records.md)).
+
+### Level mode in the model
+
+The search runs in counts n of CLK's rising edges after ALC rises with PD and TEST low. Counts 0
+to n_sync - 1 stand for ALC's synchroniser, and the next n_az counts for the auto-zero, in which the
+detector reads no tap. From n = 11 the code is 2 and the output tap is read. Each strobe samples the rise at
+CLK's falling edge within its count, and the code takes the decision at the next rising edge, half a
+clock later:
+
+| count n (default counts) | strobe at CLK's fall | code from the rising edge |
+|---|---|---|
+| 0 to 1 | | G1:G0 (synchroniser) |
+| 2 to 10 | | G1:G0 (auto-zero, no tap) |
+| 11 to 14 | floor, in n = 14 | 2 |
+| 15 | G1, in n = 15 | 2, or 0 when the rise at n = 14 was at or under the floor |
+| 16 to 21 | G0, in n = 21 | G1 as decided, G0 set |
+| 22 on | | G1 and G0 as decided, detector off |
+
+G1 stays set if the rise is at most LVL, and G0 likewise. The held code comes 21 CLK periods after
+the first rising edge that follows ALC's rise, 1.31 to 1.38 us after it at 16 MHz. PD high, TEST high
+or ALC low clears the count. With ALC low the code is G1:G0. A search starts only at an ALC rise seen
+with PD and TEST low: after PD or TEST falls with ALC already high, the model holds code 0 until ALC
+falls. The code changes at once in the model, while the transistors take about 300 ns.
+
 The detector's k_d and rail are fitted at each corner to the testmode bench's read-outs of the
 transistors (`signoff sim signoff/needa.toml testmode --corner C --samples 0 --at tone_dbm=-25,-10,-4`,
 needa_core and needa_lna extracted, the other blocks as schematics). The fits in the table below and
@@ -649,15 +655,14 @@ and at ss_cold the rail is the knee that fits the loudest reading's 1.1% shortfa
 factor of 3.3 over the corners, so one LVL holds RF_OUT within 5.2 dB over them. That is more than the
 spread of the gain that the level mode is meant to remove.
 
-`make model-records` makes the records that are too long for CI with the model alone, from one model
-bench run at tt: output power against input power to saturation at every code, gain against VTUNE, and
-a packet's envelope through the wake-up and a code change ([model_records.md](model_records.md)). It
-also fits the detector at every corner and records the level mode's output against LVL there. Those
-held codes and output levels are the model's alone, searches of the compiled model with the fits
-above; no transistor run of the level mode exists yet. In the records at 244d24d, every search at
--25 and -15 dBm holds the code that the model's equations give, or lies within the model's 2%
-accuracy of a threshold (one case, ff_cold at 150 mV), and every search without a carrier ends at
+`make model-records` also fits the detector at every corner and runs the compiled model's search
+for LVL from 2 to 800 mV at -25 and -15 dBm into RF_IN there. The held codes and output levels are
+the model's alone, with the fits above; no transistor run of the level mode exists yet. In the records
+at 244d24d every search holds the code that the model's equations give, or lies within the model's
+2% accuracy of a threshold (one case, ff_cold at 150 mV), and every search without a carrier ends at
 code 0.
+
+![model output level against LVL](model_level.png)
 
 ## Logic and its flow
 
@@ -724,7 +729,7 @@ time, or the level mode, which is not built yet.
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
   range, and the test-mode error stays at most 0.26 dB.
 - The detector draws 0.41 mA in test mode at tt against a first-cut figure of 0.2 mA.
-- The level mode is not built: only its comparator is (above). A first cut of its search logic
+- The level mode is not built: only its comparator and its behavioural model are (above). A first cut of its search logic
   slowed a whole-circuit transient many times over and was not joined, and the detector's
   conversion gain spreads from 3.03 to 10.05 /V over the corners, so one LVL would hold the output
   only within about 5.2 dB (doc/failures.md 65 and 66).
