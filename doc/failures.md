@@ -528,3 +528,11 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
     detector low-passed 2 v^2, whose ripple at 2 f0 the 20 ps steps averaged low (0.6% low at 5 ps).
     Fix: the detector takes A^2 = v^2 + (dv/dt / w0)^2, which holds no ripple for a tone at f0, and
     reads 1.2% low at 20 ps.
+82. **The model's strobes sampled at CLK's rising edge, and a PD or TEST release with ALC high started
+    a search.** The search logic strobes the comparator at CLK's fall in the strobe's count and takes
+    the decision at the next rise, and only an ALC rise seen with PD and TEST low starts a search.
+    Cause: the model's first search was written before those two rules were fixed. Fix: a half count
+    (the count plus its next value) holds each sample from CLK's fall, and an arming state, set while
+    ALC is low and cleared by PD or TEST, gates the search; with it clear the level mode holds code 0.
+    The model's test moves LVL 16 ns before and 14 ns after the G0 strobe, which the first model read
+    alike (`python3 -m pytest tests/test_model_fit.py -k search`, 2026-12-24).
