@@ -1,6 +1,7 @@
 # NEEDA -- build and sign-off. Run from the project root.
 #   make deps          the Python packages that measure/ and the tests import (pip, when missing)
-#   make ctrl          the logic's transistor netlist (build/ctrl/needa_ctrl.spice, generated) from the flow's synthesis
+#   make ctrl          the logic's transistor netlists from the flow's synthesis (build/ctrl/needa_ctrl.spice, and
+#                      needa_ctrl_amp.spice for the benches that hold ALC and CLK low; generated)
 #   make flow          the logic through the stock OpenROAD flow, timed at slow and fast (build/flow)
 #   make sim           the sign-off: signoff run on each configuration in signoff/ (the main job)
 #   make test          the tests: pytest, then the sign-off (what CI runs)
@@ -13,7 +14,8 @@
 #   make layout        the drawn blocks' GDS (build/gds/, generated): the core from layout/needa_core.py, the
 #                      input stage and its opened copy from layout/needa_lna.py
 #   make extract       their extracted netlists, fingers merged (build/extracted/*_nf.spice, generated)
-#   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
+#   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / the whole logic bench: RTL, mapped
+#                      cells and the proof of the amplify-mode netlist
 #   make plots RUN=folder LABEL="..."  the datasheet's PNGs in doc/ from a signoff run's spec folder
 #   make model         the Verilog-A model compiled by OpenVAF (build/model/needa.osdi)
 #   make model-records the model bench at tt, then the model alone: output power to saturation per code,
@@ -53,7 +55,8 @@ extract: layout
 	for c in needa_core needa_lna needa_lna_open; do \
 	  python3 layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$${c}_nf.spice || exit 1; done
 
-build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv flow/config.mk flow/needa_ctrl.sdc logic/yosys2spice.py logic/build.sh layout/merge_fingers.py
+build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv flow/config.mk flow/needa_ctrl.sdc logic/yosys2spice.py logic/amp_netlist.py \
+    logic/build.sh layout/merge_fingers.py
 	sh logic/build.sh
 
 flow:
@@ -117,10 +120,10 @@ plots: deps
 	python3 doc/plots.py $(RUN) --label "$(LABEL)"
 
 logic-bench:
-	sh logic/logic_bench.sh
+	sh logic/logic_bench.sh rtl
 
 logic-gates: ctrl
-	sh logic/logic_bench.sh gates
+	sh logic/logic_bench.sh
 
 clean:
 	rm -rf build

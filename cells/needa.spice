@@ -1,9 +1,11 @@
 * NEEDA top
 
-* The benches include this file, since it is not a listed cell. needa_ctrl comes from `make ctrl`.
+* The benches include this file, since it is not a listed cell. needa_ctrl_amp comes from `make ctrl`.
 .subckt needa rf_in rf_out pd g1 g0 test vtune atest vdd vss
-Xctrl pd test g1 g0 hold en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b run_b
-+ vdd vss needa_ctrl
+* the amplify-mode logic (needa_ctrl with every cell that ALC and CLK low hold constant taken out,
+* proven equal by the logic bench) until the level mode's pins join: ALC, CLK and dec held low
+Xctrl pd test g1 g0 hold vss vss vss en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_a sel_out run_b
++ cmp_en cmp_en_b az flr strobe vdd vss needa_ctrl_amp
 Xbias vtune en en_b run_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det ib_cmp hold vdd vss
 + needa_bias
 Xlna rf_in n1 en en_b ib_lna ib_sf ib_ai1 it_ai1 vdd vss needa_lna
@@ -28,7 +30,7 @@ XCoutj n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRout rf_out vss vss sky130_fd_pr__res_high_po_0p35 l=1.55
 * path a while path b is open, as in test mode. ro and ib_cmp wait for the level comparator, which
 * joins the top with the level mode's logic (signoff/pending level_mode)
-Xmux rf_in rf_out y sel_out_b sel_out det_en det_en_b vdd vss needa_mux
+Xmux rf_in rf_out y sel_a sel_out det_en det_en_b vdd vss needa_mux
 Xdet y atest ro det_en det_en_b ib_det vdd vss needa_det
 * estimated wire loads: 300 um a bias line (30 fF), 50 um of n1 (5 fF), 40 um of y (4 fF)
 Cwl1 ib_lna vss 30f

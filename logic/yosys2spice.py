@@ -6,8 +6,11 @@
 
 The subcircuit's ports are --ports (every port of the mapped module, in this order) and then
 the two supplies. Each cell becomes an X instance whose pins follow the kit subcircuit's pin
-order; VPWR and VPB go to the first supply, VGND and VNB to the second. The kit subcircuits
-of the cells used are copied after it, as they are, so the file needs only the device models.
+order; VPWR and VPB go to the first supply, VGND and VNB to the second. An output pin left
+unconnected (a tie cell's unused rail) gets a node of its own; an unconnected input is an error,
+as is any unconnected pin of a cell whose blackbox module (with port directions) is not in the
+netlist. The kit subcircuits of the cells used are copied after it, as they are, so the file
+needs only the device models.
 """
 
 import argparse
@@ -70,6 +73,12 @@ def net_names(module, supplies):
     return name
 
 
+def direction(netlist, ctype, pin):
+    """A cell pin's direction from the cell's blackbox module in the netlist, else None."""
+    port = netlist["modules"].get(ctype, {}).get("ports", {}).get(pin, {})
+    return port.get("direction")
+
+
 def convert(netlist, kit, top, ports, supplies, source):
     module = netlist["modules"].get(top)
     if module is None:
@@ -104,6 +113,9 @@ def convert(netlist, kit, top, ports, supplies, source):
                 if len(conns[pin]) != 1:
                     raise ConvertError(f"cell {cname}: pin {pin} is {len(conns[pin])} bits")
                 nodes.append(name(conns[pin][0]))
+            elif direction(netlist, ctype, pin) == "output":
+                # an unused output, such as a tie cell's other rail, gets a node of its own
+                nodes.append(f"x{i}_{pin.lower()}_open")
             else:
                 raise ConvertError(f"cell {cname} ({ctype}): pin {pin} unconnected")
         extra = set(conns) - set(pins)

@@ -1,28 +1,19 @@
-// needa_ctrl: mode logic of NEEDA (architecture: "Modes and the tester procedure").
-//
-//   PD  TEST  state
-//   1   x     power-down: every enable low once the output ramp is down (hold low),
-//             sel_out cleared at once (the logic's reset)
-//   0   0     amplify; G1:G0 picks the gain code
-//   0   1     amplify and detect; the mux reads RF_IN in the first TEST-high period
-//             after PD fell (sel_out = 0), the output tap in the second (sel_out = 1)
-//
-// sel_out toggles on each falling edge of TEST and is cleared asynchronously while PD is
-// high; TEST is its only clock. Every enable comes with its complement, since the analog
-// blocks switch transmission gates and clamps from both.
-//
-// needa_bias ramps the output stage's current up after PD falls and down after PD rises
-// (run_b gives the direction); hold is high while that ramp is above its release level.
-// The bias, input stage and buffer (en) stay on until the ramp is down, and the gain groups
-// (en_g0, en_g1) follow hold, so that no enable switches while the output stage conducts.
+// NEEDA mode logic
 `timescale 1ns / 1ps
 
-module needa_ctrl (
-    input  logic pd,        // power-down, active high; also the asynchronous reset
+module needa_ctrl #(
+    parameter int N_az    = 9,  // auto-zero, clocks
+    parameter int N_first = 3,  // output tap at code 2 before the floor strobe's clock
+    parameter int N_step  = 5   // G0 trial before the G0 strobe's clock
+) (
+    input  logic pd,        // power-down, active high; clears everything
     input  logic test,      // test mode; its falling edge advances the mux select
     input  logic g1,        // gain code, MSB (G1 group, 2 units)
     input  logic g0,        // gain code, LSB (G0 group, 1 unit)
     input  logic hold,      // output ramp above its release level (needa_bias)
+    input  logic alc,       // level mode; its rising edge starts a search
+    input  logic clk,       // the radio's 16 MHz clock
+    input  logic dec,       // comparator: the read-out's rise exceeds LVL (or the floor)
     output logic en,        // bias and core enable
     output logic en_b,
     output logic en_g0,     // G0 gain group enable
@@ -31,29 +22,115 @@ module needa_ctrl (
     output logic en_g1_b,
     output logic det_en,    // detector and mux enable
     output logic det_en_b,
-    output logic sel_out,   // mux select: 0 reads RF_IN, 1 reads the output tap
-    output logic sel_out_b,
-    output logic run_b      // direction of the output ramp: low ramps up (needa_bias)
+    output logic sel_a,     // mux path a (RF_IN tap) closed
+    output logic sel_out,   // mux path b (output tap) closed
+    output logic run_b,     // direction of the output ramp: low ramps up (needa_bias)
+    output logic cmp_en,    // comparator enable
+    output logic cmp_en_b,
+    output logic az,        // comparator auto-zero
+    output logic flr,       // comparator against its floor instead of LVL
+    output logic strobe     // comparator clock; its rising edge starts a decision
 );
 
-  logic sel_q;
+  // Phase counter values: idle, auto-zero, first look, floor strobe, gap, G1 strobe,
+  // G0 trial, G0 strobe, done
+  localparam int AzAt    = 1;
+  localparam int FirstAt = AzAt + N_az;
+  localparam int FloorAt = FirstAt + N_first;
+  localparam int G1At    = FloorAt + 2;
+  localparam int G0At    = G1At + 1 + N_step;
+  localparam int DoneAt  = G0At + 1;
+  localparam int Bits    = $clog2(DoneAt + 1);
 
-  // Toggle flop clocked by the falling edge of TEST, cleared while PD is high.
+  logic sel_q;
+  logic level_ok, clear_b, armed, gate, gclk;
+  logic alc_s1, alc_s2;
+  logic [Bits-1:0] phase, next;
+  logic [1:0] code;
+  logic run, look, done, strobe_phase, level, code1, code0;
+
+  // Mux-select toggle of the test mode: falling edge of TEST, cleared while PD is high
   always_ff @(negedge test or posedge pd) begin
     if (pd) sel_q <= 1'b0;
     else    sel_q <= ~sel_q;
   end
 
-  assign en        = ~pd | hold;
-  assign en_b      = ~(~pd | hold);
-  assign en_g0     = g0 & hold;
-  assign en_g0_b   = ~(g0 & hold);
-  assign en_g1     = g1 & hold;
-  assign en_g1_b   = ~(g1 & hold);
-  assign det_en    = test & ~pd;
-  assign det_en_b  = ~(test & ~pd);
-  assign sel_out   = sel_q;
-  assign sel_out_b = ~sel_q;
-  assign run_b     = pd;
+  // Level mode allowed: ALC high, PD and TEST low; anything else clears the search at once
+  assign level_ok = alc & ~pd & ~test;
+  assign clear_b  = ~(pd | test);
+
+  // Arm while ALC is low with PD and TEST low, so that a PD or TEST release with ALC high
+  // starts no search. D follows the clear, so no input edge races the latch.
+  sky130_fd_sc_hd__dlrtn_2 arm_latch (
+      .D(clear_b), .GATE_N(alc), .RESET_B(clear_b), .Q(armed)
+  );
+
+  // Gate CLK at the pin: no edge unless armed with ALC high, and none once the code holds
+  assign gate = alc & armed & ~done;
+  sky130_fd_sc_hd__dlclkp_2 clock_gate (
+      .CLK(clk), .GATE(gate), .GCLK(gclk)
+  );
+
+  // Synchronise ALC (the clear is released asynchronously; the first flop resolves it)
+  always_ff @(posedge gclk or negedge level_ok) begin
+    if (!level_ok) {alc_s2, alc_s1} <= 2'b00;
+    else           {alc_s2, alc_s1} <= {alc_s1, alc};
+  end
+
+  // Count the phases; no carrier (the rise at code 2 under the floor) ends the search. The
+  // clock gate stops the count once it is done.
+  always_comb begin
+    next = phase + 1'b1;
+    if (phase == 0 && !alc_s2) next = '0;
+    if (phase == Bits'(FloorAt) && !dec) next = Bits'(DoneAt);
+  end
+
+  always_ff @(posedge gclk or negedge level_ok) begin
+    if (!level_ok) phase <= '0;
+    else           phase <= next;
+  end
+
+  // Found code: 2 from the start, G1 kept if the rise is at most LVL, then G0 likewise
+  always_ff @(posedge gclk or negedge level_ok) begin
+    if (!level_ok) code <= 2'b00;
+    else if (phase == 0 && alc_s2) code <= 2'b10;
+    else if (phase == Bits'(FloorAt) && !dec) code <= 2'b00;
+    else if (phase == Bits'(G1At)) code <= {~dec, 1'b1};
+    else if (phase == Bits'(G0At)) code[0] <= ~dec;
+  end
+
+  // Decode the phases
+  assign run  = phase != 0 && phase < Bits'(DoneAt);
+  assign done = phase >= Bits'(DoneAt);
+  assign look = phase >= Bits'(FirstAt) && run;
+  assign strobe_phase = phase == Bits'(FloorAt) || phase == Bits'(G1At) || phase == Bits'(G0At);
+
+  // Strobe in the second half of a strobe phase's clock, so dec is taken at the next rising
+  // edge. The phase changes only while the gated clock is high, which holds the NOR low.
+  // A _4 NOR: the _2's series PMOS took 10 ns to reach 90% of the supply on 0.5 pF
+  sky130_fd_sc_hd__nor2_4 strobe_gate (
+      .A(gclk), .B(~strobe_phase), .Y(strobe)
+  );
+
+  // Gain code: the search's with ALC high outside test mode, else G1:G0; the groups follow hold
+  assign level = alc & ~test;
+  assign code1 = level ? code[1] : g1;
+  assign code0 = level ? code[0] : g0;
+
+  assign en       = ~pd | hold;
+  assign en_b     = ~(~pd | hold);
+  assign en_g0    = code0 & hold;
+  assign en_g0_b  = ~(code0 & hold);
+  assign en_g1    = code1 & hold;
+  assign en_g1_b  = ~(code1 & hold);
+  assign det_en   = ~pd & (test | run);
+  assign det_en_b = ~(~pd & (test | run));
+  assign sel_a    = ~run & ~sel_q;
+  assign sel_out  = look | (~run & sel_q);
+  assign run_b    = pd;
+  assign cmp_en   = run;
+  assign cmp_en_b = ~run;
+  assign az       = phase != 0 && phase < Bits'(FirstAt);
+  assign flr      = phase >= Bits'(FirstAt) && phase <= Bits'(FloorAt);
 
 endmodule

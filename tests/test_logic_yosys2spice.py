@@ -23,7 +23,19 @@ X0 VGND A X VNB nfet w=650000u l=150000u
 .ends
 .subckt k__unused A VGND VNB VPB VPWR Y
 .ends
+.subckt k__dlclkp_2 CLK GATE VGND VNB VPB VPWR GCLK
+X0 VGND GATE GCLK VNB nfet w=420000u l=150000u
+.ends
+.subckt k__conb_1 VGND VNB VPB VPWR HI LO
+XR0 VGND LO rpoly w=480000u l=45000u
+XR1 HI VPWR rpoly w=480000u l=45000u
+.ends
 """
+
+
+def blackbox(pins):
+    """A cell's blackbox module as write_json gives it: pin name -> direction."""
+    return {"ports": {pin: {"direction": way, "bits": [100 + i]} for i, (pin, way) in enumerate(pins.items())}}
 
 
 def netlist(cells, ports=None, netnames=None):
@@ -108,3 +120,30 @@ def test_cli_fails_without_writing(tmp_path):
     rc = y2s.main([str(tmp_path / "missing.json"), str(tmp_path / "kit.spice"), str(out), "--top", "t", "--ports", "a"])
     assert rc == 1
     assert not out.exists()
+
+
+def test_clock_gate_converts(kit):
+    nl = netlist({"gate": cell("k__dlclkp_2", CLK=2, GATE=3, GCLK=4)})
+    text, used = y2s.convert(nl, kit, "top", ["a", "y", "z"], ["vdd", "vss"], "nl.json")
+    assert "x0 a y vss vss vdd vdd z k__dlclkp_2" in text
+    assert used == ["k__dlclkp_2"]
+
+
+def test_tie_cell_unused_output_gets_its_own_node(kit):
+    nl = netlist({"tie": cell("k__conb_1", HI=3), "inv": cell("k__inv_2", A=2, Y=4)})
+    nl["modules"]["k__conb_1"] = blackbox({"HI": "output", "LO": "output"})
+    text, _ = y2s.convert(nl, kit, "top", ["a", "y", "z"], ["vdd", "vss"], "nl.json")
+    assert "x0 vss vss vdd vdd y x0_lo_open k__conb_1" in text
+
+
+def test_unconnected_input_is_an_error_even_with_directions(kit):
+    nl = netlist({"gate": cell("k__dlclkp_2", CLK=2, GCLK=4)})
+    nl["modules"]["k__dlclkp_2"] = blackbox({"CLK": "input", "GATE": "input", "GCLK": "output"})
+    with pytest.raises(y2s.ConvertError, match="GATE unconnected"):
+        y2s.convert(nl, kit, "top", ["a", "y", "z"], ["vdd", "vss"], "nl.json")
+
+
+def test_unused_output_without_directions_is_an_error(kit):
+    nl = netlist({"tie": cell("k__conb_1", HI=3)})
+    with pytest.raises(y2s.ConvertError, match="LO unconnected"):
+        y2s.convert(nl, kit, "top", ["a", "y", "z"], ["vdd", "vss"], "nl.json")

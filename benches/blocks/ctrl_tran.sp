@@ -1,11 +1,12 @@
-needa_ctrl: mapped cells against the equations
+needa_ctrl: mapped cells against the equations, then one level search
 
 Vdd vdd 0 {vdd}
-Xdut pd test g1 g0 hold en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b run_b
-+ vdd 0 needa_ctrl
+Xdut pd test g1 g0 hold alc clk dec en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_a sel_out
++ run_b cmp_en cmp_en_b az flr strobe vdd 0 needa_ctrl
 
-* Twelve 20 ns slots, then 60 ns held for the static current. Each output is sampled 1 ns before
-* its slot ends and counted wrong unless it lies within 10% of the rail that the equations give.
+* Mode logic: twelve 20 ns slots with ALC low and CLK running, then a search from ALC's rising
+* edge at 330 ns. Each output is sampled and counted wrong unless it lies within 10% of the rail
+* that the equations give.
 *
 * slot     0  1  2  3  4  5  6  7  8  9 10 11
 * PD       1  0  0  0  0  0  0  1  1  0  0  0
@@ -27,6 +28,19 @@ Rtst tst_s test 100
 Rg1  g1_s g1 100
 Rg0  g0_s g0 100
 
+* CLK at 16 MHz from 10 ns: rising edges at 10 + 62.5k ns, high for 31.1 ns. Every edge of the
+* bench lies on the 0.1 ns print step (an edge between two steps stops ngspice, failure note 65)
+Vclk clk_s 0  pulse(0 {vdd} 10n 0.2n 0.2n 31.1n 62.5n)
+Rclk clk_s clk 100
+* ALC rises at 330 ns, with CLK high: the gated clock's first edge is at 385 ns, the search's
+* first clock at 510 ns, and its clock k at 510 + 62.5k ns. The strobes rise at CLK's falling
+* edges in clocks 12 (floor), 14 (G1) and 20 (G0), and dec is taken at the next rising edges,
+* 1322.5, 1447.5 and 1822.5 ns: a carrier, G1 kept (rise under LVL), G0 dropped: code 2
+Valc alc_s 0  pwl(0 0 330n 0 330.2n {vdd})
+Vdec dec_s 0  pwl(0 {vdd} 1340n {vdd} 1340.2n 0 1700n 0 1700.2n {vdd})
+Ralc alc_s alc 100
+Rdec dec_s dec 100
+
 * Loads: each output drives an enable line of about 0.5 pF.
 Cen      en        0 0.5p
 Cenb     en_b      0 0.5p
@@ -36,30 +50,49 @@ Cg1      en_g1     0 0.5p
 Cg1b     en_g1_b   0 0.5p
 Cdet     det_en    0 0.5p
 Cdetb    det_en_b  0 0.5p
+Csela    sel_a     0 0.5p
 Csel     sel_out   0 0.5p
-Cselb    sel_out_b 0 0.5p
 Crunb    run_b     0 0.5p
+Ccmp     cmp_en    0 0.5p
+Ccmpb    cmp_en_b  0 0.5p
+Caz      az        0 0.5p
+Cflr     flr       0 0.5p
+Cstb     strobe    0 0.5p
 
 .control
 set num_threads=1
-tran 20p 300n
+tran 0.1n 2u 0 1n
 let vhalf = v(vdd)[0]/2
-* static supply current 60 ns after the last edge (220 ns), when the 0.5 pF lines have settled
+* supply current 60 ns after the last edge of the mode pins (220 ns), when the 0.5 pF lines have
+* settled; CLK still runs into the clock gate
 meas tran idd_static avg i(Vdd) from=280n to=300n
 * TEST falling to sel_out rising (60 ns), both at half supply
 meas tran t_sel trig v(test) val=$&vhalf fall=1 targ v(sel_out) val=$&vhalf rise=1
+* ALC rising to cmp_en falling: the search's end, the code held
+meas tran t_level trig v(alc) val=$&vhalf rise=1 targ v(cmp_en) val=$&vhalf fall=1
 let idd_na = abs(idd_static)*1e9
 let t_sel_ns = t_sel*1e9
+let t_level_ns = t_level*1e9
 echo "t_sel_ns = $&t_sel_ns"
 echo "idd_static_na = $&idd_na"
-linearize v(pd) v(test) v(vdd) v(en) v(en_b) v(en_g0) v(en_g0_b) v(en_g1) v(en_g1_b) v(det_en) v(det_en_b) v(sel_out) v(sel_out_b)
+echo "t_level_ns = $&t_level_ns"
+linearize v(vdd) v(en) v(en_b) v(en_g0) v(en_g0_b) v(en_g1) v(en_g1_b) v(det_en) v(det_en_b)
++ v(sel_a) v(sel_out) v(cmp_en) v(cmp_en_b) v(az) v(flr) v(strobe)
 
-* Expected levels of the true outputs per slot (the table above); each *_b is the complement.
-compose x_en      values 0 1 1 1 1 1 1 0 0 1 1 1
-compose x_en_g0   values 0 0 1 0 1 1 1 0 0 1 1 1
-compose x_en_g1   values 0 0 0 1 1 1 1 0 0 1 1 1
-compose x_det_en  values 0 0 1 0 1 0 1 0 0 0 1 0
-compose x_sel_out values 0 0 0 1 1 0 0 0 0 0 0 1
+* Expected levels per check, first the twelve slots (sampled 1 ns before each ends), then the
+* search: auto-zero (700 ns), first look at code 2 (1200), floor strobe (1300), G1 strobe
+* (1425), G0 trial (1600), G0 strobe (1800), code held (1950)
+compose t_ns      values 19 39 59 79 99 119 139 159 179 199 219 239 700 1200 1300 1425 1600 1800 1950
+compose x_en      values 0  1  1  1  1  1   1   0   0   1   1   1   1   1    1    1    1    1    1
+compose x_en_g0   values 0  0  1  0  1  1   1   0   0   1   1   1   0   0    0    0    1    1    0
+compose x_en_g1   values 0  0  0  1  1  1   1   0   0   1   1   1   1   1    1    1    1    1    1
+compose x_det_en  values 0  0  1  0  1  0   1   0   0   0   1   0   1   1    1    1    1    1    0
+compose x_cmp_en  values 0  0  0  0  0  0   0   0   0   0   0   0   1   1    1    1    1    1    0
+compose x_sel_out values 0  0  0  1  1  0   0   0   0   0   0   1   0   1    1    1    1    1    1
+compose x_sel_a   values 1  1  1  0  0  1   1   1   1   1   1   0   0   0    0    0    0    0    0
+compose x_az      values 0  0  0  0  0  0   0   0   0   0   0   0   1   0    0    0    0    0    0
+compose x_flr     values 0  0  0  0  0  0   0   0   0   0   0   0   0   1    1    0    0    0    0
+compose x_strobe  values 0  0  0  0  0  0   0   0   0   0   0   0   0   0    1    1    0    1    0
 
 let vdd_v = v(vdd)[0]
 let lo = 0.1*vdd_v
@@ -67,33 +100,52 @@ let hi = 0.9*vdd_v
 let wrong = 0
 let checks = 0
 let k = 0
-while k < 12
-  * 1 ns before the slot ends, on the 20 ps grid of linearize
-  let idx = (20*k + 19)*50
-  foreach o en en_g0 en_g1 det_en sel_out
+let n = length(t_ns)
+while k < n
+  * on the 0.1 ns grid of linearize
+  let idx = t_ns[k]*10
+  * outputs with a complement
+  foreach o en en_g0 en_g1 det_en cmp_en
     let want = x_{$o}[k]
     let vt = v({$o})[idx]
     let vc = v({$o}_b)[idx]
     if want > 0.5
       if vt < hi
         let wrong = wrong + 1
-        echo "wrong: slot $&k $o = $&vt V, expected high"
+        echo "wrong: check $&k $o = $&vt V, expected high"
       end
       if vc > lo
         let wrong = wrong + 1
-        echo "wrong: slot $&k {$o}_b = $&vc V, expected low"
+        echo "wrong: check $&k {$o}_b = $&vc V, expected low"
       end
     else
       if vt > lo
         let wrong = wrong + 1
-        echo "wrong: slot $&k $o = $&vt V, expected low"
+        echo "wrong: check $&k $o = $&vt V, expected low"
       end
       if vc < hi
         let wrong = wrong + 1
-        echo "wrong: slot $&k {$o}_b = $&vc V, expected high"
+        echo "wrong: check $&k {$o}_b = $&vc V, expected high"
       end
     end
     let checks = checks + 2
+  end
+  * outputs on their own
+  foreach o sel_out sel_a az flr strobe
+    let want = x_{$o}[k]
+    let vt = v({$o})[idx]
+    if want > 0.5
+      if vt < hi
+        let wrong = wrong + 1
+        echo "wrong: check $&k $o = $&vt V, expected high"
+      end
+    else
+      if vt > lo
+        let wrong = wrong + 1
+        echo "wrong: check $&k $o = $&vt V, expected low"
+      end
+    end
+    let checks = checks + 1
   end
   let k = k + 1
 end
