@@ -123,8 +123,8 @@ to W4 quote the clean-clone `.ci/run` named in each, or `signoff sim` runs of 20
    * - L1
      - level mode: a cleared search flop still spends about 0.041 pJ a clock edge, so eight flops on the radio's 16 MHz clock would add about 3.2 uA to the power-down current (limit 2 uA)
      - high
-     - planned: one gate at the CLK pin, enabled by ALC, ahead of every flop. The level mode is not built yet, so there is no CLK pin and no clock in power-down today
-     - not run: the pd bench with CLK toggling comes with the level mode. Today's pd bench (no CLK pin): 0.88 uA at ff, 1.89 V, 85 C (`.ci/run` of 0a5b5c0)
+     - built in the search logic, not yet joined to the top: the kit clock gate dlclkp at the CLK pin, enabled by ALC and an arming latch that PD and TEST clear, ahead of every flop of the search; it also stops CLK once the code holds (doc/failures.md 67)
+     - ctrl_tran at tt: the logic draws 317 nA with ALC low and CLK running at 16 MHz, 2.2 nA with CLK stopped: the gate's own clock input (`signoff sim benches/blocks/blocks.toml ctrl_tran --corner tt` and a copy with CLK held, 2026-12-24). The pd bench with CLK toggling comes with the level mode's pins. Today's pd bench (no CLK pin): 0.88 uA at ff, 1.89 V, 85 C (`.ci/run` of 0a5b5c0)
    * - L2
      - Cin's bottom plates (metal3, about 4840 um2) on RF_IN: the kit's MIM model has no plate-to-substrate term, so no S11 figure carried about 60 fF on the pin
      - high

@@ -34,13 +34,14 @@ module needa_ctrl #(
 
   // Phase counter values: idle, auto-zero, first look, floor strobe, gap, G1 strobe,
   // G0 trial, G0 strobe, done
-  localparam int AzAt    = 1;
+  localparam int Search  = N_az + N_first + N_step + 4;
+  localparam int Bits    = $clog2(Search + 2);
+  localparam int DoneAt  = 2 ** Bits - 1;
+  localparam int AzAt    = DoneAt - Search;
   localparam int FirstAt = AzAt + N_az;
   localparam int FloorAt = FirstAt + N_first;
   localparam int G1At    = FloorAt + 2;
   localparam int G0At    = G1At + 1 + N_step;
-  localparam int DoneAt  = G0At + 1;
-  localparam int Bits    = $clog2(DoneAt + 1);
 
   logic sel_q;
   logic level_ok, clear_b, armed, gate, gclk;
@@ -81,7 +82,7 @@ module needa_ctrl #(
   // clock gate stops the count once it is done.
   always_comb begin
     next = phase + 1'b1;
-    if (phase == 0 && !alc_s2) next = '0;
+    if (phase == 0) next = alc_s2 ? Bits'(AzAt) : '0;
     if (phase == Bits'(FloorAt) && !dec) next = Bits'(DoneAt);
   end
 
@@ -100,7 +101,7 @@ module needa_ctrl #(
   end
 
   // Decode the phases
-  assign run  = phase != 0 && phase < Bits'(DoneAt);
+  assign run  = phase >= Bits'(AzAt) && phase < Bits'(DoneAt);
   assign done = phase >= Bits'(DoneAt);
   assign look = phase >= Bits'(FirstAt) && run;
   assign strobe_phase = phase == Bits'(FloorAt) || phase == Bits'(G1At) || phase == Bits'(G0At);
@@ -130,7 +131,7 @@ module needa_ctrl #(
   assign run_b    = pd;
   assign cmp_en   = run;
   assign cmp_en_b = ~run;
-  assign az       = phase != 0 && phase < Bits'(FirstAt);
+  assign az       = phase >= Bits'(AzAt) && phase < Bits'(FirstAt);
   assign flr      = phase >= Bits'(FirstAt) && phase <= Bits'(FloorAt);
 
 endmodule

@@ -1,25 +1,4 @@
 // needa_ctrl testbench
-//
-// Parts, each counted in one failure total printed as "failures = N":
-//   reset  - power-up with every pin unknown, then PD high with the output ramp down (hold
-//            low, as needa_bias holds it in power-down): every output must be known (no x
-//            or z) and at its power-down level, and stay so while TEST, G1, G0, ALC and CLK move.
-//   comb   - every one of the 32 PD/TEST/G1/G0/hold combinations, visited from several
-//            predecessors, each output against its equation and sel_out against a
-//            reference model of the toggle flop (ALC low, CLK running).
-//   ramp   - PD high with the ramp still up: en and the gain groups stay on.
-//   seq    - sel_out over ten TEST periods after a PD pulse, and a PD pulse in the middle.
-//   r10    - design review R10: power-up with PD low (sel_out unknown) and stray TEST
-//            edges, then the tester procedure: PD 1 then 0; TEST 1 reads the input
-//            (sel_out = 0); TEST 0 then 1 reads the output tap (sel_out = 1).
-//   level  - searches around a behavioural detector and comparator: every output clock by
-//            clock against the phases, the found code against the highest code whose
-//            read-out rise is at most LVL, for several sets of read-outs; no carrier; ALC
-//            with TEST high; TEST, PD and ALC low in the middle of a search; CLK stopped.
-//   gclk   - no edge of the gated clock in power-down, amplify or test mode, or in hold.
-// Compiled against rtl/needa_ctrl.sv, or against the Yosys-mapped netlist with the kit's
-// cell models (sh logic/logic_bench.sh gates, which defines GATES), since both define module
-// needa_ctrl. Both need the kit's models of the clock gate and the latch.
 `timescale 1ns / 1ps
 
 module needa_ctrl_tb;
@@ -32,7 +11,8 @@ module needa_ctrl_tb;
   // Comparator floor, mV of rise
   localparam real FloorMv = 5.0;
 
-  // Units 0 and 1 keep the default phase lengths; unit 2 (RTL only) has others.
+  // The same bench runs on the RTL and on the mapped netlist (GATES), both with the kit's cell
+  // models. Units 0 and 1 keep the default phase lengths; unit 2 (RTL only) has others.
 `ifdef GATES
   localparam int Units = 2;
 `else

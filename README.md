@@ -140,7 +140,10 @@ saturation, gain against VTUNE, a packet's envelope) in [doc/model_records.md](d
 ## Logic
 
 needa_ctrl goes through the kit's stock OpenROAD flow (flow/, the flow bench); the whole-circuit benches
-simulate the cells of that flow's synthesis. How it is constrained, what the routed netlist adds and its
+simulate the cells of that flow's synthesis. Until the level mode's pins join the top, the top holds ALC,
+CLK and dec low and runs needa_ctrl_amp, the synthesised netlist with every cell that ALC and CLK low
+hold constant taken out (logic/amp_netlist.py); the logic bench proves the two equal under that
+constraint. How it is constrained, what the routed netlist adds and its
 slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
 
 ## Commands
@@ -150,7 +153,8 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
   (every bench at every corner, mismatch samples, planted faults) and needa_core.toml (the core's DRC,
   LVS, extraction and its own row), the latter alongside the former.
 - `make test` -- the tests, as CI runs them: `pytest` on measure/, logic/, model/ and flow/, then `make sim`.
-- `make ctrl` -- the logic's transistor netlist from the flow's synthesis (build/ctrl/needa_ctrl.spice, generated).
+- `make ctrl` -- the logic's transistor netlists from the flow's synthesis (build/ctrl/needa_ctrl.spice, and
+  needa_ctrl_amp.spice with the cells that ALC and CLK low hold constant taken out; generated).
 - `make flow` -- the logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow).
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
 - `make layout` -- the GDS of the core (layout/needa_core.py) and of the input stage and its opened copy

@@ -281,7 +281,28 @@ The logic is rtl/needa_ctrl.sv, mapped by Yosys to sky130_fd_sc_hd cells and sim
 SPICE. It gives en = !PD or hold, en_g0 = G0 and hold, en_g1 = G1 and hold, det_en = TEST and !PD,
 run_b = PD (the direction of the output ramp), and sel_out, which toggles on each falling edge of TEST
 and is cleared while PD is high. hold comes from needa_bias (see the output ramp above). It draws only
-leakage.
+leakage while CLK is stopped.
+
+The level mode's search is in the same logic, not yet joined to the top: ALC's rising edge, seen with
+PD and TEST low, starts it on the radio's CLK, which reaches the flops only through the kit clock gate
+at the pin. The search uses ten flops (the TEST toggle, two for ALC's synchroniser, a 5-bit phase count
+and the found code), an arming latch and the clock gate. The comparator's strobe is high in the low half
+of the floor, G1 and G0 clocks, and dec is taken at the next rising edge of CLK. A PD or TEST release
+with ALC high starts no search and holds code 0 until ALC falls.
+
+| phase | clocks (16 MHz) | outputs |
+|---|---|---|
+| synchroniser | 2 | code 0 |
+| auto-zero | N_az = 9 | det_en, cmp_en, az, code 2, both mux paths open |
+| first look | N_first = 3 | sel_out, flr, code 2 |
+| floor strobe | 1 | strobe; no carrier (dec low) ends the search at code 0 |
+| gap, G1 strobe | 2 | strobe; G1 kept if dec is low |
+| G0 trial | N_step = 5 | G0 on |
+| G0 strobe | 1 | strobe; G0 kept if dec is low, then the code holds and CLK stops |
+
+ALC to the held code takes at most 24 clocks (1496 ns in ctrl_tran at tt,
+`signoff sim benches/blocks/blocks.toml ctrl_tran --corner tt`, 2026-12-24). With ALC low and CLK
+running, the clock gate draws about 0.32 uA at tt (2.2 nA with CLK stopped).
 
 ## Pins
 
@@ -641,6 +662,14 @@ figures) read these:
 | hold slack (ns) | 0.690 | 0.106 | 0.106 |
 | router DRC, KLayout DRC, antenna and unrouted-net violations | | | 0 |
 | Liberty slew and capacitance violations | 0 | 0 | 0 |
+
+The cells table and these figures are those of the logic before the level mode's search. With the search
+in (CLK a 62.5 ns clock, dec taken half a clock after the strobe with a 15 ns budget for the comparator),
+`make flow` of 2026-12-24 read setup slack 1.80 ns (slow) and 4.24 ns (fast), hold slack 0.71 ns and
+0.11 ns, and no violation; the worst setup path is still TEST to en_g1, and CLK's own paths have over
+15 ns of slack. The synthesis is 92 cells, 644 transistors with fingers merged (`make ctrl`), and its
+amplify-mode copy needa_ctrl_amp, which the top runs until the level mode's pins join, is 26 cells and
+102 transistors.
 
 ## Open items
 

@@ -489,3 +489,25 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    square-law curvature and R_F, which move with the corner; the auto-zero removes the offset only.
    The plan needs a ratio (the output tap's reading against the input tap's at the same code, as
    the test mode's estimate is) or a detector gain held by a replica; not yet designed.
+67. **The ten-flop search still mapped to 830 transistors** (`make ctrl`, ABC's speed script, fingers
+   merged), against about 200 that failure note 65 asked for. Cause: the ten dfrtp flops alone are 280
+   (28 devices each after merging), the arming latch and the clock gate 40, and the phase decode,
+   next-state and output logic the rest. ABC's area script (ABC_AREA) took it to 694, the stock flow's
+   adder map left out (note 68) to 660, and the count anchored at the top of its range (done at all
+   ones, so the no-carrier jump and the done decode are cheap) to 644. Fix: the whole-circuit benches
+   that hold ALC and CLK low run needa_ctrl_amp instead, the same netlist with every cell those two
+   hold constant taken out (logic/amp_netlist.py, 102 transistors against today's 82), proven equal
+   to the full netlist under that constraint by the logic bench (Yosys equiv_induct, 98 $equiv cells).
+   Only the level and pd benches need the full netlist.
+68. **The flow stopped at "the figures can't be read"** (`make flow`: one unannotated driver,
+   `_128_/SUM`, at both corners). Cause: the stock flow maps the phase counter's increment to the kit's
+   half adders with its adder map, whatever DONT_USE_CELLS says, and one SUM pin drove nothing, so the
+   SPEF has no net for it. Fix: ADDER_MAP_FILE left empty in flow/config.mk, so ABC maps the increment
+   to plain gates (10 transistors fewer too).
+69. **The strobe reached only 1.62 V 8.7 ns after its edge** (ctrl_tran at tt, 3 wrong levels against
+   the 90% threshold at 1.8 V). Cause: a nor2_2's two series PMOS charge the 0.5 pF strobe line with a
+   time constant of about 3 ns. Fix: nor2_4: 0 wrong levels.
+70. **The logic bench failed three aborted searches** ("flr moved during a decision" in the TEST, PD
+   and ALC cases that stop a search during its floor strobe). Cause: the bench's check took a clear
+   that ends the search, flr and the strobe together for a move of flr under a running decision.
+   Fix: the check counts a move of flr only while the comparator stays enabled 1 ns later.
