@@ -7,10 +7,12 @@
 Every net starts unknown and the fixed inputs take their levels; the kit cells are then evaluated
 from their Liberty functions in three-valued logic until nothing changes. A flop or latch is known
 only while its clear or preset holds it, or a latch while it is open; an integrated clock gate's
-output only while its clock is low. A cell whose every output is then known is taken out, and each
-net it drove that something still reads is tied by a kit conb cell of its own. Cells left driving
-nothing are taken out too. The result is written in the same Yosys JSON form, with the same ports,
-as module --name (default: the top's own name).
+output only while its clock is low. A cell whose every output is then known is taken out, unless it
+drives an output port, and each net it drove that something still reads is tied by a kit conb cell
+of its own. Cells left driving nothing are taken out too. A port stays driven by its own cell, since
+a tie cell's few ohms on a port line stopped a whole-circuit transient with 'Timestep too small'.
+The result is written in the same Yosys JSON form, with the same ports, as module --name (default:
+the top's own name).
 """
 
 import argparse
@@ -243,14 +245,14 @@ def amp_module(netlist, top, models, fixed):
                     value[bit] = out
                     changed = True
 
+    out_bits = {b for p in module["ports"].values() if p["direction"] == "output" for b in p["bits"]}
     removed = set()
     for name, cell in cells.items():
         outs = [cell["connections"][p][0] for p in models[cell["type"]]["outputs"] if p in cell["connections"]]
-        if all(value.get(b) is not None for b in outs):
+        if all(value.get(b) is not None for b in outs) and not out_bits & set(outs):
             removed.add(name)
 
     # Take out cells that drive nothing still read, until none is left
-    out_bits = {b for p in module["ports"].values() if p["direction"] == "output" for b in p["bits"]}
     while True:
         read = set(out_bits)
         for name, cell in cells.items():

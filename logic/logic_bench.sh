@@ -66,26 +66,28 @@ with open(sys.argv[1], "w") as f:
         f.write(f"module {wrapper}({decl});\n  {core} u({conns});\nendmodule\n")
 EOF
     # Cells from their Liberty functions; the clock gate, which Liberty gives as a statetable,
-    # from logic/kit_clock_gate.v. Latches and asynchronous clears become synchronous models.
+    # from logic/kit_clock_gate.v. Clocks, latches and asynchronous clears become logic sampled on
+    # one global step (clk2fflogic), and a miter of the two is proven by induction
+    rc=0
     yosys -q -l "$out/amp_proof.log" -p "
         read_json build/ctrl/needa_ctrl.json; delete =A:blackbox;
         read_json build/ctrl/needa_ctrl_amp.json; delete =A:blackbox;
         read_liberty -ignore_miss_func $lib; read_verilog -overwrite logic/kit_clock_gate.v;
         read_verilog $out/amp_wrappers.v; setattr -mod -unset top needa_ctrl needa_ctrl_amp;
-        hierarchy -check; proc; flatten; opt_clean; async2sync; opt -keepdc;
-        equiv_make gold gate equiv; hierarchy -top equiv;
-        equiv_simple -seq 5; equiv_induct -seq 5; tee -o $out/amp_proof.status equiv_status" \
-        >/dev/null 2>&1 || { tail -n 20 "$out/amp_proof.log" >&2; fail "the proof did not run"; }
-    if grep -q 'Equivalence successfully proven' "$out/amp_proof.status"; then
-        echo "logic_bench: proof: $(grep -o '[0-9]* are proven' "$out/amp_proof.status") \$equiv cells, none open" >&2
+        hierarchy -check; proc; flatten; opt_clean; clk2fflogic; opt -keepdc;
+        miter -equiv -flatten -make_assert gold gate miter; hierarchy -top miter;
+        sat -verify -tempinduct -prove-asserts -set-init-zero -seq 1 -maxsteps 20" \
+        >/dev/null 2>&1 || rc=$?
+    if [ "$rc" = 0 ] && grep -q 'Induction step proven: SUCCESS' "$out/amp_proof.log"; then
+        echo "logic_bench: proof: $(grep -c 'Induction step proven' "$out/amp_proof.log") induction, proven" >&2
         echo 0
-    elif grep -q 'are unproven' "$out/amp_proof.status"; then
-        echo "FAIL proof: needa_ctrl_amp differs from needa_ctrl with ALC and CLK low:" \
-            "$(grep -o '[0-9]* are unproven' "$out/amp_proof.status") \$equiv cells" >&2
+    elif grep -q 'proof did fail' "$out/amp_proof.log"; then
+        grep -A30 'failed' "$out/amp_proof.log" | head -40 >&2
+        echo "FAIL proof: needa_ctrl_amp differs from needa_ctrl with ALC and CLK low" >&2
         echo 1
     else
-        cat "$out/amp_proof.status" >&2
-        fail "the proof decided nothing"
+        tail -n 20 "$out/amp_proof.log" >&2
+        fail "the proof did not run or decided nothing"
     fi
 }
 

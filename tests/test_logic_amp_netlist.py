@@ -75,14 +75,17 @@ def models(tmp_path):
 
 
 def netlist():
-    # a = 0 clears the flop (y = 0 always); the clock gate is held by clk = 0; its output and
-    # the flop feed a NAND (z = 1); the latch follows b while a is low, so w is not constant;
-    # an inverter drives only the removed NAND and goes as dead logic
+    # a = 0 clears the flop; the clock gate is held by clk = 0; the flop and an inverter feed a
+    # NAND (1 once the flop is clear); the latch follows b while a is low, so w is not constant;
+    # the inverter then drives only the removed NAND and goes as dead logic. The ports' own
+    # drivers stay, held constant by ties
     cells = {
-        "ff": cell("k_dfrtp", CLK=10, D=3, RESET_B=2, Q=6),
+        "ff": cell("k_dfrtp", CLK=10, D=3, RESET_B=2, Q=13),
         "gate": cell("k_icg", CLK=5, GATE=4, GCLK=10),
         "inv": cell("k_inv", A=4, Y=11),
-        "nand": cell("k_nand", A=6, B=11, Y=7),
+        "nand": cell("k_nand", A=13, B=11, Y=12),
+        "drive_z": cell("k_inv", A=12, Y=7),
+        "drive_y": cell("k_inv", A=13, Y=6),
         "latch": cell("k_dlrtn", D=3, GATE_N=2, RESET_B=4, Q=8),
     }
     return {"modules": {"top": {"ports": PORTS, "cells": cells, "netnames": {}}}}
@@ -100,11 +103,11 @@ def test_functions_in_three_values():
 def test_constant_cells_out_and_their_nets_tied(models):
     new, removed, tied = amp.amp_module(netlist(), "top", models, {"a": 0, "clk": 0})
     assert removed == ["ff", "gate", "inv", "nand"]
-    assert tied == {6: 0, 7: 1}
+    assert tied == {12: 1, 13: 0}
     ties = {c["connections"].get("HI", c["connections"].get("LO"))[0]: next(iter(c["connections"]))
             for c in new["cells"].values() if c["type"] == amp.TIE}
-    assert ties == {6: "LO", 7: "HI"}
-    assert "latch" in new["cells"]
+    assert ties == {12: "HI", 13: "LO"}
+    assert {"latch", "drive_y", "drive_z"} <= set(new["cells"])
     assert new["ports"] == PORTS
 
 

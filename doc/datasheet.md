@@ -668,8 +668,8 @@ in (CLK a 62.5 ns clock, dec taken half a clock after the strobe with a 15 ns bu
 `make flow` of 2026-12-24 read setup slack 1.80 ns (slow) and 4.24 ns (fast), hold slack 0.71 ns and
 0.11 ns, and no violation; the worst setup path is still TEST to en_g1, and CLK's own paths have over
 15 ns of slack. The synthesis is 92 cells, 644 transistors with fingers merged (`make ctrl`), and its
-amplify-mode copy needa_ctrl_amp, which the top runs until the level mode's pins join, is 26 cells and
-102 transistors.
+amplify-mode copy needa_ctrl_amp, which the top runs until the level mode's pins join, is 32 cells and
+120 transistors.
 
 ## Open items
 

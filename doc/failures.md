@@ -496,8 +496,8 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    adder map left out (note 68) to 660, and the count anchored at the top of its range (done at all
    ones, so the no-carrier jump and the done decode are cheap) to 644. Fix: the whole-circuit benches
    that hold ALC and CLK low run needa_ctrl_amp instead, the same netlist with every cell those two
-   hold constant taken out (logic/amp_netlist.py, 102 transistors against today's 82), proven equal
-   to the full netlist under that constraint by the logic bench (Yosys equiv_induct, 98 $equiv cells).
+   hold constant taken out (logic/amp_netlist.py, 120 transistors against today's 82; note 70), proven
+   equal to the full netlist under that constraint by the logic bench (a Yosys miter, sat -tempinduct).
    Only the level and pd benches need the full netlist.
 68. **The flow stopped at "the figures can't be read"** (`make flow`: one unannotated driver,
    `_128_/SUM`, at both corners). Cause: the stock flow maps the phase counter's increment to the kit's
@@ -506,8 +506,18 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    to plain gates (10 transistors fewer too).
 69. **The strobe reached only 1.62 V 8.7 ns after its edge** (ctrl_tran at tt, 3 wrong levels against
    the 90% threshold at 1.8 V). Cause: a nor2_2's two series PMOS charge the 0.5 pF strobe line with a
-   time constant of about 3 ns. Fix: nor2_4: 0 wrong levels.
-70. **The logic bench failed three aborted searches** ("flr moved during a decision" in the TEST, PD
-   and ALC cases that stop a search during its floor strobe). Cause: the bench's check took a clear
-   that ends the search, flr and the strobe together for a move of flr under a running decision.
-   Fix: the check counts a move of flr only while the comparator stays enabled 1 ns later.
+   time constant of about 3 ns. Fix: nor2_4: 0 wrong levels. The logic bench also failed three
+   aborted searches ("flr moved during a decision"): its check took a clear that ends the search, flr
+   and the strobe together for a move of flr under a running decision; it now counts a move only
+   while the comparator stays enabled 1 ns later.
+70. **The testmode bench stopped at 0.34 ns with 'Timestep too small', trouble with node vss**, once
+   the top ran the amplify-mode netlist (`signoff sim signoff/needa.toml testmode --corner tt`, and a
+   3 ns copy; the wake and model benches, with VSS on the ideal ground, ran). Cause: the kit tie cell
+   is a poly resistor of a few ohms, and the ties on the output ports that the top leaves unconnected
+   (cmp_en, cmp_en_b, az, flr, strobe) hung those lines on the 0.2 ohm supply contacts through 5 ohm
+   alone; with the same ties at 1 kohm, or with the full netlist, the copy ran, and 10 fF on each line
+   did not help. Fix: a cell that drives an output port stays in needa_ctrl_amp, its constant inputs
+   tied (120 transistors in place of 102). Yosys's equiv_make then failed an internal assertion on
+   the new netlist, so the proof is a miter with clocks, latches and clears as sampled logic
+   (clk2fflogic), proven by sat -tempinduct; a flipped tie or the TEST flop's clock taken from TEST
+   instead of its inverse fails it.
