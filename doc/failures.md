@@ -489,6 +489,39 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    square-law curvature and R_F, which move with the corner; the auto-zero removes the offset only.
    The plan needs a ratio (the output tap's reading against the input tap's at the same code, as
    the test mode's estimate is) or a detector gain held by a replica; not yet designed.
+67. **The ten-flop search still mapped to 830 transistors** (`make ctrl`, ABC's speed script, fingers
+   merged), against about 200 that failure note 65 asked for. Cause: the ten dfrtp flops alone are 280
+   (28 devices each after merging), the arming latch and the clock gate 40, and the phase decode,
+   next-state and output logic the rest. ABC's area script (ABC_AREA) took it to 694, the stock flow's
+   adder map left out (note 68) to 660, and the count anchored at the top of its range (done at all
+   ones, so the no-carrier jump and the done decode are cheap) to 644. Fix: the whole-circuit benches
+   that hold ALC and CLK low run needa_ctrl_amp instead, the same netlist with every cell those two
+   hold constant taken out (logic/amp_netlist.py, 120 transistors against today's 82; note 70), proven
+   equal to the full netlist under that constraint by the logic bench (a Yosys miter, sat -tempinduct).
+   Only the level and pd benches need the full netlist.
+68. **The flow stopped at "the figures can't be read"** (`make flow`: one unannotated driver,
+   `_128_/SUM`, at both corners). Cause: the stock flow maps the phase counter's increment to the kit's
+   half adders with its adder map, whatever DONT_USE_CELLS says, and one SUM pin drove nothing, so the
+   SPEF has no net for it. Fix: ADDER_MAP_FILE left empty in flow/config.mk, so ABC maps the increment
+   to plain gates (10 transistors fewer too).
+69. **The strobe reached only 1.62 V 8.7 ns after its edge** (ctrl_tran at tt, 3 wrong levels against
+   the 90% threshold at 1.8 V). Cause: a nor2_2's two series PMOS charge the 0.5 pF strobe line with a
+   time constant of about 3 ns. Fix: nor2_4: 0 wrong levels. The logic bench also failed three
+   aborted searches ("flr moved during a decision"): its check took a clear that ends the search, flr
+   and the strobe together for a move of flr under a running decision; it now counts a move only
+   while the comparator stays enabled 1 ns later.
+70. **The testmode bench stopped at 0.34 ns with 'Timestep too small', trouble with node vss**, once
+   the top ran the amplify-mode netlist (`signoff sim signoff/needa.toml testmode --corner tt`, and a
+   3 ns copy; the wake and model benches, with VSS on the ideal ground, ran). Cause: the kit tie cell
+   is a poly resistor of a few ohms, and the ties on the output ports that the top leaves unconnected
+   (cmp_en, cmp_en_b, az, flr, strobe) hung those lines on the 0.2 ohm supply contacts through 5 ohm
+   alone; with the same ties at 1 kohm, or with the full netlist, the copy ran, and 10 fF on each line
+   did not help. Fix: a cell that drives an output port stays in needa_ctrl_amp, its constant inputs
+   tied (120 transistors in place of 102). Yosys's equiv_make then failed an internal assertion on
+   the new netlist, so the proof is a miter with clocks, latches and clears as sampled logic
+   (clk2fflogic), proven by sat -tempinduct; a flipped tie or the TEST flop's clock taken from TEST
+   instead of its inverse fails it.
+
 
 ## Level mode in the model
 
