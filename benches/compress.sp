@@ -8,6 +8,11 @@ Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}
 Vvt vtune_s 0 {vdd/2}
+* no search: ALC, CLK and LVL held low, so the top with the logic specialised to ALC low
+Xdut rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss needa_amp
+Valc alc_s 0 0
+Vclk clk_s 0 0
+Vlvl lvl_s 0 0
 Vrf src 0 dc 0 sin(0 20m 2.45e9)
 Rsrc src rf_in 50
 Rload rf_out 0 50

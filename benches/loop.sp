@@ -1,8 +1,9 @@
 NEEDA loop: loop gains by Tian's probe
 .include cells/needa.spice
 * the top, block by block, with three loops joined through probes (x the load side, y the driving side)
-Xctrl pd test g1 g0 hold en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_out sel_out_b run_b
-+ vdd 0 needa_ctrl
+* the logic specialised to ALC low (ALC, CLK and LVL held low: no search)
+Xctrl pd test g1 g0 hold alc clk dec en en_b en_g0 en_g0_b en_g1 en_g1_b det_en det_en_b sel_a
++ sel_out run_b cmp_en cmp_en_b az flr strobe vdd 0 needa_ctrl_amp
 Xbias vtune en en_b run_b ib_lna ib_sf ib_ai1 it_ai1 ib_buf ib_out ib_ai2 it_ai2 ib_det ib_cmp hold vdd 0
 + needa_bias
 * needa_lna as drawn, opened: the followers' gates (M4 on n1x, AI1's M_f on gf1x) on their own ports
@@ -35,8 +36,9 @@ XCouti n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCoutj n3 rf_out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * DC return of the RF_OUT pin: 2.5 kohm, as in the top
 XRout rf_out 0 0 sky130_fd_pr__res_high_po_0p35 l=1.55
-Xmux rf_in rf_out y sel_out_b sel_out det_en det_en_b vdd 0 needa_mux
+Xmux rf_in rf_out y sel_a sel_out det_en det_en_b vdd 0 needa_mux
 Xdet y atest ro det_en det_en_b ib_det vdd 0 needa_det
+Xcmp ro lvl dec strobe az flr cmp_en cmp_en_b ib_cmp vdd 0 needa_cmp
 * the tester: digital pins through 100 ohm, VTUNE through 10 kohm, 50 ohm on both RF pins
 Vdd vdd 0 {vdd}
 Vpd pd_s 0 0
@@ -44,11 +46,17 @@ Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}
 Vvt vtune_s 0 {vdd}
+Valc alc_s 0 0
+Vclk clk_s 0 0
+Vlvl lvl_s 0 0
 Rpd pd_s pd 100
 Rtest test_s test 100
 Rg1 g1_s g1 100
 Rg0 g0_s g0 100
 Rvt vtune_s vtune 10k
+Ralc alc_s alc 100
+Rclk clk_s clk 100
+Rlvl lvl_s lvl 10k
 Rsrc rf_in 0 50
 Rload rf_out 0 50
 Rmeter atest 0 1meg

@@ -10,13 +10,18 @@ Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}
 Vvt vtune_s 0 {vdd}
+* no search: ALC, CLK and LVL held low, so the top with the logic specialised to ALC low
+Xdut rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss needa_amp
+Valc alc_s 0 0
+Vclk clk_s 0 0
+Vlvl lvl_s 0 0
 Rsrc rf_in 0 50
 Rload rf_out 0 50
 .control
 set num_threads=1
 set wr_singlescale
 * probed: n1, n2, n3, each AI's port and x, the detector input y, four bias lines
-set qn = ( v(xdut.n1) v(xdut.xcore.n2) v(xdut.n3) v(xdut.xlna.pa) v(xdut.xlna.xai1_x) v(xdut.xcore.pk) v(xdut.xcore.xai2_x) v(xdut.y) v(xdut.ib_lna) v(xdut.ib_sf) v(xdut.ib_out) v(xdut.it_ai2) )
+set qn = ( v(xdut.xana.n1) v(xdut.xana.xcore.n2) v(xdut.xana.n3) v(xdut.xana.xlna.pa) v(xdut.xana.xlna.xai1_x) v(xdut.xana.xcore.pk) v(xdut.xana.xcore.xai2_x) v(xdut.xana.y) v(xdut.xana.ib_lna) v(xdut.xana.ib_sf) v(xdut.xana.ib_out) v(xdut.xana.it_ai2) )
 op
 set vddval = $&v(vdd)
 save $qn

@@ -11,6 +11,11 @@ Vtest test_s 0 pwl(0 0 2.7u 0 2.7002u {vdd} 3.0u {vdd} 3.0002u 0 3.1u 0 3.1002u 
 Vg0 g0_s 0 pwl(0 0 1.8u 0 1.8002u {vdd} 2.1u {vdd} 2.1002u 0 2.4u 0 2.4002u {vdd})
 Vg1 g1_s 0 pwl(0 0 2.1u 0 2.1002u {vdd})
 Vvt vtune_s 0 pwl(0 0 1u {vdd/2})
+* no search: ALC, CLK and LVL held low, so the top with the logic specialised to ALC low
+Xdut rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss needa_amp
+Valc alc_s 0 0
+Vclk clk_s 0 0
+Vlvl lvl_s 0 0
 Vrf src 0 dc 0 sin(0 35.57m 2.45e9)
 Rsrc src rf_in 50
 Rload rf_out 0 50

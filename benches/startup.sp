@@ -1,9 +1,9 @@
 NEEDA startup: bias start-up
 .include cells/needa.spice
 * chip A: VDD ramps over 10 us with PD low, then a PD pulse from 12 to 13 us
-XA rfa_in rfa_out pda g1a g0a testa vtunea atesta vdda 0 needa
+XA rfa_in rfa_out pda g1a g0a testa vtunea atesta alca clka lvla vdda 0 needa_amp
 * chip B: full supply, forced into its operating state by .ic on the core's gate lines
-XB rfb_in rfb_out pdb g1b g0b testb vtuneb atestb vddb 0 needa
+XB rfb_in rfb_out pdb g1b g0b testb vtuneb atestb alcb clkb lvlb vddb 0 needa_amp
 Vdda vdda 0 pwl(0 0 10u {vdd})
 Vddb vddb 0 {vdd}
 Vpda pda_s 0 pwl(0 0 12u 0 12.0002u {vdd} 13u {vdd} 13.0002u 0)
@@ -24,6 +24,14 @@ Rtsa test_s testa 100
 Rtsb test_s testb 100
 Rvta vtune_s vtunea 10k
 Rvtb vtune_s vtuneb 10k
+* no search: ALC and CLK low through 100 ohm, LVL through 10 kohm, so both chips are the top with the
+* logic specialised to ALC low
+Ralca alca 0 100
+Ralcb alcb 0 100
+Rclka clka 0 100
+Rclkb clkb 0 100
+Rlvla lvla 0 10k
+Rlvlb lvlb 0 10k
 Rsa rfa_in 0 50
 Rla rfa_out 0 50
 Rsb rfb_in 0 50
@@ -32,18 +40,18 @@ Rma atesta 0 1meg
 Cma atesta 0 10p
 Rmb atestb 0 1meg
 Cmb atestb 0 10p
-.ic v(xb.xbias.vgn)=0.8 v(xb.xbias.vgp)={vdd-1.25}
+.ic v(xb.xana.xbias.vgn)=0.8 v(xb.xana.xbias.vgp)={vdd-1.25}
 .control
 set num_threads=1
-save i(vdda) i(vddb) @m.xa.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xb.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save i(vdda) i(vddb) @m.xa.xana.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xb.xana.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 * step at most 5 ns: no tone, and every ratio within 1e-4 of the 2 ns run at tt
 tran 2n 15u 0 5n
 * chip A's core and supply currents after the ramp and after the PD release, each against chip B's
-meas tran ca_ramp avg @m.xa.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=11.5u to=12u
+meas tran ca_ramp avg @m.xa.xana.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=11.5u to=12u
 meas tran da_ramp avg i(vdda) from=11.5u to=12u
-meas tran ca_pd avg @m.xa.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=14.5u to=15u
+meas tran ca_pd avg @m.xa.xana.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=14.5u to=15u
 meas tran da_pd avg i(vdda) from=14.5u to=15u
-meas tran cb avg @m.xb.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=14.5u to=15u
+meas tran cb avg @m.xb.xana.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=14.5u to=15u
 meas tran db avg i(vddb) from=14.5u to=15u
 let r1 = ca_ramp/cb
 let r2 = da_ramp/db

@@ -21,6 +21,11 @@ Vtest test_s 0 pwl(0 0 0.15u 0 0.1502u {vdd} 1.2u {vdd} 1.2002u 0 1.25u 0 1.2502
 Vg0 g0_s 0 pwl(0 0 1.65u 0 1.6502u {vdd} 2.05u {vdd} 2.0502u 0 2.45u 0 2.4502u {vdd})
 Vg1 g1_s 0 pwl(0 0 2.05u 0 2.0502u {vdd})
 Vvt vtune_s 0 {vdd/2}
+* no search: ALC, CLK and LVL held low, so the top with the logic specialised to ALC low
+Xdut rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss needa_amp
+Valc alc_s 0 0
+Vclk clk_s 0 0
+Vlvl lvl_s 0 0
 * tone: tone_dbm available, EMF 2 sqrt(2 R P) (35.57 mV at -25 dBm), on from 0.85 to 2.85 us
 .param tone_dbm=-25
 .param tone_lvl={tone_dbm}

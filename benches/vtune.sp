@@ -7,6 +7,11 @@ Vtest test_s 0 0
 Vg1 g1_s 0 {vdd}
 Vg0 g0_s 0 {vdd}
 Vvt vtune_s 0 {vdd/2}
+* no search: ALC, CLK and LVL held low, so the top with the logic specialised to ALC low
+Xdut rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss needa_amp
+Valc alc_s 0 0
+Vclk clk_s 0 0
+Vlvl lvl_s 0 0
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 V2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .control

@@ -33,5 +33,9 @@ XMA1  ya det_en ma vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMA2  ma sel_a  y  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1  yb det_en mb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2  mb sel_out y  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DC return of y, about 43 kohm like R_Y. With both paths open (the auto-zero) y had no DC path: the
+* detector's turn-on coupled it up, and closing path b stepped it back, which moved the read-out by
+* 15 mV at the level search's first strobe (tt). Both paths see it, so the tap ratio holds
+XRY   y vss vss sky130_fd_pr__res_high_po_0p35 l=40
 
 .ends needa_mux

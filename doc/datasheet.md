@@ -217,9 +217,9 @@ detector load C_y, so the parasitics at y cancel in the tap ratio
 Path a has no shunt unit, so the detector gets the most of RF_IN's tone (k_a about 0.6 with its load).
 ya and yb return to VSS through about 43 kohm of res_high_po each, so the taps sit at 0 V whatever a
 pin's DC. Each path passes through two series NMOS switches of 1/0.15 um (gates det_en and sel_a
-for a, det_en and sel_out for b). In the top, sel_a is sel_out's complement, so one path is closed
-while det_en is high; with both selects low, y sees neither tap, which the level comparator's
-auto-zero will use. The off-state load on each pin is at most 15 fF (12.7 fF at worst
+for a, det_en and sel_out for b). In test mode the logic closes one path while det_en is high. With
+both selects low, y sees neither tap, which the level search's auto-zero uses, and y itself returns
+to VSS through a third 43 kohm, so closing a path after the auto-zero does not step it. The off-state load on each pin is at most 15 fF (12.7 fF at worst
 over the crossings, block bench mux_tap).
 
 ### Detector (needa_det)
@@ -247,11 +247,11 @@ The detector keeps its own enable, den. It follows det_en up at once and falls a
 the input and output readings leaves the detector biased and only the mux moves. With den low every
 node is clamped, the detector draws no current and ATEST is undriven.
 
-### Level comparator (needa_cmp), ahead of the level mode
+### Level comparator (needa_cmp)
 
-needa_cmp is the clocked comparator of the level mode (architecture, "Level mode"). It is built and
-checked on its own bench; it joins the top with the level mode's logic, which is not joined yet (see
-Open items), so in the top today its inputs wait and needa_bias's ib_cmp line carries no load.
+needa_cmp is the clocked comparator of the level mode. In the top it reads the detector's read-out ro
+against LVL, takes its bias from needa_bias's ib_cmp line and its strobe, auto-zero and floor select
+from the logic.
 
 Two 200 fF MIM capacitors sample the detector's read-out ro and a reference plate. During the
 auto-zero (az high, both mux paths open) each pre-amplifier input is tied to the output that it
@@ -293,11 +293,14 @@ leakage.
 | G1, G0 | input | CMOS, VDD domain | gain code G1:G0, 0 to 3 |
 | TEST | input | CMOS, VDD domain | high to let the detector read a tap (see Modes) |
 | VTUNE | input | analog, gates only | 0 V to VDD. Every figure here is taken at mid-scale, VDD/2 |
+| ALC | input | CMOS, VDD domain | its rising edge starts a level search, high holds the found code (see Level mode) |
+| CLK | input | CMOS, VDD domain | the radio's 16 MHz clock. It is gated at the pin by ALC, so it may run in every mode |
+| LVL | input | analog, gates only | the wanted rise of the detector's read-out, 10 to 200 mV (see Level mode). Hold it low when you do not use the level mode |
 | ATEST | output | analog DC, through 3 kohm | driven with TEST high and PD low, undriven otherwise. The RF-off reading is near VDD/2. Load it with a meter of 1 Mohm and 10 pF |
 | VDD | supply | | 1.71 to 1.89 V |
 | VSS | ground | | |
 
-The SPICE order of the subcircuit's ports is `rf_in rf_out pd g1 g0 test vtune atest vdd vss`.
+The SPICE order of the subcircuit's ports is `rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss`.
 
 ## Operating conditions
 
@@ -312,14 +315,40 @@ The SPICE order of the subcircuit's ports is `rf_in rf_out pd g1 g0 test vtune a
 
 ## Modes
 
-| PD | TEST | mode |
-|---|---|---|
-| 1 | x | power-down. The output current ramps down first (about 130 ns at tt, 210 ns at ss_cold). Then every bias branch and the start-up are off, the gate lines are clamped to a rail and ATEST is undriven. sel_out is cleared at once |
-| 0 | 0 | amplify at the code G1:G0. The output groups' gate lines settle within about 130 ns of a change |
-| 0 | 1 | amplify and detect. The mux reads RF_IN in the first TEST-high period after PD falls, the output tap in the second, and alternates after that |
+| PD | TEST | ALC | mode |
+|---|---|---|---|
+| 1 | x | x | power-down. The output current ramps down first (about 130 ns at tt, 210 ns at ss_cold). Then every bias branch and the start-up are off, the gate lines are clamped to a rail and ATEST is undriven. sel_out and the search are cleared at once, and CLK is gated off |
+| 0 | 0 | 0 | amplify at the code G1:G0. The output groups' gate lines settle within about 130 ns of a change |
+| 0 | 1 | x | amplify and detect. The mux reads RF_IN in the first TEST-high period after PD falls, the output tap in the second, and alternates after that. ALC is ignored |
+| 0 | 0 | 1 | level mode. A search starts on ALC's rising edge only, and the found code holds until ALC falls (see Level mode) |
 
 After a power-up with PD low, or after a stray TEST edge, the read order is unknown. Start every test
 with a PD-high pulse.
+
+## Level mode
+
+With PD and TEST low, a rising edge of ALC starts a search for the highest code whose output keeps the
+detector's read-out rise at or below LVL. The detector turns on with both taps open, and the comparator
+stores the RF-off read-out and its own offset. The mux then takes the output tap at code 2. A strobe
+against a built-in floor of about 5 mV checks for a carrier, and a search that finds none ends at
+code 0. Two strobes against LVL then decide G1 at code 2 and G0 at the trial code. The detector turns
+off and the code holds until ALC falls. The search takes about 1.4 us of CLK at 16 MHz. G1 and G0 are
+ignored while the found code holds.
+
+LVL is the rise of the read-out over its RF-off value, not an absolute voltage. Its range is 10 to
+200 mV. Below it the comparator's residual offset (at most 2 mV) is a large part of a code step, and
+above it the comparator's trip point drifts at ff_cold. The level bench runs one search at each of the
+following points of the range.
+
+| case | LVL | tone at RF_IN | expected behaviour |
+|---|---|---|---|
+| bottom | 10 mV | -25 dBm | the highest code whose rise is at most 10 mV, usually code 0 or 1 |
+| middle | 50 mV | -25 dBm | about code 2 at tt |
+| top | 200 mV | -18 dBm | about code 2 at tt |
+| no carrier | 50 mV | off | code 0 |
+
+The read-out's rise per volt squared of output peak differs over the corners, so one LVL holds RF_OUT
+only within about 5 dB over the corners (see Open items).
 
 ## Figures and their runs
 

@@ -489,3 +489,27 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    square-law curvature and R_F, which move with the corner; the auto-zero removes the offset only.
    The plan needs a ratio (the output tap's reading against the input tap's at the same code, as
    the test mode's estimate is) or a detector gain held by a replica; not yet designed.
+
+## Level mode joined to the top
+
+The figures of these notes come from `signoff sim signoff/needa.toml level --corner tt --samples 0 --at
+case=N` (benches/level.sp), 2026-12-24, with a stand-in for the level logic: the 19-flop search logic
+of failure note 65's second attempt under the new port list (1210 transistors).
+
+71. **The search's first strobe saw the read-out 15 mV low.** With no carrier the rise at the floor
+   strobe read -14.9 mV, and at LVL = 10 mV with a -25 dBm tone the floor strobe read 23.4 mV against
+   38.5 mV at the G1 strobe, both at code 2. Cause: y had no DC path while both mux paths were open.
+   The detector's turn-on coupled it up through C_C1, and closing path b after the auto-zero stepped
+   it back to 0 V, so the read-out swung by about half a volt and had not settled 190 ns later, at
+   the floor strobe. Fix: a third 43 kohm res_high_po from y to VSS in needa_mux, which both paths
+   see, so the tap ratio holds. The two strobes at code 2 then read 36.23 and 36.43 mV, and the
+   no-carrier rise -0.003 mV. The test-mode error at tt moved from 0.104 to 0.130 dB (0.088 to
+   0.126 dB with the tone at -28 dBm), the code-0 reading being the one that moved
+   (`signoff sim signoff/needa.toml testmode --corner tt --samples 0`).
+72. **An `.if` on a deck parameter to pick the logic netlist stopped every run.** The top first chose
+   needa_ctrl or needa_ctrl_amp with `.if (ctrl_full == 1)`. A small deck ran, but with the kit's
+   models ngspice stopped with "Undefined parameter [crdlm5]" and about forty more of the kit's
+   parameters. The likely cause is that ngspice evaluates the global parameters for the `.if`
+   before the kit's model files have defined theirs. Fix: two top subcircuits, needa (the full logic) and needa_amp (the logic
+   specialised to ALC low), around one needa_analog that holds everything else. Each deck
+   instantiates the one it needs.
