@@ -46,10 +46,13 @@ loop bench opens.
  PD, TEST, G1, G0 ─► needa_ctrl (sky130_fd_sc_hd cells) ─► en, en_g0, en_g1, det_en, sel_out (+ complements)
 ```
 
-Pins of the top subcircuit `needa` (cells/needa.spice): `rf_in rf_out pd g1 g0 test vtune atest vdd vss`.
-One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`. The level mode's comparator,
-cells/needa_cmp.spice, is built and checked on its own bench (`cmp`) ahead of the level mode, which is
-not built yet (signoff/pending level_mode).
+Pins of the top subcircuit `needa` (cells/needa.spice): `rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss`.
+One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`. The top is the logic around
+needa_analog, which holds every other block. needa_amp is the same top with the logic specialised to
+ALC low (build/ctrl/needa_ctrl_amp.spice), for the benches that hold ALC and CLK low, since the search's
+flops make a whole-circuit transient several times dearer. The level and pd benches hold needa. The
+level mode's comparator, cells/needa_cmp.spice, also has its own bench (`cmp`); what is left of the
+level mode is in signoff/pending level_mode.
 
 ## Results
 
@@ -182,7 +185,7 @@ benches against the specification's limits, which signoff/needa.limits.toml hold
 line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, each with its reason. All three configurations of this design
 end in `SIGNOFF PASS` (Results); signoff/pending holds design targets, stretch rows, checks that run
-outside CI, CI's CPU time against its target and the level mode, which is not built yet; none of
+outside CI, CI's CPU time against its target and the parts of the level mode not built yet; none of
 them is a row that signoff fails.
 
 ## Tester procedure (test mode)

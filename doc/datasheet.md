@@ -675,7 +675,7 @@ figures) read these:
 
 These are listed in signoff/pending, where their runs are named. Every row of the specification is
 met; what stands open is a design target, a stretch row, a check that runs outside CI, CI's CPU
-time, or the level mode, which is not built yet.
+time, or the parts of the level mode that are not built yet.
 
 - The crossings with the passives moved against the transistors run only outside CI
   (`make crossings`). Every limit held there on commit 0df3b0c. On the drawn input stage, the sparam
@@ -694,10 +694,10 @@ time, or the level mode, which is not built yet.
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
   range, and the test-mode error stays at most 0.26 dB.
 - The detector draws 0.41 mA in test mode at tt against a first-cut figure of 0.2 mA.
-- The level mode is not built: only its comparator is (above). A first cut of its search logic
-  slowed a whole-circuit transient many times over and was not joined, and the detector's
-  conversion gain spreads from 3.03 to 10.05 /V over the corners, so one LVL would hold the output
-  only within about 5.2 dB (doc/failures.md 65 and 66).
+- The level mode runs on the top, checked by the level bench at tt and ff_cold. Its search over
+  mismatch samples and at fast, -40 C, 1.89 V is not run yet, and the behavioural model has no level
+  mode. The detector's conversion gain spreads from 3.03 to 10.05 /V over the corners, so one LVL
+  holds the output only within about 5.2 dB (doc/failures.md 66).
 - CI's CPU time is 64% of the plan's reference run (8a0f910) on one machine, against a target of
   half (doc/failures.md 57).
 - The output peak after PD falls reads 0.76 dB at ff_cold against the own row's 1 dB. Part of it is

@@ -513,3 +513,14 @@ of failure note 65's second attempt under the new port list (1210 transistors).
    before the kit's model files have defined theirs. Fix: two top subcircuits, needa (the full logic) and needa_amp (the logic
    specialised to ALC low), around one needa_analog that holds everything else. Each deck
    instantiates the one it needs.
+73. **At ff_cold every search with a carrier held a wrong code.** The level bench at ff_cold read, at
+   the bottom of the range (LVL 10 mV), a rise of 123 mV at code 2 and 67 mV at the trial code 1, and
+   held code 1 where 0 was due; in the middle (50 mV), 123 mV at code 2 and still kept G1 (code 2);
+   at the top (200 mV, -18 dBm), 606 mV at code 2 and 336 mV at code 1, and held code 1. Each wrong
+   decision had 50 to 140 mV of overdrive; the floor strobes and the no-carrier search were right, and
+   every search at tt was right (`signoff sim signoff/needa.toml level --corner ff_cold --samples 0
+   --at case=N`). The comparator's own bench at ff_cold still reads 0.14 mV of offset and a 0.70 ns
+   decision, but it sweeps only a few millivolts about its trip point. The cause is not found yet; a
+   copy of the run deck that saves dec and the comparator's inner nodes was started. The rises at
+   ff_cold also show the detector's gain (note 66): a -25 dBm tone at code 2 gives 123 mV against
+   36 mV at tt.
