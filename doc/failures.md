@@ -523,6 +523,41 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    instead of its inverse fails it.
 
 
+## Level mode joined to the top
+
+The figures of these notes come from `signoff sim signoff/needa.toml level --corner tt --samples 0 --at
+case=N` (benches/level.sp), 2026-12-24, with a stand-in for the level logic: the 19-flop search logic
+of failure note 65's second attempt under the new port list (1210 transistors).
+
+71. **The search's first strobe saw the read-out 15 mV low.** With no carrier the rise at the floor
+   strobe read -14.9 mV, and at LVL = 10 mV with a -25 dBm tone the floor strobe read 23.4 mV against
+   38.5 mV at the G1 strobe, both at code 2. Cause: y had no DC path while both mux paths were open.
+   The detector's turn-on coupled it up through C_C1, and closing path b after the auto-zero stepped
+   it back to 0 V, so the read-out swung by about half a volt and had not settled 190 ns later, at
+   the floor strobe. Fix: a third 43 kohm res_high_po from y to VSS in needa_mux, which both paths
+   see, so the tap ratio holds. The two strobes at code 2 then read 36.23 and 36.43 mV, and the
+   no-carrier rise -0.003 mV. The test-mode error at tt moved from 0.104 to 0.130 dB (0.088 to
+   0.126 dB with the tone at -28 dBm), the code-0 reading being the one that moved
+   (`signoff sim signoff/needa.toml testmode --corner tt --samples 0`).
+72. **An `.if` on a deck parameter to pick the logic netlist stopped every run.** The top first chose
+   needa_ctrl or needa_ctrl_amp with `.if (ctrl_full == 1)`. A small deck ran, but with the kit's
+   models ngspice stopped with "Undefined parameter [crdlm5]" and about forty more of the kit's
+   parameters. The likely cause is that ngspice evaluates the global parameters for the `.if`
+   before the kit's model files have defined theirs. Fix: two top subcircuits, needa (the full logic) and needa_amp (the logic
+   specialised to ALC low), around one needa_analog that holds everything else. Each deck
+   instantiates the one it needs.
+73. **At ff_cold every search with a carrier held a wrong code.** The level bench at ff_cold read, at
+   the bottom of the range (LVL 10 mV), a rise of 123 mV at code 2 and 67 mV at the trial code 1, and
+   held code 1 where 0 was due; in the middle (50 mV), 123 mV at code 2 and still kept G1 (code 2);
+   at the top (200 mV, -18 dBm), 606 mV at code 2 and 336 mV at code 1, and held code 1. Each wrong
+   decision had 50 to 140 mV of overdrive; the floor strobes and the no-carrier search were right, and
+   every search at tt was right (`signoff sim signoff/needa.toml level --corner ff_cold --samples 0
+   --at case=N`). The comparator's own bench at ff_cold still reads 0.14 mV of offset and a 0.70 ns
+   decision, but it sweeps only a few millivolts about its trip point. The cause is not found yet; a
+   copy of the run deck that saves dec and the comparator's inner nodes was started. The rises at
+   ff_cold also show the detector's gain (note 66): a -25 dBm tone at code 2 gives 123 mV against
+   36 mV at tt.
+
 ## Level mode in the model
 
 76. **The model's first search kept no state.** A counter and latches written with `@(cross(...))`
