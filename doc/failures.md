@@ -520,7 +520,13 @@ of failure note 65's second attempt under the new port list (1210 transistors).
    decision had 50 to 140 mV of overdrive; the floor strobes and the no-carrier search were right, and
    every search at tt was right (`signoff sim signoff/needa.toml level --corner ff_cold --samples 0
    --at case=N`). The comparator's own bench at ff_cold still reads 0.14 mV of offset and a 0.70 ns
-   decision, but it sweeps only a few millivolts about its trip point. The cause is not found yet; a
-   copy of the run deck that saves dec and the comparator's inner nodes was started. The rises at
-   ff_cold also show the detector's gain (note 66): a -25 dBm tone at code 2 gives 123 mV against
-   36 mV at tt.
+   decision, but it sweeps only a few millivolts about its trip point. Cause, from a copy of the
+   bottom case's deck that saved the comparator's nodes: the stored offset moves at every strobe.
+   The pre-amplifier's inputs read p - n = +102 mV at the floor strobe, +27 mV at the G1 strobe with
+   the read-out unchanged, and -22 mV at the G0 strobe where +50 mV was due. At each strobe's end the
+   latch's reset kicks om and op above VDD, by 0.67 V at ff_cold with a saturated pre-amplifier
+   (op 2.56 V, om 2.32 V), and the auto-zero switches' PMOS halves, gates at VDD, then conduct from
+   them into n and p, which is note 60's hysteresis at full overdrive. C_O holds it near the trip
+   point only. Not mended yet: the outputs need a clamp or the switches another gate drive, and the
+   cmp bench needs a case with large overdrive. The rises at ff_cold also show the detector's gain
+   (note 66): a -25 dBm tone at code 2 gives 123 mV against 36 mV at tt.
