@@ -86,6 +86,13 @@ XRL2  vdd op vss sky130_fd_pr__res_high_po_0p35 l=100
 * halves then pumped charge onto p and n with the sign of the last decision (2.5 mV of hysteresis)
 XCOM  om vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCOP  op vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* C_N: about 13 fF (2.5 x 2.5 um MIM) from strobe to each output. At a strobe's end the latch's input
+* pair turns off and its channel charge kicked a saturated output 0.67 V above VDD at ff_cold, where
+* the auto-zero switches' PMOS halves conducted into p and n (wrong codes at 50 to 140 mV of
+* overdrive). strobe's falling edge couples the other way and takes part of it back; 4 x 4 um, more but
+* took the residual offset over samples at ss_cold to 1.92 mV, and C_O 150 fF slowed the pre-amplifier
+XCNM  om strobe sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCNP  op strobe sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * latch
 * StrongARM on strobe. Input pair 8/1 and cross-coupled pairs 4/0.5 for a latch offset of a few mV,

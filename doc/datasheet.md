@@ -369,7 +369,15 @@ following points of the range.
 | no carrier | 50 mV | off | code 0 |
 
 The read-out's rise per volt squared of output peak differs over the corners, so one LVL holds RF_OUT
-only within about 5 dB over the corners (see Open items).
+only within about 5 dB over the corners (see Open items). For an absolute level, calibrate LVL per part
+with the test mode: with a tone of known peak A_in at RF_IN, the tester's input-tap reading R_in - R_off
+gives the detector's gain through the same switches and detector, and the output tap passes k = 0.25
+of what the input tap passes (Test taps), so LVL = (R_in - R_off) (k A_out / A_in)^2 for a wanted
+output peak A_out, as the tester's gain estimate uses the same ratio. What stays is the gain's drift with temperature (3.82 /V at ss_cold against 3.03 /V at
+ss_hot, about 1 dB of output). No bench runs this calibration yet.
+
+ALC to the held code is a count of CLK: 23 clocks after the first CLK rising edge that samples ALC high,
+1.47 us in the level bench (ALC 35 ns before that edge), so 1.44 to 1.50 us over ALC's phase against CLK.
 
 ## Figures and their runs
 

@@ -563,6 +563,27 @@ of failure note 65's second attempt under the new port list (1210 transistors).
    point only. Not mended yet: the outputs need a clamp or the switches another gate drive, and the
    cmp bench needs a case with large overdrive. The rises at ff_cold also show the detector's gain
    (note 66): a -25 dBm tone at code 2 gives 123 mV against 36 mV at tt.
+74. **The comparator's stored offset moved at each strobe when saturated (note 73), mended.** The same
+   search at ff_cold with the search logic of rtl/needa_ctrl.sv in place of the stand-in still held
+   code 1 in the middle of the range (rise 67 mV at the trial code 1 against LVL 50 mV; `signoff sim
+   signoff/needa.toml level --corner ff_cold --samples 0 --at case=1`, 2026-12-24). Cause as in note
+   73. Three attempts, each on the level bench at ff_cold and the cmp bench at ss_cold over its 10
+   samples: C_O 150 fF in place of 50 fF held the codes but slowed the pre-amplifier, so the cmp
+   bench's alternating sweep read 1.38 mV of offset at ss_cold and three samples gave no trip point;
+   a 32 fF capacitor from strobe to each output (C_N), whose falling edge pushes the outputs down as
+   the latch's reset pushes them up, held every code at ff_cold but took the offset over samples to
+   1.92 mV; C_N of 13 fF (2.5 x 2.5 um) holds the codes at ff_cold with the offset over the samples at
+   0.48 to 1.02 mV (1.13 mV before) and the decision at 1.49 ns. The cmp bench still sweeps only
+   +-10 mV about the trip point, so the level bench at ff_cold is what shows this fault.
+75. **ngspice's bypass does not buy back the logic's cost.** With `.option bypass=1` a copy of the wake
+   deck at tt to 200 ns took 16.4 s of CPU against 21.7 s with today's 13-cell logic, and 149 s
+   against 174 s with the 1210-transistor stand-in; with today's logic RF_OUT moved by up to 19 mV of
+   its 82 mV peak. Cause, from `rusage all` on copies to 150 ns: the time is the devices' load, 8.8 s of
+   12.5 s with today's logic and 81.6 s of 115.6 s with the stand-in, over the same 7514 time points
+   and about 22,600 iterations, about 2 us a kit transistor an iteration; bypass skips little of it
+   and moves the answer. Fix: the search logic in 10 flops (644 transistors, note 67), and
+   needa_ctrl_amp in the benches that hold ALC and CLK low. A level-bench search with a carrier
+   then costs 377 to 385 s of CPU (tt and ff_cold, middle of the range).
 
 ## Level mode in the model
 
