@@ -43,7 +43,9 @@ loop bench opens.
         └─ C_a1 ─ya─► needa_mux ◄─yb─ C_b1/C_b2 ──────────────────────┘
                                │ y
                             needa_det (pre-amplifier, square law, transimpedance) ─► ATEST
- PD, TEST, G1, G0 ─► needa_ctrl (sky130_fd_sc_hd cells) ─► en, en_g0, en_g1, det_en, sel_out (+ complements)
+ PD, TEST, G1, G0, ALC, CLK ─► needa_ctrl (sky130_fd_sc_hd cells) ─► en, en_g0, en_g1, det_en, sel_a, sel_out,
+                               ▲ dec                            cmp_en, az, flr, strobe
+ ro (needa_det) ─► needa_cmp (auto-zeroed, clocked; LVL) ─┘
 ```
 
 Pins of the top subcircuit `needa` (cells/needa.spice): `rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss`.
@@ -143,10 +145,10 @@ saturation, gain against VTUNE, a packet's envelope, the level mode's output aga
 ## Logic
 
 needa_ctrl goes through the kit's stock OpenROAD flow (flow/, the flow bench); the whole-circuit benches
-simulate the cells of that flow's synthesis. Until the level mode's pins join the top, the top holds ALC,
-CLK and dec low and runs needa_ctrl_amp, the synthesised netlist with every cell that ALC and CLK low
-hold constant taken out (logic/amp_netlist.py); the logic bench proves the two equal under that
-constraint. How it is constrained, what the routed netlist adds and its
+simulate the cells of that flow's synthesis. The level and pd benches hold the whole netlist (the top
+needa); every other bench holds ALC and CLK low and runs needa_ctrl_amp (the top needa_amp), the
+synthesised netlist with every cell that ALC and CLK low hold constant taken out (logic/amp_netlist.py),
+which the logic bench proves equal to the whole netlist under that constraint. How it is constrained, what the routed netlist adds and its
 slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
 
 ## Commands
