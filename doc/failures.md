@@ -585,6 +585,21 @@ of failure note 65's second attempt under the new port list (1210 transistors).
    needa_ctrl_amp in the benches that hold ALC and CLK low. A level-bench search with a carrier
    then costs 377 to 385 s of CPU (tt and ff_cold, middle of the range).
 
+83. **`.ci/run` on a clean clone of c9b3a61 timed out, so the level mode did not land on main.** With an
+   empty HOME on the 8-core machine, 2026-12-24 22:20 to after 23:20 UTC: every level search was
+   right (level_code 0 in all eight runs at tt and ff_cold, codes 0, 2, 2, 0 at tt and 0 at ff_cold),
+   but four of the testmode bench's six fixed-seed samples at ss_cold ran past the bench's 30-minute
+   limit (two that ended took 535 and 688 s of CPU, against about 105 s at 9e83854), so the run
+   cannot end SIGNOFF PASS. The ngspice runs summed 252.9 core-minutes by then (quiet 82.6 against
+   48.2, testmode 78.3 of 20 runs against 43.5 of 24, level 37.2, wake 14.8 against 9.0, pd 8.9
+   against 1.3), about twice 9e83854's 133.1, which a 2-core machine would not finish in 120 minutes.
+   Causes known: every whole-circuit bench now carries the comparator (about 50 transistors) and
+   needa_ctrl_amp's 120 transistors in place of 82, about 1.4 times the devices; the pd bench carries
+   the whole logic with CLK running. Cause not found: why the ss_cold samples of testmode slowed
+   three to six times where the nominal runs slowed 1.5 to 1.9 times. Next: find what the samples
+   step on (a mismatch sample of the comparator or the mux's new 43 kohm on y, with cmp_en low), and
+   take the comparator's and the logic's cost out of the benches that never use them.
+
 ## Level mode in the model
 
 76. **The model's first search kept no state.** A counter and latches written with `@(cross(...))`
