@@ -5,6 +5,11 @@
 * lvl_s, and terminates the RF pins. vss is the chip's ground, which a deck may lift from the
 * tester's ground 0 by a contact.
 .include cells/needa.spice
+* simulator: 1 Pohm from every node to ground. With the level mode's comparator and logic idle, a
+* mismatch sample of testmode at ss_cold took about 40 Newton iterations a time step and over 30
+* minutes; with it, 3 and 90 s (failure note 84). It draws 1.7 fA at VDD, and testmode's figures at
+* ss_cold are the same to 5 digits with and without it
+.option rshunt=1e15
 * digital pins through 100 ohm
 Rpd pd_s pd 100
 Rtest test_s test 100
