@@ -10,6 +10,7 @@
 #   make crossings     each block's shortest bench and the whole-circuit sparam, stab, loop, wake and testmode
 #                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in doc/crossings.md;
 #                      XBENCHES="..." reruns some, XJOBS=N runs N at a time)
+#   make level-corners the level rows at ss_hot and ss_cold and over 4 samples at ss_cold (outside CI)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
 #   make layout        the drawn blocks' GDS (build/gds/, generated): the core from layout/needa_core.py, the
 #                      input stage and its opened copy from layout/needa_lna.py
@@ -28,7 +29,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all deps ctrl model model-records flow layout extract sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates plots clean
+.PHONY: all deps ctrl model model-records flow layout extract sim test pytest bench blocks crossings level-corners testmode-contacts logic-bench logic-gates plots clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
@@ -111,6 +112,15 @@ crossings: deps ctrl extract
 	    --out build/crossings/run/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
 	  grep -E "^$$0 $$1: " build/crossings/$$0.$$1.log > build/crossings/$$0.$$1.txt'
 	python3 benches/crossings/table.py build/crossings doc/crossings.md
+
+# The level rows at ss_hot and ss_cold, and over fixed-seed samples at ss_cold (outside CI, for its CPU
+# time; benches/level_corners/level_corners.toml); each prints to build/level_corners/CORNER.log
+level-corners: deps ctrl extract
+	@mkdir -p build/level_corners
+	signoff sim signoff/needa.toml level --corner ss_hot --samples 0 -j $(XJOBS) \
+	  --out build/level_corners/ss_hot > build/level_corners/ss_hot.log 2>&1
+	signoff sim benches/level_corners/level_corners.toml level --corner ss_cold --samples 4 -j $(XJOBS) \
+	  --out build/level_corners/ss_cold > build/level_corners/ss_cold.log 2>&1
 
 testmode-contacts: ctrl
 	signoff sim signoff/needa.toml testmode --corner ss_cold --at rcontact=1m

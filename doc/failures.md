@@ -599,6 +599,20 @@ of failure note 65's second attempt under the new port list (1210 transistors).
    three to six times where the nominal runs slowed 1.5 to 1.9 times. Next: find what the samples
    step on (a mismatch sample of the comparator or the mux's new 43 kohm on y, with cmp_en low), and
    take the comparator's and the logic's cost out of the benches that never use them.
+84. **Newton took about 40 iterations a time step in testmode's mismatch samples at ss_cold.** A copy
+    of sample 1's deck (commit a1b1d5a) took 127 014 iterations for 3320 time steps in its first 30 ns,
+    with PD high and nothing moving, and 322 052 for 8326 in 90 ns; the nominal deck took 5810 for 621
+    in 30 ns. Copies run from 90 ns to 1 us: taking out the mux's 43 kohm on y, three groups of
+    needa_ctrl_amp's gates, the comparator's pre-amplifier, its SR stage or its tail left it slow;
+    taking out the latch, or its cross-coupled pairs, brought it near the nominal count. The count
+    moved tenfold between near-equal netlists: with the latch's output reset PMOS 2, 4 and 8 um wide,
+    5861, 19 983 and 62 538 iterations in 30 ns, and 1e15 ohm to ground on the SR stage's four nodes
+    alone gave 4499. So no single node stood out; the likely cause is nodes of the idle comparator and
+    logic held only by sub-threshold and junction currents of fA to pA at -40 C, where Newton's
+    steps were chaotic. Fix: `.option rshunt=1e15` in the fixture (1.7 fA
+    at VDD): 1216 iterations for those 30 ns; the whole samples take 87 to 98 s of CPU
+    (`signoff sim signoff/needa.toml testmode --corner ss_cold --samples 6`, 694f47e, 2026-12-25),
+    and the nominal figures at ss_cold match the run without it to 5 digits (err_db 0.124571 dB).
 
 ## Level mode in the model
 
