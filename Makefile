@@ -1,6 +1,7 @@
 # NEEDA -- build and sign-off. Run from the project root.
 #   make deps          the Python packages that measure/ and the tests import (pip, when missing)
-#   make ctrl          the logic's transistor netlist (build/ctrl/needa_ctrl.spice, generated) from the flow's synthesis
+#   make ctrl          the logic's transistor netlists from the flow's synthesis (build/ctrl/needa_ctrl.spice, and
+#                      needa_ctrl_amp.spice for the benches that hold ALC and CLK low; generated)
 #   make flow          the logic through the stock OpenROAD flow, timed at slow and fast (build/flow)
 #   make sim           the sign-off: signoff run on each configuration in signoff/ (the main job)
 #   make test          the tests: pytest, then the sign-off (what CI runs)
@@ -9,22 +10,26 @@
 #   make crossings     each block's shortest bench and the whole-circuit sparam, stab, loop, wake and testmode
 #                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in doc/crossings.md;
 #                      XBENCHES="..." reruns some, XJOBS=N runs N at a time)
+#   make level-corners the level rows at ss_hot and ss_cold and over 4 samples at ss_cold (outside CI)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
 #   make layout        the drawn blocks' GDS (build/gds/, generated): the core from layout/needa_core.py, the
 #                      input stage and its opened copy from layout/needa_lna.py
 #   make extract       their extracted netlists, fingers merged (build/extracted/*_nf.spice, generated)
-#   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / on the mapped cells
+#   make logic-bench / logic-gates   the logic's Icarus bench on the RTL / the whole logic bench: RTL, mapped
+#                      cells and the proof of the amplify-mode netlist
 #   make plots RUN=folder LABEL="..."  the datasheet's PNGs in doc/ from a signoff run's spec folder
 #   make model         the Verilog-A model compiled by OpenVAF (build/model/needa.osdi)
 #   make model-records the model bench at tt, then the model alone: output power to saturation per code,
-#                      gain against VTUNE and a packet's envelope (doc/model_records.md and its PNGs)
+#                      gain against VTUNE and a packet's envelope; then at every corner the model bench and
+#                      testmode runs, and the level mode's output against LVL (doc/model_records.md and its PNGs)
+#                      REUSE=1 takes the transistor runs already in build/model_records
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= sparam
 C ?= tt
 
-.PHONY: all deps ctrl model model-records flow layout extract sim test pytest bench blocks crossings testmode-contacts logic-bench logic-gates plots clean
+.PHONY: all deps ctrl model model-records flow layout extract sim test pytest bench blocks crossings level-corners testmode-contacts logic-bench logic-gates plots clean
 BLOCK_BENCHES := ai_z bias_dc bias_pd bias_wake mux_tap det_law det_en ctrl_tran
 CORNERS := tt ss_hot ss_cold ff_cold
 
@@ -38,9 +43,10 @@ build/model/needa.osdi: model/needa.va
 	@mkdir -p build/model
 	openvaf model/needa.va -o build/model/needa.osdi
 
-# One model bench run at tt (its fit is the parameter file), then the records of the model alone
+# One model bench run at tt (its fit is the parameter file), then the records of the model alone; the
+# level mode's records fit each corner from a model bench run and three testmode runs (about 25 min)
 model-records: deps ctrl extract model
-	python3 -m model.records --out build/model_records
+	python3 -m model.records --out build/model_records $(if $(REUSE),--reuse)
 
 layout:
 	$${PYTHON_EXE:-python3} layout/needa_core.py
@@ -53,7 +59,8 @@ extract: layout
 	for c in needa_core needa_lna needa_lna_open; do \
 	  python3 layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$${c}_nf.spice || exit 1; done
 
-build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv flow/config.mk flow/needa_ctrl.sdc logic/yosys2spice.py logic/build.sh layout/merge_fingers.py
+build/ctrl/needa_ctrl.spice: rtl/needa_ctrl.sv flow/config.mk flow/needa_ctrl.sdc logic/yosys2spice.py logic/amp_netlist.py \
+    logic/build.sh layout/merge_fingers.py
 	sh logic/build.sh
 
 flow:
@@ -106,6 +113,15 @@ crossings: deps ctrl extract
 	  grep -E "^$$0 $$1: " build/crossings/$$0.$$1.log > build/crossings/$$0.$$1.txt'
 	python3 benches/crossings/table.py build/crossings doc/crossings.md
 
+# The level rows at ss_hot and ss_cold, and over fixed-seed samples at ss_cold (outside CI, for its CPU
+# time; benches/level_corners/level_corners.toml); each prints to build/level_corners/CORNER.log
+level-corners: deps ctrl extract
+	@mkdir -p build/level_corners
+	signoff sim signoff/needa.toml level --corner ss_hot --samples 0 -j $(XJOBS) \
+	  --out build/level_corners/ss_hot > build/level_corners/ss_hot.log 2>&1
+	signoff sim benches/level_corners/level_corners.toml level --corner ss_cold --samples 4 -j $(XJOBS) \
+	  --out build/level_corners/ss_cold > build/level_corners/ss_cold.log 2>&1
+
 testmode-contacts: ctrl
 	signoff sim signoff/needa.toml testmode --corner ss_cold --at rcontact=1m
 
@@ -117,10 +133,10 @@ plots: deps
 	python3 doc/plots.py $(RUN) --label "$(LABEL)"
 
 logic-bench:
-	sh logic/logic_bench.sh
+	sh logic/logic_bench.sh rtl
 
 logic-gates: ctrl
-	sh logic/logic_bench.sh gates
+	sh logic/logic_bench.sh
 
 clean:
 	rm -rf build

@@ -43,13 +43,18 @@ loop bench opens.
         └─ C_a1 ─ya─► needa_mux ◄─yb─ C_b1/C_b2 ──────────────────────┘
                                │ y
                             needa_det (pre-amplifier, square law, transimpedance) ─► ATEST
- PD, TEST, G1, G0 ─► needa_ctrl (sky130_fd_sc_hd cells) ─► en, en_g0, en_g1, det_en, sel_out (+ complements)
+ PD, TEST, G1, G0, ALC, CLK ─► needa_ctrl (sky130_fd_sc_hd cells) ─► en, en_g0, en_g1, det_en, sel_a, sel_out,
+                               ▲ dec                            cmp_en, az, flr, strobe
+ ro (needa_det) ─► needa_cmp (auto-zeroed, clocked; LVL) ─┘
 ```
 
-Pins of the top subcircuit `needa` (cells/needa.spice): `rf_in rf_out pd g1 g0 test vtune atest vdd vss`.
-One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`. The level mode's comparator,
-cells/needa_cmp.spice, is built and checked on its own bench (`cmp`) ahead of the level mode, which is
-not built yet (signoff/pending level_mode).
+Pins of the top subcircuit `needa` (cells/needa.spice): `rf_in rf_out pd g1 g0 test vtune atest alc clk lvl vdd vss`.
+One block a file in `cells/`; the logic is `rtl/needa_ctrl.sv`. The top is the logic around
+needa_analog, which holds every other block. needa_amp is the same top with the logic specialised to
+ALC low (build/ctrl/needa_ctrl_amp.spice), for the benches that hold ALC and CLK low, since the search's
+flops make a whole-circuit transient several times dearer. The level and pd benches hold needa. The
+level mode's comparator, cells/needa_cmp.spice, also has its own bench (`cmp`); what is left of the
+level mode is in signoff/pending level_mode.
 
 ## Results
 
@@ -135,12 +140,15 @@ that row (doc/failures.md 56 and 57).
 model/needa.va is a behavioural model of the RF path in Verilog-A (OpenVAF), fitted at each corner from
 block runs of the transistors by the model bench; its structure, its fit and its figures are in
 [doc/datasheet.md](doc/datasheet.md#behavioural-model), and the records made with it (output power to
-saturation, gain against VTUNE, a packet's envelope) in [doc/model_records.md](doc/model_records.md).
+saturation, gain against VTUNE, a packet's envelope, the level mode's output against LVL) in [doc/model_records.md](doc/model_records.md).
 
 ## Logic
 
 needa_ctrl goes through the kit's stock OpenROAD flow (flow/, the flow bench); the whole-circuit benches
-simulate the cells of that flow's synthesis. How it is constrained, what the routed netlist adds and its
+simulate the cells of that flow's synthesis. The level and pd benches hold the whole netlist (the top
+needa); every other bench holds ALC and CLK low and runs needa_ctrl_amp (the top needa_amp), the
+synthesised netlist with every cell that ALC and CLK low hold constant taken out (logic/amp_netlist.py),
+which the logic bench proves equal to the whole netlist under that constraint. How it is constrained, what the routed netlist adds and its
 slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
 
 ## Commands
@@ -150,7 +158,8 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
   (every bench at every corner, mismatch samples, planted faults) and needa_core.toml (the core's DRC,
   LVS, extraction and its own row), the latter alongside the former.
 - `make test` -- the tests, as CI runs them: `pytest` on measure/, logic/, model/ and flow/, then `make sim`.
-- `make ctrl` -- the logic's transistor netlist from the flow's synthesis (build/ctrl/needa_ctrl.spice, generated).
+- `make ctrl` -- the logic's transistor netlists from the flow's synthesis (build/ctrl/needa_ctrl.spice, and
+  needa_ctrl_amp.spice with the cells that ALC and CLK low hold constant taken out; generated).
 - `make flow` -- the logic through the stock OpenROAD flow, timed at the slow and fast corners (build/flow).
 - `make bench B=sparam C=tt` -- one bench at one corner while designing (`signoff sim`).
 - `make layout` -- the GDS of the core (layout/needa_core.py) and of the input stage and its opened copy
@@ -171,6 +180,9 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
 - `make model` -- checks that the Verilog-A model compiles with OpenVAF (build/model/needa.osdi). The model
   bench, `make model-records` and the model's test each compile their own copy in their run folder.
 - `make model-records` -- the model bench at tt, then the model alone: doc/model_records.md and its plots.
+  It also fits the level mode at every corner (model bench and testmode runs) and records the model's
+  output level against LVL. With `REUSE=1` it takes the transistor runs already in build/model_records
+  and lists each with the time it was written.
 
 `.ci/run` installs what the project uses and runs `make test`, then prints signoff/pending, its wall
 time and the CPU minutes of everything make test ran (the ngspice runs are nearly all of it).
@@ -182,7 +194,7 @@ benches against the specification's limits, which signoff/needa.limits.toml hold
 line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, each with its reason. All three configurations of this design
 end in `SIGNOFF PASS` (Results); signoff/pending holds design targets, stretch rows, checks that run
-outside CI, CI's CPU time against its target and the level mode, which is not built yet; none of
+outside CI, CI's CPU time against its target and the parts of the level mode not built yet; none of
 them is a row that signoff fails.
 
 ## Tester procedure (test mode)

@@ -489,3 +489,174 @@ The figures of these notes come from `signoff sim signoff/needa.toml cmp --corne
    square-law curvature and R_F, which move with the corner; the auto-zero removes the offset only.
    The plan needs a ratio (the output tap's reading against the input tap's at the same code, as
    the test mode's estimate is) or a detector gain held by a replica; not yet designed.
+67. **The ten-flop search still mapped to 830 transistors** (`make ctrl`, ABC's speed script, fingers
+   merged), against about 200 that failure note 65 asked for. Cause: the ten dfrtp flops alone are 280
+   (28 devices each after merging), the arming latch and the clock gate 40, and the phase decode,
+   next-state and output logic the rest. ABC's area script (ABC_AREA) took it to 694, the stock flow's
+   adder map left out (note 68) to 660, and the count anchored at the top of its range (done at all
+   ones, so the no-carrier jump and the done decode are cheap) to 644. Fix: the whole-circuit benches
+   that hold ALC and CLK low run needa_ctrl_amp instead, the same netlist with every cell those two
+   hold constant taken out (logic/amp_netlist.py, 120 transistors against today's 82; note 70), proven
+   equal to the full netlist under that constraint by the logic bench (a Yosys miter, sat -tempinduct).
+   Only the level and pd benches need the full netlist.
+68. **The flow stopped at "the figures can't be read"** (`make flow`: one unannotated driver,
+   `_128_/SUM`, at both corners). Cause: the stock flow maps the phase counter's increment to the kit's
+   half adders with its adder map, whatever DONT_USE_CELLS says, and one SUM pin drove nothing, so the
+   SPEF has no net for it. Fix: ADDER_MAP_FILE left empty in flow/config.mk, so ABC maps the increment
+   to plain gates (10 transistors fewer too).
+69. **The strobe reached only 1.62 V 8.7 ns after its edge** (ctrl_tran at tt, 3 wrong levels against
+   the 90% threshold at 1.8 V). Cause: a nor2_2's two series PMOS charge the 0.5 pF strobe line with a
+   time constant of about 3 ns. Fix: nor2_4: 0 wrong levels. The logic bench also failed three
+   aborted searches ("flr moved during a decision"): its check took a clear that ends the search, flr
+   and the strobe together for a move of flr under a running decision; it now counts a move only
+   while the comparator stays enabled 1 ns later.
+70. **The testmode bench stopped at 0.34 ns with 'Timestep too small', trouble with node vss**, once
+   the top ran the amplify-mode netlist (`signoff sim signoff/needa.toml testmode --corner tt`, and a
+   3 ns copy; the wake and model benches, with VSS on the ideal ground, ran). Cause: the kit tie cell
+   is a poly resistor of a few ohms, and the ties on the output ports that the top leaves unconnected
+   (cmp_en, cmp_en_b, az, flr, strobe) hung those lines on the 0.2 ohm supply contacts through 5 ohm
+   alone; with the same ties at 1 kohm, or with the full netlist, the copy ran, and 10 fF on each line
+   did not help. Fix: a cell that drives an output port stays in needa_ctrl_amp, its constant inputs
+   tied (120 transistors in place of 102). Yosys's equiv_make then failed an internal assertion on
+   the new netlist, so the proof is a miter with clocks, latches and clears as sampled logic
+   (clk2fflogic), proven by sat -tempinduct; a flipped tie or the TEST flop's clock taken from TEST
+   instead of its inverse fails it.
+
+
+## Level mode joined to the top
+
+The figures of these notes come from `signoff sim signoff/needa.toml level --corner tt --samples 0 --at
+case=N` (benches/level.sp), 2026-12-24, with a stand-in for the level logic: the 19-flop search logic
+of failure note 65's second attempt under the new port list (1210 transistors).
+
+71. **The search's first strobe saw the read-out 15 mV low.** With no carrier the rise at the floor
+   strobe read -14.9 mV, and at LVL = 10 mV with a -25 dBm tone the floor strobe read 23.4 mV against
+   38.5 mV at the G1 strobe, both at code 2. Cause: y had no DC path while both mux paths were open.
+   The detector's turn-on coupled it up through C_C1, and closing path b after the auto-zero stepped
+   it back to 0 V, so the read-out swung by about half a volt and had not settled 190 ns later, at
+   the floor strobe. Fix: a third 43 kohm res_high_po from y to VSS in needa_mux, which both paths
+   see, so the tap ratio holds. The two strobes at code 2 then read 36.23 and 36.43 mV, and the
+   no-carrier rise -0.003 mV. The test-mode error at tt moved from 0.104 to 0.130 dB (0.088 to
+   0.126 dB with the tone at -28 dBm), the code-0 reading being the one that moved
+   (`signoff sim signoff/needa.toml testmode --corner tt --samples 0`).
+72. **An `.if` on a deck parameter to pick the logic netlist stopped every run.** The top first chose
+   needa_ctrl or needa_ctrl_amp with `.if (ctrl_full == 1)`. A small deck ran, but with the kit's
+   models ngspice stopped with "Undefined parameter [crdlm5]" and about forty more of the kit's
+   parameters. The likely cause is that ngspice evaluates the global parameters for the `.if`
+   before the kit's model files have defined theirs. Fix: two top subcircuits, needa (the full logic) and needa_amp (the logic
+   specialised to ALC low), around one needa_analog that holds everything else. Each deck
+   instantiates the one it needs.
+73. **At ff_cold every search with a carrier held a wrong code.** The level bench at ff_cold read, at
+   the bottom of the range (LVL 10 mV), a rise of 123 mV at code 2 and 67 mV at the trial code 1, and
+   held code 1 where 0 was due; in the middle (50 mV), 123 mV at code 2 and still kept G1 (code 2);
+   at the top (200 mV, -18 dBm), 606 mV at code 2 and 336 mV at code 1, and held code 1. Each wrong
+   decision had 50 to 140 mV of overdrive; the floor strobes and the no-carrier search were right, and
+   every search at tt was right (`signoff sim signoff/needa.toml level --corner ff_cold --samples 0
+   --at case=N`). The comparator's own bench at ff_cold still reads 0.14 mV of offset and a 0.70 ns
+   decision, but it sweeps only a few millivolts about its trip point. Cause, from a copy of the
+   bottom case's deck that saved the comparator's nodes: the stored offset moves at every strobe.
+   The pre-amplifier's inputs read p - n = +102 mV at the floor strobe, +27 mV at the G1 strobe with
+   the read-out unchanged, and -22 mV at the G0 strobe where +50 mV was due. At each strobe's end the
+   latch's reset kicks om and op above VDD, by 0.67 V at ff_cold with a saturated pre-amplifier
+   (op 2.56 V, om 2.32 V), and the auto-zero switches' PMOS halves, gates at VDD, then conduct from
+   them into n and p, which is note 60's hysteresis at full overdrive. C_O holds it near the trip
+   point only. Not mended yet: the outputs need a clamp or the switches another gate drive, and the
+   cmp bench needs a case with large overdrive. The rises at ff_cold also show the detector's gain
+   (note 66): a -25 dBm tone at code 2 gives 123 mV against 36 mV at tt.
+74. **The comparator's stored offset moved at each strobe when saturated (note 73), mended.** The same
+   search at ff_cold with the search logic of rtl/needa_ctrl.sv in place of the stand-in still held
+   code 1 in the middle of the range (rise 67 mV at the trial code 1 against LVL 50 mV; `signoff sim
+   signoff/needa.toml level --corner ff_cold --samples 0 --at case=1`, 2026-12-24). Cause as in note
+   73. Three attempts, each on the level bench at ff_cold and the cmp bench at ss_cold over its 10
+   samples: C_O 150 fF in place of 50 fF held the codes but slowed the pre-amplifier, so the cmp
+   bench's alternating sweep read 1.38 mV of offset at ss_cold and three samples gave no trip point;
+   a 32 fF capacitor from strobe to each output (C_N), whose falling edge pushes the outputs down as
+   the latch's reset pushes them up, held every code at ff_cold but took the offset over samples to
+   1.92 mV; C_N of 13 fF (2.5 x 2.5 um) holds the codes at ff_cold with the offset over the samples at
+   0.48 to 1.02 mV (1.13 mV before) and the decision at 1.49 ns. The cmp bench still sweeps only
+   +-10 mV about the trip point, so the level bench at ff_cold is what shows this fault.
+75. **ngspice's bypass does not buy back the logic's cost.** With `.option bypass=1` a copy of the wake
+   deck at tt to 200 ns took 16.4 s of CPU against 21.7 s with today's 13-cell logic, and 149 s
+   against 174 s with the 1210-transistor stand-in; with today's logic RF_OUT moved by up to 19 mV of
+   its 82 mV peak. Cause, from `rusage all` on copies to 150 ns: the time is the devices' load, 8.8 s of
+   12.5 s with today's logic and 81.6 s of 115.6 s with the stand-in, over the same 7514 time points
+   and about 22,600 iterations, about 2 us a kit transistor an iteration; bypass skips little of it
+   and moves the answer. Fix: the search logic in 10 flops (644 transistors, note 67), and
+   needa_ctrl_amp in the benches that hold ALC and CLK low. A level-bench search with a carrier
+   then costs 377 to 385 s of CPU (tt and ff_cold, middle of the range).
+
+83. **`.ci/run` on a clean clone of c9b3a61 timed out, so the level mode did not land on main.** With an
+   empty HOME on the 8-core machine, 2026-12-24 22:20 to after 23:20 UTC: every level search was
+   right (level_code 0 in all eight runs at tt and ff_cold, codes 0, 2, 2, 0 at tt and 0 at ff_cold),
+   but four of the testmode bench's six fixed-seed samples at ss_cold ran past the bench's 30-minute
+   limit (two that ended took 535 and 688 s of CPU, against about 105 s at 9e83854), so the run
+   cannot end SIGNOFF PASS. The ngspice runs summed 252.9 core-minutes by then (quiet 82.6 against
+   48.2, testmode 78.3 of 20 runs against 43.5 of 24, level 37.2, wake 14.8 against 9.0, pd 8.9
+   against 1.3), about twice 9e83854's 133.1, which a 2-core machine would not finish in 120 minutes.
+   Causes known: every whole-circuit bench now carries the comparator (about 50 transistors) and
+   needa_ctrl_amp's 120 transistors in place of 82, about 1.4 times the devices; the pd bench carries
+   the whole logic with CLK running. Cause not found: why the ss_cold samples of testmode slowed
+   three to six times where the nominal runs slowed 1.5 to 1.9 times. Next: find what the samples
+   step on (a mismatch sample of the comparator or the mux's new 43 kohm on y, with cmp_en low), and
+   take the comparator's and the logic's cost out of the benches that never use them.
+84. **Newton took about 40 iterations a time step in testmode's mismatch samples at ss_cold.** A copy
+    of sample 1's deck (commit a1b1d5a) took 127 014 iterations for 3320 time steps in its first 30 ns,
+    with PD high and nothing moving, and 322 052 for 8326 in 90 ns; the nominal deck took 5810 for 621
+    in 30 ns. Copies run from 90 ns to 1 us: taking out the mux's 43 kohm on y, three groups of
+    needa_ctrl_amp's gates, the comparator's pre-amplifier, its SR stage or its tail left it slow;
+    taking out the latch, or its cross-coupled pairs, brought it near the nominal count. The count
+    moved tenfold between near-equal netlists: with the latch's output reset PMOS 2, 4 and 8 um wide,
+    5861, 19 983 and 62 538 iterations in 30 ns, and 1e15 ohm to ground on the SR stage's four nodes
+    alone gave 4499. So no single node stood out; the likely cause is nodes of the idle comparator and
+    logic held only by sub-threshold and junction currents of fA to pA at -40 C, where Newton's
+    steps were chaotic. Fix: `.option rshunt=1e15` in the fixture (1.7 fA
+    at VDD): 1216 iterations for those 30 ns; the whole samples take 87 to 98 s of CPU
+    (`signoff sim signoff/needa.toml testmode --corner ss_cold --samples 6`, 694f47e, 2026-12-25),
+    and the nominal figures at ss_cold match the run without it to 5 digits (err_db 0.124571 dB).
+
+## Level mode in the model
+
+76. **The model's first search kept no state.** A counter and latches written with `@(cross(...))`
+    compile under OpenVAF, but in ngspice a probe model whose event was to switch a conductance on at a
+    crossing had it on from time 0, before the crossing (a probe deck with a 2 us ramp, 2026-12-24).
+    Cause: the compiled model runs the event's body at every evaluation, and keeps no variable from one
+    time step to the next. Fix: every state of the search is a `ddt()` node. The CLK count is a master
+    that takes n + 1 while CLK is low and a count that takes the master while CLK is high, and each
+    strobe is a sample that tracks its input until its count and holds after it, with a leak of about
+    0.3 s.
+77. **The detector's rail fitted 11.5% off at ff_cold.** With a soft knee (p = 4 in
+    y / (1 + (y/rail)^p)^(1/p)), the ff_cold read-outs at -28 to -10 dBm fitted k_d 10.14 /V and a
+    1.01 V rail with a worst error of 11.5% (`python3 -m model.readouts --fit`). Cause: the read-out
+    clips hard at 0.935 V of rise (1.876 V, 14 mV under VDD) and is square-law right up to it. At
+    -16 dBm, code 2 reads 0.889 V where the soft knee gives 0.77 V. Fix: p = 20, a near-hard clip, which
+    gives 10.06 /V, 0.939 V and a worst error of 2.8%.
+78. **At tt no read-out reached the rail at -10 dBm.** The loudest, code 3 at 0.368 V peak, rose 0.795 V
+    to 1.698 V, 2% under k_d A^2 (testmode at tt, `--at tone_dbm=-16,-10`). Cause: the output
+    stage compresses before the read-out clips at tt. A rail fitted to these points depends on the
+    knee alone (0.81 to 1.42 V for p = 40 to 4). Fix: the fit requires its loudest reading to reach 0.9
+    of the rail, and the records read the detector at -25, -10 and -4 dBm. At -10 dBm every code reads
+    2 to 3% under the square law of the quieter tones, code 0 too (0.097 V peak). This was not traced
+    and stays in the fit's error.
+79. **The first search test saw no carrier.** It read code 0 for every LVL, with output peaks of 5 mV
+    where 10 mV had been meant. Cause: the test's arithmetic. Y21 drives 50 ohm in parallel with the
+    model's 50 ohm (25 ohm) from half the source's EMF, so the rise at code 2 came to 0.9 mV, under
+    the 3 mV floor. Fix: a 0.4 V EMF, so that the peaks are 50 to 200 mV.
+80. **The detector's fit at ss_cold came out at k_d 10.06 /V and a 0.162 V rail, 164% off its
+    read-outs**, and the first records took it. Cause: at -10 and -4 dBm, code 0's reading sat 271
+    and 413 mV over R_off, above code 1's. Code 0 is read 300 ns after the input's reading, which at
+    those tones drives the read-out far up, and at ss_cold it had not come back. The -25 dBm
+    readings alone give 3.9 /V. Fix: the records take code 0 at -25 dBm only, and the fit fails when
+    a reading is more than 10% off its law.
+81. **Two searches of the model at ff_cold kept G0 where its own equations dropped it** (model
+    records, -25 dBm, LVL 60 and 150 mV). Cause: the model's rise read 7.6% under k_d A^2. Its
+    detector low-passed 2 v^2, whose ripple at 2 f0 the 20 ps steps averaged low (0.6% low at 5 ps).
+    Fix: the detector takes A^2 = v^2 + (dv/dt / w0)^2, which holds no ripple for a tone at f0, and
+    reads 1.2% low at 20 ps.
+82. **The model's strobes sampled at CLK's rising edge, and a PD or TEST release with ALC high started
+    a search.** The search logic strobes the comparator at CLK's fall in the strobe's count and takes
+    the decision at the next rise, and only an ALC rise seen with PD and TEST low starts a search.
+    Cause: the model's first search was written before those two rules were fixed. Fix: a half count
+    (the count plus its next value) holds each sample from CLK's fall, and an arming state, set while
+    ALC is low and cleared by PD or TEST, gates the search; with it clear the level mode holds code 0.
+    The model's test moves LVL 16 ns before and 14 ns after the G0 strobe, which the first model read
+    alike (`python3 -m pytest tests/test_model_fit.py -k search`, 2026-12-24).
