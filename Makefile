@@ -10,7 +10,8 @@
 #   make crossings     each block's shortest bench and the whole-circuit sparam, stab, loop, wake and testmode
 #                      benches at the crossings of benches/crossings/crossings.toml (outside CI; table in doc/crossings.md;
 #                      XBENCHES="..." reruns some, XJOBS=N runs N at a time)
-#   make level-corners the level rows at ss_hot and ss_cold and over 4 samples at ss_cold (outside CI)
+#   make level-corners the level rows at ss_hot, ss_cold, over 4 samples at ss_cold and at fast, -40 C,
+#                      1.89 V, passives high (outside CI)
 #   make testmode-contacts   the testmode bench at ss_cold with 1 milliohm supply contacts (outside CI)
 #   make layout        the drawn blocks' GDS (build/gds/, generated): the core from layout/needa_core.py, the
 #                      input stage and its opened copy from layout/needa_lna.py
@@ -113,14 +114,17 @@ crossings: deps ctrl extract
 	  grep -E "^$$0 $$1: " build/crossings/$$0.$$1.log > build/crossings/$$0.$$1.txt'
 	python3 benches/crossings/table.py build/crossings doc/crossings.md
 
-# The level rows at ss_hot and ss_cold, and over fixed-seed samples at ss_cold (outside CI, for its CPU
-# time; benches/level_corners/level_corners.toml); each prints to build/level_corners/CORNER.log
+# The level rows at ss_hot and ss_cold, over fixed-seed samples at ss_cold (benches/level_corners/
+# level_corners.toml) and at fast, -40 C, 1.89 V, passives high (review L4), outside CI for its CPU
+# time; each prints to build/level_corners/CORNER.log
 level-corners: deps ctrl extract
 	@mkdir -p build/level_corners
 	signoff sim signoff/needa.toml level --corner ss_hot --samples 0 -j $(XJOBS) \
 	  --out build/level_corners/ss_hot > build/level_corners/ss_hot.log 2>&1
 	signoff sim benches/level_corners/level_corners.toml level --corner ss_cold --samples 4 -j $(XJOBS) \
 	  --out build/level_corners/ss_cold > build/level_corners/ss_cold.log 2>&1
+	signoff sim benches/crossings/crossings.toml level --corner x_ff_cold_hi --samples 0 -j $(XJOBS) \
+	  --out build/level_corners/x_ff_cold_hi > build/level_corners/x_ff_cold_hi.log 2>&1
 
 testmode-contacts: ctrl
 	signoff sim signoff/needa.toml testmode --corner ss_cold --at rcontact=1m

@@ -265,9 +265,9 @@ nanoamperes with en low.
 
 The cmp bench (needa_bias, needa_mux with both paths open, needa_det and the comparator, strobe at
 16 MHz) sweeps LVL after one auto-zero in both directions and reads the trip point, the decision
-time at 1 mV overdrive and the kick on ro. The residual offset reads 0.12 to 0.37 mV at the corners
-and at most 1.13 mV over 10 samples at ss_cold (own row, at most 2 mV), the decision 0.70 to 1.37 ns
-(at most 10 ns) and the kick at most 0.67 mV at ff_cold (at most 1 mV) (`.ci/run` of 9e83854;
+time at 1 mV overdrive and the kick on ro. The residual offset reads 0.17 to 0.35 mV at the corners
+and 0.48 to 1.02 mV over 10 samples at ss_cold (own row, at most 2 mV), the decision 0.74 to 1.49 ns
+(at most 10 ns) and the kick at most 0.40 mV at ff_cold (at most 1 mV) (`.ci/run` of 694f47e;
 schematic, as none of these blocks is drawn). At
 ff_cold, where the kick has least margin, 10 fixed-seed samples read a kick of 0.60 to 0.73 mV and an
 offset of 0.11 to 0.64 mV (`signoff sim signoff/needa.toml cmp --corner ff_cold --samples 10`,
@@ -283,7 +283,7 @@ run_b = PD (the direction of the output ramp), and sel_out, which toggles on eac
 and is cleared while PD is high. hold comes from needa_bias (see the output ramp above). It draws only
 leakage while CLK is stopped.
 
-The level mode's search is in the same logic, not yet joined to the top: ALC's rising edge, seen with
+The level mode's search is in the same logic: ALC's rising edge, seen with
 PD and TEST low, starts it on the radio's CLK, which reaches the flops only through the kit clock gate
 at the pin. The search uses ten flops (the TEST toggle, two for ALC's synchroniser, a 5-bit phase count
 and the found code), an arming latch and the clock gate. The comparator's strobe is high in the low half
@@ -376,19 +376,41 @@ of what the input tap passes (Test taps), so LVL = (R_in - R_off) (k A_out / A_i
 output peak A_out, as the tester's gain estimate uses the same ratio. What stays is the gain's drift with temperature (3.82 /V at ss_cold against 3.03 /V at
 ss_hot, about 1 dB of output). No bench runs this calibration yet.
 
+Found code and output power into 50 ohm (dBm) for each case, with its run. Every search held the
+code that the comparator's own read-outs called for (level_code 0), and ALC to the held code read
+1.47 us in every search with a carrier (0.97 us with none).
+
+| corner | bottom, 10 mV | middle, 50 mV | top, 200 mV | no carrier | run |
+|---|---|---|---|---|---|
+| tt | 0, -22.8 | 2, -12.1 | 2, -5.4 | 0 | `.ci/run` of 694f47e |
+| ff_cold | 0, -18.9 | 0, -18.9 | 0, -11.8 | 0 | `.ci/run` of 694f47e |
+| ss_hot | 1, -15.7 | 3, -10.8 | 3, -4.3 | 0 | `make level-corners`, 826f0c6 |
+| ss_cold | 1, -17.3 | 3, -12.4 | 3, -6.3 | 0 | `make level-corners`, 826f0c6 |
+| ss_cold, 4 samples | 0 or 1, -24.1 to -15.5 | 3, -12.4 to -10.7 | 3, -6.4 to -4.6 | 0 | `make level-corners`, 826f0c6 |
+| fast, -40 C, 1.89 V, passives high | 0, -17.3 | 0, -17.3 | 0, -11.5 | 0 | `make level-corners`, 826f0c6 |
+
+The outside-CI runs are of 2026-12-25, the ss_hot, ss_cold and sample runs on branch level14 at
+826f0c6 and the last on main after its merge, with the same circuit and benches. With one LVL the
+output spreads by about 8 dB over the corners (middle case: -18.9 dBm at ff_cold, -10.8 dBm at
+ss_hot), since the detector's conversion gain spreads about threefold and the codes move in steps of
+1.3 to 7.6 dB; calibrate LVL per part as above.
+
 ALC to the held code is a count of CLK: 23 clocks after the first CLK rising edge that samples ALC high,
 1.47 us in the level bench (ALC 35 ns before that edge), so 1.44 to 1.50 us over ALC's phase against CLK.
 
 ## Figures and their runs
 
-Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit 0a5b5c0 with an
-empty HOME, 2026-12-24 (16 min 21 s on 8 cores, 111.4 CPU core-minutes) (`make test`, that is pytest
-and then `signoff run` on each configuration in signoff/). The test-mode figures come from `.ci/run`
-of 0a10ccd (2026-12-24, 19 min 38 s, 131.3 CPU core-minutes), which differs from 0a5b5c0 only in the
-tester procedure's waits (300 ns after TEST's return and after each code change, 400 ns before); every
-other figure of that run equals 0a5b5c0's. The tables' mismatch samples, wake-up times and PD-edge
-peaks come from `.ci/run` of 9e83854 (2026-12-24, 20 min 40 s, 140.3 CPU core-minutes), in which the mux and needa_bias gained the level comparator's selects and bias line:
-the samples' draws moved, and the nominal figures moved by at most 0.03 dB and 1.8 ns. The source column of each table says
+Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit 694f47e (the
+level mode, merged to main as c378a94) with an empty HOME, 2026-12-25 (26 min 25 s on 8 cores, 161.4
+CPU core-minutes) (`make test`, that is pytest and then `signoff run` on each configuration in
+signoff/). Against the last run before the level mode (9e83854), the top gained the comparator on the
+read-out, the full logic and the mux's DC return on y, so the mismatch samples' draws moved. Against
+that run's tables, the nominal S-parameters and gains read the same to the tables' digits, the
+wake-up times within about 1 ns, K within 0.8 and the test-mode errors within 0.05 dB, and the
+power-down current rose from 0.88 to 1.35 uA with CLK running
+through power-down (review L1). The greatest swing in the quiet bench fell from 0.60 to 0.11 mV at
+ss_cold in the same run, which also carries the 1 Pohm node shunt of the benches' fixture (doc/
+failures.md 84); its planted oscillation is still caught. The source column of each table says
 whether a figure comes from the schematic, from the extracted circuit (the drawn core and the drawn
 input stage extracted with their capacitance, the other blocks as schematics) or from the model. The
 corners are these.
@@ -411,32 +433,32 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | parameter | conditions | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|---|
 | S21 (dB) | 2.45 GHz | 14.8 | 14.8 | 13.5 | 16.8 | at least 10 | extracted |
-| S21 over 30 mismatch samples (dB) | tt | 13.3 to 15.6 | | | | at least 10 | extracted |
+| S21 over 30 mismatch samples (dB) | tt | 12.6 to 15.5 | | | | at least 10 | extracted |
 | S21 at code 0, 1, 2 (dB) | 2.45 GHz | 2.38, 9.99, 13.1 | | | | | extracted |
 | gain step, code 0 to 3 (dB) | 2.45 GHz | 12.4 | 12.9 | 12.4 | 10.9 | at least 9 | extracted |
 | least step between codes (dB) | 2.45 GHz | 1.75 | 1.87 | 1.93 | 1.32 | above 0 | extracted |
-| least step, 30 mismatch samples (dB) | tt | 1.56 to 1.97 | | | | above 0 | extracted |
+| least step, 30 mismatch samples (dB) | tt | 1.56 to 1.93 | | | | above 0 | extracted |
 | worst S11 (dB) | 2.40 to 2.4835 GHz | -29.7 | -16.7 | -14.3 | -12.6 | at most -9 | extracted |
-| worst S11, mismatch samples (dB) | 30 at tt, 12 at ss_hot and ss_cold | -29.5 to -20.9 | -20.0 to -15.3 | -19.2 to -12.7 | | at most -9 | extracted |
+| worst S11, mismatch samples (dB) | 30 at tt, 12 at ss_hot and ss_cold | -29.9 to -19.4 | -20.5 to -14.8 | -19.5 to -12.0 | | at most -9 | extracted |
 | S22 (dB) | 2.45 GHz | -10.5 | -10.5 | -10.3 | -7.88 | -8 (design target) | extracted |
 | output 1 dB compression (dBm) | 2.45 GHz | -0.89 | | | | at least -3 (stretch) | extracted |
-| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 108 | 142 | 187 | 79.6 | at most 1000 | extracted |
+| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 108 | 143 | 186 | 79.7 | at most 1000 | extracted |
 | output peak after PD falls (dB) | greatest abs(v(RF_OUT)) until settled, over the settled envelope, -25 dBm | 0.54 | 0.52 | 0.44 | 0.76 | at most 1 (own row) | extracted |
-| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 5.62 | 5.77 | 6.29 | 5.75 | at most 20 (own row) | extracted |
+| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 5.61 | 5.77 | 6.29 | 5.74 | at most 20 (own row) | extracted |
 | supply power (mW) | -25 dBm tone, whole circuit with its logic | 44.9 | | | | at most 75 | extracted |
-| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on | | | | 0.88 | at most 2 | extracted |
-| least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 64.3 | 59.8 | 64.9 | 54.3 | at least 1 | extracted |
+| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on, CLK running at 16 MHz | | | | 1.35 | at most 2 | extracted |
+| least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 65.1 | 60.6 | 65.6 | 54.9 | at least 1 | extracted |
 | greatest abs(Delta) | as K | 0.76 | 0.69 | 0.67 | 0.82 | at most 1 | extracted |
-| greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.14 | 0.44 | 0.60 | 0.020 | at most 1 | extracted |
+| greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.017 | 0.099 | 0.11 | 0.0018 | at most 1 | extracted |
 | input loop phase margin (deg) | 50-ohm and open input, VTUNE 0 and VDD | 79.1 | 75.4 | 79.4 | 74.9 | at least 45 | extracted stage |
 | start-up current ratio | supply ramp and PD release against a forced start | 1.00 | 1.00 | 1.00 | 1.00 | 0.95 to 1.05 | extracted |
 | transient gain (dB) | pin to pin, whole circuit with its logic, PD release, -25 dBm | 14.6 | 13.3 | 11.5 | 19.3 | at least 10 | extracted (1) |
 | packet scenario gain (dB) | wake, codes 0 to 3, test mode, power-down | 14.5 | | | | at least 10 | extracted |
-| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.10 | 0.09 | 0.11 | 0.14 | at most 1.5 | extracted |
-| test-mode gain error at code 0 (dB) | as above | 0.10 | 0.05 | 0.06 | 0.14 | at most 1.5 | extracted |
-| test-mode gain error (dB) | tone at -28 or -22 dBm, worst over the corners | | | 0.17 (-28 dBm) | 0.15 (-22 dBm) | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | tt | 0.07 to 0.12 | | | | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.07 to 0.35 | | at most 1.5 | extracted |
+| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.13 | 0.076 | 0.12 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error at code 0 (dB) | as above | 0.13 | 0.03 | 0.11 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error (dB) | tone at -28 or -22 dBm, worst over the corners | | | 0.14 (-28 dBm) | 0.15 (-22 dBm) | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | tt | 0.13 to 0.17 | | | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.13 to 0.35 | | at most 1.5 | extracted |
 | S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
 | S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.49 | | | | at least 2 (stretch, missed) | extracted |
 
@@ -789,20 +811,24 @@ time, or the parts of the level mode that are not built yet.
   corners (target 2). S22 is -7.88 dB at ff_cold (target -8 dB).
 - S21 over 12 mismatch samples at ss_cold read 9.54 to 15.43 dB before the output ramp was merged.
   The low sample draws 13.1 mA from the supply against 16.7 mA nominal, so the bias reference's spread
-  sets it. No row holds S21 samples away from tt, where 30 samples read 13.3 to 15.6 dB.
+  sets it. No row holds S21 samples away from tt, where 30 samples read 12.6 to 15.5 dB.
 - The VTUNE stretch rows are missed (0.66 and 0.49 dB against 2 dB), because the peaking is weak.
 - The detector's square law is off by up to 3.34 dB at the top of its 3 to 50 mV range at the fast,
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
   range, and the test-mode error stays at most 0.26 dB.
 - The detector draws 0.41 mA in test mode at tt against a first-cut figure of 0.2 mA.
-- The level mode runs on the top, checked by the level bench at tt and ff_cold. Its search over
-  mismatch samples and at fast, -40 C, 1.89 V is not run yet (the behavioural model's level mode is
-  above). The detector's conversion gain spreads from 3.03 to 10.05 /V over the corners, so one LVL
-  holds the output only within about 5.2 dB (doc/failures.md 66).
-- CI's CPU time is 64% of the plan's reference run (8a0f910) on one machine, against a target of
-  half (doc/failures.md 57).
+- The level mode runs on the top, checked in CI by the level bench at tt and ff_cold; at ss_hot,
+  ss_cold, over four samples at ss_cold and at fast, -40 C, 1.89 V with the passives high it runs
+  outside CI (`make level-corners`), every search right. The detector's conversion gain spreads from
+  3.03 to 10.05 /V over the corners, so one LVL holds the output only within about 8 dB with the code
+  steps (doc/failures.md 66); the per-part calibration through the test mode is not run by any bench.
+  ALC to the held code reaches about 1.50 us at the worst phase of ALC against CLK, which no bench
+  runs (own row: at most 1.5 us).
+- CI's CPU time is 78% of the plan's reference run (8a0f910) on one machine, against a target of
+  half, and above the last run before the level mode (161.4 against 140.3 core-minutes for make test;
+  doc/failures.md 57 and 85).
 - The output peak after PD falls reads 0.76 dB at ff_cold against the own row's 1 dB. Part of it is
   the settled waveform's crest from its harmonics, and the rest is n3's fall through Cout while the
   gain groups' lines charge, which is fastest at ff_cold. A slower ramp would cost the quiet row's
-  margin at ss_cold (0.60 mV against 1 mV), since the ramp's speed follows the bias current at every
+  margin at ss_cold (0.60 mV against 1 mV before the benches' node shunt, 0.11 mV with it), since the ramp's speed follows the bias current at every
   corner.

@@ -614,6 +614,18 @@ of failure note 65's second attempt under the new port list (1210 transistors).
     (`signoff sim signoff/needa.toml testmode --corner ss_cold --samples 6`, 694f47e, 2026-12-25),
     and the nominal figures at ss_cold match the run without it to 5 digits (err_db 0.124571 dB).
 
+85. **With the level mode, CI's CPU time is above the last run before it.** `.ci/run` on a clean
+    clone of 694f47e with an empty HOME, 2026-12-25: SIGNOFF PASS on all three configurations, 26 min
+    25 s on 8 cores, 161.4 core-minutes for make test (154.7 of them ngspice: quiet 45.4, testmode
+    36.6, level 35.6, wake 7.5, model 7.5, pd 5.9, cmp 5.9), against 140.3 (133.1) for 9e83854, the
+    bound the level mode was given. Cause: the level bench's eight searches (about 4.5 minutes each,
+    the full logic's 644 transistors loaded at every iteration, note 75) and the pd bench's full logic
+    with CLK running (5.9 against 1.3). Attempts: the search in 10 flops (note 67); needa_ctrl_amp in
+    every bench that holds ALC low, and bypass, which moved RF_OUT and was not kept (note 75); the
+    fixture's node shunt (note 84), which took testmode from 78.3 to 36.6 and quiet from 82.6 to 45.4
+    core-minutes against c9b3a61's run. The level rows at ss_hot, ss_cold, over samples at ss_cold and
+    at fast, -40 C, 1.89 V, passives high, run outside CI (`make level-corners`) for the same reason.
+
 ## Level mode in the model
 
 76. **The model's first search kept no state.** A counter and latches written with `@(cross(...))`
