@@ -12,8 +12,10 @@ Vg0 g0_s 0 0
 Vvt vtune_s 0 {vdd/2}
 * the radio's 16 MHz clock from 10 ns, every edge on the 20 ps print step
 Vclk clk_s 0 pulse(0 {vdd} 10n 200p 200p 31.1n 62.5n)
-* ALC rises at 100 ns and holds
-Valc alc_s 0 pwl(0 0 100n 0 100.2n {vdd})
+* ALC rises at t_alc and holds: 100 ns is 35 ns before a CLK rising edge; 136 ns, 0.9 ns after
+* the edge at 135.1 ns, is the latest phase (the synchroniser takes it a clock later)
+.param t_alc=100n
+Valc alc_s 0 pwl(0 0 {t_alc} 0 {t_alc+0.2n} {vdd})
 
 * the case: LVL and the tone from the datasheet's level table ("Level mode")
 *   case 0  bottom      LVL 10 mV   -25 dBm
@@ -34,10 +36,12 @@ Rload rf_out 0 50
 
 * step ceiling: 50 ps for the output tone's fit (8 points a period); 1 ns with no carrier
 .csparam tmax={case == 3 ? 1n : 50p}
+* the run ends 1.6 us after ALC rises (1.7 us with ALC at 100 ns)
+.csparam tstop={t_alc + 1.6u}
 .control
 set num_threads=1
 save v(alc) v(xdut.strobe) v(xdut.az) v(xdut.flr) v(xdut.xana.ro) v(xdut.en_g1) v(xdut.en_g0) v(xdut.det_en) v(lvl) v(rf_out) v(xdut.xana.xcmp.vflr)
-tran 20p 1.7u 0 $&tmax
+tran 20p $&tstop 0 $&tmax
 wrdata level.txt v(alc) v(xdut.strobe) v(xdut.az) v(xdut.flr) v(xdut.xana.ro) v(xdut.en_g1) v(xdut.en_g0) v(xdut.det_en) v(lvl) v(rf_out) v(xdut.xana.xcmp.vflr)
 .endc
 .end

@@ -71,7 +71,7 @@ module needa(rf_in, rf_out, pd, g1, g0, test, vtune, atest, alc, clk, lvl, vdd, 
 
     // search: CLK counts of the synchroniser, the auto-zero, the first settle and the G0 step
     (*type="instance"*) parameter integer n_sync = 2 from [0:inf);
-    (*type="instance"*) parameter integer n_az = 9 from [1:inf);
+    (*type="instance"*) parameter integer n_az = 8 from [1:inf);
     (*type="instance"*) parameter integer n_first = 3 from [1:inf);
     (*type="instance"*) parameter integer n_step = 5 from [1:inf);
 

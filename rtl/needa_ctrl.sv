@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module needa_ctrl #(
-    parameter int N_az    = 9,  // auto-zero, clocks
+    parameter int N_az    = 8,  // auto-zero, clocks: 8 keeps ALC to the held code under 1.5 us at any phase
     parameter int N_first = 3,  // output tap at code 2 before the floor strobe's clock
     parameter int N_step  = 5   // G0 trial before the G0 strobe's clock
 ) (

@@ -20,7 +20,7 @@ module needa_ctrl_tb;
 `endif
   // Phase lengths of unit k
   function automatic int n_az(input int k);
-    return k == 2 ? 4 : 9;
+    return k == 2 ? 4 : 8;
   endfunction
   function automatic int n_first(input int k);
     return k == 2 ? 2 : 3;

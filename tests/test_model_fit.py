@@ -333,19 +333,19 @@ def test_search_in_the_compiled_model(tmp_path):
         assert got == pytest.approx(peak[want], rel=0.02), (lvl, want, got)
 
     # counts: ALC rises at 100 ns, CLK's n-th rising edge after it at 135 + 62.5 (n - 1) ns. G1 is
-    # taken at n = 16 (1072.5 ns) with G0 on for the trial, G0's strobe is CLK's fall in n = 21
-    # (1416.25 ns), and the code holds from n = 22 (1447.5 ns)
+    # taken at n = 15 (1010 ns) with G0 on for the trial, G0's strobe is CLK's fall in n = 20
+    # (1353.75 ns), and the code holds from n = 21 (1385 ns)
     lvl = (rise[2] + rise[3]) / 2
     deck = level_deck(str(osdi), params, lvl)
-    assert held_peak(tmp_path, deck, (1.09e-6, 1.44e-6)) == pytest.approx(peak[3], rel=0.02)
-    assert held_peak(tmp_path, deck, (0.77e-6, 1.07e-6)) == pytest.approx(peak[2], rel=0.02)
-    assert held_peak(tmp_path, deck, (1.455e-6, 1.8e-6)) == pytest.approx(peak[2], rel=0.02)
-    assert held_peak(tmp_path, deck, (0.11e-6, 0.75e-6)) == pytest.approx(peak[0], rel=0.02)
+    assert held_peak(tmp_path, deck, (1.03e-6, 1.375e-6)) == pytest.approx(peak[3], rel=0.02)
+    assert held_peak(tmp_path, deck, (0.71e-6, 1.005e-6)) == pytest.approx(peak[2], rel=0.02)
+    assert held_peak(tmp_path, deck, (1.395e-6, 1.8e-6)) == pytest.approx(peak[2], rel=0.02)
+    assert held_peak(tmp_path, deck, (0.11e-6, 0.69e-6)) == pytest.approx(peak[0], rel=0.02)
 
     # G0's strobe at CLK's fall: LVL moved between the rising edge and the fall counts, after the
     # fall it does not
     high, low = rise[3] * 1.2, (rise[2] + rise[3]) / 2
-    for step, want in ((1.400e-6, 2), (1.430e-6, 3)):
+    for step, want in ((1.3375e-6, 2), (1.3675e-6, 3)):
         moved = f"pwl(0 {high:.6g} {step:g} {high:.6g} {step + 0.2e-9:g} {low:.6g})"
         got = held_peak(tmp_path, level_deck(str(osdi), params, moved))
         assert got == pytest.approx(peak[want], rel=0.02), (step, want, got)

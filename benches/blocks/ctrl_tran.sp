@@ -34,10 +34,10 @@ Vclk clk_s 0  pulse(0 {vdd} 10n 0.2n 0.2n 31.1n 62.5n)
 Rclk clk_s clk 100
 * ALC rises at 330 ns, with CLK high: the gated clock's first edge is at 385 ns, the search's
 * first clock at 510 ns, and its clock k at 510 + 62.5k ns. The strobes rise at CLK's falling
-* edges in clocks 12 (floor), 14 (G1) and 20 (G0), and dec is taken at the next rising edges,
-* 1322.5, 1447.5 and 1822.5 ns: a carrier, G1 kept (rise under LVL), G0 dropped: code 2
+* edges in clocks 11 (floor), 13 (G1) and 19 (G0), and dec is taken at the next rising edges,
+* 1260, 1385 and 1760 ns: a carrier, G1 kept (rise under LVL), G0 dropped: code 2
 Valc alc_s 0  pwl(0 0 330n 0 330.2n {vdd})
-Vdec dec_s 0  pwl(0 {vdd} 1340n {vdd} 1340.2n 0 1700n 0 1700.2n {vdd})
+Vdec dec_s 0  pwl(0 {vdd} 1277.5n {vdd} 1277.7n 0 1637.5n 0 1637.7n {vdd})
 Ralc alc_s alc 100
 Rdec dec_s dec 100
 
@@ -80,9 +80,9 @@ linearize v(vdd) v(en) v(en_b) v(en_g0) v(en_g0_b) v(en_g1) v(en_g1_b) v(det_en)
 + v(sel_a) v(sel_out) v(cmp_en) v(cmp_en_b) v(az) v(flr) v(strobe)
 
 * Expected levels per check, first the twelve slots (sampled 1 ns before each ends), then the
-* search: auto-zero (700 ns), first look at code 2 (1200), floor strobe (1300), G1 strobe
-* (1425), G0 trial (1600), G0 strobe (1800), code held (1950)
-compose t_ns      values 19 39 59 79 99 119 139 159 179 199 219 239 700 1200 1300 1425 1600 1800 1950
+* search: auto-zero (700 ns), first look at code 2 (1137.5), floor strobe (1237.5), G1 strobe
+* (1362.5), G0 trial (1537.5), G0 strobe (1737.5), code held (1887.5)
+compose t_ns      values 19 39 59 79 99 119 139 159 179 199 219 239 700 1137.5 1237.5 1362.5 1537.5 1737.5 1887.5
 compose x_en      values 0  1  1  1  1  1   1   0   0   1   1   1   1   1    1    1    1    1    1
 compose x_en_g0   values 0  0  1  0  1  1   1   0   0   1   1   1   0   0    0    0    1    1    0
 compose x_en_g1   values 0  0  0  1  1  1   1   0   0   1   1   1   1   1    1    1    1    1    1

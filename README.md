@@ -61,7 +61,8 @@ level mode is in signoff/pending level_mode.
 The figures below come from `.ci/run` on a clean clone of commit 694f47e (branch level14, merged as
 c378a94) with an empty HOME, 2026-12-25 (`make test`: pytest, then `signoff run` on each
 configuration; 26 min 25 s on 8 cores, 161.4 CPU core-minutes). The commits after it change only
-docs, the outside-CI target `make level-corners` and its configuration. All three configurations end
+docs, the outside-CI target `make level-corners` and its configuration; `.ci/run` of df482ba, which
+has them, printed the same figures (27 min 45 s, 171.5 CPU core-minutes). All three configurations end
 in **SIGNOFF PASS**: signoff/needa.toml (every row of the specification, the project's own rows and
 five planted faults, all caught),
 signoff/needa_core.toml and signoff/needa_lna.toml (each block's DRC, LVS, extraction and its own
@@ -135,7 +136,7 @@ What stands open (signoff/pending) is design targets, the stretch rows, the cros
 passives against the transistors and run outside CI, parts of the level mode, and CI's CPU time. On
 this machine, otherwise idle, a clean clone of 8a0f910 read 197.1 core-minutes of ngspice (201.7 for
 make test), 9e83854 (the last run before the level mode) 133.1 (140.3), and this run 154.7 (161.4),
-78% of 8a0f910's against a target of half, and above 9e83854's, which the level mode was to stay
+78% of 8a0f910's against a target of half (df482ba's 164.8 (171.5)), and above 9e83854's, which the level mode was to stay
 within. Its quiet bench (45.4), testmode (36.6) and the level bench (35.6, eight searches of about
 4.5 minutes) are most of it; quiet's six PD-release runs a corner at the locked 5 ps step cannot be
 shortened without easing that row (doc/failures.md 56, 57 and 84).

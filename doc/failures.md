@@ -626,6 +626,18 @@ of failure note 65's second attempt under the new port list (1210 transistors).
     core-minutes against c9b3a61's run. The level rows at ss_hot, ss_cold, over samples at ss_cold and
     at fast, -40 C, 1.89 V, passives high, run outside CI (`make level-corners`) for the same reason.
 
+86. **With ALC at its latest phase against CLK the search took 1.5004 us at ss_cold** (own row at
+    most 1.5 us), and 1.5000 and 1.4998 us at tt and ff_cold (level bench, middle case, ALC 0.9 ns after
+    the CLK rising edge at 135.1 ns, `signoff sim signoff/needa.toml level --corner tt,ss_cold,ff_cold
+    --at t_alc=136n --at case=1`, 2026-12-25). Cause: the search is 23 clocks after the first CLK edge
+    that samples ALC high, and ALC just after an edge waits a whole clock for it: 24 clocks are 1.5 us
+    before the gates' delays. CI's runs put ALC 35 ns before an edge (1.47 us). Fix: the auto-zero
+    in 8 clocks in place of 9. In the runs with 9 the read-out moved at most 0.036 mV in the auto-zero's
+    last clock (tt, ss_cold, ff_cold); with 8 the same runs read 1.411 us (ALC at 100 ns) and 1.438 us
+    (at 136 ns), the same codes, and rises within 0.17 mV of the runs with 9. The level bench takes
+    t_alc, ctrl_tran's checks move a clock earlier (0 wrong of 285, ALC to the held code 1432 ns at tt),
+    and the model's n_az and its test's windows follow.
+
 ## Level mode in the model
 
 76. **The model's first search kept no state.** A counter and latches written with `@(cross(...))`
