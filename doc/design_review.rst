@@ -133,18 +133,18 @@ to W4 quote the clean-clone `.ci/run` named in each, or `signoff sim` runs of 20
    * - L3
      - level mode: LVL as an absolute voltage; each part's RF-off read-out is its own, and 17 mV of shift picks the wrong code at ff_cold
      - high
-     - planned: an auto-zero phase with both mux paths open, LVL as the wanted rise over the RF-off read-out, rows with LVL from the datasheet. Built: the auto-zeroed comparator needa_cmp, the detector's read-out port and the mux's separate path-a select; the search logic and the level bench are not joined yet (doc/failures.md 65). Open: the auto-zero removes the read-out's offset but not the spread of the detector's gain, 3.03 to 10.05 /V over the corners, so one LVL holds the output only within about 5.2 dB (doc/failures.md 66)
-     - cmp bench: residual offset 0.12 to 0.37 mV at the corners and at most 1.13 mV over 10 samples at ss_cold (own row cmp_offset, at most 2 mV); decision 0.70 to 1.37 ns at 1 mV overdrive; kickback on the read-out at most 0.67 mV (ff_cold) (`signoff sim signoff/needa.toml cmp`, 2026-12-24), and 0.60 to 0.73 mV over 10 samples at ff_cold (`--corner ff_cold --samples 10`). Level bench, LVL from the datasheet's table: no wrong code at tt (`signoff sim signoff/needa.toml level --corner tt --samples 0`, 2026-12-24, with the stand-in logic of L1); samples at ss_cold not run
+     - planned: an auto-zero phase with both mux paths open, LVL as the wanted rise over the RF-off read-out, rows with LVL from the datasheet. Built: the auto-zeroed comparator needa_cmp, the detector's read-out port, the mux's separate path-a select, the search logic in the top and the level bench (doc/failures.md 65, 67 to 75). Open: the auto-zero removes the read-out's offset but not the spread of the detector's gain, 3.03 to 10.05 /V over the corners, so one LVL holds the output only within about 8 dB with the code steps (doc/failures.md 66); the datasheet gives a per-part calibration through the test mode, which no bench runs
+     - cmp bench: residual offset 0.17 to 0.35 mV at the corners and 0.48 to 1.02 mV over 10 samples at ss_cold (own row cmp_offset, at most 2 mV); decision 0.74 to 1.49 ns at 1 mV overdrive; kickback on the read-out at most 0.40 mV (ff_cold) (`.ci/run` of 9353601, 2026-12-25). Level bench, LVL from the datasheet's table: no wrong code at tt and ff_cold (own row level_code, `.ci/run` of 9353601), nor at ss_hot, ss_cold and in 16 searches over 4 fixed-seed samples at ss_cold (`make level-corners`, 2026-12-25)
    * - L4
      - level mode: a target above the read-out's rail or inside the comparator's offset, and a search with no carrier, return a wrong code
      - medium
      - searches on ALC's rising edge only, a no-carrier floor of about 5 mV (5.12 to 5.44 mV over the corners, selected by flr) that ends at code 0, LVL's range 10 to 200 mV in the datasheet
-     - level bench at tt: bottom (10 mV) code 0, middle (50 mV) code 2, top (200 mV, -18 dBm tone) code 2, no carrier code 0, none wrong, 1.47 us from ALC to the held code (0.97 us with no carrier) (`signoff sim signoff/needa.toml level --corner tt --samples 0`, 2026-12-24, with the stand-in logic of L1). At ff_cold the no-carrier search ends at code 0, but the three searches with a carrier hold wrong codes (doc/failures.md 73, signoff/pending). Not run: fast, -40 C, 1.89 V
+     - level bench at tt: bottom (10 mV) code 0, middle (50 mV) code 2, top (200 mV, -18 dBm tone) code 2, no carrier code 0; at ff_cold code 0 in all four; none wrong, 1.41 us from ALC to the held code (0.91 us with no carrier; 1.44 us with ALC at its latest phase against CLK, doc/failures.md 86) (`.ci/run` of 9353601, 2026-12-25; the wrong codes at ff_cold of doc/failures.md 73 and 74 mended by C_N). At fast, -40 C, 1.89 V with the passives high, code 0 in all four, none wrong (`make level-corners`, 2026-12-25)
    * - L5
      - CI time with the input stage extracted and the level mode's runs
      - medium
      - the input stage simulated with its fingers merged, as the core; the CI cost cut of W3
-     - `.ci/run` of the input stage drawn (the level mode not built): 16 min 21 s on 8 cores; 111.4 CPU core-minutes for make test, 106.3 of them ngspice over 164 runs (`.ci/run` of 0a5b5c0, clean clone, empty HOME; ngspice's share timed by a wrapper on PATH outside the project)
+     - `.ci/run` of the input stage drawn (the level mode not built): 16 min 21 s on 8 cores; 111.4 CPU core-minutes for make test, 106.3 of them ngspice over 164 runs (`.ci/run` of 0a5b5c0, clean clone, empty HOME; ngspice's share timed by a wrapper on PATH outside the project). With the level mode: 26 min 25 s, 161.4 core-minutes, 154.7 of them ngspice, the level bench 35.6 (`.ci/run` of 694f47e, 2026-12-25; 9353601 read 222.6 on a host about 1.5 times slower); the level rows away from tt and ff_cold run outside CI (doc/failures.md 85, signoff/pending level_mode)
    * - W1
      - S11 over mismatch at the slow corners: 12 samples read -10.47 to -6.01 dB at ss_cold (5 over -9 dB) and -10.35 to -8.77 dB at ss_hot; 62.6 - j39.1 ohm at ss_cold. With the input stage drawn, S11 read -4.41 dB at ss_cold on the old sizes
      - high

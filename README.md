@@ -58,11 +58,10 @@ level mode is in signoff/pending level_mode.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 694f47e (branch level14, merged as
-c378a94) with an empty HOME, 2026-12-25 (`make test`: pytest, then `signoff run` on each
-configuration; 26 min 25 s on 8 cores, 161.4 CPU core-minutes). The commits after it change only
-docs, the outside-CI target `make level-corners` and its configuration; `.ci/run` of df482ba, which
-has them, printed the same figures (27 min 45 s, 171.5 CPU core-minutes). All three configurations end
+The figures below come from `.ci/run` on a clean clone of commit 9353601 with an empty HOME,
+2026-12-25 (`make test`: pytest, then `signoff run` on each configuration; 42 min 13 s on 8 cores,
+222.6 CPU core-minutes, on a host that ran slower than before: the level bench's middle case at tt
+took 8.0 CPU minutes against 5.1 in the run of df482ba). The commits after it change only docs. All three configurations end
 in **SIGNOFF PASS**: signoff/needa.toml (every row of the specification, the project's own rows and
 five planted faults, all caught),
 signoff/needa_core.toml and signoff/needa_lna.toml (each block's DRC, LVS, extraction and its own
@@ -81,21 +80,21 @@ figure with its conditions, the curves and the crossings.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | source |
 |---|---|---|---|---|---|---|---|
 | S21 at 2.45 GHz, code 3 | >= 10 dB | 14.8 | 14.8 | 13.5 | 16.8 | 13.5 | extracted |
-| S21, 30 mismatch samples | >= 10 dB | 12.6 to 15.5 |  |  |  | 12.6 | extracted |
+| S21, 30 mismatch samples | >= 10 dB | 13.5 to 15.8 |  |  |  | 13.5 | extracted |
 | gain step, code 0 to 3 | >= 9 dB | 12.4 | 12.9 | 12.4 | 10.9 | 10.9 | extracted |
 | least step between codes | >= 0 dB | 1.75 | 1.87 | 1.93 | 1.32 | 1.32 | extracted |
-| least step, 30 mismatch samples | >= 0 dB | 1.56 to 1.93 |  |  |  | 1.56 | extracted |
+| least step, 30 mismatch samples | >= 0 dB | 1.52 to 1.93 |  |  |  | 1.52 | extracted |
 | worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -29.7 | -16.7 | -14.3 | -12.6 | -12.6 | extracted |
-| worst S11, 30 mismatch samples | <= -9 dB | -29.9 to -19.4 |  |  |  | -19.4 | extracted |
-| own row: worst S11, 12 samples | <= -9 dB |  | -20.5 to -14.8 | -19.5 to -12.0 |  | -12.0 | extracted |
-| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 108 | 143 | 186 | 79.7 | 186 | extracted |
+| worst S11, 30 mismatch samples | <= -9 dB | -36.3 to -21.1 |  |  |  | -21.1 | extracted |
+| own row: worst S11, 12 samples | <= -9 dB |  | -19.7 to -14.9 | -18.7 to -12.1 |  | -12.1 | extracted |
+| wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 108 | 143 | 187 | 79.7 | 187 | extracted |
 | own row: output peak after PD falls, over the settled envelope | <= 1 dB | 0.54 | 0.52 | 0.44 | 0.76 | 0.76 | extracted |
-| own row: output peak after PD rises, over the envelope before | <= 20 mV | 5.61 | 5.77 | 6.29 | 5.74 | 6.29 | extracted |
+| own row: output peak after PD rises, over the envelope before | <= 20 mV | 5.61 | 5.76 | 6.29 | 5.74 | 6.29 | extracted |
 | power-down current (ff, 1.89 V, 85 C), CLK running at 16 MHz | <= 2 uA |  |  |  | 1.35 | 1.35 | extracted |
-| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.13 | 0.076 | 0.12 | 0.14 | 0.14 | extracted |
-| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.13 to 0.17 |  |  |  | 0.17 | extracted |
-| own rows: test-mode error, tones -28 and -22 dBm | <= 1.5 dB | 0.14 | 0.093 | 0.14 | 0.15 | 0.15 | extracted |
-| own row: test-mode error, 6 samples at ss_cold | <= 1.5 dB | | | 0.13 to 0.35 | | 0.35 | extracted |
+| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.13 | 0.074 | 0.12 | 0.14 | 0.14 | extracted |
+| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.11 to 0.20 |  |  |  | 0.20 | extracted |
+| own rows: test-mode error, tones -28 and -22 dBm | <= 1.5 dB | 0.15 | 0.092 | 0.14 | 0.15 | 0.15 | extracted |
+| own row: test-mode error, 6 samples at ss_cold | <= 1.5 dB | | | 0.092 to 0.45 | | 0.45 | extracted |
 | supply power, code 3 | <= 75 mW | 44.9 |  |  |  | 44.9 | extracted |
 | least Rollett K, 0.1 to 10 GHz | >= 1 | 65.1 | 60.6 | 65.6 | 54.9 | 54.9 | extracted |
 | greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.76 | 0.69 | 0.67 | 0.82 | 0.82 | extracted |
@@ -114,10 +113,10 @@ figure with its conditions, the curves and the crossings.
 | own row: level comparator's decision at 1 mV overdrive | <= 10 ns | 0.93 | 1.24 | 1.49 | 0.74 | 1.49 | schematic |
 | own row: level comparator's kick on the read-out | <= 1 mV | 0.24 | 0.17 | 0.23 | 0.40 | 0.40 | schematic |
 | own row: level mode's wrong codes, four cases each | 0 codes | 0 | | | 0 | 0 | extracted |
-| own row: level mode, ALC to the held code | <= 1.5 us | 1.47 | | | 1.47 | 1.47 | extracted |
+| own row: level mode, ALC to the held code | <= 1.5 us | 1.41 | | | 1.41 | 1.41 | extracted |
 | logic bench and reset test (Icarus) | 0 failures | 0 |  |  |  | 0 | RTL |
-| logic setup slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 1.80 | routed logic |
-| logic hold slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 0.106 | routed logic |
+| logic setup slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 1.97 | routed logic |
+| logic hold slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 0.101 | routed logic |
 | logic router, DRC and antenna violations | 0 |  |  |  |  | 0 | routed logic |
 | stretch: output 1 dB compression | >= -3 dBm | -0.89 |  |  |  | -0.89 | extracted |
 | stretch: VTUNE raises S21 | >= 2 dB | 0.66 |  |  |  | 0.66 | **missed** (stretch, gates nothing) |
@@ -129,16 +128,17 @@ residual mismatch (up to about 2 dB at ff_cold and ss_cold).
 The same run also prints these figures:
 - S22 at code 3 is -10.5 dB at tt and -7.88 dB at ff_cold (design target -8 dB: signoff/pending).
 - The headroom margins at ss_cold are 0.07 V for each AI's VDD - x - V_dsat and 0.05 V at VTUNE = VDD.
-- The model's wake-up is within 9 ns of the transistors' at every corner (193 against 186 ns at
+- The model's wake-up is within 9 ns of the transistors' at every corner (193 against 187 ns at
   ss_cold).
 
 What stands open (signoff/pending) is design targets, the stretch rows, the crossings that move the
 passives against the transistors and run outside CI, parts of the level mode, and CI's CPU time. On
 this machine, otherwise idle, a clean clone of 8a0f910 read 197.1 core-minutes of ngspice (201.7 for
-make test), 9e83854 (the last run before the level mode) 133.1 (140.3), and this run 154.7 (161.4),
-78% of 8a0f910's against a target of half (df482ba's 164.8 (171.5)), and above 9e83854's, which the level mode was to stay
-within. Its quiet bench (45.4), testmode (36.6) and the level bench (35.6, eight searches of about
-4.5 minutes) are most of it; quiet's six PD-release runs a corner at the locked 5 ps step cannot be
+make test), 9e83854 (the last run before the level mode) 133.1 (140.3), and 694f47e, with the level
+mode, 154.7 (161.4), 78% of 8a0f910's against a target of half (df482ba, the same circuit, 164.8
+(171.5); 9353601 read 215.0 (222.6) on the slower host), and above 9e83854's, which the level mode
+was to stay within. Its quiet bench (45.4), testmode (36.6) and the level bench (35.6, eight
+searches of about 4.5 minutes) are most of it; quiet's six PD-release runs a corner at the locked 5 ps step cannot be
 shortened without easing that row (doc/failures.md 56, 57 and 84).
 
 ## Model
@@ -181,8 +181,9 @@ slack are in [doc/datasheet.md](doc/datasheet.md#logic-and-its-flow).
   the commit each bench ran on.
 - `make deps` -- the Python packages that measure/ and the tests import (a prerequisite of the others).
 - `make level-corners` -- the level rows at ss_hot and ss_cold, over four fixed-seed samples at
-  ss_cold (benches/level_corners/level_corners.toml) and at fast, -40 C, 1.89 V, passives high,
-  outside CI (about 2 CPU hours); logs in build/level_corners.
+  ss_cold and with ALC at its latest phase against CLK (benches/level_corners/level_corners.toml),
+  and at fast, -40 C, 1.89 V, passives high, outside CI (about 2.5 CPU hours); logs in
+  build/level_corners.
 - `make testmode-contacts` -- the testmode bench at ss_cold with 1 milliohm supply contacts, outside CI.
 - `make plots RUN=FOLDER LABEL="..."` -- the datasheet's PNGs redrawn by doc/plots.py from a signoff run's spec
   folder (build/signoff/needa/spec after `make sim`).

@@ -267,7 +267,7 @@ The cmp bench (needa_bias, needa_mux with both paths open, needa_det and the com
 16 MHz) sweeps LVL after one auto-zero in both directions and reads the trip point, the decision
 time at 1 mV overdrive and the kick on ro. The residual offset reads 0.17 to 0.35 mV at the corners
 and 0.48 to 1.02 mV over 10 samples at ss_cold (own row, at most 2 mV), the decision 0.74 to 1.49 ns
-(at most 10 ns) and the kick at most 0.40 mV at ff_cold (at most 1 mV) (`.ci/run` of 694f47e;
+(at most 10 ns) and the kick at most 0.40 mV at ff_cold (at most 1 mV) (`.ci/run` of 9353601;
 schematic, as none of these blocks is drawn). At
 ff_cold, where the kick has least margin, 10 fixed-seed samples read a kick of 0.60 to 0.73 mV and an
 offset of 0.11 to 0.64 mV (`signoff sim signoff/needa.toml cmp --corner ff_cold --samples 10`,
@@ -293,15 +293,15 @@ with ALC high starts no search and holds code 0 until ALC falls.
 | phase | clocks (16 MHz) | outputs |
 |---|---|---|
 | synchroniser | 2 | code 0 |
-| auto-zero | N_az = 9 | det_en, cmp_en, az, code 2, both mux paths open |
+| auto-zero | N_az = 8 | det_en, cmp_en, az, code 2, both mux paths open |
 | first look | N_first = 3 | sel_out, flr, code 2 |
 | floor strobe | 1 | strobe; no carrier (dec low) ends the search at code 0 |
 | gap, G1 strobe | 2 | strobe; G1 kept if dec is low |
 | G0 trial | N_step = 5 | G0 on |
 | G0 strobe | 1 | strobe; G0 kept if dec is low, then the code holds and CLK stops |
 
-ALC to the held code takes at most 24 clocks (1496 ns in ctrl_tran at tt,
-`signoff sim benches/blocks/blocks.toml ctrl_tran --corner tt`, 2026-12-24). With ALC low and CLK
+ALC to the held code takes at most 23 clocks (1432 ns in ctrl_tran at tt, ALC with CLK high,
+`signoff sim benches/blocks/blocks.toml ctrl_tran --corner tt`, 2026-12-25). With ALC low and CLK
 running, the clock gate draws about 0.32 uA at tt (2.2 nA with CLK stopped).
 
 ## Pins
@@ -378,12 +378,12 @@ ss_hot, about 1 dB of output). No bench runs this calibration yet.
 
 Found code and output power into 50 ohm (dBm) for each case, with its run. Every search held the
 code that the comparator's own read-outs called for (level_code 0), and ALC to the held code read
-1.47 us in every search with a carrier (0.97 us with none).
+1.41 us in every search with a carrier (0.91 us with none) in CI's runs at tt and ff_cold.
 
 | corner | bottom, 10 mV | middle, 50 mV | top, 200 mV | no carrier | run |
 |---|---|---|---|---|---|
-| tt | 0, -22.8 | 2, -12.1 | 2, -5.4 | 0 | `.ci/run` of 694f47e |
-| ff_cold | 0, -18.9 | 0, -18.9 | 0, -11.8 | 0 | `.ci/run` of 694f47e |
+| tt | 0, -23.0 | 2, -12.3 | 2, -5.6 | 0 | `.ci/run` of 9353601 |
+| ff_cold | 0, -19.0 | 0, -19.0 | 0, -11.9 | 0 | `.ci/run` of 9353601 |
 | ss_hot | 1, -15.7 | 3, -10.8 | 3, -4.3 | 0 | `make level-corners`, 826f0c6 |
 | ss_cold | 1, -17.3 | 3, -12.4 | 3, -6.3 | 0 | `make level-corners`, 826f0c6 |
 | ss_cold, 4 samples | 0 or 1, -24.1 to -15.5 | 3, -12.4 to -10.7 | 3, -6.4 to -4.6 | 0 | `make level-corners`, 826f0c6 |
@@ -395,14 +395,17 @@ output spreads by about 8 dB over the corners (middle case: -18.9 dBm at ff_cold
 ss_hot), since the detector's conversion gain spreads about threefold and the codes move in steps of
 1.3 to 7.6 dB; calibrate LVL per part as above.
 
-ALC to the held code is a count of CLK: 23 clocks after the first CLK rising edge that samples ALC high,
-1.47 us in the level bench (ALC 35 ns before that edge), so 1.44 to 1.50 us over ALC's phase against CLK.
+ALC to the held code is a count of CLK: 22 clocks after the first CLK rising edge that samples ALC high,
+1.41 us in the level bench (ALC 35 ns before that edge) and 1.44 us with ALC 0.9 ns after an edge, its
+latest phase (level bench, middle case, tt, ss_cold and ff_cold, `--at t_alc=136n`, 2026-12-25). With
+an auto-zero of 9 clocks the latest phase took 1.5004 us at ss_cold (doc/failures.md 86).
 
 ## Figures and their runs
 
-Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit 694f47e (the
-level mode, merged to main as c378a94) with an empty HOME, 2026-12-25 (26 min 25 s on 8 cores, 161.4
-CPU core-minutes) (`make test`, that is pytest and then `signoff run` on each configuration in
+Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit 9353601 (the
+level mode, merged to main, with the auto-zero in 8 clocks) with an empty HOME, 2026-12-25 (42 min 13
+s on 8 cores, 222.6 CPU core-minutes on a host that ran about 1.5 times slower than in the run of
+694f47e, 26 min 25 s and 161.4) (`make test`, that is pytest and then `signoff run` on each configuration in
 signoff/). Against the last run before the level mode (9e83854), the top gained the comparator on the
 read-out, the full logic and the mux's DC return on y, so the mismatch samples' draws moved. Against
 that run's tables, the nominal S-parameters and gains read the same to the tables' digits, the
@@ -433,18 +436,18 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | parameter | conditions | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|---|
 | S21 (dB) | 2.45 GHz | 14.8 | 14.8 | 13.5 | 16.8 | at least 10 | extracted |
-| S21 over 30 mismatch samples (dB) | tt | 12.6 to 15.5 | | | | at least 10 | extracted |
+| S21 over 30 mismatch samples (dB) | tt | 13.5 to 15.8 | | | | at least 10 | extracted |
 | S21 at code 0, 1, 2 (dB) | 2.45 GHz | 2.38, 9.99, 13.1 | | | | | extracted |
 | gain step, code 0 to 3 (dB) | 2.45 GHz | 12.4 | 12.9 | 12.4 | 10.9 | at least 9 | extracted |
 | least step between codes (dB) | 2.45 GHz | 1.75 | 1.87 | 1.93 | 1.32 | above 0 | extracted |
-| least step, 30 mismatch samples (dB) | tt | 1.56 to 1.93 | | | | above 0 | extracted |
+| least step, 30 mismatch samples (dB) | tt | 1.52 to 1.93 | | | | above 0 | extracted |
 | worst S11 (dB) | 2.40 to 2.4835 GHz | -29.7 | -16.7 | -14.3 | -12.6 | at most -9 | extracted |
-| worst S11, mismatch samples (dB) | 30 at tt, 12 at ss_hot and ss_cold | -29.9 to -19.4 | -20.5 to -14.8 | -19.5 to -12.0 | | at most -9 | extracted |
+| worst S11, mismatch samples (dB) | 30 at tt, 12 at ss_hot and ss_cold | -36.3 to -21.1 | -19.7 to -14.9 | -18.7 to -12.1 | | at most -9 | extracted |
 | S22 (dB) | 2.45 GHz | -10.5 | -10.5 | -10.3 | -7.88 | -8 (design target) | extracted |
 | output 1 dB compression (dBm) | 2.45 GHz | -0.89 | | | | at least -3 (stretch) | extracted |
-| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 108 | 143 | 186 | 79.7 | at most 1000 | extracted |
+| wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 108 | 143 | 187 | 79.7 | at most 1000 | extracted |
 | output peak after PD falls (dB) | greatest abs(v(RF_OUT)) until settled, over the settled envelope, -25 dBm | 0.54 | 0.52 | 0.44 | 0.76 | at most 1 (own row) | extracted |
-| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 5.61 | 5.77 | 6.29 | 5.74 | at most 20 (own row) | extracted |
+| output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 5.61 | 5.76 | 6.29 | 5.74 | at most 20 (own row) | extracted |
 | supply power (mW) | -25 dBm tone, whole circuit with its logic | 44.9 | | | | at most 75 | extracted |
 | power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on, CLK running at 16 MHz | | | | 1.35 | at most 2 | extracted |
 | least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 65.1 | 60.6 | 65.6 | 54.9 | at least 1 | extracted |
@@ -454,11 +457,11 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | start-up current ratio | supply ramp and PD release against a forced start | 1.00 | 1.00 | 1.00 | 1.00 | 0.95 to 1.05 | extracted |
 | transient gain (dB) | pin to pin, whole circuit with its logic, PD release, -25 dBm | 14.6 | 13.3 | 11.5 | 19.3 | at least 10 | extracted (1) |
 | packet scenario gain (dB) | wake, codes 0 to 3, test mode, power-down | 14.5 | | | | at least 10 | extracted |
-| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.13 | 0.076 | 0.12 | 0.14 | at most 1.5 | extracted |
-| test-mode gain error at code 0 (dB) | as above | 0.13 | 0.03 | 0.11 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.13 | 0.074 | 0.12 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error at code 0 (dB) | as above | 0.13 | 0.07 | 0.11 | 0.14 | at most 1.5 | extracted |
 | test-mode gain error (dB) | tone at -28 or -22 dBm, worst over the corners | | | 0.14 (-28 dBm) | 0.15 (-22 dBm) | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | tt | 0.13 to 0.17 | | | | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.13 to 0.35 | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | tt | 0.11 to 0.20 | | | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.092 to 0.45 | | at most 1.5 | extracted |
 | S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
 | S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.49 | | | | at least 2 (stretch, missed) | extracted |
 
@@ -645,7 +648,7 @@ steps. Every state is a continuous ddt() node, because OpenVAF keeps no state be
 | supply | current per code, and in power-down | operating points, and the wake run before PD falls |
 | detector | the read-out's rise over its auto-zeroed value, k_d A^2 for an output tone of peak A, clipped at a rail (y / (1 + (y/rail)^20)^(1/20)), through a 30 ns low-pass | R_outK - R_off of the testmode bench at -25, -10 and -4 dBm against the output tone's peak |
 | comparator | the rise sampled at a strobe against LVL (plus an offset v_os), or against the floor v_floor (3 mV) | not fitted: v_os = 0 |
-| search | CLK count after ALC rises with PD and TEST low: n_sync, then the auto-zero n_az, code 2 for n_first, the floor strobe, the G1 strobe, G0 set for n_step, the G0 strobe, then the held code. Each strobe samples at CLK's falling edge, and the code takes its decision at the next rising edge | not fitted: the counts are parameters (n_sync 2, n_az 9, n_first 3, n_step 5) |
+| search | CLK count after ALC rises with PD and TEST low: n_sync, then the auto-zero n_az, code 2 for n_first, the floor strobe, the G1 strobe, G0 set for n_step, the G0 strobe, then the held code. Each strobe samples at CLK's falling edge, and the code takes its decision at the next rising edge | not fitted: the counts are parameters (n_sync 2, n_az 8, n_first 3, n_step 5) |
 
 Power-down mutes the output current only. The port admittances keep their active values. The model
 does not follow the output ramp after PD rises: it mutes with the same lag as at the wake-up. Its
@@ -811,7 +814,7 @@ time, or the parts of the level mode that are not built yet.
   corners (target 2). S22 is -7.88 dB at ff_cold (target -8 dB).
 - S21 over 12 mismatch samples at ss_cold read 9.54 to 15.43 dB before the output ramp was merged.
   The low sample draws 13.1 mA from the supply against 16.7 mA nominal, so the bias reference's spread
-  sets it. No row holds S21 samples away from tt, where 30 samples read 12.6 to 15.5 dB.
+  sets it. No row holds S21 samples away from tt, where 30 samples read 13.5 to 15.8 dB.
 - The VTUNE stretch rows are missed (0.66 and 0.49 dB against 2 dB), because the peaking is weak.
 - The detector's square law is off by up to 3.34 dB at the top of its 3 to 50 mV range at the fast,
   cold crossings, where the read-out reaches its upper rail. The tester's readings stay inside the
@@ -822,8 +825,6 @@ time, or the parts of the level mode that are not built yet.
   outside CI (`make level-corners`), every search right. The detector's conversion gain spreads from
   3.03 to 10.05 /V over the corners, so one LVL holds the output only within about 8 dB with the code
   steps (doc/failures.md 66); the per-part calibration through the test mode is not run by any bench.
-  ALC to the held code reaches about 1.50 us at the worst phase of ALC against CLK, which no bench
-  runs (own row: at most 1.5 us).
 - CI's CPU time is 78% of the plan's reference run (8a0f910) on one machine, against a target of
   half, and above the last run before the level mode (161.4 against 140.3 core-minutes for make test;
   doc/failures.md 57 and 85).

@@ -625,6 +625,8 @@ of failure note 65's second attempt under the new port list (1210 transistors).
     fixture's node shunt (note 84), which took testmode from 78.3 to 36.6 and quiet from 82.6 to 45.4
     core-minutes against c9b3a61's run. The level rows at ss_hot, ss_cold, over samples at ss_cold and
     at fast, -40 C, 1.89 V, passives high, run outside CI (`make level-corners`) for the same reason.
+    df482ba, the same circuit, read 171.5 (164.8), and 9353601 222.6 (215.0) on a host that ran about
+    1.5 times slower (the level bench's middle case at tt: 8.0 CPU minutes against 5.1).
 
 86. **With ALC at its latest phase against CLK the search took 1.5004 us at ss_cold** (own row at
     most 1.5 us), and 1.5000 and 1.4998 us at tt and ff_cold (level bench, middle case, ALC 0.9 ns after
