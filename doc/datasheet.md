@@ -384,14 +384,13 @@ code that the comparator's own read-outs called for (level_code 0), and ALC to t
 |---|---|---|---|---|---|
 | tt | 0, -23.0 | 2, -12.3 | 2, -5.6 | 0 | `.ci/run` of 9353601 |
 | ff_cold | 0, -19.0 | 0, -19.0 | 0, -11.9 | 0 | `.ci/run` of 9353601 |
-| ss_hot | 1, -15.7 | 3, -10.8 | 3, -4.3 | 0 | `make level-corners`, 826f0c6 |
-| ss_cold | 1, -17.3 | 3, -12.4 | 3, -6.3 | 0 | `make level-corners`, 826f0c6 |
-| ss_cold, 4 samples | 0 or 1, -24.1 to -15.5 | 3, -12.4 to -10.7 | 3, -6.4 to -4.6 | 0 | `make level-corners`, 826f0c6 |
-| fast, -40 C, 1.89 V, passives high | 0, -17.3 | 0, -17.3 | 0, -11.5 | 0 | `make level-corners`, 826f0c6 |
+| ss_hot | 1, -15.7 | 3, -10.7 | 3, -4.3 | 0 | `make level-corners`, 9353601 |
+| ss_cold | 1, -17.3 | 3, -12.4 | 3, -6.3 | 0 | `make level-corners`, 9353601 |
+| ss_cold, 4 samples | 0 to 2, -23.7 to -15.0 | 3, -13.8 to -10.9 | 3, -7.8 to -4.7 | 0 | `make level-corners`, 9353601 |
+| fast, -40 C, 1.89 V, passives high | 0, -17.3 | 0, -17.3 | 0, -11.4 | 0 | `make level-corners`, 9353601 |
 
-The outside-CI runs are of 2026-12-25, the ss_hot, ss_cold and sample runs on branch level14 at
-826f0c6 and the last on main after its merge, with the same circuit and benches. With one LVL the
-output spreads by about 8 dB over the corners (middle case: -18.9 dBm at ff_cold, -10.8 dBm at
+The outside-CI runs are of 2026-12-25 on main at 9353601. ALC at its latest phase (0.9 ns after a CLK edge) took 1.438 us there at ss_cold, middle case. With one LVL the
+output spreads by about 8 dB over the corners (middle case: -19.0 dBm at ff_cold, -10.7 dBm at
 ss_hot), since the detector's conversion gain spreads about threefold and the codes move in steps of
 1.3 to 7.6 dB; calibrate LVL per part as above.
 
