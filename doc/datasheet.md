@@ -376,7 +376,7 @@ of what the input tap passes (Test taps), so LVL = (R_in - R_off) (k A_out / A_i
 output peak A_out, as the tester's gain estimate uses the same ratio. What stays is the gain's drift with temperature (3.82 /V at ss_cold against 3.03 /V at
 ss_hot, about 1 dB of output). No bench runs this calibration yet.
 
-Found code and output power into 50 ohm (dBm) for each case, with its run. Every search held the
+Found code and output power into 50 ohm (dBm) for each case, with its run (the whole circuit with the core and input stage extracted, the other blocks as schematics). Every search held the
 code that the comparator's own read-outs called for (level_code 0), and ALC to the held code read
 1.41 us in every search with a carrier (0.91 us with none) in CI's runs at tt and ff_cold.
 

@@ -600,7 +600,7 @@ of failure note 65's second attempt under the new port list (1210 transistors).
    step on (a mismatch sample of the comparator or the mux's new 43 kohm on y, with cmp_en low), and
    take the comparator's and the logic's cost out of the benches that never use them.
 84. **Newton took about 40 iterations a time step in testmode's mismatch samples at ss_cold.** A copy
-    of sample 1's deck (commit a1b1d5a) took 127 014 iterations for 3320 time steps in its first 30 ns,
+    of sample 1's deck (commit a1b1d5a, run by hand 2026-12-25) took 127 014 iterations for 3320 time steps in its first 30 ns,
     with PD high and nothing moving, and 322 052 for 8326 in 90 ns; the nominal deck took 5810 for 621
     in 30 ns. Copies run from 90 ns to 1 us: taking out the mux's 43 kohm on y, three groups of
     needa_ctrl_amp's gates, the comparator's pre-amplifier, its SR stage or its tail left it slow;
@@ -635,7 +635,7 @@ of failure note 65's second attempt under the new port list (1210 transistors).
     that samples ALC high, and ALC just after an edge waits a whole clock for it: 24 clocks are 1.5 us
     before the gates' delays. CI's runs put ALC 35 ns before an edge (1.47 us). Fix: the auto-zero
     in 8 clocks in place of 9. In the runs with 9 the read-out moved at most 0.036 mV in the auto-zero's
-    last clock (tt, ss_cold, ff_cold); with 8 the same runs read 1.411 us (ALC at 100 ns) and 1.438 us
+    last clock (`.ci/run` of df482ba at tt and ff_cold, `make level-corners` of 826f0c6 at ss_cold); with 8 the same runs read 1.411 us (ALC at 100 ns) and 1.438 us
     (at 136 ns), the same codes, and rises within 0.17 mV of the runs with 9. The level bench takes
     t_alc, ctrl_tran's checks move a clock earlier (0 wrong of 285, ALC to the held code 1432 ns at tt),
     and the model's n_az and its test's windows follow.
