@@ -12,26 +12,32 @@ module needa_ctrl_tb;
   localparam real FloorMv = 5.0;
 
   // The same bench runs on the RTL and on the mapped netlist (GATES), both with the kit's cell
-  // models. Units 0 and 1 keep the default phase lengths; unit 2 (RTL only) has others.
+  // models. Units 0 to 2 keep the default phase lengths; unit 3 (RTL only) has others.
 `ifdef GATES
-  localparam int Units = 2;
-`else
   localparam int Units = 3;
+`else
+  localparam int Units = 4;
 `endif
   // Phase lengths of unit k
   function automatic int n_az(input int k);
-    return k == 2 ? 4 : 8;
+    return k == 3 ? 4 : 8;
   endfunction
   function automatic int n_first(input int k);
-    return k == 2 ? 2 : 3;
+    return k == 3 ? 2 : 3;
   endfunction
   function automatic int n_step(input int k);
-    return k == 2 ? 3 : 5;
+    return k == 3 ? 3 : 5;
   endfunction
 
-  // Two copies for the mode logic: unit 0 powers up with every input unknown (reset, comb,
-  // seq, level); unit 1 powers up with PD low, so its flop starts unknown as on silicon (r10).
-  logic [Units-1:0] pd_u, test_u, g1_u, g0_u, hold_u, alc_u, clk_u, dec_u;
+  // Copies of the mode logic: unit 0 powers up with every input unknown (reset, comb, seq,
+  // level); unit 1 powers up with PD low, so its flop starts unknown as on silicon (r10);
+  // unit 2 holds PD high and every other input low from time zero, CLK running (known).
+  // Unit 2's levels are declaration initialisers, so none of its inputs moves at time zero.
+  localparam logic [Units-1:0] Unit2 = Units'(1) << 2;
+  localparam logic [Units-1:0] HighAtZero = {Units{1'bx}} & ~Unit2 | Unit2;
+  localparam logic [Units-1:0] LowAtZero = {Units{1'bx}} & ~Unit2;
+  logic [Units-1:0] pd_u = HighAtZero, test_u = LowAtZero, g1_u = LowAtZero, g0_u = LowAtZero;
+  logic [Units-1:0] hold_u = LowAtZero, alc_u = LowAtZero, clk_u = LowAtZero, dec_u = LowAtZero;
   wire  [Units-1:0] en_u, en_b_u, en_g0_u, en_g0_b_u, en_g1_u, en_g1_b_u;
   wire  [Units-1:0] det_en_u, det_en_b_u, sel_a_u, sel_out_u, run_b_u;
   wire  [Units-1:0] cmp_en_u, cmp_en_b_u, az_u, flr_u, strobe_u;
@@ -42,11 +48,11 @@ module needa_ctrl_tb;
   // Behavioural detector and comparator, one a unit: the read-out's rise (mV) at each code
   real rise_mv[Units][4];
   real lvl_mv[Units];
-  logic [Units-1:0] clk_on;
+  logic [Units-1:0] clk_on = Unit2;
   int strobes[Units];
 
   for (genvar k = 0; k < Units; k++) begin : unit
-    if (k == 2) begin : with_lengths
+    if (k == 3) begin : with_lengths
       needa_ctrl #(.N_az(4), .N_first(2), .N_step(3)) dut (
           .pd(pd_u[k]), .test(test_u[k]), .g1(g1_u[k]), .g0(g0_u[k]), .hold(hold_u[k]),
           .alc(alc_u[k]), .clk(clk_u[k]), .dec(dec_u[k]),
@@ -367,14 +373,14 @@ module needa_ctrl_tb;
     // ---- reset: power-up with every input unknown, then PD high --------------------------
     u = 0;
     sel_ref = 1'bx;
-    clk_on = '0;
+    clk_on = Unit2;
     for (int k = 0; k < Units; k++) begin
       strobes[k] = 0;
       for (int c = 0; c < 4; c++) rise_mv[k][c] = 0.0;
       lvl_mv[k] = 0.0;
     end
-    // Unit 2 waits in power-down
-    for (int k = 2; k < Units; k++) begin
+    // Unit 3 waits in power-down
+    for (int k = 3; k < Units; k++) begin
       pd_u[k] = 1'b1; test_u[k] = 1'b0; g1_u[k] = 1'b0; g0_u[k] = 1'b0; hold_u[k] = 1'b0;
       alc_u[k] = 1'b0; clk_u[k] = 1'b0; dec_u[k] = 1'b0;
     end
@@ -403,6 +409,7 @@ module needa_ctrl_tb;
     // Inputs take known levels, CLK starts, TEST and ALC toggle while PD stays high: still all
     // known, still reset.
     for (int k = 0; k < Units; k++) begin
+      if (k == 2) continue;
       clk_u[k] = 1'b0;
       dec_u[k] = 1'b0;
     end
@@ -529,6 +536,31 @@ module needa_ctrl_tb;
     apply(1'b0, 1'b1, 1'b1, 1'b1);
     check_all("r10");
     expect_bit("r10", "sel_out reads the output tap after a stray edge and PD", sel_out, 1'b1);
+
+    // ---- known: unit 2, in power-down with every input known from time zero, ALC low --------
+    // Its clears are held at their level from the start and never see an edge: every output
+    // known in power-down, after PD falls and through the test procedure, then a first search.
+    u = 2;
+    sel_ref = 1'b0;
+    check_all("known");
+    apply(1'b1, 1'b0, 1'b0, 1'b0);
+    check_all("known");
+    apply(1'b0, 1'b0, 1'b0, 1'b0);  // PD 0
+    check_all("known");
+    apply(1'b0, 1'b1, 1'b0, 1'b0);  // TEST 1: RF-off and input readings
+    check_all("known");
+    expect_bit("known", "sel_a in the first TEST-high period", sel_a, 1'b1);
+    apply(1'b0, 1'b0, 1'b0, 1'b0);  // TEST 0
+    check_all("known");
+    apply(1'b0, 1'b1, 1'b0, 1'b0);  // then 1: output readings
+    check_all("known");
+    expect_bit("known", "sel_out in the second TEST-high period", sel_out, 1'b1);
+    apply(1'b0, 1'b0, 1'b0, 1'b0);
+    #(Period);
+    check_all("known");
+    readouts(20.0, 30.0, 45.0, 62.0);
+    lvl_mv[2] = 40.0;
+    search("known, first search", 13.0);
 
     // ---- level: searches on unit 0, G1:G0 at code 1 -----------------------------------------
     u = 0;
@@ -679,10 +711,10 @@ module needa_ctrl_tb;
     end
 
 `ifndef GATES
-    // Other phase lengths (unit 2, RTL only): the parameters set every phase
-    u = 2;
-    clk_on[2] = 1'b1;
-    g1_u[2] = 1'b1; g0_u[2] = 1'b0; dec_u[2] = 1'b0; alc_u[2] = 1'b0; test_u[2] = 1'b0;
+    // Other phase lengths (unit 3, RTL only): the parameters set every phase
+    u = 3;
+    clk_on[3] = 1'b1;
+    g1_u[3] = 1'b1; g0_u[3] = 1'b0; dec_u[3] = 1'b0; alc_u[3] = 1'b0; test_u[3] = 1'b0;
     apply(1'b1, 1'b0, 1'b1, 1'b0);
     apply(1'b0, 1'b0, 1'b1, 1'b0);
     #(Period);
