@@ -47,14 +47,17 @@ module needa_ctrl #(
   logic level_ok, clear_b, armed, gate, gclk;
   logic alc_s1, alc_s2;
   logic [Bits-1:0] phase, next;
-  logic [1:0] code;
+  logic [1:0] code, code_next;
   logic run, look, done, strobe_phase, level, code1, code0;
 
+  // Every flop is the kit's dfrtp, instanced as the latch and the clock gate are: its clear
+  // acts at the level of RESET_B, in simulation as on silicon. An always_ff clear acts only on
+  // an edge, and PD high or ALC low from power-up gives none, which left the flops unknown.
+
   // Mux-select toggle of the test mode: falling edge of TEST, cleared while PD is high
-  always_ff @(negedge test or posedge pd) begin
-    if (pd) sel_q <= 1'b0;
-    else    sel_q <= ~sel_q;
-  end
+  sky130_fd_sc_hd__dfrtp_2 sel_ff (
+      .CLK(~test), .D(~sel_q), .RESET_B(~pd), .Q(sel_q)
+  );
 
   // Level mode allowed: ALC high, PD and TEST low; anything else clears the search at once
   assign level_ok = alc & ~pd & ~test;
@@ -73,10 +76,12 @@ module needa_ctrl #(
   );
 
   // Synchronise ALC (the clear is released asynchronously; the first flop resolves it)
-  always_ff @(posedge gclk or negedge level_ok) begin
-    if (!level_ok) {alc_s2, alc_s1} <= 2'b00;
-    else           {alc_s2, alc_s1} <= {alc_s1, alc};
-  end
+  sky130_fd_sc_hd__dfrtp_2 sync1_ff (
+      .CLK(gclk), .D(alc), .RESET_B(level_ok), .Q(alc_s1)
+  );
+  sky130_fd_sc_hd__dfrtp_2 sync2_ff (
+      .CLK(gclk), .D(alc_s1), .RESET_B(level_ok), .Q(alc_s2)
+  );
 
   // Count the phases; no carrier (the rise at code 2 under the floor) ends the search. The
   // clock gate stops the count once it is done.
@@ -86,18 +91,25 @@ module needa_ctrl #(
     if (phase == Bits'(FloorAt) && !dec) next = Bits'(DoneAt);
   end
 
-  always_ff @(posedge gclk or negedge level_ok) begin
-    if (!level_ok) phase <= '0;
-    else           phase <= next;
+  for (genvar i = 0; i < Bits; i++) begin : phase_ff
+    sky130_fd_sc_hd__dfrtp_2 ff (
+        .CLK(gclk), .D(next[i]), .RESET_B(level_ok), .Q(phase[i])
+    );
   end
 
   // Found code: 2 from the start, G1 kept if the rise is at most LVL, then G0 likewise
-  always_ff @(posedge gclk or negedge level_ok) begin
-    if (!level_ok) code <= 2'b00;
-    else if (phase == 0 && alc_s2) code <= 2'b10;
-    else if (phase == Bits'(FloorAt) && !dec) code <= 2'b00;
-    else if (phase == Bits'(G1At)) code <= {~dec, 1'b1};
-    else if (phase == Bits'(G0At)) code[0] <= ~dec;
+  always_comb begin
+    code_next = code;
+    if (phase == 0 && alc_s2) code_next = 2'b10;
+    else if (phase == Bits'(FloorAt) && !dec) code_next = 2'b00;
+    else if (phase == Bits'(G1At)) code_next = {~dec, 1'b1};
+    else if (phase == Bits'(G0At)) code_next[0] = ~dec;
+  end
+
+  for (genvar i = 0; i < 2; i++) begin : code_ff
+    sky130_fd_sc_hd__dfrtp_2 ff (
+        .CLK(gclk), .D(code_next[i]), .RESET_B(level_ok), .Q(code[i])
+    );
   end
 
   // Decode the phases
