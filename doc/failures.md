@@ -686,3 +686,22 @@ of failure note 65's second attempt under the new port list (1210 transistors).
     ALC is low and cleared by PD or TEST, gates the search; with it clear the level mode holds code 0.
     The model's test moves LVL 16 ns before and 14 ns after the G0 strobe, which the first model read
     alike (`python3 -m pytest tests/test_model_fit.py -k search`, 2026-12-24).
+
+## Mode logic in simulation
+
+87. **The logic's RTL held its outputs unknown with PD high and ALC low from power-up** (issue 19). With
+    PD high and every other input known and low from time zero, CLK running, the RTL gave cmp_en, az,
+    flr, sel_a, sel_out and strobe unknown in power-down, det_en too after PD fell, sel_a and sel_out
+    in both TEST-high periods, and its first search an unknown code; the netlist gave each one known.
+    The logic bench's unit 2, which runs that case and a first search, counted 426 failed checks on
+    the RTL and none on the netlist (`make logic-gates`, commit 8aeea35, 2026-12-25). Cause: every flop
+    was an always_ff whose clear acts on an edge (`negedge level_ok`, `posedge pd`); a clear held from
+    time zero gives none, so the flops kept X until ALC first rose and beyond. The bench's reset case
+    powered up with PD unknown, whose step to 1 gave that edge. Fix: every flop is the kit's
+    sky130_fd_sc_hd__dfrtp_2, instanced in the RTL as the arming latch and the clock gate are; its
+    model clears at RESET_B's level, as the netlist's flops did. The synthesis maps the gates around
+    them anew: 94 cells and 664 transistors (96 and 676 before), needa_ctrl_amp 33 and 128 (34 and
+    140). `make flow`: setup slack 1.83 ns (slow), hold 0.101 ns (fast), no violation. ctrl_tran at
+    tt, ss_hot, ss_cold and ff_cold: 0 wrong levels of 285 and ALC to the held code 1432.7 to 1434.5
+    ns, within 1.1 ns of the netlist before; `make level-corners`: every search right, level_time 1.41
+    us and 1.438 us with ALC late (commit 90e4a6d, 2026-12-25).
