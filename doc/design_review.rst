@@ -5,7 +5,7 @@ You find here every fault found in NEEDA's plan and in reviews of the design, wi
 its severity, the fix (or the reason for none) and the run that shows it. R1 to R10 are the plan's
 review, S1 the second review of the plan, V1 to V9 the review of the first cut and of the later design,
 L1 to L5 the review of the plan for the level mode and the drawn RF path, W1 to W4 the review of
-the signed-off design of commit 8a0f910, and U1 a fault filed after the level mode landed. Figures are from the schematic unless a row says extracted. Rows R1 to R10 and S1 quote the clean-clone `.ci/run` of
+the signed-off design of commit 8a0f910, and U1 and U2 faults filed after the level mode landed. Figures are from the schematic unless a row says extracted. Rows R1 to R10 and S1 quote the clean-clone `.ci/run` of
 commit ed808f9 (2026-12-23) and were not rerun since, except where a V row gives newer figures. Rows
 V1 to V9 name their own runs: `signoff sim CONFIG BENCH --corner C` and `make crossings`
 (benches/crossings/crossings.toml, results in doc/crossings.md), 2026-12-23. Rows L1 to L5 and W1
@@ -170,6 +170,11 @@ to W4 quote the clean-clone `.ci/run` named in each, or `signoff sim` runs of 20
      - low
      - every flop the kit's dfrtp_2, which clears at its level
      - logic bench's unit 2: 426 failures, then 0 (doc/failures.md 87)
+   * - U2
+     - datasheet: no supply connection (inductive leads oscillate), K on an ideal supply unsaid, no-pulse wake claimed beyond code 3
+     - medium
+     - Operating conditions row; "ideal supply" on K and abs(Delta); claim at code 3
+     - documents only
 
 S1 held for the plan: the plan's procedure named no code for the RF-off reading, and its bench had no
 supply or ground resistance.

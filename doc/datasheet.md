@@ -3,8 +3,8 @@
 NEEDA is a 2.45 GHz transmit pre-driver and 4-step variable-gain amplifier for the low-power radio
 of a microcontroller. It drives the 50-ohm input of a power amplifier with 15 dB of gain at the
 typical corner and at least 10 dB at every corner, without a spiral inductor. Each gain stage is
-shunt-peaked by a gyrator-C active inductor instead. It wakes from power-down in under 200 ns with no
-pulse at its output, and a tester can read its gain from DC readings of the ATEST pin while it applies one tone.
+shunt-peaked by a gyrator-C active inductor instead. It wakes from power-down in under 200 ns, at code 3
+with no pulse at its output, and a tester can read its gain from DC readings of the ATEST pin while it applies one tone.
 
 NEEDA is built on SKY130 from nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, for 1.71 to 1.89 V
 and -40 to 85 C. You instantiate the subcircuit `needa` of cells/needa.spice. Its core (interstage
@@ -333,6 +333,10 @@ The SPICE order of the subcircuit's ports is `rf_in rf_out pd g1 g0 test vtune a
 | carrier | 2.40 | 2.45 | 2.4835 | GHz |
 | source and load impedance | | 50 | | ohm |
 | digital inputs, through | | 100 ohm, 200 ps edges | | |
+| supply connection | | VDD and VSS each within 0.2 ohm of a low-impedance source, with no series inductance (decouple both at the block) | | |
+
+Inductance in an undecoupled supply lead, such as a bond wire, makes the amplifier oscillate,
+because its three stages share VDD and VSS. The IP holds no decoupling of its own.
 
 ## Modes
 
@@ -449,8 +453,8 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 5.61 | 5.76 | 6.29 | 5.74 | at most 20 (own row) | extracted |
 | supply power (mW) | -25 dBm tone, whole circuit with its logic | 44.9 | | | | at most 75 | extracted |
 | power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on, CLK running at 16 MHz | | | | 1.35 | at most 2 | extracted |
-| least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD | 65.1 | 60.6 | 65.6 | 54.9 | at least 1 | extracted |
-| greatest abs(Delta) | as K | 0.76 | 0.69 | 0.67 | 0.82 | at most 1 | extracted |
+| least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD, ideal supply | 65.1 | 60.6 | 65.6 | 54.9 | at least 1 | extracted |
+| greatest abs(Delta) | as K, ideal supply | 0.76 | 0.69 | 0.67 | 0.82 | at most 1 | extracted |
 | greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.017 | 0.099 | 0.11 | 0.0018 | at most 1 | extracted |
 | input loop phase margin (deg) | 50-ohm and open input, VTUNE 0 and VDD | 79.1 | 75.4 | 79.4 | 74.9 | at least 45 | extracted stage |
 | start-up current ratio | supply ramp and PD release against a forced start | 1.00 | 1.00 | 1.00 | 1.00 | 0.95 to 1.05 | extracted |
@@ -533,7 +537,7 @@ its harmonics, reads 0.37 dB and 5.5 mV of those figures.*
 ![Rollett K and abs(Delta)](needa_stab.png)
 
 *Least K and greatest abs(Delta) over codes 0 to 3 and both VTUNE ends, at each corner, run 0a5b5c0
-(stab bench, extracted core). The rows judge 0.1 to 10 GHz, and the shaded part is printed only.*
+(stab bench, extracted core, ideal supply). The rows judge 0.1 to 10 GHz, and the shaded part is printed only.*
 
 `make plots RUN=FOLDER LABEL="..."` redraws these PNGs with doc/plots.py from a signoff run's spec
 folder (build/signoff/needa/spec after `make sim`).
