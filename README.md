@@ -58,10 +58,11 @@ level mode is in signoff/pending level_mode.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 9353601 with an empty HOME,
-2026-12-25 (`make test`: pytest, then `signoff run` on each configuration; 42 min 13 s on 8 cores,
-222.6 CPU core-minutes, on a host that ran slower than before: the level bench's middle case at tt
-took 8.0 CPU minutes against 5.1 in the run of df482ba). The commits after it change only docs. All three configurations end
+The figures below come from `.ci/run` on a clean clone of commit ccfecf0 with an empty HOME,
+2026-12-25 (`make test`: pytest, then `signoff run` on each configuration; 78 min 1 s on 8 cores,
+475.4 CPU core-minutes, on a host about twice as slow as in the run of df482ba: the level bench's
+middle case at tt took 10.3 CPU minutes, run beside three others, against 5.1). The commits after it change only docs
+and signoff/pending. All three configurations end
 in **SIGNOFF PASS**: signoff/needa.toml (every row of the specification, the project's own rows and
 five planted faults, all caught),
 signoff/needa_core.toml and signoff/needa_lna.toml (each block's DRC, LVS, extraction and its own
@@ -80,25 +81,25 @@ figure with its conditions, the curves and the crossings.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | source |
 |---|---|---|---|---|---|---|---|
 | S21 at 2.45 GHz, code 3 | >= 10 dB | 14.8 | 14.8 | 13.5 | 16.8 | 13.5 | extracted |
-| S21, 30 mismatch samples | >= 10 dB | 13.5 to 15.8 |  |  |  | 13.5 | extracted |
+| S21, 30 mismatch samples | >= 10 dB | 13.4 to 15.4 |  |  |  | 13.4 | extracted |
 | gain step, code 0 to 3 | >= 9 dB | 12.4 | 12.9 | 12.4 | 10.9 | 10.9 | extracted |
 | least step between codes | >= 0 dB | 1.75 | 1.87 | 1.93 | 1.32 | 1.32 | extracted |
-| least step, 30 mismatch samples | >= 0 dB | 1.52 to 1.93 |  |  |  | 1.52 | extracted |
+| least step, 30 mismatch samples | >= 0 dB | 1.57 to 1.92 |  |  |  | 1.57 | extracted |
 | worst S11, 2.40 to 2.4835 GHz | <= -9 dB | -29.7 | -16.7 | -14.3 | -12.6 | -12.6 | extracted |
-| worst S11, 30 mismatch samples | <= -9 dB | -36.3 to -21.1 |  |  |  | -21.1 | extracted |
-| own row: worst S11, 12 samples | <= -9 dB |  | -19.7 to -14.9 | -18.7 to -12.1 |  | -12.1 | extracted |
+| worst S11, 30 mismatch samples | <= -9 dB | -31.6 to -20.3 |  |  |  | -20.3 | extracted |
+| own row: worst S11, 12 samples | <= -9 dB |  | -19.5 to -13.3 | -18.4 to -10.8 |  | -10.8 | extracted |
 | wake-up to 1 dB of final, -25 dBm | <= 1000 ns | 108 | 143 | 187 | 79.7 | 187 | extracted |
 | own row: output peak after PD falls, over the settled envelope | <= 1 dB | 0.54 | 0.52 | 0.44 | 0.76 | 0.76 | extracted |
 | own row: output peak after PD rises, over the envelope before | <= 20 mV | 5.61 | 5.76 | 6.29 | 5.74 | 6.29 | extracted |
-| power-down current (ff, 1.89 V, 85 C), CLK running at 16 MHz | <= 2 uA |  |  |  | 1.35 | 1.35 | extracted |
-| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.13 | 0.074 | 0.12 | 0.14 | 0.14 | extracted |
-| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.11 to 0.20 |  |  |  | 0.20 | extracted |
-| own rows: test-mode error, tones -28 and -22 dBm | <= 1.5 dB | 0.15 | 0.092 | 0.14 | 0.15 | 0.15 | extracted |
-| own row: test-mode error, 6 samples at ss_cold | <= 1.5 dB | | | 0.092 to 0.45 | | 0.45 | extracted |
+| power-down current (ff, 1.89 V, 85 C), CLK running at 16 MHz | <= 2 uA |  |  |  | 1.43 | 1.43 | extracted |
+| test-mode gain error, codes 0 to 3 | <= 1.5 dB | 0.13 | 0.088 | 0.12 | 0.14 | 0.14 | extracted |
+| test-mode gain error, 6 mismatch samples | <= 1.5 dB | 0.093 to 0.15 |  |  |  | 0.15 | extracted |
+| own rows: test-mode error, tones -28 and -22 dBm | <= 1.5 dB | 0.15 | 0.13 | 0.14 | 0.15 | 0.15 | extracted |
+| own row: test-mode error, 6 samples at ss_cold | <= 1.5 dB | | | 0.19 to 0.55 | | 0.55 | extracted |
 | supply power, code 3 | <= 75 mW | 44.9 |  |  |  | 44.9 | extracted |
 | least Rollett K, 0.1 to 10 GHz | >= 1 | 65.1 | 60.6 | 65.6 | 54.9 | 54.9 | extracted |
 | greatest abs(Delta), 0.1 to 10 GHz | <= 1 | 0.76 | 0.69 | 0.67 | 0.82 | 0.82 | extracted |
-| no oscillation: greatest pp, last 200 ns | <= 1 mV | 0.017 | 0.099 | 0.11 | 0.0018 | 0.11 | extracted |
+| no oscillation: greatest pp, last 200 ns, six cases | <= 1 mV | 0.13 | 0.44 | 0.57 | 0.020 | 0.57 | extracted |
 | input loop phase margin | >= 45 deg | 79.1 | 75.4 | 79.4 | 74.9 | 74.9 | extracted stage |
 | start-up current ratio | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | extracted |
 | whole-circuit transient gain, pin to pin, code 3 | >= 10 dB | 14.6 | 13.3 | 11.5 | 19.3 | 11.5 | extracted |
@@ -115,7 +116,7 @@ figure with its conditions, the curves and the crossings.
 | own row: level mode's wrong codes, four cases each | 0 codes | 0 | | | 0 | 0 | extracted |
 | own row: level mode, ALC to the held code | <= 1.5 us | 1.41 | | | 1.41 | 1.41 | extracted |
 | logic bench and reset test (Icarus) | 0 failures | 0 |  |  |  | 0 | RTL |
-| logic setup slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 1.97 | routed logic |
+| logic setup slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 1.83 | routed logic |
 | logic hold slack (slow and fast, 5% derate) | >= 0 ns |  |  |  |  | 0.101 | routed logic |
 | logic router, DRC and antenna violations | 0 |  |  |  |  | 0 | routed logic |
 | stretch: output 1 dB compression | >= -3 dBm | -0.89 |  |  |  | -0.89 | extracted |
@@ -136,8 +137,11 @@ passives against the transistors and run outside CI, parts of the level mode, an
 this machine, otherwise idle, a clean clone of 8a0f910 read 197.1 core-minutes of ngspice (201.7 for
 make test), 9e83854 (the last run before the level mode) 133.1 (140.3), and 694f47e, with the level
 mode, 154.7 (161.4), 78% of 8a0f910's against a target of half (df482ba, the same circuit, 164.8
-(171.5); 9353601 read 215.0 (222.6) on the slower host), and above 9e83854's, which the level mode
-was to stay within. Its quiet bench (45.4), testmode (36.6) and the level bench (35.6, eight
+(171.5); 9353601 read 215.0 (222.6) on a slower host), and above 9e83854's, which the level mode
+was to stay within. ccfecf0 read 475.4 for make test on a host about twice as slow as df482ba's; a
+2-core machine of that speed would not end it in 120 minutes. Its logic costs less than 9353601's:
+copies of the quiet, level and ctrl_tran decks on both netlists, run side by side on that host, took
+10%, 3% and 4% less CPU time (doc/failures.md 87). Its quiet bench (45.4), testmode (36.6) and the level bench (35.6, eight
 searches of about 4.5 minutes) are most of it; quiet's six PD-release runs a corner at the locked 5 ps step cannot be
 shortened without easing that row (doc/failures.md 56, 57 and 84).
 

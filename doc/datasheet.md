@@ -267,7 +267,7 @@ The cmp bench (needa_bias, needa_mux with both paths open, needa_det and the com
 16 MHz) sweeps LVL after one auto-zero in both directions and reads the trip point, the decision
 time at 1 mV overdrive and the kick on ro. The residual offset reads 0.17 to 0.35 mV at the corners
 and 0.48 to 1.02 mV over 10 samples at ss_cold (own row, at most 2 mV), the decision 0.74 to 1.49 ns
-(at most 10 ns) and the kick at most 0.40 mV at ff_cold (at most 1 mV) (`.ci/run` of 9353601;
+(at most 10 ns) and the kick at most 0.40 mV at ff_cold (at most 1 mV) (`.ci/run` of ccfecf0;
 schematic, as none of these blocks is drawn). At
 ff_cold, where the kick has least margin, 10 fixed-seed samples read a kick of 0.60 to 0.73 mV and an
 offset of 0.11 to 0.64 mV (`signoff sim signoff/needa.toml cmp --corner ff_cold --samples 10`,
@@ -300,8 +300,8 @@ with ALC high starts no search and holds code 0 until ALC falls.
 | G0 trial | N_step = 5 | G0 on |
 | G0 strobe | 1 | strobe; G0 kept if dec is low, then the code holds and CLK stops |
 
-ALC to the held code takes at most 23 clocks (1432 ns in ctrl_tran at tt, ALC with CLK high,
-`signoff sim benches/blocks/blocks.toml ctrl_tran --corner tt`, 2026-12-25). With ALC low and CLK
+ALC to the held code takes at most 23 clocks (1433 ns in ctrl_tran at tt, ALC with CLK high,
+`signoff sim benches/blocks/blocks.toml ctrl_tran --corner tt`, 90e4a6d, 2026-12-25). With ALC low and CLK
 running, the clock gate draws about 0.32 uA at tt (2.2 nA with CLK stopped).
 
 ## Pins
@@ -386,37 +386,35 @@ code that the comparator's own read-outs called for (level_code 0), and ALC to t
 
 | corner | bottom, 10 mV | middle, 50 mV | top, 200 mV | no carrier | run |
 |---|---|---|---|---|---|
-| tt | 0, -23.0 | 2, -12.3 | 2, -5.6 | 0 | `.ci/run` of 9353601 |
-| ff_cold | 0, -19.0 | 0, -19.0 | 0, -11.9 | 0 | `.ci/run` of 9353601 |
-| ss_hot | 1, -15.7 | 3, -10.7 | 3, -4.3 | 0 | `make level-corners`, 9353601 |
-| ss_cold | 1, -17.3 | 3, -12.4 | 3, -6.3 | 0 | `make level-corners`, 9353601 |
-| ss_cold, 4 samples | 0 to 2, -23.7 to -15.0 | 3, -13.8 to -10.9 | 3, -7.8 to -4.7 | 0 | `make level-corners`, 9353601 |
-| fast, -40 C, 1.89 V, passives high | 0, -17.3 | 0, -17.3 | 0, -11.4 | 0 | `make level-corners`, 9353601 |
+| tt | 0, -23.0 | 2, -12.3 | 2, -5.6 | 0 | `.ci/run` of ccfecf0 |
+| ff_cold | 0, -19.0 | 0, -19.0 | 0, -11.9 | 0 | `.ci/run` of ccfecf0 |
+| ss_hot | 1, -15.7 | 3, -10.7 | 3, -4.3 | 0 | `make level-corners`, 90e4a6d |
+| ss_cold | 1, -17.3 | 3, -12.4 | 3, -6.3 | 0 | `make level-corners`, 90e4a6d |
+| ss_cold, 4 samples | 0 to 2, -24.4 to -15.2 | 3, -15.0 to -12.0 | 3, -8.9 to -5.9 | 0 | `make level-corners`, 90e4a6d |
+| fast, -40 C, 1.89 V, passives high | 0, -17.3 | 0, -17.3 | 0, -11.4 | 0 | `make level-corners`, 90e4a6d |
 
-The outside-CI runs are of 2026-12-25 on main at 9353601. ALC at its latest phase (0.9 ns after a CLK edge) took 1.438 us there at ss_cold, middle case. With one LVL the
+The outside-CI runs are of 2026-12-25 at 90e4a6d, whose circuit is that of ccfecf0. ALC at its latest phase (0.9 ns after a CLK edge) took 1.438 us there at ss_cold, middle case. With one LVL the
 output spreads by about 8 dB over the corners (middle case: -19.0 dBm at ff_cold, -10.7 dBm at
 ss_hot), since the detector's conversion gain spreads about threefold and the codes move in steps of
 1.3 to 7.6 dB; calibrate LVL per part as above.
 
 ALC to the held code is a count of CLK: 22 clocks after the first CLK rising edge that samples ALC high,
 1.41 us in the level bench (ALC 35 ns before that edge) and 1.44 us with ALC 0.9 ns after an edge, its
-latest phase (level bench, middle case, tt, ss_cold and ff_cold, `--at t_alc=136n`, 2026-12-25). With
+latest phase (level bench, middle case, tt, ss_cold and ff_cold, `--at t_alc=136n`, 9353601, 2026-12-25;
+1.438 us again at ss_cold at 90e4a6d). With
 an auto-zero of 9 clocks the latest phase took 1.5004 us at ss_cold (doc/failures.md 86).
 
 ## Figures and their runs
 
-Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit 9353601 (the
-level mode, merged to main, with the auto-zero in 8 clocks) with an empty HOME, 2026-12-25 (42 min 13
-s on 8 cores, 222.6 CPU core-minutes on a host that ran about 1.5 times slower than in the run of
-694f47e, 26 min 25 s and 161.4) (`make test`, that is pytest and then `signoff run` on each configuration in
-signoff/). Against the last run before the level mode (9e83854), the top gained the comparator on the
-read-out, the full logic and the mux's DC return on y, so the mismatch samples' draws moved. Against
-that run's tables, the nominal S-parameters and gains read the same to the tables' digits, the
-wake-up times within about 1 ns, K within 0.8 and the test-mode errors within 0.05 dB, and the
-power-down current rose from 0.88 to 1.35 uA with CLK running
-through power-down (review L1). The greatest swing in the quiet bench fell from 0.60 to 0.11 mV at
-ss_cold in the same run, which also carries the 1 Pohm node shunt of the benches' fixture (doc/
-failures.md 84); its planted oscillation is still caught. The source column of each table says
+Unless a figure names another run, it comes from `.ci/run` on a clean clone of commit ccfecf0 (the
+level mode, with every flop of the logic the kit's dfrtp_2) with an empty HOME, 2026-12-25 (78 min 1
+s on 8 cores, 475.4 CPU core-minutes on a host about twice as slow as in the run of df482ba: the
+level bench's middle case at tt took 10.3 CPU minutes, run beside three others, against 5.1) (`make test`, that is pytest
+and then `signoff run` on each configuration in signoff/). The logic's netlist is 94 cells and 664
+transistors, and the mismatch samples' draws follow the netlist, so they differ from earlier runs'.
+The quiet row gives the worst of its six cases at each corner, which is the case with RF_IN open
+(doc/failures.md 88). The power-down current is 1.43 uA with CLK running through power-down (review
+L1). The source column of each table says
 whether a figure comes from the schematic, from the extracted circuit (the drawn core and the drawn
 input stage extracted with their capacitance, the other blocks as schematics) or from the model. The
 corners are these.
@@ -439,32 +437,32 @@ These are at VTUNE mid-scale, code 3, with a 50-ohm source and load, unless a ro
 | parameter | conditions | tt | ss_hot | ss_cold | ff_cold | limit | source |
 |---|---|---|---|---|---|---|---|
 | S21 (dB) | 2.45 GHz | 14.8 | 14.8 | 13.5 | 16.8 | at least 10 | extracted |
-| S21 over 30 mismatch samples (dB) | tt | 13.5 to 15.8 | | | | at least 10 | extracted |
+| S21 over 30 mismatch samples (dB) | tt | 13.4 to 15.4 | | | | at least 10 | extracted |
 | S21 at code 0, 1, 2 (dB) | 2.45 GHz | 2.38, 9.99, 13.1 | | | | | extracted |
 | gain step, code 0 to 3 (dB) | 2.45 GHz | 12.4 | 12.9 | 12.4 | 10.9 | at least 9 | extracted |
 | least step between codes (dB) | 2.45 GHz | 1.75 | 1.87 | 1.93 | 1.32 | above 0 | extracted |
-| least step, 30 mismatch samples (dB) | tt | 1.52 to 1.93 | | | | above 0 | extracted |
+| least step, 30 mismatch samples (dB) | tt | 1.57 to 1.92 | | | | above 0 | extracted |
 | worst S11 (dB) | 2.40 to 2.4835 GHz | -29.7 | -16.7 | -14.3 | -12.6 | at most -9 | extracted |
-| worst S11, mismatch samples (dB) | 30 at tt, 12 at ss_hot and ss_cold | -36.3 to -21.1 | -19.7 to -14.9 | -18.7 to -12.1 | | at most -9 | extracted |
+| worst S11, mismatch samples (dB) | 30 at tt, 12 at ss_hot and ss_cold | -31.6 to -20.3 | -19.5 to -13.3 | -18.4 to -10.8 | | at most -9 | extracted |
 | S22 (dB) | 2.45 GHz | -10.5 | -10.5 | -10.3 | -7.88 | -8 (design target) | extracted |
 | output 1 dB compression (dBm) | 2.45 GHz | -0.89 | | | | at least -3 (stretch) | extracted |
 | wake-up (ns) | PD falls to the output envelope within 1 dB of final, -25 dBm | 108 | 143 | 187 | 79.7 | at most 1000 | extracted |
 | output peak after PD falls (dB) | greatest abs(v(RF_OUT)) until settled, over the settled envelope, -25 dBm | 0.54 | 0.52 | 0.44 | 0.76 | at most 1 (own row) | extracted |
 | output peak after PD rises (mV) | greatest abs(v(RF_OUT)) less the envelope before the edge, -25 dBm | 5.61 | 5.76 | 6.29 | 5.74 | at most 20 (own row) | extracted |
 | supply power (mW) | -25 dBm tone, whole circuit with its logic | 44.9 | | | | at most 75 | extracted |
-| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on, CLK running at 16 MHz | | | | 1.35 | at most 2 | extracted |
+| power-down current (uA) | ff, 1.89 V, 85 C, after amplifying with the tone on, CLK running at 16 MHz | | | | 1.43 | at most 2 | extracted |
 | least Rollett K | 0.1 to 10 GHz, codes 0 to 3, VTUNE 0 and VDD, ideal supply | 65.1 | 60.6 | 65.6 | 54.9 | at least 1 | extracted |
 | greatest abs(Delta) | as K, ideal supply | 0.76 | 0.69 | 0.67 | 0.82 | at most 1 | extracted |
-| greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone | 0.017 | 0.099 | 0.11 | 0.0018 | at most 1 | extracted |
+| greatest swing of any probed node (mV) | last 200 ns of a PD release, no tone, worst of six cases (codes 0 and 3, VTUNE 0 and VDD, RF_IN or RF_OUT open) | 0.13 | 0.44 | 0.57 | 0.020 | at most 1 | extracted |
 | input loop phase margin (deg) | 50-ohm and open input, VTUNE 0 and VDD | 79.1 | 75.4 | 79.4 | 74.9 | at least 45 | extracted stage |
 | start-up current ratio | supply ramp and PD release against a forced start | 1.00 | 1.00 | 1.00 | 1.00 | 0.95 to 1.05 | extracted |
 | transient gain (dB) | pin to pin, whole circuit with its logic, PD release, -25 dBm | 14.6 | 13.3 | 11.5 | 19.3 | at least 10 | extracted (1) |
 | packet scenario gain (dB) | wake, codes 0 to 3, test mode, power-down | 14.5 | | | | at least 10 | extracted |
-| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.13 | 0.074 | 0.12 | 0.14 | at most 1.5 | extracted |
-| test-mode gain error at code 0 (dB) | as above | 0.13 | 0.07 | 0.11 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error (dB) | worst of codes 0 to 3, -25 dBm, 0.2 ohm contacts | 0.13 | 0.088 | 0.12 | 0.14 | at most 1.5 | extracted |
+| test-mode gain error at code 0 (dB) | as above | 0.13 | 0.088 | 0.093 | 0.14 | at most 1.5 | extracted |
 | test-mode gain error (dB) | tone at -28 or -22 dBm, worst over the corners | | | 0.14 (-28 dBm) | 0.15 (-22 dBm) | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | tt | 0.11 to 0.20 | | | | at most 1.5 | extracted |
-| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.092 to 0.45 | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | tt | 0.093 to 0.15 | | | | at most 1.5 | extracted |
+| test-mode gain error, 6 mismatch samples (dB) | ss_cold | | | 0.19 to 0.55 | | at most 1.5 | extracted |
 | S21 rise from VTUNE mid-scale to 0 V (dB) | 2.45 GHz | 0.66 | | | | at least 2 (stretch, missed) | extracted |
 | S21 fall from VTUNE mid-scale to VDD (dB) | 2.45 GHz | 0.49 | | | | at least 2 (stretch, missed) | extracted |
 
@@ -794,11 +792,11 @@ figures) read these:
 
 The cells table and these figures are those of the logic before the level mode's search. With the search
 in (CLK a 62.5 ns clock, dec taken half a clock after the strobe with a 15 ns budget for the comparator),
-`make flow` of 2026-12-24 read setup slack 1.80 ns (slow) and 4.24 ns (fast), hold slack 0.71 ns and
-0.11 ns, and no violation; the worst setup path is still TEST to en_g1, and CLK's own paths have over
-15 ns of slack. The synthesis is 92 cells, 644 transistors with fingers merged (`make ctrl`), and its
-amplify-mode copy needa_ctrl_amp, which the top runs until the level mode's pins join, is 32 cells and
-120 transistors.
+`make flow` of 90e4a6d (2026-12-25) read setup slack 1.83 ns (slow) and 4.24 ns (fast), hold slack
+0.71 ns and 0.10 ns, and no violation; the worst setup path is still TEST to the G1 group's enable
+(en_g1_b), and CLK's own paths have over 15 ns of slack. The synthesis is 94 cells, 664 transistors
+with fingers merged (`make ctrl`), and its amplify-mode copy needa_ctrl_amp, which the benches that
+hold ALC and CLK low run, is 33 cells and 128 transistors.
 
 ## Open items
 
@@ -830,9 +828,10 @@ time, or the parts of the level mode that are not built yet.
   steps (doc/failures.md 66); the per-part calibration through the test mode is not run by any bench.
 - CI's CPU time is 78% of the plan's reference run (8a0f910) on one machine, against a target of
   half, and above the last run before the level mode (161.4 against 140.3 core-minutes for make test;
-  doc/failures.md 57 and 85).
+  doc/failures.md 57 and 85). On a host about twice as slow, `.ci/run` of ccfecf0 read 475.4
+  core-minutes, which a 2-core machine of that speed would not end in 120 minutes.
 - The output peak after PD falls reads 0.76 dB at ff_cold against the own row's 1 dB. Part of it is
   the settled waveform's crest from its harmonics, and the rest is n3's fall through Cout while the
   gain groups' lines charge, which is fastest at ff_cold. A slower ramp would cost the quiet row's
-  margin at ss_cold (0.60 mV against 1 mV before the benches' node shunt, 0.11 mV with it), since the ramp's speed follows the bias current at every
+  margin at ss_cold (0.57 mV against 1 mV, with RF_IN open), since the ramp's speed follows the bias current at every
   corner.

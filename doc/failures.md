@@ -704,4 +704,24 @@ of failure note 65's second attempt under the new port list (1210 transistors).
     140). `make flow`: setup slack 1.83 ns (slow), hold 0.101 ns (fast), no violation. ctrl_tran at
     tt, ss_hot, ss_cold and ff_cold: 0 wrong levels of 285 and ALC to the held code 1432.7 to 1434.5
     ns, within 1.1 ns of the netlist before; `make level-corners`: every search right, level_time 1.41
-    us and 1.438 us with ALC late (commit 90e4a6d, 2026-12-25).
+    us and 1.438 us with ALC late (commit 90e4a6d, 2026-12-25). `.ci/run` on a clean clone of ccfecf0
+    with an empty HOME: SIGNOFF PASS on all three configurations (43 of 43 rows, 5 of 5 faults), 78 min
+    1 s and 475.4 core-minutes on a host about twice as slow as df482ba's. Copies of benches on the old
+    and the new netlist, run side by side on that host (`signoff sim`, or ngspice on signoff's deck
+    with needa_ctrl_amp swapped, 2026-12-25): quiet's first case to 150 ns at tt 128.4 against 143.4 s
+    of CPU (63 633 against 63 898 iterations), level's middle case at tt 618 against 636 s, ctrl_tran
+    at tt 82.6 against 85.9 s, so CI's CPU time is not worsened. The same copies moved three figures,
+    all inside their limits: the power-down current 1.43 against 1.35 uA (pd, ff, 1.89 V, 85 C; the
+    new cells leak more there), the test-mode error at ss_hot 0.088 against 0.074 dB (code 0, whose
+    reading follows the new gates' edges) and its -28 dBm run 0.127 against 0.092 dB; and the
+    mismatch samples, whose draws follow the netlist, are other draws (S11 over 12 samples at ss_cold
+    -10.8 dB at worst against -12.1 dB).
+88. **The quiet row's figures in the README and the datasheet were one case's, not the row's.** They
+    gave 0.017, 0.099, 0.11 and 0.0018 mV (tt, ss_hot, ss_cold, ff_cold), the figures of the bench's
+    last case (code 3, VTUNE at VDD), where the row takes the worst of six. The case with RF_IN open
+    is the worst at every corner: 0.13, 0.44, 0.57 and 0.020 mV (`.ci/run` of ccfecf0). On 9353601's
+    circuit (commit 9f8a1e1) the same case reads 0.567 mV at ss_cold (`signoff sim signoff/needa.toml
+    quiet --corner ss_cold`, stopped in the case after it, its file read by measure.quiet, 2026-12-25), so
+    the fall from 0.60 to 0.11 mV that the datasheet gave to the node shunt of note 84 did not
+    happen. Cause: the tables took one case's figure for the row's worst. Fix: both tables give the
+    worst of the six cases, and the datasheet row names them.
