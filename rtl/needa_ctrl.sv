@@ -50,9 +50,9 @@ module needa_ctrl #(
   logic [1:0] code, code_next;
   logic run, look, done, strobe_phase, level, code1, code0;
 
-  // Every flop is the kit's dfrtp, instanced as the latch and the clock gate are: its clear
-  // acts at the level of RESET_B, in simulation as on silicon. An always_ff clear acts only on
-  // an edge, and PD high or ALC low from power-up gives none, which left the flops unknown.
+  // Every flop is the kit's dfrtp_2, instanced as the latch and the clock gate are, so that
+  // its clear acts at the level of RESET_B in simulation as on silicon (an always_ff clear
+  // acts on an edge only, and PD high or ALC low from power-up is no edge).
 
   // Mux-select toggle of the test mode: falling edge of TEST, cleared while PD is high
   sky130_fd_sc_hd__dfrtp_2 sel_ff (

@@ -190,6 +190,24 @@ module needa_ctrl_tb;
     apply(v[3], v[2], v[1], v[0]);
   endtask
 
+  // The tester procedure at one code: a PD pulse, then the first TEST-high period reads the
+  // input (path a), the second the output tap (path b); TEST stays high at its end.
+  task automatic tester_procedure(input string part, input logic [1:0] c);
+    apply(1'b1, 1'b0, c[1], c[0]);  // PD 1
+    check_all(part);
+    apply(1'b0, 1'b0, c[1], c[0]);  // then 0
+    check_all(part);
+    apply(1'b0, 1'b1, c[1], c[0]);  // TEST 1: RF-off and input readings
+    check_all(part);
+    expect_bit(part, "sel_out reads the input", sel_out, 1'b0);
+    expect_bit(part, "det_en in the first TEST-high period", det_en, 1'b1);
+    apply(1'b0, 1'b0, c[1], c[0]);  // TEST 0
+    check_all(part);
+    apply(1'b0, 1'b1, c[1], c[0]);  // then 1: output readings
+    check_all(part);
+    expect_bit(part, "sel_out reads the output tap", sel_out, 1'b1);
+  endtask
+
   // ---- level mode ------------------------------------------------------------------------
 
   // What the outputs show in one clock of a search (code is the code applied)
@@ -503,19 +521,8 @@ module needa_ctrl_tb;
     wait (r10_powered);
     u = 1;
     #5;
-    // The tester procedure, G1:G0 at code 3.
-    apply(1'b1, 1'b0, 1'b1, 1'b1);  // PD 1
-    check_all("r10");
-    apply(1'b0, 1'b0, 1'b1, 1'b1);  // then 0
-    check_all("r10");
-    apply(1'b0, 1'b1, 1'b1, 1'b1);  // TEST 1: RF-off and input readings
-    check_all("r10");
-    expect_bit("r10", "sel_out reads the input", sel_out, 1'b0);
-    expect_bit("r10", "det_en in the first TEST-high period", det_en, 1'b1);
-    apply(1'b0, 1'b0, 1'b1, 1'b1);  // TEST 0
-    check_all("r10");
-    apply(1'b0, 1'b1, 1'b1, 1'b1);  // then 1: output readings, each code
-    expect_bit("r10", "sel_out reads the output tap", sel_out, 1'b1);
+    // The tester procedure at code 3, then the output readings at each code
+    tester_procedure("r10", 2'b11);
     for (int c = 0; c < 4; c++) begin
       apply(1'b0, 1'b1, c[1], c[0]);
       check_all("r10");
@@ -543,18 +550,7 @@ module needa_ctrl_tb;
     u = 2;
     sel_ref = 1'b0;
     check_all("known");
-    apply(1'b1, 1'b0, 1'b0, 1'b0);
-    check_all("known");
-    apply(1'b0, 1'b0, 1'b0, 1'b0);  // PD 0
-    check_all("known");
-    apply(1'b0, 1'b1, 1'b0, 1'b0);  // TEST 1: RF-off and input readings
-    check_all("known");
-    expect_bit("known", "sel_a in the first TEST-high period", sel_a, 1'b1);
-    apply(1'b0, 1'b0, 1'b0, 1'b0);  // TEST 0
-    check_all("known");
-    apply(1'b0, 1'b1, 1'b0, 1'b0);  // then 1: output readings
-    check_all("known");
-    expect_bit("known", "sel_out in the second TEST-high period", sel_out, 1'b1);
+    tester_procedure("known", 2'b00);
     apply(1'b0, 1'b0, 1'b0, 1'b0);
     #(Period);
     check_all("known");

@@ -300,7 +300,7 @@ with ALC high starts no search and holds code 0 until ALC falls.
 | G0 trial | N_step = 5 | G0 on |
 | G0 strobe | 1 | strobe; G0 kept if dec is low, then the code holds and CLK stops |
 
-ALC to the held code takes at most 23 clocks (1433 ns in ctrl_tran at tt, ALC with CLK high,
+ALC to the held code takes at most 23 clocks (1433 ns in ctrl_tran at tt, schematic, ALC with CLK high,
 `signoff sim benches/blocks/blocks.toml ctrl_tran --corner tt`, 90e4a6d, 2026-12-25). With ALC low and CLK
 running, the clock gate draws about 0.32 uA at tt (2.2 nA with CLK stopped).
 
@@ -410,11 +410,9 @@ Unless a figure names another run, it comes from `.ci/run` on a clean clone of c
 level mode, with every flop of the logic the kit's dfrtp_2) with an empty HOME, 2026-12-25 (78 min 1
 s on 8 cores, 475.4 CPU core-minutes on a host about twice as slow as in the run of df482ba: the
 level bench's middle case at tt took 10.3 CPU minutes, run beside three others, against 5.1) (`make test`, that is pytest
-and then `signoff run` on each configuration in signoff/). The logic's netlist is 94 cells and 664
-transistors, and the mismatch samples' draws follow the netlist, so they differ from earlier runs'.
-The quiet row gives the worst of its six cases at each corner, which is the case with RF_IN open
-(doc/failures.md 88). The power-down current is 1.43 uA with CLK running through power-down (review
-L1). The source column of each table says
+and then `signoff run` on each configuration in signoff/). The mismatch samples' draws follow the
+whole netlist, the logic's too, so they differ from earlier runs'. The quiet row gives the worst of
+its six cases at each corner, which is the case with RF_IN open (doc/failures.md 88). The source column of each table says
 whether a figure comes from the schematic, from the extracted circuit (the drawn core and the drawn
 input stage extracted with their capacitance, the other blocks as schematics) or from the model. The
 corners are these.

@@ -711,11 +711,11 @@ of failure note 65's second attempt under the new port list (1210 transistors).
     with needa_ctrl_amp swapped, 2026-12-25): quiet's first case to 150 ns at tt 128.4 against 143.4 s
     of CPU (63 633 against 63 898 iterations), level's middle case at tt 618 against 636 s, ctrl_tran
     at tt 82.6 against 85.9 s, so CI's CPU time is not worsened. The same copies moved three figures,
-    all inside their limits: the power-down current 1.43 against 1.35 uA (pd, ff, 1.89 V, 85 C; the
-    new cells leak more there), the test-mode error at ss_hot 0.088 against 0.074 dB (code 0, whose
-    reading follows the new gates' edges) and its -28 dBm run 0.127 against 0.092 dB; and the
-    mismatch samples, whose draws follow the netlist, are other draws (S11 over 12 samples at ss_cold
-    -10.8 dB at worst against -12.1 dB).
+    all inside their limits, with only the logic's netlist changed between them: the power-down
+    current 1.43 against 1.35 uA (pd, ff, 1.89 V, 85 C), the test-mode error at ss_hot 0.088 against
+    0.074 dB (at code 0) and its -28 dBm run 0.127 against 0.092 dB; which of the new cells moves
+    each was not traced. The mismatch samples, whose draws follow the netlist, are other draws (S11
+    over 12 samples at ss_cold -10.8 dB at worst against -12.1 dB).
 88. **The quiet row's figures in the README and the datasheet were one case's, not the row's.** They
     gave 0.017, 0.099, 0.11 and 0.0018 mV (tt, ss_hot, ss_cold, ff_cold), the figures of the bench's
     last case (code 3, VTUNE at VDD), where the row takes the worst of six. The case with RF_IN open
