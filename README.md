@@ -61,8 +61,10 @@ level mode is in signoff/pending level_mode.
 The figures below come from `.ci/run` on a clean clone of commit ccfecf0 with an empty HOME,
 2026-12-25 (`make test`: pytest, then `signoff run` on each configuration; 78 min 1 s on 8 cores,
 475.4 CPU core-minutes, on a host about twice as slow as in the run of df482ba: the level bench's
-middle case at tt took 10.3 CPU minutes, run beside three others, against 5.1). The commits after it change only docs
-and signoff/pending. All three configurations end
+middle case at tt took 10.3 CPU minutes, run beside three others, against 5.1). `.ci/run` of 46beafc,
+whose logic netlists are byte-identical and whose logic bench shares the tester procedure in one task,
+read every row the same, with the lock compared (75 min 35 s, 470.3 core-minutes). The commit after
+it changes only README. All three configurations end
 in **SIGNOFF PASS**: signoff/needa.toml (every row of the specification, the project's own rows and
 five planted faults, all caught),
 signoff/needa_core.toml and signoff/needa_lna.toml (each block's DRC, LVS, extraction and its own
